@@ -1,0 +1,36 @@
+PYTHON := build/venv/bin/python
+CONFIG := signoff/sentry.toml
+BENCH ?= dco
+CORNER ?= tt
+
+.PHONY: all venv build test bench loop signoff check clean
+
+all: build
+
+venv: build/venv/.done
+
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+-include rtl/cosim.mk
+
+build: venv cosim
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+bench: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+loop: build
+	signoff sim $(CONFIG) loop --corner tt
+
+signoff: build
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+requirements and the plan. Each worked concrete cases through it by hand and reported only faults
+with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S4.
+The table gives each case, its severity, the fix, and the test or run that covers it now. Where
+nothing covers a case yet, the table says so, and the part stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The proportional path had the wrong sign. A high decision (divided clock late) switched
+       capacitance in and lowered f, so a clock 5 ps late became 1.5 ps later every cycle.
+     - breaks every lock row
+     - One polarity throughout. A higher code adds capacitance and lowers f. The detector's
+       complementary output switches the proportional capacitance, so a late divided clock removes
+       it, and the integral subtracts on a high decision.
+     - The ``loop`` bench (rows lock_typical and lock_frequency) settles only with the right sign.
+       The lockstep_sign row and the logic bench's polarity case are not built yet.
+   * - R2
+     - Fine and proportional units lie far below one cap_cmim. A node of about 230 fF at band 0
+       needs a fine LSB near 50 aF and a proportional step near 7 aF, against about 1.9 fF for the
+       smallest cap_cmim, which would step f by 0.8 %.
+     - breaks jitter, lock and bandwidth
+     - The fine and proportional units are switched on an attenuating node, and the fixed load
+       they add is counted in the range.
+     - ``dco`` bench (rows fine_span and band_overlap, figures fine_lsb_ppm and prop_step_ppm).
+       The lockstep_model and tracking_bandwidth rows are not built yet.
+   * - R3
+     - The bandwidth lay far above 3 MHz. With 1 to 1.4 ps of jitter at the detector, a 1 ps
+       proportional step gives 8 to 12 MHz.
+     - breaks tracking_bandwidth
+     - The proportional step is about 0.3 ps (30 ppm). The model solves detector jitter and
+       bandwidth together.
+     - ``dco`` bench figure prop_step_ppm. The model rows are not built yet.
+   * - R4
+     - Acquisition overshot and was slow. Kp of 4 and Ki of 1 LSB against a residual of half a
+       coarse step swung the code past 255 and hopped bands back and forth.
+     - breaks cold_start
+     - The acquisition integral, as a share of f a cycle, exceeds twice the square of the largest
+       residual, and the gains are halved in steps down to tracking. A band hops only after 64
+       one-sided decisions on a rail. The last two search steps count over 256 cycles.
+     - Gears are built in the loop filter and run in the ``loop`` bench (last acquisition step).
+       The cold_start row and the band search are not built yet.
+   * - R5
+     - A gear change tripped loss of lock. Acquisition hands over an integer code up to one LSB off,
+       which gives 58 to 113 equal decisions against a limit of 32.
+     - breaks cold_start and the logic bench
+     - At a gear change the integral is loaded with the mean fine code of the last 64 cycles,
+       fraction included. The run limit is 256, held off for 256 cycles after a gear change.
+     - The mean load is built in the loop filter. The logic bench's gear-change case and the lock
+       detector are not built yet.
+   * - R6
+     - The frequency alarm was blind after an automatic relock and false after the first lock.
+     - breaks monitor_off_frequency and monitor_quiet
+     - The alarm is armed at the first lock by starting a new window. Only a register calibration
+       disarms it. The alarm is raised as soon as a running count passes 521.
+     - Not covered yet. The frequency monitor is not built.
+   * - R7
+     - The range had no margin at its ends. 1.25 GHz times 1.28 is exactly 1.600 GHz at the fast
+       corner, which puts N = 16 on a rail.
+     - breaks range rows and cold start at the ends
+     - The ring spans about 1.15 to 4.3 GHz at typical, each end at least 4 % beyond at its worst
+       corner. The divider counts 5 % above the ring's top at every corner.
+     - ``dco`` bench (rows range_high and range_low) at every corner. The divider_headroom row
+       is not built yet.
+   * - R8
+     - Off bank switches saw over 1.32 V. Drains held at vddl took most of the swing through the
+       cap_cmim and peaked at 1.36 to 1.43 V.
+     - device reliability
+     - Off drains are held near vddl/2 through a high-value resistor. Both supply ramp orders are
+       checked.
+     - ``dco`` bench (row lv_stress) at every corner.
+   * - R9
+     - The transistor loop could neither settle nor fit in CI. A settling run of 100 cycles would
+       take 50 to 65 minutes a corner.
+     - breaks lock rows and CI time
+     - The whole transistor loop runs at typical only, from the last acquisition step with at
+       least 50 ps of error, for at most 60 cycles. Lock at every corner is shown in two runs.
+     - ``loop`` bench (rows lock_start, lock_typical, lock_frequency, power). The settle and
+       lockstep benches are not built yet.
+   * - S1
+     - Lock stays high while the loop slips cycles with the output 0.2 to 1.7 % off. A 30 mV supply
+       step moves the ring 0.48 %, the tracking integral is too slow to follow, the decisions look
+       balanced and no run reaches 256.
+     - hides a frequency fault
+     - While locked, divided edges are counted over 1,024 reference cycles and lock drops when the
+       count is two or more off. Lock is asserted only if no run of equal decisions exceeds 16.
+     - Not built yet. The rule is written into the lock detector's entry on the pending list.
+   * - S2
+     - A supply step of 1 to 2 mV makes the tracking gear lose lock. At 16 %/V the ring moves
+       320 ppm, the proportional path removes 30 ppm and the integral 120 ppm in 256 cycles.
+     - spurious relocks
+     - After about 16 equal decisions in tracking the loop gains are raised in steps and lowered
+       again once decisions alternate. Loss of lock is declared only if this fails. The model
+       gets supply steps and 100 kHz ripple among its cases.
+     - Not built yet. Listed with the lock detector and the model on the pending list.
+   * - S3
+     - Reading the monitor count in two bytes can return 256 or 767 instead of 512, because the
+       count may change between the two reads.
+     - breaks monitor_read
+     - Each finished count crosses into the reference domain as one word with a handshake, and a
+       read of register 8 captures the high byte that register 9 then returns.
+     - Not built yet. Listed with the register block on the pending list.
+   * - S4
+     - The frequency alarm stays disarmed after a failed calibration, so the output can stay 5 %
+       off indefinitely with alarm_freq low.
+     - hides a frequency fault
+     - The alarm is also armed, with a new window, when calibration ends in cal_fail or has not
+       locked within a fixed time. The failed-calibration test checks alarm_freq too.
+     - Not built yet. Listed with the frequency monitor on the pending list.

@@ -1,0 +1,1 @@
+from sentry import bands, spice, waves
