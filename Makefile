@@ -14,7 +14,7 @@ build/venv/.done: requirements.txt
 	build/venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
--include rtl/cosim.mk
+include rtl/cosim.mk
 
 build: venv cosim
 

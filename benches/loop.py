@@ -7,7 +7,6 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from sentry import spice, waves  # noqa: E402
-from benches import cosim  # noqa: E402
 
 RATIO = 31
 REFERENCE_HZ = 100e6
@@ -15,47 +14,66 @@ PERIOD = 1 / REFERENCE_HZ
 CYCLES = 60
 SETTLED = 20
 START_ERROR = 80e-12
-RESET_RELEASE = 6e-9
+RESET_RELEASE = 1e-9
+FIRST_COMPARISON = 12e-9
 STEP = 1 / (RATIO * REFERENCE_HZ) / 50
 
-# codes at 3.1 GHz from the dco bench at typical; the loop starts here in the last acquisition gear
-PRESET = {"tt": {"band": 0, "fine": 128}}
-START_GEAR = 4
+# presets and the last acquisition gear are the reset values of this build (rtl/cosim.mk)
+LIBRARY = "build/cosim/loop_{corner}/pll_cosim.so"
+
+CODES = ([f"p{bit}" for bit in range(3, -1, -1)] + ["prop_seg1", "prop_seg0"]
+         + [f"band{bit}" for bit in range(5, -1, -1)] + [f"fine{bit}" for bit in range(7, -1, -1)])
+UNUSED_OUTPUTS = ["lock", "alarm_freq", "alarm_ref", "bias_en"] + [f"rdata{bit}" for bit in range(7, -1, -1)]
+
+SAVED = ["v(xpll.refp)", "v(xpll.refn)", "v(xpll.divp)", "v(xpll.divn)", "v(clk_outp)", "v(clk_outn)",
+         "i(vvdd)", "i(vvddl)", "v(decision)"]
 
 
-def analog(corner, reference_delay, stop, saved):
+def logic(library):
+    inputs = ["d_ref", "d_div", "d_decision", "d_rst_n"] + ["d_zero"] * 13
+    outputs = UNUSED_OUTPUTS[:4] + CODES + UNUSED_OUTPUTS[4:]
+    return f"""
+* co-simulated logic; the bridges stand for kit standard cells at 1.2 v
+.model to_logic adc_bridge in_low={{vddl/2}} in_high={{vddl/2}} rise_delay=20p fall_delay=20p
+.model from_logic dac_bridge out_low=0 out_high={{vddl}} t_rise=80p t_fall=80p
+.model logic d_cosim simulation="{library}" delay=100p
+vzero zero 0 0
+vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 50e-12:.3e} {{vddl}})
+abridge_in [ref_in div_clk decision rst_n zero] [d_ref d_div d_decision d_rst_n d_zero] to_logic
+alogic [{" ".join(inputs)}] [{" ".join("d_" + name for name in outputs)}] logic
+abridge_out [{" ".join("d_" + name for name in CODES)}] [{" ".join(CODES)}] from_logic
+"""
+
+
+def deck(library, reference_delay, stop, saved):
     root = os.getcwd()
-    codes = cosim.code_nodes()
+    pins = " ".join([f"band{bit}" for bit in range(6)] + [f"fine{bit}" for bit in range(8)]
+                    + ["prop_seg0", "prop_seg1"] + [f"p{bit}" for bit in range(4)])
     return f"""
 .include "{root}/analog/pll.sp"
 
 vvdd vdd 0 {{vdd}}
 vvddl vddl 0 {{vddl}}
 
-* reference: 1.2 v cmos source, 150 ps edges, 50 ohm
-vrefsrc refsrc 0 pulse(0 {{vddl}} {reference_delay:.4e} 150p 150p 4.85n 10n)
+* reference: 1.2 v cmos source with 150 ps edges through 50 ohm
+vrefsrc refsrc 0 pulse(0 {{vddl}} {reference_delay:.6e} 150p 150p 4.85n 10n)
 rref refsrc ref_in 50
 
-xpll vdd vddl 0 ref_in en {codes} decision div_clk clk_outp clk_outn pll
+* bias enabled before the run, as after the start-up sequence
+xpll vdd vddl 0 ref_in vddl {pins} decision div_clk clk_outp clk_outn pll
 
 * 50 fF each side
 xcload1 clk_outp 0 cap_cmim w=5.72u l=5.72u
 xcload2 clk_outn 0 cap_cmim w=5.72u l=5.72u
-
-{cosim.instance(RESET_RELEASE)}
-
+{logic(library)}
 .control
 set wr_singlescale
 set wr_vecnames
 save {" ".join(saved)}
-tran 1p {stop:.4e} 0 {STEP:.3e}
+tran 1p {stop:.6e} 0 {STEP:.3e}
 wrdata waves.txt {" ".join(saved)}
 .endc
 """
-
-
-SAVED = ["v(xpll.refp)", "v(xpll.refn)", "v(xpll.divp)", "v(xpll.divn)", "v(clk_outp)", "v(clk_outn)",
-         "i(vvdd)", "i(vvddl)", "v(decision)"]
 
 
 def edges(data, positive, negative):
@@ -65,21 +83,22 @@ def edges(data, positive, negative):
 def main():
     corner = spice.corner()
     folder = os.environ["SIGNOFF_DIR"]
-    preset = PRESET[corner["name"]]
-    cosim.build(folder, ratio=RATIO - 16, band=preset["band"], fine=preset["fine"], gear=START_GEAR)
+    library = os.path.abspath(LIBRARY.format(corner=corner["name"]))
+    if not os.path.isfile(library):
+        raise spice.SimulationError(f"{library} is missing; run make cosim")
 
-    # short run in reset finds the divided clock's phase
-    spice.run("loop_phase", analog(corner, 0.0, 30e-9, SAVED[:4]))
+    # a short run finds the divided clock's phase
+    spice.run("loop_phase", deck(library, 0.0, FIRST_COMPARISON + PERIOD, SAVED[:4]))
     data = waves.read(os.path.join(folder, "waves.txt"))
     divided = edges(data, "v(xpll.divp)", "v(xpll.divn)")
-    first = divided[divided > RESET_RELEASE + 2 * PERIOD / 3]
+    first = divided[divided > FIRST_COMPARISON]
     if len(first) == 0:
         raise waves.MeasureError("no divided edge in the phase run")
 
     # reference edge early, so the divided clock starts late by START_ERROR
     delay = (first[0] - START_ERROR) % PERIOD
     stop = first[0] + (CYCLES - 0.5) * PERIOD
-    spice.run("loop", analog(corner, delay, stop, SAVED))
+    spice.run("loop", deck(library, delay, stop, SAVED))
     data = waves.read(os.path.join(folder, "waves.txt"))
 
     divided = edges(data, "v(xpll.divp)", "v(xpll.divn)")
