@@ -1,12 +1,12 @@
 .subckt dco_cell vdd vss inp inn outp outn nbias
 
 * switching pair
-xq1 outn inp tail vss npn13G2 Nx=1 $ 1.2 mA sits just under peak ft of one emitter
+xq1 outn inp tail vss npn13G2 Nx=1 $ one emitter keeps the base load on the previous node small
 xq2 outp inn tail vss npn13G2 Nx=1
 
 * loads
-xr1 vdd outn vss rppd w=4u l=3.6u b=0 $ 250 ohm for 300 mV at 1.2 mA
-xr2 vdd outp vss rppd w=4u l=3.6u b=0
+xr1 vdd outn vss rppd w=4u l=5.9u b=0 $ 400 ohm, the ring settles near 270 mV
+xr2 vdd outp vss rppd w=4u l=5.9u b=0
 
 * tail
 xm1 tail nbias vss vss sg13_hv_nmos w=120u l=1u ng=12 $ 12 units, 1.2 mA

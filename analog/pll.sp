@@ -2,7 +2,7 @@
 .include dco.sp
 .include divider.sp
 
-.subckt pll vdd vddl vss ref_in en band0 band1 band2 band3 band4 band5
+.subckt pll vdd vdd_osc vddl vss ref_in en band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_seg0 prop_seg1 p0 p1 p2 p3
 + decision div_clk clk_outp clk_outn
 
@@ -13,11 +13,11 @@ xbias vdd vss en nb_dco nb_div nb_pd nb_buf bias
 xref vdd vddl vss ref_in refp refn nb_pd ref_buf
 xpd vdd vddl vss refp refn divp divn decision decision_n nb_pd bbpd
 
-* oscillator and divider
-xdco vdd vddl vss nb_dco band0 band1 band2 band3 band4 band5
+* oscillator and divider, on their own 2.5 v pin
+xdco vdd_osc vddl vss nb_dco band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 decision_n prop_seg0 prop_seg1
 + clkp clkn ckp ckn dco
-xdiv vdd vddl vss ckp ckn p0 p1 p2 p3 divp divn nb_div divider
+xdiv vdd_osc vddl vss ckp ckn p0 p1 p2 p3 divp divn nb_div divider
 xc2c vdd vddl vss divp divn div_clk nb_pd cml2cmos
 
 * output

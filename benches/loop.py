@@ -16,6 +16,7 @@ SETTLED = 20
 START_ERROR = 80e-12
 RESET_RELEASE = 1e-9
 FIRST_COMPARISON = 12e-9
+OSC_RAMP = 0.5e-9
 STEP = 1 / (RATIO * REFERENCE_HZ) / 50
 
 # presets and the last acquisition gear are the reset values of this build (rtl/cosim.mk)
@@ -26,11 +27,13 @@ CODES = ([f"p{bit}" for bit in range(3, -1, -1)] + ["prop_seg1", "prop_seg0"]
 UNUSED_OUTPUTS = ["lock", "alarm_freq", "alarm_ref", "bias_en"] + [f"rdata{bit}" for bit in range(7, -1, -1)]
 
 SAVED = ["v(xpll.refp)", "v(xpll.refn)", "v(xpll.divp)", "v(xpll.divn)", "v(clk_outp)", "v(clk_outn)",
-         "i(vvdd)", "i(vvddl)", "v(decision)"]
+         "i(vvdd)", "i(vvddosc)", "i(vvddl)", "v(decision)"]
 
 
 def logic(library):
-    inputs = ["d_ref", "d_div", "d_decision", "d_rst_n"] + ["d_zero"] * 13
+    # the divided clock serves the band search and the monitor, which this build lacks; its
+    # bridge events stopped the run with a collapsed time step
+    inputs = ["d_ref", "d_zero", "d_decision", "d_rst_n"] + ["d_zero"] * 13
     outputs = UNUSED_OUTPUTS[:4] + CODES + UNUSED_OUTPUTS[4:]
     return f"""
 * co-simulated logic; the bridges stand for kit standard cells at 1.2 v
@@ -39,7 +42,7 @@ def logic(library):
 .model logic d_cosim simulation="{library}" delay=100p
 vzero zero 0 0
 vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 50e-12:.3e} {{vddl}})
-abridge_in [ref_in div_clk decision rst_n zero] [d_ref d_div d_decision d_rst_n d_zero] to_logic
+abridge_in [ref_in decision rst_n zero] [d_ref d_decision d_rst_n d_zero] to_logic
 alogic [{" ".join(inputs)}] [{" ".join("d_" + name for name in outputs)}] logic
 abridge_out [{" ".join("d_" + name for name in CODES)}] [{" ".join(CODES)}] from_logic
 """
@@ -55,17 +58,26 @@ def deck(library, reference_delay, stop, saved):
 vvdd vdd 0 {{vdd}}
 vvddl vddl 0 {{vddl}}
 
+* The ring and divider rail rises after the operating point, which stalls with the divider's
+* latches powered, and a kick then starts the ring.
+vvddosc vdd_osc 0 pwl(0 0 {OSC_RAMP:.3e} {{vdd}})
+ikickp xpll.xdco.ring1p 0 pulse(0 0.4m {OSC_RAMP:.3e} 10p 10p 40p 1)
+ikickn 0 xpll.xdco.ring1n pulse(0 0.4m {OSC_RAMP:.3e} 10p 10p 40p 1)
+
 * reference: 1.2 v cmos source with 150 ps edges through 50 ohm
 vrefsrc refsrc 0 pulse(0 {{vddl}} {reference_delay:.6e} 150p 150p 4.85n 10n)
 rref refsrc ref_in 50
 
 * bias enabled before the run, as after the start-up sequence
-xpll vdd vddl 0 ref_in vddl {pins} decision div_clk clk_outp clk_outn pll
+xpll vdd vdd_osc vddl 0 ref_in vddl {pins} decision div_clk clk_outp clk_outn pll
 
 * 50 fF each side
 xcload1 clk_outp 0 cap_cmim w=5.72u l=5.72u
 xcload2 clk_outn 0 cap_cmim w=5.72u l=5.72u
 {logic(library)}
+* XSPICE cuts trtol to 1, which costs time and gained no accuracy here
+.option xtrtol=7
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -118,7 +130,8 @@ def main():
     output = edges(data, "v(clk_outp)", "v(clk_outn)")
     output = output[(output >= window[0]) & (output <= window[1])]
     frequency = waves.frequency(output)
-    power = waves.mean_power(data["time"], [(corner["vdd"], -data["i(vvdd)"]), (corner["vddl"], -data["i(vvddl)"])],
+    power = waves.mean_power(data["time"], [(corner["vdd"], -data["i(vvdd)"]), (corner["vdd"], -data["i(vvddosc)"]),
+                                               (corner["vddl"], -data["i(vvddl)"])],
                              *window)
 
     spice.figure("initial_phase_ps", abs(error[0]) * 1e12)

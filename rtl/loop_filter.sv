@@ -1,10 +1,10 @@
 module loop_filter #(
-    parameter int GEAR_CYCLES = 64,
+    parameter int GEAR_CYCLES = 128,
     parameter int HOP_RUN = 64,
     parameter int HOP_LIMIT = 4,
     parameter int KP_FIRST = 16,
     parameter int KI_FIRST = 2048,
-    parameter int ACQUIRE_GEARS = 5
+    parameter int ACQUIRE_GEARS = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -157,7 +157,7 @@ module loop_filter #(
             end
 
             if (gear_count == WINDOW_START) code_sum <= 14'(fine);
-            else code_sum <= window_sum;
+            else if (!tracking) code_sum <= window_sum;
         end
     end
 

@@ -5,7 +5,7 @@ module pll_cosim #(
     parameter int RESET_PRESET_FINE = 128,
     parameter int RESET_GAIN = 'h09,
     parameter int BIAS_WAIT = 100,
-    parameter int GEAR_CYCLES = 64
+    parameter int GEAR_CYCLES = 128
 ) (
     input  logic [16:0] in,
     output logic [31:0] out

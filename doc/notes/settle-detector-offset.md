@@ -1,0 +1,33 @@
+# Loop settles about the detector's offset, not about zero
+
+## Seen
+
+In the settling run at the typical corner (behavioural ring and divider fitted at the corner,
+transistor ref_buf and bbpd with the bias cell, co-simulated logic in the last acquisition gear,
+schematic, 6.45 ps time step), the phase error at the detector's inputs fell from 74.6 ps to
+7.7 ps within 12 cycles and then climbed back. For the rest of the run it stayed between 17 and
+38 ps, a limit cycle of about plus or minus 10 ps around 27 ps, and it never crossed zero again.
+The largest error over the last 20 cycles was 37.4 ps against the specification's 15 ps, while
+the mean output frequency was within 6 ppm of 3.1 GHz. The bbpd's master latch then ran one
+100 uA unit into 3 kohm.
+
+## Cause
+
+The bbpd called the divided clock late only when its edge came more than about 26 ps after the
+reference edge, both taken as differential crossings at the detector's inputs. In that run every
+comparison with more than 29 ps was called late and every one with less than 25.7 ps was called
+early. With an estimated 15 fF on each output, the master latch followed the reference with a
+time constant near 45 ps, while the clock followers switch the latch to hold within a few
+picoseconds of the divided clock's crossing. The master therefore held the state that the
+reference had about 25 ps before the divided edge, and the loop locked where that earlier
+instant met the reference edge.
+
+## Fix
+
+The loop itself settles, so nothing changes in the logic or in the testbench. The detector's
+offset must come down to a few picoseconds, and the master latch has since been changed to
+four units into 750 ohm, which keeps the 300 mV swing and cuts its time constant to near 11 ps.
+The settling run with that detector stops before its last 20 cycles (see the note on the
+collapsed time step), so the new offset is not measured yet. The testbench prints the offset
+that it finds (`detector_offset_ps`) and the limit cycle about it (`final_spread_ps`) beside the
+figures that the specification judges.
