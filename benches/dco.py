@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -70,7 +71,9 @@ def lv_devices(top_map):
         if words[-1] != "dco_bank":
             continue
         instance = words[0]
-        nets = words[1:1 + len(bank["ports"])]
+        nets = words[1:-1]
+        if len(nets) != len(bank["ports"]):
+            raise spice.SimulationError(f"{instance} has {len(nets)} nets for {len(bank['ports'])} bank ports")
         port_map = {}
         for port, net in zip(bank["ports"], nets):
             port_map[port] = top_map.get(net, f"xdco.{net}")
@@ -297,7 +300,12 @@ def logged(log, pattern, tag):
 
 def stress(log, tag):
     match = logged(log, rf"^stress {re.escape(tag)} (\S+) (\S+)", f"stress figures of {tag}")
-    return float(match.group(1)), float(match.group(2))
+    values = float(match.group(1)), float(match.group(2))
+
+    # a nan would drop out of the max over the runs
+    if not all(math.isfinite(value) for value in values):
+        raise spice.SimulationError(f"stress figures of {tag} are not finite")
+    return values
 
 
 def measured(log, name):

@@ -217,7 +217,7 @@ def bias_state():
     ]
     log = spice.run("bias_op", "\n".join(lines) + "\n")
     found = re.findall(r"^(?:v\()?(nb_[a-z]+|xbias\.[a-z0-9_]+)\)? = (\S+)$", log, re.MULTILINE)
-    if len(found) < 4:
+    if len({node for node, _ in found if node.startswith("nb_")}) < 4:
         raise spice.SimulationError("the bias cell's operating point printed no bias line")
     return [f".ic v({node})={value}" for node, value in found]
 

@@ -33,14 +33,17 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - The fine and proportional units are switched on an attenuating node, and the fixed load
        they add is counted in the range.
      - ``dco`` bench (rows fine_span and band_overlap, figures fine_lsb_ppm and prop_step_ppm).
-       The lockstep_model and tracking_bandwidth rows are not built yet.
+       The fine LSB lies at 83 to 249 ppm at typical. The proportional unit is too coarse at the
+       low bands to hold 30 ppm within 25 %, which stands on the pending list. The
+       lockstep_model and tracking_bandwidth rows are not built yet.
    * - R3
      - The bandwidth lay far above 3 MHz. With 1 to 1.4 ps of jitter at the detector, a 1 ps
        proportional step gives 8 to 12 MHz.
      - breaks tracking_bandwidth
      - The proportional step is about 0.3 ps (30 ppm). The model solves detector jitter and
        bandwidth together.
-     - ``dco`` bench figure prop_step_ppm. The model rows are not built yet.
+     - ``dco`` bench figure prop_step_ppm, 11.5 to 23.9 ppm a unit at typical. The model rows
+       are not built yet.
    * - R4
      - Acquisition overshot and was slow. Kp of 4 and Ki of 1 LSB against a residual of half a
        coarse step swung the code past 255 and hopped bands back and forth.

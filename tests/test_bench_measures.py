@@ -1,0 +1,772 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import dco, divider, settle
+from sentry import spice
+from sentry.waves import MeasureError
+
+
+def write_wave(path, columns):
+    names = list(columns)
+    table = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = [" " + "  ".join(f"{name:<16}" for name in names)]
+    lines += [" " + "  ".join(f"{value:.12e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def grid(stop, frequency, start=0.0):
+    return np.arange(start, stop, 1 / (50 * frequency))
+
+
+def sine_pair(t, frequency, first_rise, common=2.35, swing=0.3):
+    """Differential sine whose p minus n rises through zero at first_rise + k / frequency."""
+    wave = swing / 2 * np.sin(2 * np.pi * frequency * (t - first_rise))
+    return common + wave, common - wave
+
+
+def square_pair(t, rises, falls, common=2.35, swing=0.3):
+    """Differential square wave, p minus n rising through zero exactly at each rise."""
+    ramp = 2 * (t[1] - t[0])
+    points = [(r - ramp, -1.0) for r in rises] + [(r + ramp, 1.0) for r in rises]
+    points += [(f - ramp, 1.0) for f in falls] + [(f + ramp, -1.0) for f in falls]
+    points = sorted(points) or [(t[0], -1.0)]
+    shape = np.interp(t, [p[0] for p in points], [p[1] for p in points])
+    return common + swing / 4 * shape, common - swing / 4 * shape
+
+
+def divided_edges(clock, ratio_at, delay, start_index=0):
+    """Rising and falling edges of an ideal divider whose period is the ratio in force at its start."""
+    rises, falls = [], []
+    index = start_index
+    while index < len(clock):
+        ratio = ratio_at(clock[index])
+        rises.append(clock[index] + delay)
+        if index + ratio // 2 < len(clock):
+            falls.append(clock[index + ratio // 2] + delay)
+        index += ratio
+    return np.array(rises), np.array(falls)
+
+
+# dco: codes
+
+def test_codes_for_bits():
+    codes = dco.codes_for(37, 200, 1, 2)
+    assert [codes[f"band{k}"] for k in range(6)] == [1, 0, 1, 0, 0, 1]
+    assert [codes[f"fine{k}"] for k in range(8)] == [0, 0, 0, 1, 0, 0, 1, 1]
+    assert (codes["prop"], codes["prop_seg0"], codes["prop_seg1"]) == (1, 0, 1)
+    assert set(codes) == set(dco.CODE_PORTS)
+
+
+def test_code_lines_alter_only_changes():
+    previous = {}
+    first = dco.code_lines({"band0": 1, "band1": 0}, previous)
+    assert first == ["alter vc_band0 dc = $&vl", "alter vc_band1 dc = $&zero"]
+    second = dco.code_lines({"band0": 1, "band1": 1}, previous)
+    assert second == ["alter vc_band1 dc = $&vl"]
+
+
+# dco: bank devices
+
+DCO_NETLIST = """\
+.subckt dco vdd vddl vss nbias band0
++ clkp clkn
+* ring node banks
+xbank1 vddl vss ring1p band0 dco_bank $ first node
+xbank2 vddl vss ring1n
++ band0 dco_bank
+xm_tail ring1p nbias vss vss sg13_hv_nmos w=10u l=1u ng=1
+.ends
+"""
+
+BANK_NETLIST = """\
+.subckt bank_other a b
+xm1 a b a a sg13_lv_nmos w=1u l=0.13u
+.ends
+.subckt dco_bank vddl vss node band0
+xcc0 node drain0 cap_cmim w=2u l=2u
+xms0 drain0 on0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch
+xmp0 on0 band0
++ vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmh0 node band0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xrs0 drain0 vddl vss rhigh w=0.5u l=28u b=0
+* xmx0 node node vss vss sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+
+TOP_MAP = {"vddl": "vddl", "vss": "0", "nbias": "nbias", "band0": "band0"}
+
+
+@pytest.fixture
+def netlists(tmp_path, monkeypatch):
+    def install(dco_text=DCO_NETLIST, bank_text=BANK_NETLIST):
+        (tmp_path / "dco.sp").write_text(dco_text)
+        (tmp_path / "dco_bank.sp").write_text(bank_text)
+        monkeypatch.setattr(dco, "DCO", str(tmp_path / "dco.sp"))
+        monkeypatch.setattr(dco, "BANK", str(tmp_path / "dco_bank.sp"))
+    return install
+
+
+def test_lv_devices_map_nets(netlists):
+    netlists()
+    assert dco.lv_devices(TOP_MAP) == [
+        ("sg13_lv_nmos", "xdco.xbank1.drain0", "xdco.xbank1.on0", "0", "0"),
+        ("sg13_lv_pmos", "xdco.xbank1.on0", "band0", "vddl", "vddl"),
+        ("sg13_lv_nmos", "xdco.xbank2.drain0", "xdco.xbank2.on0", "0", "0"),
+        ("sg13_lv_pmos", "xdco.xbank2.on0", "band0", "vddl", "vddl"),
+    ]
+
+
+def test_lv_devices_unmapped_port_is_a_dco_net(netlists):
+    netlists(bank_text=BANK_NETLIST.replace("xms0 drain0 on0", "xms0 node on0"))
+    devices = dco.lv_devices(TOP_MAP)
+    assert devices[0][1] == "xdco.ring1p"
+    assert devices[2][1] == "xdco.ring1n"
+
+
+def test_lv_devices_none_raises(netlists):
+    netlists(bank_text=BANK_NETLIST.replace("sg13_lv_", "sg13_hv_"))
+    with pytest.raises(spice.SimulationError):
+        dco.lv_devices(TOP_MAP)
+
+
+def test_lv_devices_missing_file_raises(netlists, tmp_path):
+    netlists()
+    (tmp_path / "dco_bank.sp").unlink()
+    with pytest.raises(OSError):
+        dco.lv_devices(TOP_MAP)
+
+
+def test_lv_devices_short_instance_raises(netlists):
+    netlists(dco_text=DCO_NETLIST.replace("xbank1 vddl vss ring1p band0", "xbank1 vddl vss ring1p"))
+    with pytest.raises(spice.SimulationError):
+        dco.lv_devices(TOP_MAP)
+
+
+def test_lv_devices_of_the_design():
+    top_map = {"vddl": "vddl", "vss": "0", "nbias": "nbias"}
+    top_map.update({port: port for port in dco.CODE_PORTS})
+    devices = dco.lv_devices(top_map)
+    bank = dco.read_subckts(dco.BANK)["dco_bank"]
+    per_bank = sum(1 for line in bank["lines"] if len(line) >= 6 and line[5].startswith("sg13_lv_"))
+    instances = [w for w in dco.read_subckts(dco.DCO)["dco"]["lines"] if w[-1] == "dco_bank"]
+    assert per_bank > 0 and len(instances) > 0
+    assert len(devices) == per_bank * len(instances)
+    known = {"0", "vddl", "nbias"} | set(dco.CODE_PORTS)
+    for _, *terminals in devices:
+        assert all(net in known or net.startswith("xdco.") for net in terminals)
+
+
+# dco: stress pairs and junctions
+
+DEVICES = [
+    ("sg13_lv_nmos", "x.d", "x.g", "0", "0"),
+    ("sg13_lv_pmos", "x.g", "band0", "vddl", "vddl"),
+    ("sg13_lv_nmos", "x.d", "x.g", "0", "0"),
+]
+
+
+def test_stress_pairs():
+    assert dco.stress_pairs(DEVICES) == [
+        ("0", "x.d"), ("0", "x.g"), ("band0", "vddl"), ("band0", "x.g"), ("vddl", "x.g"), ("x.d", "x.g"),
+    ]
+
+
+def test_junctions_sign_by_kind():
+    devices = [
+        ("sg13_lv_nmos", "nd", "g", "ns", "0"),
+        ("sg13_lv_pmos", "pd", "g", "vddl", "vddl"),
+        ("sg13_lv_pmos", "pd2", "g", "ps", "nwell"),
+    ]
+    assert dco.junctions(devices) == [
+        ("nd", "0"), ("ns", "0"), ("nwell", "pd2"), ("nwell", "ps"), ("vddl", "pd"),
+    ]
+
+
+def evaluate_stress(lines, voltages):
+    """Run the let lines of stress_lines on numpy arrays in place of ngspice vectors."""
+    def value(text):
+        text = re.sub(r"v\(([^)]+)\)", lambda m: f"voltages[{m.group(1)!r}]", text)
+        text = text.replace("vecmax", "np.max").replace("vecmin", "np.min").replace("abs", "np.abs")
+        return eval(text, {"np": np, "voltages": voltages})
+
+    vectors = {}
+    echo = None
+    for line in lines:
+        if line.startswith("echo"):
+            echo = line
+            continue
+        match = re.fullmatch(r"let (\w+)(?:\[(\d+)\])? = (.+)", line)
+        name, index, expression = match.groups()
+        if index is None and expression.startswith("vector("):
+            vectors[name] = np.zeros(int(expression[7:-1]))
+        elif index is not None:
+            vectors[name][int(index)] = value(expression)
+        else:
+            source = re.search(r"\((\w+)\)", expression).group(1)
+            vectors[name] = (np.max if expression.startswith("vecmax") else np.min)(vectors[source])
+    tag_and_names = re.fullmatch(r'echo "stress (\S+) \$&lvpk \$&jmin"', echo)
+    return tag_and_names.group(1), vectors["lvpk"], vectors["jmin"]
+
+
+def stress_case(peak_first):
+    large = np.array([0.0, 0.6, 1.3, 0.6, 0.0])
+    small = np.array([0.0, 0.2, 0.9, 0.2, 0.0])
+    return {
+        "0": np.zeros(5),
+        "vddl": np.full(5, 1.2),
+        "nd": large if peak_first else small,
+        "pd": 1.2 - (small if peak_first else large),
+    }
+
+
+@pytest.mark.parametrize("peak_first", [True, False])
+def test_stress_lines_pick_peak(peak_first):
+    devices = [("sg13_lv_nmos", "nd", "vddl", "0", "0"), ("sg13_lv_pmos", "pd", "0", "vddl", "vddl")]
+    pairs = dco.stress_pairs(devices)
+    lines = dco.stress_lines(pairs, dco.junctions(devices), "b5_f0")
+    tag, peak, low = evaluate_stress(lines, stress_case(peak_first))
+    assert tag == "b5_f0"
+
+    # the large swing is 1.3 V from ground on the nmos or from vddl on the pmos, above vddl itself
+    assert peak == pytest.approx(1.3)
+    assert low == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("forward_on_nmos", [True, False])
+def test_stress_lines_forward_junction_is_negative(forward_on_nmos):
+    devices = [("sg13_lv_nmos", "nd", "0", "0", "0"), ("sg13_lv_pmos", "pd", "vddl", "vddl", "vddl")]
+    if forward_on_nmos:
+        voltages = {"nd": np.array([0.6, -0.3, 0.6]), "pd": np.array([0.6, 1.0, 0.6])}
+    else:
+        voltages = {"nd": np.array([0.6, 0.4, 0.6]), "pd": np.array([0.6, 1.5, 0.6])}
+    voltages.update({"0": np.zeros(3), "vddl": np.full(3, 1.2)})
+    lines = dco.stress_lines(dco.stress_pairs(devices), dco.junctions(devices), "ramp")
+    _, peak, low = evaluate_stress(lines, voltages)
+    assert low == pytest.approx(-0.3)
+    assert peak == pytest.approx(0.6)
+
+
+# dco: log figures
+
+STRESS_LOG = """\
+Note: some preamble
+stress b1_f255 1.250000e+00 2.000000e-01
+stress b1_f0 1.100000e+00 3.000000e-01
+stress b10_f0 1.300000e+00 1.000000e-01
+idco_b21_f0         =  -9.000000e-03 from=  1.000e-09 to=  2.500e-09
+idco_b2_f0          =  -1.200000e-02 from=  1.000e-09 to=  2.500e-09
+ivddl_b2_f0 = -3.0e-05
+"""
+
+
+def test_stress_parses_its_tag():
+    assert dco.stress(STRESS_LOG, "b1_f0") == (1.1, 0.3)
+    assert dco.stress(STRESS_LOG, "b1_f255") == (1.25, 0.2)
+    assert dco.stress(STRESS_LOG, "b10_f0") == (1.3, 0.1)
+
+
+def test_stress_round_trip_with_echo_format():
+    echo = dco.stress_lines([("0", "a")], [("a", "0")], "vdd_first")[-1]
+    text = echo.replace("echo ", "").strip('"').replace("$&lvpk", "1.5e+00").replace("$&jmin", "-2.0e-02")
+    assert dco.stress("run\n" + text + "\n", "vdd_first") == (1.5, -0.02)
+
+
+def test_stress_missing_raises():
+    with pytest.raises(spice.SimulationError):
+        dco.stress(STRESS_LOG, "b2_f0")
+    with pytest.raises(spice.SimulationError):
+        dco.stress(STRESS_LOG.replace("stress b1_f0", "# stress b1_f0"), "b1_f0")
+
+
+def test_stress_garbled_raises():
+    with pytest.raises(ValueError):
+        dco.stress("stress b1_f0 $&lvpk 0.3\n", "b1_f0")
+
+
+def test_stress_nan_raises():
+    with pytest.raises((spice.SimulationError, ValueError)):
+        dco.stress("stress b1_f0 nan 3.0e-01\n", "b1_f0")
+
+
+def test_measured_picks_exact_name():
+    assert dco.measured(STRESS_LOG, "idco_b2_f0") == -1.2e-2
+    assert dco.measured(STRESS_LOG, "idco_b21_f0") == -9e-3
+    assert dco.measured(STRESS_LOG, "ivddl_b2_f0") == -3e-5
+
+
+def test_measured_missing_or_failed_raises():
+    with pytest.raises(spice.SimulationError):
+        dco.measured(STRESS_LOG, "idco_b3_f0")
+    with pytest.raises(spice.SimulationError):
+        dco.measured(STRESS_LOG, "ivddl_b21_f0")
+    with pytest.raises(ValueError):
+        dco.measured("idco_b2_f0 = failed\n", "idco_b2_f0")
+
+
+# dco: preset
+
+def test_preset_middle_of_the_fine_span():
+    # target 3.0 GHz: band 0 at share 0.8, band 1 at share 0.4
+    f0 = np.array([3.2e9, 3.1e9, 2.5e9])
+    f255 = np.array([2.95e9, 2.85e9, 2.3e9])
+    assert dco.preset(f0, f255, 3.0e9) == (1, 102)
+
+
+def test_preset_earlier_band_when_nearer_the_middle():
+    f0 = np.array([3.1e9, 3.01e9, 2.5e9])
+    f255 = np.array([2.85e9, 2.76e9, 2.3e9])
+    assert dco.preset(f0, f255, 3.0e9) == (0, 102)
+
+
+def test_preset_fine_direction():
+    f0 = np.array([3.0e9])
+    f255 = np.array([2.5e9])
+    assert dco.preset(f0, f255, 3.0e9) == (0, 0)
+    assert dco.preset(f0, f255, 2.5e9) == (0, 255)
+    assert dco.preset(f0, f255, 2.9e9) == (0, 51)
+
+
+def test_preset_out_of_reach_or_swapped_is_none():
+    f0 = np.array([3.0e9, 2.8e9])
+    f255 = np.array([2.7e9, 2.5e9])
+    assert dco.preset(f0, f255, 3.2e9) is None
+    assert dco.preset(f0, f255, 2.4e9) is None
+    assert dco.preset(f255, f0, 2.75e9) is None
+
+
+# dco: ring frequency
+
+def ring_file(folder, tag, frequency, start=1e-9, stop=None, swap=False):
+    if stop is None:
+        stop = start + max(1.5e-9, 4 / frequency)
+    t = grid(stop, frequency, start)
+    p, n = sine_pair(t, frequency, start + 0.3 / frequency)
+    if swap:
+        p, n = n, p
+    return write_wave(folder / f"run_{tag}.txt", {"time": t, "v(clkp)": p, "v(clkn)": n})
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_ring_frequency(tmp_path, swap):
+    ring_file(tmp_path, "b3_f0", 3.7e9, swap=swap)
+    assert dco.ring_frequency(str(tmp_path), "b3_f0") == pytest.approx(3.7e9, rel=1e-6)
+
+
+def test_ring_frequency_not_started_raises(tmp_path):
+    ring_file(tmp_path, "b3_f0", 1.0e9, start=1e-9, stop=2.6e-9)
+    with pytest.raises(MeasureError):
+        dco.ring_frequency(str(tmp_path), "b3_f0")
+
+
+def test_ring_frequency_missing_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        dco.ring_frequency(str(tmp_path), "b3_f0")
+    t = grid(2e-9, 3e9)
+    write_wave(tmp_path / "run_b4_f0.txt", {"time": t, "v(clkp)": np.sin(2 * np.pi * 3e9 * t)})
+    with pytest.raises((MeasureError, KeyError)):
+        dco.ring_frequency(str(tmp_path), "b4_f0")
+
+
+# dco: operating point and whole bench
+
+def test_operating_nodesets(tmp_path, monkeypatch):
+    log = "\n".join([
+        "xdco.ring1p = 2.100000e+00",
+        "nbias = 9.1e-01",
+        "xdco.xbank1.drain0 = 6.0e-01",
+        "band0_drive = 0.0e+00",
+        "band0 = 0.0e+00",
+        "vdd_dco#branch = -1.2e-02",
+        "",
+    ])
+    monkeypatch.setattr(dco.spice, "run", lambda name, body, folder=None: log)
+    nodesets = dco.operating_nodesets(str(tmp_path), {"vdd": "{vdd}", "vddl": "{vddl}"})
+    assert nodesets == [".nodeset v(xdco.ring1p)=2.100000e+00", ".nodeset v(nbias)=9.1e-01"]
+    monkeypatch.setattr(dco.spice, "run", lambda name, body, folder=None: "band0 = 0\n")
+    with pytest.raises(spice.SimulationError):
+        dco.operating_nodesets(str(tmp_path), {"vdd": "{vdd}", "vddl": "{vddl}"})
+
+
+def model_ring_hz(band, fine, segments=0):
+    return 4.3e9 / (1 + 0.043 * (band + 1.5 * fine / 255)) * (1 - 50e-6 * segments)
+
+
+def fake_dco_run(worst_band, ramp_worse):
+    def run(name, body, folder=None):
+        folder = Path(folder)
+        if name == "dco_op":
+            return "xdco.ring1p = 2.1\n"
+        if name.startswith("dco_ramp"):
+            order = name[len("dco_ramp_"):]
+            peak = 1.4 if ramp_worse and order == "vddl_first" else 1.0
+            low = -0.1 if ramp_worse and order == "vdd_first" else 0.35
+            return f"stress {order} {peak:.6e} {low:.6e}\n"
+        lines = []
+        for tag in re.findall(r"wrdata run_(\S+)\.txt", body):
+            if tag.startswith("kvdd"):
+                frequency = 3.1e9 + (0.5e6 if tag == "kvdd_high" else -0.5e6)
+            else:
+                band, rest = re.fullmatch(r"b(\d+)_(\w+)", tag).groups()
+                kind, value = rest[0], int(rest[1:])
+                frequency = model_ring_hz(int(band), value if kind == "f" else 0, value if kind == "p" else 0)
+            ring_file(folder, tag, frequency)
+            peak, low = (1.2, 0.3) if tag != f"b{worst_band}_f255" else (1.31, 0.05)
+            lines.append(f"stress {tag} {peak:.6e} {low:.6e}")
+            lines.append(f"idco_{tag} = -1.2e-02 from= 1e-09 to= 2.5e-09")
+            lines.append(f"ivddl_{tag} = -4.0e-05 from= 1e-09 to= 2.5e-09")
+        return "\n".join(lines) + "\n"
+    return run
+
+
+@pytest.mark.parametrize("worst_band,ramp_worse", [(2, False), (61, False), (30, True)])
+def test_dco_main_figures(tmp_path, monkeypatch, capsys, worst_band, ramp_worse):
+    for variable, value in (("DIR", str(tmp_path)), ("CORNER", "tt"), ("PROCESS", "tt"),
+                            ("VDD", "2.5"), ("VDDL", "1.2"), ("TEMP", "27")):
+        monkeypatch.setenv(f"SIGNOFF_{variable}", value)
+    monkeypatch.setattr(dco.spice, "run", fake_dco_run(worst_band, ramp_worse))
+    assert dco.main() == 0
+    figures = dict((name, float(value)) for name, value in
+                   re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE))
+
+    assert figures["fmax_ghz"] == pytest.approx(4.3, rel=1e-5)
+    assert figures["fmin_ghz"] == pytest.approx(model_ring_hz(63, 255) / 1e9, rel=1e-5)
+    assert figures["lv_peak_bands_v"] == pytest.approx(1.31)
+    assert figures["lv_junction_min_v"] == pytest.approx(0.05)
+    assert figures["lv_peak_v"] == pytest.approx(1.4 if ramp_worse else 1.31)
+    assert figures["lv_junction_ramp_min_v"] == pytest.approx(-0.1 if ramp_worse else 0.35)
+    assert figures["lv_peak_ramp_vdd_first_v"] == pytest.approx(1.0)
+    assert figures["lv_peak_ramp_vddl_first_v"] == pytest.approx(1.4 if ramp_worse else 1.0)
+
+    # a fine step of 1.5 bands at 4.3 % a band, spread over 255 codes
+    for band in dco.LSB_BANDS:
+        ratio = model_ring_hz(band, 0) / model_ring_hz(band, 255)
+        assert figures[f"fine_lsb_ppm_b{band}"] == pytest.approx(1e6 * np.log(ratio) / 255, rel=2e-3)
+    assert figures["fine_lsb_ppm_min"] < figures["fine_lsb_ppm_max"]
+    for band in dco.PROP_BANDS:
+        for segments in (1, 2, 3):
+            assert figures[f"prop_step_ppm_b{band}_s{segments}"] == pytest.approx(50 * segments, rel=1e-3)
+
+    assert figures["kvdd_mhz_per_v"] == pytest.approx(10.0, rel=1e-4)
+    assert figures["kvdd_f_ghz"] == pytest.approx(3.1, rel=1e-6)
+    assert figures["dco_current_ma"] == pytest.approx(12.0)
+    assert figures["dco_vddl_current_ua"] == pytest.approx(40.0)
+    assert (figures["preset_band_n31"], figures["preset_fine_n31"]) == (8, 173)
+    assert (figures["preset_band_n16"], figures["preset_fine_n16"]) == (38, 212)
+
+
+# divider: counts and correctness
+
+PERIOD = 1 / 3.4e9
+
+
+def clock_edges(count, first=0.2 * PERIOD):
+    return first + PERIOD * np.arange(count)
+
+
+def test_counts_exact():
+    clock = clock_edges(200)
+    divided = clock[[3, 34, 65, 96]] + 0.4 * PERIOD
+    assert divider.counts(clock, divided).tolist() == [31, 31, 31]
+
+
+@pytest.mark.parametrize("extra", [0, 1, -1])
+def test_correct_exact_ratio_only(extra):
+    clock = clock_edges(300)
+    indices = [5, 28, 51, 74 + extra, 97 + extra]
+    divided = clock[indices] + 0.35 * PERIOD
+    good = divider.correct(clock, divided, 23, 0, clock[-1])
+    assert good is (extra == 0)
+
+
+@pytest.mark.parametrize("faulty_period", [1, 2])
+def test_correct_each_checked_period(faulty_period):
+    clock = clock_edges(300)
+    indices = np.array([5, 28, 51, 74])
+    indices[faulty_period + 1:] += 1
+    divided = clock[indices] + 0.35 * PERIOD
+    assert divider.correct(clock, divided, 23, 0, clock[-1]) is False
+
+
+def test_correct_opening_edge_only_opens():
+    clock = clock_edges(300)
+    indices = [2, 30, 53, 76]
+    divided = clock[indices] + 0.35 * PERIOD
+    start = clock[10]
+    assert divider.correct(clock, divided, 23, start, clock[-1]) is True
+    assert divider.correct(clock, divided, 23, 0, clock[-1]) is False
+
+
+def test_correct_needs_checked_periods():
+    clock = clock_edges(300)
+    divided = clock[[5, 28, 51]] + 0.35 * PERIOD
+    assert divider.correct(clock, divided, 23, 0, clock[-1]) is True
+    assert divider.correct(clock, divided[:2], 23, 0, clock[-1]) is False
+    assert divider.correct(clock, divided, 23, 0, divided[2] - PERIOD) is False
+    assert divider.correct(clock, np.array([]), 23, 0, clock[-1]) is False
+    assert divider.correct(np.array([]), divided, 23, 0, clock[-1]) is False
+
+
+def divider_wave(frequency, cycles, ratio_at, delay, start_index=2, swap_divided=False):
+    t = grid(cycles / frequency, frequency)
+    first = 0.2 / frequency
+    ckp, ckn = sine_pair(t, frequency, first)
+    clock = first + np.arange(int(cycles) + 1) / frequency
+    clock = clock[clock < t[-1]]
+    rises, falls = divided_edges(clock, ratio_at, delay, start_index)
+    divp, divn = square_pair(t, rises, falls)
+    if swap_divided:
+        divp, divn = divn, divp
+    wave = {"time": t, "v(ckp)": ckp, "v(ckn)": ckn, "v(divp)": divp, "v(divn)": divn}
+    return wave, clock, rises, falls
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_edges_are_rising(swap):
+    wave, clock, rises, falls = divider_wave(3.4e9, 140, lambda t: 31, 0.4 * PERIOD, swap_divided=swap)
+    found_clock, found_divided = divider.edges(wave)
+    assert np.allclose(found_clock, clock, rtol=0, atol=0.05e-12)
+    expected = falls if swap else rises
+    assert len(found_divided) == len(expected)
+    assert np.allclose(found_divided, expected, rtol=0, atol=0.05e-12)
+
+
+def test_bits_pwl():
+    changes = [(0.0, 16), (1e-9, 17), (2e-9, 19), (3e-9, 18)]
+    assert divider.bits_pwl(changes, 0) == "0 0 1.00000e-09 0 1.10000e-09 {vddl} 3.00000e-09 {vddl} 3.10000e-09 0"
+    assert divider.bits_pwl(changes, 1) == "0 0 2.00000e-09 0 2.10000e-09 {vddl}"
+    assert divider.bits_pwl(changes, 3) == "0 0"
+    assert divider.bits_pwl([(0.0, 31)], 3) == "0 {vddl}"
+
+
+# divider: sweep, delay, fmax
+
+def fake_simulate(faulty=None):
+    def simulate(name, frequency, changes, cycles):
+        # a period that starts within 3 input cycles of a change still counts the old ratio
+        def ratio_at(t):
+            ratio = [r for start, r in changes if start <= max(t - 3 / frequency, 0)][-1]
+            return ratio + 1 if ratio == faulty else ratio
+        return divider_wave(frequency, cycles, ratio_at, 0.45 / frequency)[0]
+    return simulate
+
+
+@pytest.mark.parametrize("faulty", [None, 20, 29])
+def test_sweep_windows(monkeypatch, faulty):
+    gray = [code ^ code >> 1 for code in range(16)]
+    codes = gray[:8] if faulty != 29 else gray[8:]
+    monkeypatch.setattr(divider, "simulate", fake_simulate(faulty))
+    results = divider.sweep(codes, "sweep")
+    assert sorted(results) == sorted(16 + code for code in codes)
+    assert {ratio for ratio, good in results.items() if not good} == ({faulty} if faulty else set())
+
+
+def test_delay_and_current(monkeypatch):
+    frequency = divider.DELAY_HZ
+    delay = 0.37 / frequency
+    wave, clock, rises, _ = divider_wave(frequency, 5 * 31, lambda t: 31, delay)
+    t = wave["time"]
+    wave["i(vdiv)"] = -4e-3 + 1e-3 * np.sin(2 * np.pi * frequency * t)
+    monkeypatch.setattr(divider, "fixed", lambda ratio, f, name: (wave, clock, rises, True))
+    found_delay, current = divider.delay_and_current()
+    assert found_delay == pytest.approx(delay, abs=0.05e-12)
+    assert current == pytest.approx(4e-3, rel=2e-3)
+
+
+def test_delay_and_current_miscount_raises(monkeypatch):
+    monkeypatch.setattr(divider, "fixed", lambda ratio, f, name: (None, None, None, False))
+    with pytest.raises(MeasureError):
+        divider.delay_and_current()
+
+
+def test_fmax_bisection(monkeypatch):
+    calls = []
+
+    def fixed(ratio, frequency, name):
+        calls.append(frequency)
+        return None, None, None, frequency < 7e9
+    monkeypatch.setattr(divider, "fixed", fixed)
+    found = divider.fmax(16)
+    assert 7e9 / 2.5 ** (1 / 16) <= found < 7e9
+    assert len(calls) == 5
+    monkeypatch.setattr(divider, "fixed", lambda ratio, frequency, name: (None, None, None, frequency < 3e9))
+    with pytest.raises(MeasureError):
+        divider.fmax(16)
+
+
+# settle: comparisons
+
+def loop_data(divided_rises, divided_falls, reference_rises, reference_falls, swap=False):
+    t = grid(12e-9, 3.1e9)
+    divp, divn = square_pair(t, divided_rises, divided_falls)
+    refp, refn = square_pair(t, reference_rises, reference_falls)
+    if swap:
+        divp, divn = divn, divp
+    return {"time": t, "v(divp)": divp, "v(divn)": divn, "v(refp)": refp, "v(refn)": refn}
+
+
+def test_comparisons_known_edges():
+    data = loop_data([1.5e-9, 2.6e-9, 7.6e-9], [2.1e-9, 5.0e-9, 10.1e-9],
+                     [2.15e-9, 7.15e-9], [4.65e-9, 9.65e-9])
+    divided, reference = settle.comparisons(data)
+    assert np.allclose(divided, [2.6e-9, 7.6e-9], rtol=0, atol=1e-16)
+    assert np.allclose(reference, [2.15e-9, 7.15e-9], rtol=0, atol=1e-16)
+
+
+def test_comparisons_swapped_divided_gives_falls():
+    data = loop_data([2.6e-9, 7.6e-9], [5.0e-9, 10.1e-9], [2.15e-9, 7.15e-9], [4.65e-9, 9.65e-9], swap=True)
+    divided, _ = settle.comparisons(data)
+    assert np.allclose(divided, [5.0e-9, 10.1e-9], rtol=0, atol=1e-16)
+
+
+def test_comparisons_without_edges_raises():
+    with pytest.raises(MeasureError):
+        settle.comparisons(loop_data([1.5e-9], [1.9e-9], [2.15e-9], [4.65e-9]))
+    with pytest.raises(MeasureError):
+        settle.comparisons(loop_data([2.6e-9], [5.0e-9], [], []))
+    with pytest.raises(KeyError):
+        data = loop_data([2.6e-9], [5.0e-9], [2.15e-9], [4.65e-9])
+        del data["v(refn)"]
+        settle.comparisons(data)
+
+
+# settle: codes
+
+def test_code_levels_and_weighted_code():
+    levels = settle.code_levels(37, 200, 3)
+    assert [levels[port] for port in settle.BAND_PORTS] == [1, 0, 1, 0, 0, 1]
+    assert (levels["prop"], levels["prop_seg0"], levels["prop_seg1"]) == (1, 1, 1)
+    assert [settle.code_levels(0, 0, prop)["prop_seg0"] for prop in range(4)] == [0, 1, 0, 1]
+    assert [settle.code_levels(0, 0, prop)["prop_seg1"] for prop in range(4)] == [0, 0, 1, 1]
+    assert settle.code_levels(0, 0, 0)["prop"] == 0
+
+    vddl = 1.2
+    for ports, code in ((settle.FINE_PORTS, 200), (settle.BAND_PORTS, 37)):
+        expression = settle.weighted(ports)
+        voltages = {port: vddl * levels[port] for port in ports}
+        value = eval(re.sub(r"v\((\w+)\)", lambda m: repr(voltages[m.group(1)]), expression))
+        assert value / vddl == pytest.approx(code)
+
+
+@pytest.mark.parametrize("process,band", [("tt", 7), ("ss", 0), ("ff", 16)])
+def test_first_band(process, band):
+    assert settle.first_band(process) == band
+
+
+# settle: ring runs and fits
+
+def fake_ring_spice(tmp_path, frequencies, start_hz=None):
+    def run(name, body, folder=None):
+        for tag in re.findall(r"wrdata ring_(\S+)\.txt", body):
+            frequency = frequencies[tag]
+            t = grid(settle.RING_STOP, frequency, settle.RING_SETTLE - 1e-9)
+            p, n = sine_pair(t, frequency, t[0] + 0.25 / frequency)
+            if start_hz:
+                early = t < settle.RING_SETTLE
+                p[early], n[early] = sine_pair(t[early], start_hz, t[0] + 0.25 / start_hz)
+            write_wave(tmp_path / f"ring_{tag}.txt", {"time": t, "v(clkp)": p, "v(clkn)": n})
+        return ""
+    return run
+
+
+def test_ring_runs_measure_after_settling(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(settle.spice, "run", fake_ring_spice(tmp_path, {"a": 3.1e9, "b": 2.9e9}, start_hz=2.0e9))
+    measured = settle.ring_runs("ring", [("a", 7, 128, 0), ("b", 11, 128, 0)])
+    assert measured[(7, 128, 0)] == pytest.approx(3.1e9, rel=1e-4)
+    assert measured[(11, 128, 0)] == pytest.approx(2.9e9, rel=1e-4)
+
+
+def test_ring_runs_dead_ring_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(settle.spice, "run", fake_ring_spice(tmp_path, {"a": 0.3e9}))
+    with pytest.raises(MeasureError):
+        settle.ring_runs("ring", [("a", 7, 128, 0)])
+
+
+def test_fit_ring_finds_target(monkeypatch):
+    def ring_runs(name, runs, stop=settle.RING_STOP):
+        return {(band, fine, prop): model_ring_hz(band, fine) * (1 - 80e-6 * prop) for _, band, fine, prop in runs}
+    monkeypatch.setattr(settle, "ring_runs", ring_runs)
+    ring = settle.fit_ring("tt")
+    lsb = model_ring_hz(ring["band"], ring["fine"]) - model_ring_hz(ring["band"], ring["fine"] + 1)
+    assert abs(model_ring_hz(ring["band"], ring["fine"]) - settle.TARGET_HZ) <= lsb / 2
+    assert ring["prop_unit"] == pytest.approx(80e-6, rel=1e-6)
+    assert 0 <= ring["fine"] <= 255
+
+
+def test_fit_ring_out_of_reach_raises(monkeypatch):
+    def ring_runs(name, runs, stop=settle.RING_STOP):
+        return {(band, fine, prop): 0.5 * model_ring_hz(band, fine) for _, band, fine, prop in runs}
+    monkeypatch.setattr(settle, "ring_runs", ring_runs)
+    with pytest.raises(MeasureError):
+        settle.fit_ring("tt")
+
+
+def fake_divider_spice(tmp_path, ratio, delay, start_index=2):
+    def run(name, body, folder=None):
+        frequency = settle.TARGET_HZ
+        cycles = settle.DIVIDED_PERIODS * settle.RATIO
+        wave = divider_wave(frequency, cycles, lambda t: ratio, delay, start_index)[0]
+        write_wave(tmp_path / "divider.txt", wave)
+        return ""
+    return run
+
+
+def test_fit_divider_delay(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    delay = 0.3 / settle.TARGET_HZ
+    monkeypatch.setattr(settle.spice, "run", fake_divider_spice(tmp_path, 31, delay))
+    assert settle.fit_divider([]) == pytest.approx(delay, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("ratio", [30, 32])
+def test_fit_divider_wrong_count_raises(tmp_path, monkeypatch, ratio):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(settle.spice, "run", fake_divider_spice(tmp_path, ratio, 0.3 / settle.TARGET_HZ))
+    with pytest.raises(MeasureError):
+        settle.fit_divider([])
+
+
+def test_fit_divider_too_few_edges_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(settle.spice, "run", fake_divider_spice(tmp_path, 31, 0.3 / settle.TARGET_HZ, 70))
+    with pytest.raises(MeasureError):
+        settle.fit_divider([])
+
+
+# settle: bias operating point
+
+BIAS_LOG = """\
+No. of Data Rows : 1
+nb_dco = 9.100000e-01
+v(nb_div) = 9.200000e-01
+nb_pd = 9.300000e-01
+nb_buf = 9.400000e-01
+xbias.core = 1.500000e+00
+vvdd#branch = -1.000000e-03
+"""
+
+
+def test_bias_state(monkeypatch):
+    monkeypatch.setattr(settle.spice, "run", lambda name, body, folder=None: BIAS_LOG)
+    assert settle.bias_state() == [
+        ".ic v(nb_dco)=9.100000e-01", ".ic v(nb_div)=9.200000e-01", ".ic v(nb_pd)=9.300000e-01",
+        ".ic v(nb_buf)=9.400000e-01", ".ic v(xbias.core)=1.500000e+00",
+    ]
+
+
+def test_bias_state_empty_raises(monkeypatch):
+    monkeypatch.setattr(settle.spice, "run", lambda name, body, folder=None: "No. of Data Rows : 1\n")
+    with pytest.raises(spice.SimulationError):
+        settle.bias_state()
+
+
+def test_bias_state_without_bias_lines_raises(monkeypatch):
+    log = "".join(f"xbias.node{k} = 1.0\n" for k in range(4))
+    monkeypatch.setattr(settle.spice, "run", lambda name, body, folder=None: log)
+    with pytest.raises(spice.SimulationError):
+        settle.bias_state()

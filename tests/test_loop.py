@@ -1,0 +1,72 @@
+import numpy as np
+import pytest
+
+from benches import loop
+from sentry.waves import MeasureError
+
+PERIOD = loop.PERIOD
+TARGET = loop.RATIO * loop.REFERENCE_HZ
+
+
+def divided_edges(errors, start=20e-9):
+    return start + np.arange(len(errors)) * PERIOD + np.asarray(errors)
+
+
+def reference_edges(count=70, start=20e-9):
+    return start + np.arange(-2, count) * PERIOD
+
+
+def output_edges(ppm, start=20e-9, stop=700e-9):
+    frequency = TARGET * (1 + ppm * 1e-6)
+    return np.arange(start, stop, 1 / frequency)
+
+
+def settled(initial, late_values):
+    errors = np.full(loop.CYCLES, 1e-12)
+    errors[0] = initial
+    for cycle, value in late_values.items():
+        errors[cycle] = value
+    return errors
+
+
+def test_known_settling():
+    errors = settled(80e-12, {45: -7e-12, 59: 5e-12})
+    found, compared, error, window = loop.figures(divided_edges(errors), reference_edges(), output_edges(100), 20e-9)
+    assert found["initial_phase_ps"] == pytest.approx(80, abs=1e-3)
+    assert found["final_phase_ps"] == pytest.approx(7, abs=1e-3)
+    assert found["freq_error_ppm"] == pytest.approx(100, rel=0.02)
+    assert len(compared) == loop.CYCLES
+    assert window[1] - window[0] == pytest.approx(loop.SETTLED * PERIOD, rel=1e-3)
+
+
+def test_worst_in_both_orders():
+    first = loop.figures(divided_edges(settled(60e-12, {41: 9e-12, 58: 3e-12})), reference_edges(), output_edges(0), 20e-9)
+    second = loop.figures(divided_edges(settled(60e-12, {41: 3e-12, 58: 9e-12})), reference_edges(), output_edges(0), 20e-9)
+    assert first[0]["final_phase_ps"] == pytest.approx(9, abs=1e-3)
+    assert second[0]["final_phase_ps"] == pytest.approx(9, abs=1e-3)
+
+
+def test_early_start_counts_as_magnitude():
+    found = loop.figures(divided_edges(settled(-70e-12, {})), reference_edges(), output_edges(0), 20e-9)[0]
+    assert found["initial_phase_ps"] == pytest.approx(70, abs=1e-3)
+
+
+def test_error_outside_window_is_not_final():
+    found = loop.figures(divided_edges(settled(80e-12, {30: 40e-12})), reference_edges(), output_edges(0), 20e-9)[0]
+    assert found["final_phase_ps"] == pytest.approx(1, abs=1e-3)
+
+
+def test_slow_output_reads_as_error():
+    # half the frequency must not pass as locked
+    found = loop.figures(divided_edges(settled(80e-12, {})), reference_edges(), output_edges(-500000), 20e-9)[0]
+    assert found["freq_error_ppm"] == pytest.approx(500000, rel=0.01)
+
+
+def test_too_few_divided_edges_fail():
+    with pytest.raises(MeasureError):
+        loop.figures(divided_edges(np.zeros(loop.CYCLES - 1)), reference_edges(), output_edges(0), 20e-9)
+
+
+def test_no_output_edges_fail():
+    with pytest.raises(MeasureError):
+        loop.figures(divided_edges(settled(80e-12, {})), reference_edges(), np.array([]), 20e-9)

@@ -19,7 +19,74 @@ acquisition and tracking gears. CML blocks run from 2.5 V and the logic from 1.2
 
 ## Results
 
-RESULTS
+Every figure comes from the schematic (no block is drawn yet) through `signoff run
+signoff/sentry.toml` in a clean clone of this revision, at the typical (tt, 2.5 V and 1.2 V,
+27 C), slow (ss, 2.375 V and 1.14 V, 125 C) and fast (ff, 2.625 V and 1.26 V, -40 C) corners.
+Random jitter and the model's rows are not estimated yet.
+
+LOOP_TABLE
+
+| Oscillator bench (`dco`) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| band 0, fine 0 (GHz) | at least 3.1 | 4.288 | 3.406 | 5.410 |
+| band 63, fine 255 (GHz) | at most 1.6 | 1.148 | 0.918 | 1.461 |
+| least overlap of adjacent bands (% of a band) | at least 10 | 33.9 | 25.4 | 40.7 |
+| least fine span (coarse steps) | at least 1.2 | 1.47 | 1.31 | 1.65 |
+| peak voltage on a bank lv device (V) | at most 1.32 | 1.241 | 1.183 | 1.301 |
+| fine LSB (ppm), bands 0 to 63 | | 249 to 83 | | |
+| proportional step, one unit (ppm), bands 0 to 63 | | 23.9 to 11.5 | | |
+| supply sensitivity near 3.1 GHz (MHz/V) | | 12.3 | 15.3 | 3.0 |
+| oscillator current (mA) | | 5.03 | 4.64 | 5.51 |
+| preset for N = 31 (band, fine) | | 10, 76 | 2, 140 | 19, 103 |
+
+| Divider bench (`divider`) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| ratios 16 to 31 correct at 3.4 GHz | 16 | 16 | 16 | 16 |
+| delay, input edge to divided edge (ps) | | 25.9 | 35.1 | 19.7 |
+| current at 3.1 GHz, N = 31 (mA) | | 5.89 | 5.46 | 6.45 |
+
+The logic's reset test in Icarus (`reset`) finds no unknown output among 32 output bits over
+304 checks in and after reset. Rows that are not met, and every part of the specification that
+is not built yet, stand in `signoff/pending`, which CI prints.
+
+## Analog top
+
+`analog/pll.sp` holds every analog block. The logic is not part of it: the testbenches
+co-simulate `rtl/pll_ctrl.sv` through ngspice's d_cosim and Verilator, with bridges that switch
+like standard cells at 1.2 V.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 2.5 V for the bias, reference buffer, detector, converters and output buffer |
+| vdd_osc | supply | 2.5 V for the ring and the divider |
+| vddl | supply | 1.2 V for the banks' drivers and the converters' outputs |
+| vss | supply | ground |
+| ref_in | in | 100 MHz CMOS reference, 1.2 V |
+| en | in | bias enable, 1.2 V |
+| band0 to band5, fine0 to fine7 | in | oscillator codes from the logic; a higher code lowers f |
+| prop_seg0, prop_seg1 | in | proportional segments, one and two units |
+| p0 to p3 | in | ratio bits, N = 16 + p |
+| decision | out | detector decision to the logic, high when the divided clock is late |
+| div_clk | out | divided clock to the logic |
+| clk_outp, clk_outn | out | CML output clock, 50 fF each side |
+
+The ring and the divider have their own 2.5 V pin. The loop testbench holds it at 0 V while the
+operating point is found and ramps it in 0.5 ns, because the operating point stalls between the
+divider latches' stable states (see `doc/notes/loop-operating-point.md`).
+
+## Testbenches
+
+| Bench | What it runs | Corners | CPU minutes a run |
+|---|---|---|---|
+| `dco` | 64 bands at fine 0 and 255, fine LSB, proportional step, supply sensitivity, lv stress with both supply ramps | tt, ss, ff | 31 (tt), 36 (ff), 41 (ss) |
+| `divider` | every N from 16 to 31 at 3.4 GHz, delay and current at 3.1 GHz | tt, ss, ff | 10 to 11, in two ngspice runs |
+| `loop` | whole transistor loop with the co-simulated logic at N = 31 from the preset codes in the last acquisition gear, 80 ps late at the first comparison, 60 reference cycles | tt | LOOP_CPU |
+| `settle` | behavioural ring and divider fitted at the corner, transistor bias, reference buffer, detector and converter, co-simulated logic, 100 reference cycles | tt, ss, ff | about 10, stops early (pending) |
+| `reset` | the logic in Icarus, counting unknown outputs in and after reset | none | under 0.1 |
+
+The loop bench spends its time in the transistor models. At 50 steps a ring cycle a run of
+600 ns needs about 93,000 time points, and each costs about 35 ms for the 384 bank devices, the
+divider's HBTs and the PSP models of the bias and tails.
 
 ## Set-up
 
