@@ -47,7 +47,7 @@ abridge_out [{" ".join("d_" + name for name in CODES)}] [{" ".join(CODES)}] from
 """
 
 
-def deck(library, reference_delay, reset_release, stop, saved, step=STEP):
+def deck(library, reference_delay, reset_release, stop, saved):
     root = os.getcwd()
     pins = " ".join([f"band{bit}" for bit in range(6)] + [f"fine{bit}" for bit in range(8)]
                     + ["prop_seg0", "prop_seg1"] + [f"p{bit}" for bit in range(4)])
@@ -81,7 +81,7 @@ xcload2 clk_outn 0 cap_cmim w=5.72u l=5.72u
 set wr_singlescale
 set wr_vecnames
 save {" ".join(saved)}
-tran 1p {stop:.6e} 0 {step:.3e}
+tran 1p {stop:.6e} 0 {STEP:.3e}
 wrdata waves.txt {" ".join(saved)}
 .endc
 """
@@ -118,8 +118,9 @@ def main():
         raise spice.SimulationError(f"{library} is missing; run make cosim")
 
     # The logic holds the preset codes in reset, so a run in reset finds the divided clock's
-    # phase. It runs at half the steps, which moves that phase by about a picosecond.
-    spice.run("loop_phase", deck(library, 0.0, 2 * FIRST_COMPARISON, FIRST_COMPARISON + PERIOD, SAVED[:4], 2 * STEP))
+    # phase. It keeps the main run's step: at twice the step the oscillator's rail ramp stopped
+    # the run with a collapsed time step.
+    spice.run("loop_phase", deck(library, 0.0, 2 * FIRST_COMPARISON, FIRST_COMPARISON + PERIOD, SAVED[:4]))
     data = waves.read(os.path.join(folder, "waves.txt"))
     divided = edges(data, "v(xpll.divp)", "v(xpll.divn)")
     first = divided[divided > FIRST_COMPARISON]

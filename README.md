@@ -84,6 +84,11 @@ divider latches' stable states (see `doc/notes/loop-operating-point.md`).
 | `settle` | behavioural ring and divider fitted at the corner, transistor bias, reference buffer, detector and converter, co-simulated logic, 100 reference cycles | tt, ss, ff | about 10, stops early (pending) |
 | `reset` | the logic in Icarus, counting unknown outputs in and after reset | none | under 0.1 |
 
+Two sets of decks are run by hand and are not part of the sign-off yet: `benches/periphery/`
+checks the bias cell, reference buffer, detector, converter and output buffer at each corner,
+and `benches/behavioural/loop.py` closes the loop on a behavioural ring, divider and detector
+around the co-simulated logic, which set the gains of the gears.
+
 The loop bench spends its time in the transistor models. At 50 steps a ring cycle a run of
 600 ns needs about 93,000 time points, and each costs about 35 ms for the 384 bank devices, the
 divider's HBTs and the PSP models of the bias and tails.
