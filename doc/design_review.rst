@@ -73,23 +73,27 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - breaks range rows and cold start at the ends
      - The ring spans about 1.15 to 4.3 GHz at typical, each end at least 4 % beyond at its worst
        corner. The divider counts 5 % above the ring's top at every corner.
-     - ``dco`` bench (rows range_high and range_low) at every corner. The divider_headroom row
-       is not built yet.
+     - ``dco`` bench (rows range_high and range_low) at every corner: 3.41 GHz at the slow
+       corner's top and 1.46 GHz at the fast corner's bottom (schematic). The divider's highest
+       frequency is not measured yet, and the divider_headroom row is not built.
    * - R8
      - Off bank switches saw over 1.32 V. Drains held at vddl took most of the swing through the
        cap_cmim and peaked at 1.36 to 1.43 V.
      - device reliability
      - Off drains are held near vddl/2 through a high-value resistor. Both supply ramp orders are
        checked.
-     - ``dco`` bench (row lv_stress) at every corner.
+     - ``dco`` bench (row lv_stress) at every corner, both ramp orders included: at most
+       1.30 V at the fast corner (schematic).
    * - R9
      - The transistor loop could neither settle nor fit in CI. A settling run of 100 cycles would
        take 50 to 65 minutes a corner.
      - breaks lock rows and CI time
      - The whole transistor loop runs at typical only, from the last acquisition step with at
        least 50 ps of error, for at most 60 cycles. Lock at every corner is shown in two runs.
-     - ``loop`` bench (rows lock_start, lock_typical, lock_frequency, power). The settle and
-       lockstep benches are not built yet.
+     - ``loop`` bench (rows lock_start, lock_typical, lock_frequency, power), 60 cycles at
+       typical in about 55 CPU minutes, against 30 planned. The ``settle`` bench exists but
+       its loop run stops with a collapsed time step, and the lockstep bench is not built yet,
+       so lock at the slow and fast corners is not shown.
    * - S1
      - Lock stays high while the loop slips cycles with the output 0.2 to 1.7 % off. A 30 mV supply
        step moves the ring 0.48 %, the tracking integral is too slow to follow, the decisions look

@@ -24,7 +24,18 @@ signoff/sentry.toml` in a clean clone of this revision, at the typical (tt, 2.5 
 27 C), slow (ss, 2.375 V and 1.14 V, 125 C) and fast (ff, 2.625 V and 1.26 V, -40 C) corners.
 Random jitter and the model's rows are not estimated yet.
 
-LOOP_TABLE
+| Whole transistor loop (`loop`, tt, N = 31) | Limit | First run | Current bench |
+|---|---|---|---|
+| phase error at the first comparison (ps) | at least 50 | 482 | not finished |
+| largest phase error, last 20 cycles (ps) | at most 15 | 624 | not finished |
+| mean frequency error, last 20 cycles (ppm) | at most 150 | 2,292 | not finished |
+| power from both rails at 3.1 GHz (mW) | at most 50 | 39.6 | not finished |
+| CPU minutes | | 54.6 | about 60, estimated |
+
+The first run released the logic at 1 ns, while the bank still settled from the oscillator's
+rail ramp, and did not lock (`doc/plots/lock_transient_first_run.png`,
+`doc/notes/loop-bank-settling.md`). The current bench holds the logic in reset until 120 ns and
+starts the loop 80 ps late from there. Its run had not finished when this revision was made.
 
 | Oscillator bench (`dco`) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -80,7 +91,7 @@ divider latches' stable states (see `doc/notes/loop-operating-point.md`).
 |---|---|---|---|
 | `dco` | 64 bands at fine 0 and 255, fine LSB, proportional step, supply sensitivity, lv stress with both supply ramps | tt, ss, ff | 31 (tt), 36 (ff), 41 (ss) |
 | `divider` | every N from 16 to 31 at 3.4 GHz, delay and current at 3.1 GHz | tt, ss, ff | 10 to 11, in two ngspice runs |
-| `loop` | whole transistor loop with the co-simulated logic at N = 31 from the preset codes in the last acquisition gear, 80 ps late at the first comparison, 60 reference cycles | tt | LOOP_CPU |
+| `loop` | whole transistor loop with the co-simulated logic at N = 31 from the preset codes in the last acquisition gear, 80 ps late at the first comparison, 60 reference cycles | tt | 55 (first run), about 60 now |
 | `settle` | behavioural ring and divider fitted at the corner, transistor bias, reference buffer, detector and converter, co-simulated logic, 100 reference cycles | tt, ss, ff | about 10, stops early (pending) |
 | `reset` | the logic in Icarus, counting unknown outputs in and after reset | none | under 0.1 |
 
@@ -104,7 +115,11 @@ IHP SG13G2 PDK under `$PDK_ROOT`) and run the project:
 | tests: pytest, then the sign-off | `make check` |
 
 `.ci/run` installs what is missing, builds the co-simulation libraries and the Python environment
-from source, runs `make check` and prints `signoff/pending`.
+from source, runs `make check` and prints `signoff/pending`. No whole `.ci/run` was completed
+while this revision was made: one run on a clean clone finished every bench but the loop, which
+was then changed. From the benches' own times the wall time on 8 cores is set by the loop bench
+(about 60 CPU minutes, single-threaded), with the three dco runs (31 to 41 minutes) and the rest
+beside it, so about 70 minutes are expected.
 
 The project needs the command `signoff`, which is installed on the machine and is the project's
 sign-off. It runs every bench of `signoff/sentry.toml` at the typical, slow and fast corners and

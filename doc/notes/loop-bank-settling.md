@@ -15,9 +15,19 @@ node. Those nodes are held by resistors of about 100 kohm, so they settle with t
 tens of nanoseconds and pull the frequency while they do. The logic acted during that time, so
 the short phase run no longer predicted the divided clock's phase either.
 
+The phase run of the second loop bench, with the logic in reset, shows the drift alone. Over
+successive divided periods the ring fell from 6,700 ppm above 3.1 GHz at 30 ns to 370 ppm below
+it at 120 ns, by 320 ppm a period at the end, which is a time constant of about 55 ns. A switched
+bit's drain recharges through the same resistor after a band hop in a real acquisition, so
+this is a fault of the bank as well as of the testbench.
+
 ## Fix
 
 The logic stays in reset, holding the preset codes, until the first comparison at 120 ns, when
 the bank has settled. A phase run in reset then predicts the first divided edge, the reference is
 placed 80 ps ahead of it, and the reset is released 1.5 reference periods earlier, so the
 synchroniser lets the logic act from the first comparison.
+
+The bank's recharge itself is not mended yet. Bias resistors near 10 kohm would settle the off
+drains and the fine DAC's node ten times faster, at a small cost in the off-state Q, and stand
+on the pending list.
