@@ -1,8 +1,8 @@
 .subckt bbpd vdd vddl vss refp refn divp divn decision decision_n nbias
 
 * clock followers
-xqcp vdd divp ckp vss npn13G2 Nx=1
-xqcn vdd divn ckn vss npn13G2 Nx=1
+xqcp vdd divp ckp vss npn13G2 Nx=1 selft=0 dtemp=1
+xqcn vdd divn ckn vss npn13G2 Nx=1 selft=0 dtemp=1
 xmcp ckp nbias vss vss sg13_hv_nmos w=10u l=1u ng=1 $ 1 unit
 xmcn ckn nbias vss vss sg13_hv_nmos w=10u l=1u ng=1
 
@@ -23,24 +23,24 @@ xcw3 nbias vss cparasitic c=5f
 * Four units into 750 ohm keep the master's time constant near 11 ps. The sampler's
 * offset follows this time constant, and the loop settles about the offset.
 .subckt bbpd_master vdd vss dp dn clk clkb qp qn nbias
-xqd1 qn dp data vss npn13G2 Nx=1
-xqd2 qp dn data vss npn13G2 Nx=1
-xqh1 qn qp hold vss npn13G2 Nx=1
-xqh2 qp qn hold vss npn13G2 Nx=1
-xqk1 data clk tail vss npn13G2 Nx=1
-xqk2 hold clkb tail vss npn13G2 Nx=1
+xqd1 qn dp data vss npn13G2 Nx=1 selft=0 dtemp=0.5
+xqd2 qp dn data vss npn13G2 Nx=1 selft=0 dtemp=0.5
+xqh1 qn qp hold vss npn13G2 Nx=1 selft=0 dtemp=1
+xqh2 qp qn hold vss npn13G2 Nx=1 selft=0 dtemp=1
+xqk1 data clk tail vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xqk2 hold clkb tail vss npn13G2 Nx=1 selft=0 dtemp=1.5
 xmt tail nbias vss vss sg13_hv_nmos w=40u l=1u ng=4 $ 4 units
 xr1 vdd qp vss rppd w=2u l=5.6u b=0 $ 750 ohm, 300 mv
 xr2 vdd qn vss rppd w=2u l=5.6u b=0
 .ends bbpd_master
 
 .subckt bbpd_slave vdd vss dp dn clk clkb qp qn nbias
-xqd1 qn dp data vss npn13G2 Nx=1
-xqd2 qp dn data vss npn13G2 Nx=1
-xqh1 qn qp hold vss npn13G2 Nx=1
-xqh2 qp qn hold vss npn13G2 Nx=1
-xqk1 data clk tail vss npn13G2 Nx=1
-xqk2 hold clkb tail vss npn13G2 Nx=1
+xqd1 qn dp data vss npn13G2 Nx=1 selft=0 dtemp=0
+xqd2 qp dn data vss npn13G2 Nx=1 selft=0 dtemp=0
+xqh1 qn qp hold vss npn13G2 Nx=1 selft=0 dtemp=0
+xqh2 qp qn hold vss npn13G2 Nx=1 selft=0 dtemp=0
+xqk1 data clk tail vss npn13G2 Nx=1 selft=0 dtemp=0.5
+xqk2 hold clkb tail vss npn13G2 Nx=1 selft=0 dtemp=0.5
 xmt tail nbias vss vss sg13_hv_nmos w=10u l=1u ng=1 $ 1 unit, it has a whole half period to settle
 xr1 vdd qp vss rppd w=0.5u l=5.8u b=0 $ 3 kohm, 300 mv
 xr2 vdd qn vss rppd w=0.5u l=5.8u b=0
@@ -49,16 +49,16 @@ xr2 vdd qn vss rppd w=0.5u l=5.8u b=0
 .subckt bbpd_conv vdd vddl vss inp inn decision decision_n nbias
 
 * level shift
-xqfp vdd inp efp vss npn13G2 Nx=1
-xqfn vdd inn efn vss npn13G2 Nx=1
+xqfp vdd inp efp vss npn13G2 Nx=1 selft=0 dtemp=0.5
+xqfn vdd inn efn vss npn13G2 Nx=1 selft=0 dtemp=0.5
 xrfp efp bp vss rppd w=0.5u l=5.8u b=0 $ 3 kohm, 0.15 v more shift keeps the pair out of saturation
 xrfn efn bn vss rppd w=0.5u l=5.8u b=0
 xmfp bp nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 $ half unit
 xmfn bn nbias vss vss sg13_hv_nmos w=5u l=1u ng=1
 
 * pair into pmos diodes
-xq1 c1 bp tail vss npn13G2 Nx=1
-xq2 c2 bn tail vss npn13G2 Nx=1
+xq1 c1 bp tail vss npn13G2 Nx=1 selft=0 dtemp=0.5
+xq2 c2 bn tail vss npn13G2 Nx=1 selft=0 dtemp=0.5
 xmt tail nbias vss vss sg13_hv_nmos w=10u l=1u ng=1 $ 1 unit
 xmp1 c1 c1 vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 $ wide for a low vsg
 xmp2 c2 c2 vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2

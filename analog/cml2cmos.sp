@@ -1,16 +1,16 @@
 .subckt cml2cmos vdd vddl vss inp inn out nbias
 
 * level shift
-xqfp vdd inp efp vss npn13G2 Nx=1
-xqfn vdd inn efn vss npn13G2 Nx=1
+xqfp vdd inp efp vss npn13G2 Nx=1 selft=0 dtemp=0.5
+xqfn vdd inn efn vss npn13G2 Nx=1 selft=0 dtemp=0.5
 xrfp efp bp vss rppd w=0.5u l=5.8u b=0 $ 3 kohm, 0.15 v more shift keeps the pair out of saturation
 xrfn efn bn vss rppd w=0.5u l=5.8u b=0
 xmfp bp nbias vss vss sg13_hv_nmos w=5u l=1u ng=1 $ half unit
 xmfn bn nbias vss vss sg13_hv_nmos w=5u l=1u ng=1
 
 * pair into pmos diodes
-xq1 c1 bp tail vss npn13G2 Nx=1
-xq2 c2 bn tail vss npn13G2 Nx=1
+xq1 c1 bp tail vss npn13G2 Nx=1 selft=0 dtemp=0.5
+xq2 c2 bn tail vss npn13G2 Nx=1 selft=0 dtemp=0.5
 xmt tail nbias vss vss sg13_hv_nmos w=10u l=1u ng=1 $ 1 unit
 xmp1 c1 c1 vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 $ wide for a low vsg
 xmp2 c2 c2 vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2

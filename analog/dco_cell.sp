@@ -1,8 +1,8 @@
 .subckt dco_cell vdd vss inp inn outp outn nbias
 
 * switching pair
-xq1 outn inp tail vss npn13G2 Nx=1 $ one emitter keeps the base load on the previous node small
-xq2 outp inn tail vss npn13G2 Nx=1
+xq1 outn inp tail vss npn13G2 Nx=1 selft=0 dtemp=6 $ one emitter keeps the base load on the previous node small
+xq2 outp inn tail vss npn13G2 Nx=1 selft=0 dtemp=6
 
 * loads
 xr1 vdd outn vss rppd w=4u l=5.9u b=0 $ 400 ohm, the ring settles near 270 mV

@@ -38,8 +38,8 @@ xcw14 rst2 vss cparasitic c=3f
 xcw15 rst3 vss cparasitic c=3f
 
 * retiming clock followers
-xqfp vdd ckp rckh vss npn13G2 Nx=1
-xqfn vdd ckn rckl vss npn13G2 Nx=1
+xqfp vdd ckp rckh vss npn13G2 Nx=1 selft=0 dtemp=1
+xqfn vdd ckn rckl vss npn13G2 Nx=1 selft=0 dtemp=1
 xmfp rckh nbias vss vss sg13_hv_nmos w=10u l=1u ng=1 $ two clock bases only
 xmfn rckl nbias vss vss sg13_hv_nmos w=10u l=1u ng=1
 xcw16 ckp vss cparasitic c=3f
@@ -48,23 +48,23 @@ xcw17 ckn vss cparasitic c=3f
 * retiming master, open while ck is low, samples the second cell's modout
 xrt1 vdd r vss rppd w=3u l=12u b=0 $ 300 mv at 0.3 ma
 xrt2 vdd rb vss rppd w=3u l=12u b=0
-xqt1 rb mod2p etr vss npn13G2 Nx=1
-xqt2 r mod2n etr vss npn13G2 Nx=1
-xqt3 rb r eth vss npn13G2 Nx=1
-xqt4 r rb eth vss npn13G2 Nx=1
-xqt5 etr rckl ett vss npn13G2 Nx=1
-xqt6 eth rckh ett vss npn13G2 Nx=1
+xqt1 rb mod2p etr vss npn13G2 Nx=1 selft=0 dtemp=0.5
+xqt2 r mod2n etr vss npn13G2 Nx=1 selft=0 dtemp=0.5
+xqt3 rb r eth vss npn13G2 Nx=1 selft=0 dtemp=0.5
+xqt4 r rb eth vss npn13G2 Nx=1 selft=0 dtemp=0.5
+xqt5 etr rckl ett vss npn13G2 Nx=1 selft=0 dtemp=1
+xqt6 eth rckh ett vss npn13G2 Nx=1 selft=0 dtemp=1
 xmt ett nbias vss vss sg13_hv_nmos w=30u l=1u ng=3 $ 0.3 ma
 
 * retiming slave, open while ck is high, drives the detector
 xro1 vdd divp vss rppd w=4u l=12u b=0 $ 300 mv at 0.4 ma
 xro2 vdd divn vss rppd w=4u l=12u b=0
-xqo1 divn r eor vss npn13G2 Nx=1
-xqo2 divp rb eor vss npn13G2 Nx=1
-xqo3 divn divp eoh vss npn13G2 Nx=1
-xqo4 divp divn eoh vss npn13G2 Nx=1
-xqo5 eor rckh eot vss npn13G2 Nx=1
-xqo6 eoh rckl eot vss npn13G2 Nx=1
+xqo1 divn r eor vss npn13G2 Nx=1 selft=0 dtemp=1
+xqo2 divp rb eor vss npn13G2 Nx=1 selft=0 dtemp=1
+xqo3 divn divp eoh vss npn13G2 Nx=1 selft=0 dtemp=1
+xqo4 divp divn eoh vss npn13G2 Nx=1 selft=0 dtemp=1
+xqo5 eor rckh eot vss npn13G2 Nx=1 selft=0 dtemp=1.5
+xqo6 eoh rckl eot vss npn13G2 Nx=1 selft=0 dtemp=1.5
 xmo eot nbias vss vss sg13_hv_nmos w=40u l=1u ng=4 $ 0.4 ma for the wire to the detector
 xcw18 divp vss cparasitic c=3f
 xcw19 divn vss cparasitic c=3f

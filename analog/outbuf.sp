@@ -1,14 +1,14 @@
 .subckt outbuf vdd vss inp inn outp outn nbias
 
 * followers
-xqfp vdd inp bp vss npn13G2 Nx=1
-xqfn vdd inn bn vss npn13G2 Nx=1
+xqfp vdd inp bp vss npn13G2 Nx=1 selft=0 dtemp=3.5
+xqfn vdd inn bn vss npn13G2 Nx=1 selft=0 dtemp=3.5
 xmfp bp nbias vss vss sg13_hv_nmos w=30u l=1u ng=3 $ 3 units drive the pair at 3.1 ghz
 xmfn bn nbias vss vss sg13_hv_nmos w=30u l=1u ng=3
 
 * output pair
-xq1 outn bp tail vss npn13G2 Nx=2 $ 1.9 mA is near peak ft of two emitters
-xq2 outp bn tail vss npn13G2 Nx=2
+xq1 outn bp tail vss npn13G2 Nx=2 selft=0 dtemp=9.5 $ 1.9 mA is near peak ft of two emitters
+xq2 outp bn tail vss npn13G2 Nx=2 selft=0 dtemp=9.5
 xmt tail nbias vss vss sg13_hv_nmos w=190u l=1u ng=19 $ 19 units
 xr1 vdd outn vss rppd w=4u l=3u b=0 $ 200 ohm, 380 mv single-ended
 xr2 vdd outp vss rppd w=4u l=3u b=0

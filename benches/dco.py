@@ -12,6 +12,7 @@ from sentry import bands, spice, waves  # noqa: E402
 
 DCO = os.path.join(ROOT, "analog", "dco.sp")
 BANK = os.path.join(ROOT, "analog", "dco_bank.sp")
+DRIVERS = os.path.join(ROOT, "analog", "dco_drivers.sp")
 
 BAND_BITS = [f"band{k}" for k in range(6)]
 FINE_BITS = [f"fine{k}" for k in range(8)]
@@ -63,21 +64,26 @@ def read_subckts(path):
 
 
 def lv_devices(top_map):
-    """Each sg13_lv device of every bank as (kind, d, g, s, b) with bench-level node names."""
+    """Each sg13_lv device of the banks and their drivers as (kind, d, g, s, b) with bench-level node names."""
     dco = read_subckts(DCO)["dco"]
-    bank = read_subckts(BANK)["dco_bank"]
+    files = {"dco_bank": BANK, "dco_drivers": DRIVERS}
+    blocks = {}
     devices = []
     for words in dco["lines"]:
-        if words[-1] != "dco_bank":
+        kind = words[-1]
+        if kind not in files:
             continue
+        if kind not in blocks:
+            blocks[kind] = read_subckts(files[kind])[kind]
+        block = blocks[kind]
         instance = words[0]
         nets = words[1:-1]
-        if len(nets) != len(bank["ports"]):
-            raise spice.SimulationError(f"{instance} has {len(nets)} nets for {len(bank['ports'])} bank ports")
+        if len(nets) != len(block["ports"]):
+            raise spice.SimulationError(f"{instance} has {len(nets)} nets for {len(block['ports'])} {kind} ports")
         port_map = {}
-        for port, net in zip(bank["ports"], nets):
+        for port, net in zip(block["ports"], nets):
             port_map[port] = top_map.get(net, f"xdco.{net}")
-        for line in bank["lines"]:
+        for line in block["lines"]:
             if len(line) < 6 or not line[5].startswith("sg13_lv_"):
                 continue
             terminals = [port_map.get(net, f"xdco.{instance}.{net}") for net in line[1:5]]

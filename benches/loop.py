@@ -13,75 +13,57 @@ REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
 CYCLES = 60
 SETTLED = 20
-START_ERROR = 80e-12
-FIRST_COMPARISON = 120e-9
-OSC_RAMP = 0.5e-9
+START_ERROR = 62e-12
 STEP = 1 / (RATIO * REFERENCE_HZ) / 50
+
+# The first divided period after the ring starts is already whole, so the second divided
+# edge is the first comparison.
+FIRST_AFTER = 8e-9
+PHASE_STOP = 13e-9
+RELEASE = 0.5e-9
+
+DECK = "benches/loop/pll_loop.sp"
 
 # presets and the last acquisition gear are the reset values of this build (rtl/cosim.mk)
 LIBRARY = "build/cosim/loop_{corner}/pll_cosim.so"
-
-CODES = ([f"p{bit}" for bit in range(3, -1, -1)] + ["prop_seg1", "prop_seg0"]
-         + [f"band{bit}" for bit in range(5, -1, -1)] + [f"fine{bit}" for bit in range(7, -1, -1)])
-UNUSED_OUTPUTS = ["lock", "alarm_freq", "alarm_ref", "bias_en"] + [f"rdata{bit}" for bit in range(7, -1, -1)]
 
 SAVED = ["v(xpll.refp)", "v(xpll.refn)", "v(xpll.divp)", "v(xpll.divn)", "v(clk_outp)", "v(clk_outn)",
          "i(vvdd)", "i(vvddosc)", "i(vvddl)", "v(decision)"]
 
 
-def logic(library, reset_release):
-    # the divided clock serves the band search and the monitor, which this build lacks; its
-    # bridge events stopped the run with a collapsed time step
-    inputs = ["d_ref", "d_zero", "d_decision", "d_rst_n"] + ["d_zero"] * 13
-    outputs = UNUSED_OUTPUTS[:4] + CODES + UNUSED_OUTPUTS[4:]
+def masks(parameters):
+    """Reset value of each ratio and code pin, from the cosim build's parameter line."""
+    values = {}
+    for word in parameters.split():
+        name, _, value = word.partition("=")
+        if not value:
+            raise spice.SimulationError(f"cosim parameter {word!r} has no value")
+        values[name] = int(value, 0)
+    if values.get("CODES_FROM_RESET") != 1:
+        raise spice.SimulationError("the cosim build does not send its codes from their reset values")
+    fields = [("p", 4, "RESET_RATIO"), ("band", 6, "RESET_PRESET_BAND"), ("fine", 8, "RESET_PRESET_FINE")]
+    found = {}
+    for pin, width, name in fields:
+        if name not in values:
+            raise spice.SimulationError(f"the cosim build does not set {name}")
+        for bit in range(width):
+            found[f"mask_{pin}{bit}"] = values[name] >> bit & 1
+    return found
+
+
+def body(reference_delay, release, stop, saved, pin_masks):
     return f"""
-* co-simulated logic; the bridges stand for kit standard cells at 1.2 v
-.model to_logic adc_bridge in_low={{vddl/2}} in_high={{vddl/2}} rise_delay=20p fall_delay=20p
-.model from_logic dac_bridge out_low=0 out_high={{vddl}} t_rise=80p t_fall=80p
-.model logic d_cosim simulation="{library}" delay=100p
-vzero zero 0 0
-vrst rst_n 0 pwl(0 0 {reset_release:.6e} 0 {reset_release + 50e-12:.6e} {{vddl}})
-abridge_in [ref_in decision rst_n zero] [d_ref d_decision d_rst_n d_zero] to_logic
-alogic [{" ".join(inputs)}] [{" ".join("d_" + name for name in outputs)}] logic
-abridge_out [{" ".join("d_" + name for name in CODES)}] [{" ".join(CODES)}] from_logic
-"""
-
-
-def deck(library, reference_delay, reset_release, stop, saved):
-    root = os.getcwd()
-    pins = " ".join([f"band{bit}" for bit in range(6)] + [f"fine{bit}" for bit in range(8)]
-                    + ["prop_seg0", "prop_seg1"] + [f"p{bit}" for bit in range(4)])
-    return f"""
-.include "{root}/analog/pll.sp"
-
-vvdd vdd 0 {{vdd}}
-vvddl vddl 0 {{vddl}}
-
-* The ring and divider rail rises after the operating point, which stalls with the divider's
-* latches powered, and a kick then starts the ring.
-vvddosc vdd_osc 0 pwl(0 0 {OSC_RAMP:.3e} {{vdd}})
-ikickp xpll.xdco.ring1p 0 pulse(0 0.4m {OSC_RAMP:.3e} 10p 10p 40p 1)
-ikickn 0 xpll.xdco.ring1n pulse(0 0.4m {OSC_RAMP:.3e} 10p 10p 40p 1)
-
-* reference: 1.2 v cmos source with 150 ps edges through 50 ohm
-vrefsrc refsrc 0 pulse(0 {{vddl}} {reference_delay:.6e} 150p 150p 4.85n 10n)
-rref refsrc ref_in 50
-
-* bias enabled before the run, as after the start-up sequence
-xpll vdd vdd_osc vddl 0 ref_in vddl {pins} decision div_clk clk_outp clk_outn pll
-
-* 50 fF each side
-xcload1 clk_outp 0 cap_cmim w=5.72u l=5.72u
-xcload2 clk_outn 0 cap_cmim w=5.72u l=5.72u
-{logic(library, reset_release)}
-* XSPICE cuts trtol to 1, which costs time and gained no accuracy here
-.option xtrtol=7
+.param {" ".join(f"{name}={value}" for name, value in sorted(pin_masks.items()))}
+.param ref_delay={reference_delay:.6e} release={release:.6e}
+.include {DECK}
+.option klu
 
 .control
 set wr_singlescale
 set wr_vecnames
 save {" ".join(saved)}
 tran 1p {stop:.6e} 0 {STEP:.3e}
+rusage all
 wrdata waves.txt {" ".join(saved)}
 .endc
 """
@@ -89,6 +71,23 @@ wrdata waves.txt {" ".join(saved)}
 
 def edges(data, positive, negative):
     return waves.differential_edges(data["time"], data[positive], data[negative], "rise")
+
+
+def placement(divided, reference, reference_delay):
+    """Source delay that puts the reference START_ERROR ahead of the first compared divided edge.
+
+    Both edge lists are taken at the detector's inputs in a run whose source had reference_delay.
+    """
+    divided = np.asarray(divided)
+    first = divided[divided > FIRST_AFTER]
+    if len(first) == 0:
+        raise waves.MeasureError(f"no divided edge after {FIRST_AFTER * 1e9:g} ns")
+    reference = np.asarray(reference)
+    if len(reference) == 0:
+        raise waves.MeasureError("no reference edge at the detector")
+    lag = float(np.median((reference - reference_delay) % PERIOD))
+    delay = (first[0] - START_ERROR - lag) % PERIOD
+    return delay, first[0], lag
 
 
 def figures(divided, reference, output, first):
@@ -110,35 +109,41 @@ def figures(divided, reference, output, first):
     return found, divided, error, window
 
 
+def link_library(folder, corner):
+    library = os.path.abspath(LIBRARY.format(corner=corner))
+    if not os.path.isfile(library):
+        raise spice.SimulationError(f"{library} is missing; run make cosim")
+    target = os.path.join(folder, "pll_cosim.so")
+    if os.path.lexists(target):
+        os.remove(target)
+    os.symlink(library, target)
+    with open(os.path.join(os.path.dirname(library), "params")) as stream:
+        return masks(stream.read())
+
+
 def main():
     corner = spice.corner()
     folder = os.environ["SIGNOFF_DIR"]
-    library = os.path.abspath(LIBRARY.format(corner=corner["name"]))
-    if not os.path.isfile(library):
-        raise spice.SimulationError(f"{library} is missing; run make cosim")
+    pin_masks = link_library(folder, corner["name"])
 
-    # The logic holds the preset codes in reset, so a run in reset finds the divided clock's
-    # phase. It keeps the main run's step: at twice the step the oscillator's rail ramp stopped
-    # the run with a collapsed time step.
-    spice.run("loop_phase", deck(library, 0.0, 2 * FIRST_COMPARISON, FIRST_COMPARISON + PERIOD, SAVED[:4]))
+    # The logic holds the preset codes in reset, so a short run finds the divided clock's
+    # phase and the reference buffer's delay, both at the detector's inputs.
+    spice.run("loop_phase", body(0.0, 2 * PHASE_STOP, PHASE_STOP, SAVED[:4], pin_masks))
     data = waves.read(os.path.join(folder, "waves.txt"))
-    divided = edges(data, "v(xpll.divp)", "v(xpll.divn)")
-    first = divided[divided > FIRST_COMPARISON]
-    if len(first) == 0:
-        raise waves.MeasureError("no divided edge in the phase run")
+    phase_divided = edges(data, "v(xpll.divp)", "v(xpll.divn)")
+    delay, first, lag = placement(phase_divided, edges(data, "v(xpll.refp)", "v(xpll.refn)"), 0.0)
+    preset_hz = RATIO / np.diff(phase_divided[-2:])[0] if len(phase_divided) >= 2 else float("nan")
 
-    # Reference edge early, so the divided clock starts late by START_ERROR. The synchroniser
-    # lets the logic out of reset two reference edges after its release, at the first comparison.
-    delay = (first[0] - START_ERROR) % PERIOD
-    release = first[0] - 1.5 * PERIOD
-    stop = first[0] + (CYCLES - 0.5) * PERIOD
-    spice.run("loop", deck(library, delay, release, stop, SAVED))
+    # The synchroniser lets the logic out of reset at the second reference edge after the
+    # release, which is the first comparison.
+    stop = first + (CYCLES - 0.5) * PERIOD
+    spice.run("loop", body(delay, min(RELEASE, delay / 2), stop, SAVED, pin_masks))
     data = waves.read(os.path.join(folder, "waves.txt"))
 
     divided = edges(data, "v(xpll.divp)", "v(xpll.divn)")
     reference = edges(data, "v(xpll.refp)", "v(xpll.refn)")
     output = edges(data, "v(clk_outp)", "v(clk_outn)")
-    found, compared, error, window = figures(divided, reference, output, first[0])
+    found, compared, error, window = figures(divided, reference, output, first)
 
     with open(os.path.join(folder, "phase.csv"), "w", newline="") as stream:
         writer = csv.writer(stream)
@@ -151,6 +156,9 @@ def main():
 
     for name, value in found.items():
         spice.figure(name, value)
+    spice.figure("start_offset_ps", abs(abs(error[0]) - START_ERROR) * 1e12)
+    spice.figure("reference_lag_ps", lag * 1e12)
+    spice.figure("preset_error_ppm", (preset_hz / (RATIO * REFERENCE_HZ) - 1) * 1e6)
     spice.figure("power_mw", power * 1e3)
     spice.figure("cpu_minutes", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
 

@@ -102,7 +102,7 @@ def ring_deck(runs, stop):
         "* next stages: followers of the output buffer and the first divider cell",
     ]
     for index, net in enumerate(["clkp", "clkn", "divp", "divn"]):
-        lines.append(f"xqload{index} vdd {net} follower{index} 0 npn13G2 Nx=1")
+        lines.append(f"xqload{index} vdd {net} follower{index} 0 npn13G2 Nx=1 selft=0 dtemp=2.5")
         lines.append(f"xmload{index} follower{index} nbias 0 0 sg13_hv_nmos w=20u l=1u ng=2")
         lines.append(f"xcload{index} {net} 0 cparasitic c=10f")
     lines += [
@@ -297,8 +297,8 @@ def divider_deck(bias):
         "xdiv vdd vddl 0 ckp ckn p0 p1 p2 p3 divp divn nb_div divider",
         "",
         "* the detector's clock followers and the wire to it",
-        "xqlp vdd divp followp 0 npn13G2 Nx=1",
-        "xqln vdd divn follown 0 npn13G2 Nx=1",
+        "xqlp vdd divp followp 0 npn13G2 Nx=1 selft=0 dtemp=1",
+        "xqln vdd divn follown 0 npn13G2 Nx=1 selft=0 dtemp=1",
         "xmlp followp nb_pd 0 0 sg13_hv_nmos w=20u l=1u ng=2",
         "xmln follown nb_pd 0 0 sg13_hv_nmos w=20u l=1u ng=2",
         "xw3 divp 0 cparasitic c=12f",

@@ -5,7 +5,8 @@ module pll_cosim #(
     parameter int RESET_PRESET_FINE = 128,
     parameter int RESET_GAIN = 'h09,
     parameter int BIAS_WAIT = 100,
-    parameter int GEAR_CYCLES = 128
+    parameter int GEAR_CYCLES = 128,
+    parameter bit CODES_FROM_RESET = 1'b0
 ) (
     input  logic [16:0] in,
     output logic [31:0] out
@@ -22,7 +23,17 @@ module pll_cosim #(
     logic [7:0] fine;
     logic [1:0] prop_seg;
     logic [3:0] p;
-    assign out = {lock, alarm_freq, alarm_ref, bias_en, p, prop_seg, band, fine, reg_rdata};
+
+    // d_cosim holds every output at zero through the operating point. With CODES_FROM_RESET
+    // the ratio and codes leave as their difference from the reset values, which the bench's
+    // bridges undo, so the circuit's operating point already sees the reset codes.
+    logic [3:0] p_out;
+    logic [5:0] band_out;
+    logic [7:0] fine_out;
+    assign p_out = CODES_FROM_RESET ? p ^ 4'(RESET_RATIO) : p;
+    assign band_out = CODES_FROM_RESET ? band ^ 6'(RESET_PRESET_BAND) : band;
+    assign fine_out = CODES_FROM_RESET ? fine ^ 8'(RESET_PRESET_FINE) : fine;
+    assign out = {lock, alarm_freq, alarm_ref, bias_en, p_out, prop_seg, band_out, fine_out, reg_rdata};
 
     pll_ctrl #(
         .RESET_CTRL(RESET_CTRL),

@@ -82,6 +82,13 @@ xm_tail ring1p nbias vss vss sg13_hv_nmos w=10u l=1u ng=1
 .ends
 """
 
+DRIVERS_NETLIST = """\
+.subckt dco_drivers vddl vss band0 on0
+xmdn0 on0 band0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmdp0 on0 band0 vddl vddl sg13_lv_pmos w=1.2u l=0.13u ng=1
+.ends
+"""
+
 BANK_NETLIST = """\
 .subckt bank_other a b
 xm1 a b a a sg13_lv_nmos w=1u l=0.13u
@@ -107,6 +114,8 @@ def netlists(tmp_path, monkeypatch):
         (tmp_path / "dco_bank.sp").write_text(bank_text)
         monkeypatch.setattr(dco, "DCO", str(tmp_path / "dco.sp"))
         monkeypatch.setattr(dco, "BANK", str(tmp_path / "dco_bank.sp"))
+        (tmp_path / "dco_drivers.sp").write_text(DRIVERS_NETLIST)
+        monkeypatch.setattr(dco, "DRIVERS", str(tmp_path / "dco_drivers.sp"))
     return install
 
 
@@ -146,15 +155,33 @@ def test_lv_devices_short_instance_raises(netlists):
         dco.lv_devices(TOP_MAP)
 
 
+def test_lv_devices_include_shared_drivers(netlists):
+    netlists(dco_text=DCO_NETLIST.replace("xm_tail", "xdrv vddl vss band0 bank_on dco_drivers\nxm_tail"))
+    devices = dco.lv_devices(TOP_MAP)
+    assert ("sg13_lv_nmos", "xdco.bank_on", "band0", "0", "0") in devices
+    assert ("sg13_lv_pmos", "xdco.bank_on", "band0", "vddl", "vddl") in devices
+    assert len(devices) == 6
+
+
+def test_lv_devices_short_driver_instance_raises(netlists):
+    netlists(dco_text=DCO_NETLIST.replace("xm_tail", "xdrv vddl vss band0 dco_drivers\nxm_tail"))
+    with pytest.raises(spice.SimulationError):
+        dco.lv_devices(TOP_MAP)
+
+
 def test_lv_devices_of_the_design():
     top_map = {"vddl": "vddl", "vss": "0", "nbias": "nbias"}
     top_map.update({port: port for port in dco.CODE_PORTS})
     devices = dco.lv_devices(top_map)
     bank = dco.read_subckts(dco.BANK)["dco_bank"]
     per_bank = sum(1 for line in bank["lines"] if len(line) >= 6 and line[5].startswith("sg13_lv_"))
-    instances = [w for w in dco.read_subckts(dco.DCO)["dco"]["lines"] if w[-1] == "dco_bank"]
-    assert per_bank > 0 and len(instances) > 0
-    assert len(devices) == per_bank * len(instances)
+    drivers = dco.read_subckts(dco.DRIVERS)["dco_drivers"]
+    shared = sum(1 for line in drivers["lines"] if len(line) >= 6 and line[5].startswith("sg13_lv_"))
+    lines = dco.read_subckts(dco.DCO)["dco"]["lines"]
+    instances = [w for w in lines if w[-1] == "dco_bank"]
+    assert per_bank > 0 and len(instances) == 6 and shared > 0
+    assert sum(1 for w in lines if w[-1] == "dco_drivers") == 1
+    assert len(devices) == per_bank * len(instances) + shared
     known = {"0", "vddl", "nbias"} | set(dco.CODE_PORTS)
     for _, *terminals in devices:
         assert all(net in known or net.startswith("xdco.") for net in terminals)

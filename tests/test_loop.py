@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import loop
+from sentry import spice
 from sentry.waves import MeasureError
 
 PERIOD = loop.PERIOD
@@ -70,3 +71,54 @@ def test_too_few_divided_edges_fail():
 def test_no_output_edges_fail():
     with pytest.raises(MeasureError):
         loop.figures(divided_edges(settled(80e-12, {})), reference_edges(), np.array([]), 20e-9)
+
+
+def test_placement_puts_reference_ahead_at_the_detector():
+    # divided edges at 1.8 ns and 11.8 ns; reference at the detector 563 ps after each source edge
+    divided = np.array([1.8e-9, 11.8e-9])
+    reference = np.array([0.563e-9, 10.563e-9])
+    delay, first, lag = loop.placement(divided, reference, 0.0)
+    assert first == pytest.approx(11.8e-9)
+    assert lag == pytest.approx(563e-12, abs=1e-15)
+    assert delay + lag + loop.PERIOD == pytest.approx(first - loop.START_ERROR, abs=1e-15)
+
+
+def test_placement_counts_the_source_delay_of_the_run():
+    divided = np.array([1.8e-9, 11.8e-9])
+    shifted = loop.placement(divided, np.array([2.563e-9, 12.563e-9]), 2e-9)
+    plain = loop.placement(divided, np.array([0.563e-9, 10.563e-9]), 0.0)
+    assert shifted[0] == pytest.approx(plain[0], abs=1e-15)
+    assert shifted[2] == pytest.approx(plain[2], abs=1e-15)
+
+
+def test_placement_divided_edge_late_not_early():
+    # a swapped sign would put the reference after the divided edge
+    divided = np.array([1.8e-9, 11.8e-9])
+    delay, first, lag = loop.placement(divided, np.array([0.5e-9, 10.5e-9]), 0.0)
+    reference_at_detector = delay + lag + loop.PERIOD
+    assert first - reference_at_detector == pytest.approx(loop.START_ERROR, abs=1e-15)
+    assert first > reference_at_detector
+
+
+def test_placement_needs_edges():
+    with pytest.raises(MeasureError):
+        loop.placement(np.array([1.8e-9]), np.array([0.5e-9]), 0.0)
+    with pytest.raises(MeasureError):
+        loop.placement(np.array([1.8e-9, 11.8e-9]), np.array([]), 0.0)
+
+
+def test_masks_follow_the_reset_values():
+    found = loop.masks("RESET_CTRL=53 RESET_RATIO=15 RESET_PRESET_BAND=10 RESET_PRESET_FINE=65 CODES_FROM_RESET=1")
+    assert [found[f"mask_band{bit}"] for bit in range(6)] == [0, 1, 0, 1, 0, 0]
+    assert [found[f"mask_fine{bit}"] for bit in range(8)] == [1, 0, 0, 0, 0, 0, 1, 0]
+    assert [found[f"mask_p{bit}"] for bit in range(4)] == [1, 1, 1, 1]
+    assert len(found) == 18
+
+
+def test_masks_need_the_offset_build():
+    with pytest.raises(spice.SimulationError):
+        loop.masks("RESET_RATIO=15 RESET_PRESET_BAND=10 RESET_PRESET_FINE=65")
+    with pytest.raises(spice.SimulationError):
+        loop.masks("RESET_RATIO=15 RESET_PRESET_BAND=10 CODES_FROM_RESET=1")
+    with pytest.raises(spice.SimulationError):
+        loop.masks("RESET_RATIO=15 RESET_PRESET_BAND CODES_FROM_RESET=1")

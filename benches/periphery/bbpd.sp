@@ -27,8 +27,8 @@ vdp sdp 0 pulse({vdd-0.4} {vdd} {2n+tdel} 40p 40p {5n-40p} {tdiv})
 vdn sdn 0 pulse({vdd} {vdd-0.4} {2n+tdel} 40p 40p {5n-40p} {tdiv})
 rdp sdp gdp 50
 rdn sdn gdn 50
-xqdp divn gdp dtail 0 npn13G2 Nx=1
-xqdn divp gdn dtail 0 npn13G2 Nx=1
+xqdp divn gdp dtail 0 npn13G2 Nx=1 selft=0 dtemp=1
+xqdn divp gdn dtail 0 npn13G2 Nx=1 selft=0 dtemp=1
 xrdp vdd divp 0 rppd w=1u l=5.8u b=0
 xrdn vdd divn 0 rppd w=1u l=5.8u b=0
 xmdt dtail nb_div 0 0 sg13_hv_nmos w=20u l=1u ng=2

@@ -27,8 +27,8 @@ rsp sp gp 50
 rsn sn gn 50
 
 * cml stage standing in for the divider output
-xqdp divn gp dtail 0 npn13G2 Nx=1
-xqdn divp gn dtail 0 npn13G2 Nx=1
+xqdp divn gp dtail 0 npn13G2 Nx=1 selft=0 dtemp=1
+xqdn divp gn dtail 0 npn13G2 Nx=1 selft=0 dtemp=1
 xrdp vdd divp 0 rppd w=1u l=5.8u b=0
 xrdn vdd divn 0 rppd w=1u l=5.8u b=0
 xmdt dtail nb_div 0 0 sg13_hv_nmos w=20u l=1u ng=2

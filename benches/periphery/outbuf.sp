@@ -24,8 +24,8 @@ rrp rp gp 50
 rrn rn gn 50
 
 * output tap of the ring, as in the oscillator
-xqtp clkn gp ttail 0 npn13G2 Nx=1
-xqtn clkp gn ttail 0 npn13G2 Nx=1
+xqtp clkn gp ttail 0 npn13G2 Nx=1 selft=0 dtemp=2
+xqtn clkp gn ttail 0 npn13G2 Nx=1 selft=0 dtemp=2
 xrtp vdd clkn 0 rppd w=2u l=5.6u b=0
 xrtn vdd clkp 0 rppd w=2u l=5.6u b=0
 xmtt ttail nb_dco 0 0 sg13_hv_nmos w=40u l=1u ng=4

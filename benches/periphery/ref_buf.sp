@@ -24,8 +24,8 @@ xcpad ref_in 0 cparasitic c=20f
 xdut vdd_dut vddl_dut 0 ref_in refp refn nb_pd ref_buf
 
 * sampler input standing in for the detector
-xqlp ln refp ltail 0 npn13G2 Nx=1
-xqln lp refn ltail 0 npn13G2 Nx=1
+xqlp ln refp ltail 0 npn13G2 Nx=1 selft=0 dtemp=0.5
+xqln lp refn ltail 0 npn13G2 Nx=1 selft=0 dtemp=0.5
 xrlp vdd lp 0 rppd w=1u l=5.8u b=0
 xrln vdd ln 0 rppd w=1u l=5.8u b=0
 xmlt ltail nb_pd 0 0 sg13_hv_nmos w=20u l=1u ng=2

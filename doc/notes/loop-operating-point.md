@@ -2,22 +2,42 @@
 
 ## Seen
 
-The loop testbench's operating point failed with every block powered from one 2.5 V rail. Gmin
-and source stepping failed, then the transient fallback stopped with a NaN at an HBT's thermal
-node. Nodesets on the bias lines, a larger gmin, a shunt on every node and an `.ic` on every
-divider latch each left it failing, at about 5 CPU minutes an attempt.
+The loop testbench's operating point failed with every block powered from its rails. Gmin
+stepping and source stepping failed, and the transient fallback stopped with NaN in the matrix.
+This happened with self-heating on and also with `selft=0` on every HBT. Nodesets on the bias
+lines alone did not help. Neither did nodesets on every node outside the ring and divider, taken
+from a converged run.
+
+The first fix ramped a separate ring and divider rail after the operating point. The ramp coupled
+a 2.4 V step through every bank cmim into the 100 kohm bias nodes. The ring then drifted for about
+120 ns (see the note on bank settling).
 
 ## Cause
 
-The divider's latches and the ring each have a metastable point, and Newton iterations from a
-zero guess stall between the stable states. With the divider unpowered and everything else
-powered, a plain operating point converged in 12 s. With only the divider's rail held low, the
-first time point failed instead, because the powered taps forward-bias the unpowered divider's
-follower collectors.
+The divider's latches. With the divider's rail at 0 V and everything else powered, a plain
+operating point converged in 6 s. With only the divider powered (ring unpowered), it failed. At
+the ring's DC point the divider's clock is balanced, so every latch sits half transparent and half
+holding between its two stable states, and Newton stalls there.
 
 ## Fix
 
-The ring and the divider share their own 2.5 V pin, `vdd_osc`, at the analog top. The loop
-testbench holds `vdd_osc` at 0 for the operating point and ramps it to vdd in 0.5 ns, then a
-40 ps current kick starts the ring. The bias cell and the other blocks start from their
-operating point, and the codes and the phase are set at the start of the run.
+The testbench finds the operating point with every rail up. A bench current source of 0.3 mA on
+the divider's clock line (xpll.ckp) holds the clock at one level, as a tap at rest would sit, and
+lets go at t = 0. A nodeset of 1 V on the four bias lines seeds the bias core out of its zero-current
+state. With both, the operating point converges in 12 to 21 s at typical. Either alone fails.
+A 40 ps current kick then starts the ring. The divided period is whole from the first divided
+edge (1.8 ns), so the second divided edge (near 11.7 ns) serves as the first comparison.
+(Hand runs at tt, schematic, in the loop bench's deck.)
+
+The operating point is fragile. With the earlier HBT start-up sensor in the bias cell, adding
+`dtemp` to the bias core's devices was enough to make it fail again at typical. It converged with
+the NMOS start-up sensor (see the note on saturated start-up devices).
+
+With one set of code drivers shared by the six banks, the same deck failed once more at typical:
+gmin stepping, source stepping and the transient fallback all stopped on a singular matrix at a
+PSP noise node or an rhigh inner node of a bank. Nodesets on every divider latch made it worse,
+and the deck with the old banks failed with them too. More gmin steps or source steps did not
+help. A shunt of 1 Tohm from every node to ground (`.option rshunt=1e12`, at most 2.5 pA a node)
+let dynamic gmin stepping converge in 2,330 iterations (5 s); `rshunt=1e10` and `gmin=1e-11`
+converged as well. The deck keeps `rshunt=1e12`, the clock hold and the bias nodeset.
+(Hand runs of the loop bench's operating point at typical, schematic.)

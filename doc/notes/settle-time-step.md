@@ -43,3 +43,38 @@ to the detector's master latch.
 
 None yet. The settling testbench fails at the typical and fast corners with the present blocks,
 and prints the ring's and divider's fitted numbers before the loop run so that they are kept.
+
+## Runs with self-heating off
+
+Every HBT now has `selft=0`. The settling run at the typical corner (schematic, the testbench
+as it stands, 12.9 ps step) still stopped with "Timestep too small" at 182.56 ns, naming the
+bias cell's start-up HBT xbias.xqs1. A copy of the same deck with xqs1 and xqs2 replaced by
+10 kohm resistors stopped at exactly the same time, naming the master's clock transistor
+xpd.xmaster.xqk1, so neither self-heating nor the named device is the cause.
+
+At that time the reference and the divided clock cross within a few picoseconds of each
+other at the detector's inputs, and the run stops about 20 ps after both. In the last 250 ps
+before the stop several nodes of ref_buf leave the rails: xref.y falls to -0.31 V through its
+cap_cmim, xref.gn rises to 2.64 V and refn to 2.525 V at a 2.5 V rail, and the master's
+output mn reaches 2.518 V. These junction excursions happen at every reference edge, but the
+stop comes only where they meet the divided clock's edge.
+
+The operating point at typical shows two HBTs deeply saturated in normal operation, the
+start-up sensors xbias.xqs1 and xbias.xqs2 (base-collector forward by 0.72 V, collector at
+about 10 mV). The latches' on-side data and hold devices and the pairs of cml2cmos and the
+decision converter run with about 0.3 V forward across the base-collector junction.
+
+At the slow corner a plain operating point of the loop deck (no `.ic`, gmin or shunts) still
+fails after gmin and source stepping, naming the bias core's diode HBT xbias.xq1, with and
+without the start-up HBTs. The bias cell alone converges there.
+
+| Run (tt unless named, schematic) | Result |
+|---|---|
+| settle bench as it stands | ring fit 10 runs in about 6 CPU minutes, loop stopped at 182.56 ns after 56 s, 8.4 CPU minutes in all |
+| same deck, start-up HBTs replaced by resistors | stopped at 182.56 ns |
+| loop deck operating point, ss, plain | failed (xbias.xq1) |
+| same with the start-up HBTs replaced | failed (xbias.xq1) |
+
+The cause of the stop is still open. The next steps are to remove the start-up sensors'
+saturation in the bias cell, to keep ref_buf's internal nodes within the rails, and to repeat
+the stop at 182.56 ns in a deck of the detector side alone with fixed codes.
