@@ -7,7 +7,11 @@ xmcp ckp nbias vss vss sg13_hv_nmos w=10u l=1u ng=1 $ 1 unit
 xmcn ckn nbias vss vss sg13_hv_nmos w=10u l=1u ng=1
 
 * master, transparent while div is low
-xmaster vdd vss refp refn ckn ckp mp mn nbias bbpd_master
+* The base resistors delay the reference by about the clock followers' delay, which
+* brings the sampler's offset from 4.4 ps to 0.5 ps at typical.
+xrdp refp dp vss rppd w=2u l=3.7u b=0 $ 500 ohm
+xrdn refn dn vss rppd w=2u l=3.7u b=0
+xmaster vdd vss dp dn ckn ckp mp mn nbias bbpd_master
 
 * slave, transparent while div is high
 xslave vdd vss mp mn ckp ckn sp sn nbias bbpd_slave

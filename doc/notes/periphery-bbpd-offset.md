@@ -23,3 +23,16 @@ may lead the reference by that much and still be called late. A master of three 
 1 kohm gave 0.3 ps at the typical corner, but that run stopped at 163 ns with a time step
 error in the stand-in divider stage, so it needs a clean run at every corner before it can
 replace the present master.
+
+## Clock and data paths balanced
+
+With every HBT at `selft=0` and the bias cell's NMOS start-up sensors, the detector's deck
+(`benches/periphery/bbpd.sp`, run by hand, 2 ps steps) gave offsets of 4.4 ps at tt, 7.9 ps at ss
+and 1.5 ps at ff, and the whole transistor loop settled with the divided clock about 5 ps early.
+The clock reaches the latches through the emitter followers, while the reference went straight
+to the master's bases. Weaker followers made the offset larger (8.4 ps with 70 % of the follower
+current, 12.3 ps with half), and a capacitor on the reference inputs only delayed the measured
+crossing with it. A 500 ohm rppd in series with each base of the master's data pair delays the
+reference inside the detector instead. The offset is now 0.5 ps at tt, 4.0 ps at ss and -0.4 ps
+at ff, with every comparison of the sweep resolved and no change in current. 750 ohm gave
+-1.55 ps at tt.
