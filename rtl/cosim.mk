@@ -1,4 +1,5 @@
-RTL_SOURCES := rtl/loop_filter.sv rtl/pll_ctrl.sv rtl/pll_cosim.sv
+RTL_SOURCES := rtl/edge_counter.sv rtl/band_search.sv rtl/lock_detect.sv rtl/freq_monitor.sv \
+	rtl/loop_filter.sv rtl/pll_ctrl.sv rtl/pll_cosim.sv
 
 # register reset values per co-simulation build, as pll_cosim parameters
 # CTRL: bit 0 enable, bit 2 auto_relock, bit 3 manual, bits 6:4 start gear, bit 7 search
@@ -39,4 +40,4 @@ $(COSIM_DIR)/%/pll_cosim.so: $(COSIM_DIR)/%/params $(RTL_SOURCES) rtl/cosim.mk
 rtl-lint:
 	verilator --lint-only -Wall --top-module pll_cosim $(RTL_SOURCES)
 	verilator --lint-only -Wall --top-module pll_ctrl -GBIAS_WAIT=0 -GGEAR_CYCLES=64 \
-		rtl/loop_filter.sv rtl/pll_ctrl.sv
+		$(filter-out rtl/pll_cosim.sv,$(RTL_SOURCES))

@@ -4,7 +4,10 @@ module loop_filter #(
     parameter int HOP_LIMIT = 4,
     parameter int KP_FIRST = 16,
     parameter int KI_FIRST = 2048,
-    parameter int ACQUIRE_GEARS = 4
+    parameter int ACQUIRE_GEARS = 4,
+    parameter int QUIET_CYCLES = 64,
+    parameter int RAIL_GUARD = 16,
+    parameter int HOP_SPAN = 171
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -15,9 +18,13 @@ module loop_filter #(
     input  logic [5:0] preset_band,
     input  logic [7:0] preset_fine,
     input  logic [3:0] track_shift,
+    input  logic       equal_run,
     output logic [5:0] band,
     output logic [7:0] fine,
     output logic [2:0] gear,
+    output logic       tracking,
+    output logic       returned,
+    output logic       late,
     output logic       cal_fail
 );
 
@@ -32,15 +39,16 @@ module loop_filter #(
     localparam logic [COUNT_BITS-1:0] LAST_CYCLE = COUNT_BITS'(GEAR_CYCLES - 1);
     localparam logic [COUNT_BITS-1:0] WINDOW_START = COUNT_BITS'(GEAR_CYCLES - WINDOW);
     localparam logic [RUN_BITS-1:0] LAST_RUN = RUN_BITS'(HOP_RUN - 1);
+    localparam int QUIET_BITS = $clog2(QUIET_CYCLES);
+    localparam logic [QUIET_BITS-1:0] LAST_QUIET = QUIET_BITS'(QUIET_CYCLES - 1);
+    localparam logic [WIDTH-1:0] HOP_STEP = WIDTH'(HOP_SPAN << FRACTION);
 
     // the sampler settles well before the falling edge, so no synchroniser here
-    logic late;
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) late <= 1'b0;
         else late <= decision;
 
     // gains of the present gear
-    logic tracking;
     logic [WIDTH-1:0] ki;
     logic [4:0] kp;
     always_comb begin
@@ -68,24 +76,47 @@ module loop_filter #(
     end
 
     // one-sided decisions on a rail ask for a band hop
+    logic acquiring;
+    assign acquiring = !tracking && !returned;
+
     logic at_low_rail, at_high_rail, railed, hop_due, hop_down, hop_blocked;
     assign at_low_rail = late && integral[WIDTH-1:FRACTION] == 8'd0;
     assign at_high_rail = !late && integral[WIDTH-1:FRACTION] == 8'hff;
     assign railed = at_low_rail || at_high_rail;
-    assign hop_due = !tracking && railed && rail_run == LAST_RUN;
+    assign hop_due = acquiring && railed && rail_run == LAST_RUN;
     assign hop_down = at_low_rail;
     assign hop_blocked = hops == 3'(HOP_LIMIT) || (hop_down ? band == 6'd0 : band == 6'h3f);
 
     // gear change loads the mean code of the last 64 cycles, fraction kept
     logic gear_due;
     logic [13:0] window_sum;
-    assign gear_due = !tracking && gear_count == LAST_CYCLE;
+    assign gear_due = acquiring && gear_count == LAST_CYCLE;
     assign window_sum = code_sum + 14'(fine);
+
+    // after acquisition a code near a rail hops one band and moves the code by one band's worth
+    // of fine steps, so the frequency barely moves and lock is kept
+    logic near_low, near_high, track_hop;
+    assign near_low = fine < 8'(RAIL_GUARD) && band != 6'd0;
+    assign near_high = fine > 8'(255 - RAIL_GUARD) && band != 6'h3f;
+    assign track_hop = !acquiring && (near_low || near_high);
+
+    // a run of equal decisions in tracking returns to the last acquisition gear, which hands
+    // back after a quiet spell with the mean code loaded as at any gear change
+    logic [QUIET_BITS-1:0] quiet_count;
+    logic back_to_track;
+    assign back_to_track = returned && !equal_run && quiet_count == LAST_QUIET && !track_hop;
+
+    logic [WIDTH-1:0] hopped;
+    always_comb begin
+        if (near_low) hopped = (TOP - stepped > HOP_STEP) ? stepped + HOP_STEP : TOP;
+        else hopped = (stepped > HOP_STEP) ? stepped - HOP_STEP : '0;
+    end
 
     logic [WIDTH-1:0] integral_next;
     always_comb begin
         if (hop_due && !hop_blocked) integral_next = MIDDLE;
-        else if (gear_due) integral_next = {window_sum, 4'b0};
+        else if (gear_due || back_to_track) integral_next = {window_sum, 4'b0};
+        else if (track_hop) integral_next = hopped;
         else integral_next = stepped;
     end
 
@@ -108,6 +139,8 @@ module loop_filter #(
             fine <= '0;
             gear <= '0;
             tracking <= 1'b0;
+            returned <= 1'b0;
+            quiet_count <= '0;
             gear_count <= '0;
             code_sum <= '0;
             rail_run <= '0;
@@ -120,6 +153,8 @@ module loop_filter #(
             fine <= preset_fine;
             gear <= (start_gear > TRACK) ? TRACK : start_gear;
             tracking <= start_gear >= TRACK;
+            returned <= 1'b0;
+            quiet_count <= '0;
             gear_count <= '0;
             code_sum <= '0;
             rail_run <= '0;
@@ -133,7 +168,7 @@ module loop_filter #(
             else fine <= code[7:0];
 
             // band hop
-            if (railed && !tracking) rail_run <= rail_run + 1'b1;
+            if (railed && acquiring) rail_run <= rail_run + 1'b1;
             else rail_run <= '0;
             if (hop_due) begin
                 rail_run <= '0;
@@ -145,6 +180,8 @@ module loop_filter #(
                 end
             end
 
+            if (track_hop) band <= near_low ? band - 1'b1 : band + 1'b1;
+
             // gear schedule
             if (hop_due && !hop_blocked) begin
                 gear_count <= '0;
@@ -152,12 +189,27 @@ module loop_filter #(
                 gear_count <= '0;
                 gear <= gear + 1'b1;
                 tracking <= gear + 1'b1 == TRACK;
-            end else if (!tracking) begin
+            end else if (acquiring) begin
                 gear_count <= gear_count + 1'b1;
             end
 
-            if (gear_count == WINDOW_START) code_sum <= 14'(fine);
-            else if (!tracking) code_sum <= window_sum;
+            // return to the last acquisition gear and back
+            if (tracking && equal_run) begin
+                tracking <= 1'b0;
+                returned <= 1'b1;
+                gear <= TRACK - 1'b1;
+                quiet_count <= '0;
+            end else if (back_to_track) begin
+                tracking <= 1'b1;
+                returned <= 1'b0;
+                gear <= TRACK;
+            end else if (returned) begin
+                quiet_count <= (equal_run || track_hop) ? '0 : quiet_count + 1'b1;
+            end
+
+            if (!acquiring) code_sum <= (returned && !equal_run && !track_hop) ? window_sum : '0;
+            else if (gear_count == WINDOW_START) code_sum <= 14'(fine);
+            else code_sum <= window_sum;
         end
     end
 

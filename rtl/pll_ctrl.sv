@@ -5,13 +5,11 @@ module pll_ctrl #(
     parameter int RESET_PRESET_FINE = 128,
     parameter int RESET_GAIN = 'h09,
     parameter int BIAS_WAIT = 100,
-    parameter int GEAR_CYCLES = 128
+    parameter int GEAR_CYCLES = 128,
+    parameter int LOCK_TIMEOUT = 4096
 ) (
     input  logic       ref_clk,
-    // the band search and the monitor will use the divided clock
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic       div_clk,
-    /* verilator lint_on UNUSEDSIGNAL */
     input  logic       decision,
     input  logic       rst_n,
     input  logic [3:0] reg_addr,
@@ -54,6 +52,13 @@ module pll_ctrl #(
         else reset_sync <= {reset_sync[0], 1'b1};
     assign reset_n = reset_sync[1];
 
+    logic [1:0] div_reset_sync;
+    logic div_reset_n;
+    always_ff @(posedge div_clk or negedge rst_n)
+        if (!rst_n) div_reset_sync <= 2'b00;
+        else div_reset_sync <= {div_reset_sync[0], 1'b1};
+    assign div_reset_n = div_reset_sync[1];
+
     // registers
     logic enable, auto_relock, manual, search;
     logic [2:0] start_gear;
@@ -64,15 +69,19 @@ module pll_ctrl #(
     logic [1:0] prop_override;
     logic prop_override_en;
     logic cal_request;
-    logic [4:0] status;
+    logic [4:1] status;
 
     logic write_ctrl, write_ratio, write_status;
     assign write_ctrl = reg_we && reg_addr == ADDR_CTRL;
     assign write_ratio = reg_we && reg_addr == ADDR_RATIO;
     assign write_status = reg_we && reg_addr == ADDR_STATUS;
 
-    logic loop_start;
+    logic register_cal;
+    assign register_cal = (write_ctrl && (reg_wdata[1] || (reg_wdata[0] && !enable))) || write_ratio;
+
+    logic sequence_start;
     logic cal_fail;
+    logic lost;
 
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -105,20 +114,21 @@ module pll_ctrl #(
                 prop_override_en <= reg_wdata[6];
             end
 
-            // a calibration follows start_cal, a new ratio or enable going high
-            if ((write_ctrl && (reg_wdata[1] || (reg_wdata[0] && !enable))) || write_ratio)
+            // a calibration follows start_cal, a new ratio, enable going high or a loss of lock
+            if (register_cal || (lost && auto_relock))
                 cal_request <= 1'b1;
-            else if (loop_start)
+            else if (sequence_start)
                 cal_request <= 1'b0;
         end
     end
 
     // sticky status, write 1 to clear
-    logic [4:0] status_set;
-    assign status_set = {1'b0, 1'b0, cal_fail, 1'b0, 1'b0};
+    logic alarm_freq_seen, alarm_ref_seen;
+    logic [4:1] status_set;
+    assign status_set = {alarm_ref_seen, alarm_freq_seen, cal_fail, lost};
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) status <= '0;
-        else status <= (status & ~(write_status ? reg_wdata[4:0] : 5'd0)) | status_set;
+        else status <= (status & ~(write_status ? reg_wdata[4:1] : 4'd0)) | status_set;
 
     // bias settling
     localparam int BIAS_BITS = BIAS_WAIT > 0 ? $clog2(BIAS_WAIT + 1) : 1;
@@ -137,9 +147,10 @@ module pll_ctrl #(
     logic search_done;
     logic [5:0] search_band;
 
-    logic ready;
+    logic ready, loop_start;
     assign ready = enable && !manual && bias_ready && cal_request;
-    assign loop_start = (state == IDLE && ready && !search) || (state == SEARCH && search_done);
+    assign sequence_start = state == IDLE && ready;
+    assign loop_start = (sequence_start && !search) || (state == SEARCH && search_done && !cal_request);
 
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) state <= IDLE;
@@ -148,41 +159,96 @@ module pll_ctrl #(
             IDLE:
                 if (ready && search) state <= SEARCH;
                 else if (ready) state <= LOOP;
-            SEARCH: if (search_done) state <= LOOP;
+            SEARCH:
+                if (cal_request) state <= IDLE;
+                else if (search_done) state <= LOOP;
             LOOP: if (cal_request) state <= IDLE;
             default: state <= IDLE;
         endcase
     end
 
-    // band search, not built yet: it hands back the preset band at once
-    assign search_done = 1'b1;
-    assign search_band = preset_band;
+    // divided edges in the reference domain
+    logic [4:0] div_edges;
+    edge_counter #(.WIDTH(5)) divided_edges (
+        .source_clk(div_clk),
+        .source_rst_n(div_reset_n),
+        .clk(ref_clk),
+        .rst_n(reset_n),
+        .edges(div_edges)
+    );
+
+    // band search
+    logic search_busy, search_fail, search_failed;
+    band_search search_unit (
+        .clk(ref_clk),
+        .rst_n(reset_n),
+        .start(sequence_start && search),
+        .edges(div_edges),
+        .band(search_band),
+        .busy(search_busy),
+        .done(search_done),
+        .fail(search_fail)
+    );
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) search_failed <= 1'b0;
+        else if (sequence_start) search_failed <= 1'b0;
+        else if (state == SEARCH && search_done && search_fail) search_failed <= 1'b1;
 
     // loop filter
     logic [5:0] loop_band;
     logic [7:0] loop_fine;
     logic [2:0] gear;
+    logic loop_run, tracking, returned, late, equal_run, filter_cal_fail;
+    assign loop_run = state == LOOP && !cal_request;
 
     loop_filter #(.GEAR_CYCLES(GEAR_CYCLES)) filter (
         .clk(ref_clk),
         .rst_n(reset_n),
         .start(loop_start),
-        .run(state == LOOP && !cal_request),
+        .run(loop_run),
         .decision(decision),
         .start_gear(start_gear),
         .preset_band(search ? search_band : preset_band),
         .preset_fine(preset_fine),
         .track_shift(track_shift),
+        .equal_run(equal_run),
         .band(loop_band),
         .fine(loop_fine),
         .gear(gear),
-        .cal_fail(cal_fail)
+        .tracking(tracking),
+        .returned(returned),
+        .late(late),
+        .cal_fail(filter_cal_fail)
+    );
+    assign cal_fail = filter_cal_fail || search_failed;
+
+    // lock detector
+    lock_detect detector (
+        .clk(ref_clk),
+        .rst_n(reset_n),
+        .start(loop_start),
+        .run(loop_run),
+        .late(late),
+        .tracking(tracking),
+        .returned(returned),
+        .gear(gear),
+        .band(loop_band),
+        .fine(loop_fine),
+        .edges(div_edges),
+        .lock(lock),
+        .lost(lost),
+        .equal_run(equal_run)
     );
 
     // codes to the oscillator
     logic loop_active;
     assign loop_active = state == LOOP;
-    assign band = loop_active ? loop_band : preset_band;
+    always_comb begin
+        if (loop_active) band = loop_band;
+        else if (state == SEARCH && search_busy) band = search_band;
+        else band = preset_band;
+    end
     assign fine = loop_active ? loop_fine : preset_fine;
     assign p = ratio;
     assign bias_en = enable;
@@ -195,10 +261,71 @@ module pll_ctrl #(
         else prop_seg = 2'd3;
     end
 
-    // lock detector and frequency monitor, not built yet
-    assign lock = 1'b0;
-    assign alarm_freq = 1'b0;
-    assign alarm_ref = 1'b0;
+    // the alarm is armed at the first lock, at a failed calibration or when lock is late, and
+    // only a calibration from the register port disarms it, so a relock never hides an alarm
+    localparam int TIMER_BITS = $clog2(LOCK_TIMEOUT + 1);
+    logic [TIMER_BITS-1:0] cal_timer;
+    logic timing, lock_last, cal_fail_last, lock_late, arm_event, armed, restart;
+    assign lock_late = timing && cal_timer == TIMER_BITS'(LOCK_TIMEOUT - 1);
+    assign arm_event = (lock && !lock_last) || (cal_fail && !cal_fail_last) || lock_late;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) begin
+            cal_timer <= '0;
+            timing <= 1'b0;
+            lock_last <= 1'b0;
+            cal_fail_last <= 1'b0;
+            armed <= 1'b0;
+            restart <= 1'b0;
+        end else begin
+            lock_last <= lock;
+            cal_fail_last <= cal_fail;
+            if (sequence_start) begin
+                cal_timer <= '0;
+                timing <= 1'b1;
+            end else if (lock || lock_late || !enable || manual) begin
+                timing <= 1'b0;
+            end else if (timing) begin
+                cal_timer <= cal_timer + 1'b1;
+            end
+            if (register_cal) begin
+                armed <= 1'b0;
+            end else if (arm_event && !armed) begin
+                armed <= 1'b1;
+                restart <= !restart;
+            end
+        end
+
+    // frequency monitor
+    logic [10:0] monitor_count, monitor_snapshot;
+    freq_monitor monitor (
+        .ref_clk(ref_clk),
+        .ref_rst_n(reset_n),
+        .div_clk(div_clk),
+        .div_rst_n(div_reset_n),
+        .armed(armed),
+        .restart(restart),
+        .count_word(monitor_count),
+        .alarm_freq(alarm_freq),
+        .alarm_ref(alarm_ref)
+    );
+
+    logic [1:0] alarm_freq_sync, alarm_ref_sync;
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) begin
+            alarm_freq_sync <= '0;
+            alarm_ref_sync <= '0;
+        end else begin
+            alarm_freq_sync <= {alarm_freq_sync[0], alarm_freq};
+            alarm_ref_sync <= {alarm_ref_sync[0], alarm_ref};
+        end
+    assign alarm_freq_seen = alarm_freq_sync[1];
+    assign alarm_ref_seen = alarm_ref_sync[1];
+
+    // a write to register 8 takes the last finished count, so both bytes come from one window
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) monitor_snapshot <= '0;
+        else if (reg_we && reg_addr == ADDR_MONCOUNT_LOW) monitor_snapshot <= monitor_count;
 
     // register read
     always_comb begin
@@ -208,11 +335,11 @@ module pll_ctrl #(
             ADDR_PRESET_BAND: reg_rdata = {2'd0, preset_band};
             ADDR_PRESET_FINE: reg_rdata = preset_fine;
             ADDR_GAIN: reg_rdata = {1'b0, prop_override_en, prop_override, track_shift};
-            ADDR_STATUS: reg_rdata = {gear, status};
+            ADDR_STATUS: reg_rdata = {gear, status, lock};
             ADDR_BAND: reg_rdata = {2'd0, band};
             ADDR_FINE: reg_rdata = fine;
-            ADDR_MONCOUNT_LOW: reg_rdata = 8'd0;
-            ADDR_MONCOUNT_HIGH: reg_rdata = 8'd0;
+            ADDR_MONCOUNT_LOW: reg_rdata = monitor_snapshot[7:0];
+            ADDR_MONCOUNT_HIGH: reg_rdata = {5'd0, monitor_snapshot[10:8]};
             default: reg_rdata = 8'd0;
         endcase
     end

@@ -19,7 +19,8 @@ module reset_tb;
     pll_ctrl dut (.*);
 
     always #5000 ref_clk = ~ref_clk;
-    always #161 div_clk = ~div_clk;
+    // a divided clock near the reference, as in lock
+    always #4900 div_clk = ~div_clk;
 
     logic [31:0] outputs;
     assign outputs = {reg_rdata, lock, alarm_freq, alarm_ref, bias_en, band, fine, prop_seg, p};
@@ -42,11 +43,15 @@ module reset_tb;
             look();
             checks++;
         end
+        // through the bias wait, the band search and into the loop; one write to register 8
+        // takes a finished monitor count
         rst_n = 1'b1;
-        for (int cycle = 0; cycle < 300; cycle++) begin
+        for (int cycle = 0; cycle < 1600; cycle++) begin
             @(negedge ref_clk);
             decision = cycle[0] ^ cycle[3];
             reg_addr = 4'(cycle % 10);
+            reg_we = cycle == 1400;
+            if (reg_we) reg_addr = 4'd8;
             look();
             checks++;
         end

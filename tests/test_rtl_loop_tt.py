@@ -1,0 +1,159 @@
+import pathlib
+import random
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCH = ROOT / "tests" / "cases" / "rtl_loop_tt_tb.sv"
+
+# the RTL that the transistor loop bench was built from, before the band search, lock detector
+# and monitor were added
+REFERENCE = "2fbe5ba40709aacbea64474e28623f2ed60c94f0"
+REFERENCE_SOURCES = ["rtl/loop_filter.sv", "rtl/pll_ctrl.sv", "rtl/pll_cosim.sv"]
+TOP_PARAMETERS = {"RESET_CTRL", "RESET_RATIO", "RESET_PRESET_BAND", "RESET_PRESET_FINE", "BIAS_WAIT",
+                  "CODES_FROM_RESET"}
+
+# the loop runs from the second cycle after reset release; its first 128 cycles are compared
+COMPARED = 130
+
+
+def build_parameters(config="loop_tt", text=None):
+    """The -G parameters of one co-simulation build, read from rtl/cosim.mk."""
+    if text is None:
+        text = (ROOT / "rtl" / "cosim.mk").read_text()
+    found = re.search(rf"^cosim_params_{config}\s*:=(.*)$", text, re.MULTILINE)
+    if found is None:
+        pytest.fail(f"rtl/cosim.mk has no parameters for {config}")
+    parameters = dict(word.split("=", 1) for word in found.group(1).split())
+    unknown = set(parameters) - TOP_PARAMETERS
+    if unknown:
+        pytest.fail(f"the testbench does not pass on {sorted(unknown)}")
+    return parameters
+
+
+def current_sources():
+    text = (ROOT / "rtl" / "cosim.mk").read_text()
+    found = re.search(r"^RTL_SOURCES\s*:=((?:.*\\\n)*.*)$", text, re.MULTILINE)
+    if found is None:
+        pytest.fail("rtl/cosim.mk has no RTL_SOURCES")
+    return [ROOT / name for name in found.group(1).replace("\\\n", " ").split()]
+
+
+def reference_sources(folder):
+    if shutil.which("git") is None:
+        pytest.fail("git is not installed")
+    paths = []
+    for name in REFERENCE_SOURCES:
+        shown = subprocess.run(["git", "show", f"{REFERENCE}:{name}"], cwd=ROOT, capture_output=True, text=True)
+        if shown.returncode != 0:
+            pytest.fail(f"cannot read {name} at {REFERENCE}: {shown.stderr}")
+        path = folder / pathlib.Path(name).name
+        path.write_text(shown.stdout)
+        paths.append(path)
+    return paths
+
+
+def trace(folder, sources, parameters, decisions, div_ps):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    folder.mkdir()
+    stimulus = folder / "decisions.txt"
+    stimulus.write_text("".join(f"{late}\n" for late in decisions))
+    binary = folder / "loop_tt.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary), "-s", "rtl_loop_tt_tb"]
+    command += [f"-Prtl_loop_tt_tb.{name}={value}" for name, value in parameters.items()]
+    command += [str(path) for path in sources] + [str(BENCH)]
+    built = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    if built.returncode != 0:
+        pytest.fail(f"iverilog failed:\n{built.stderr}")
+    run = subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus}", f"+div_ps={div_ps}"],
+                         capture_output=True, text=True, timeout=300)
+    lines = run.stdout.splitlines()
+    if run.returncode != 0 or "done" not in lines:
+        pytest.fail(f"simulation failed:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
+    return parse_trace(lines, len(decisions))
+
+
+def parse_trace(lines, expected):
+    outputs = []
+    for line in lines:
+        words = line.split()
+        if words and words[0] == "cycle":
+            if len(words) != 4 or words[2] != "out" or "x" in words[3].lower() or "z" in words[3].lower():
+                pytest.fail(f"unreadable or unknown output line: {line}")
+            outputs.append(int(words[3], 16))
+    if len(outputs) != expected:
+        pytest.fail(f"{len(outputs)} output lines for {expected} decisions")
+    return outputs
+
+
+def sequences():
+    generator = random.Random(7)
+    balanced = [generator.randrange(2) for _ in range(400)]
+    biased = [int(generator.random() < 0.7) for _ in range(400)]
+    runs, late = [], 1
+    while len(runs) < 400:
+        runs += [late] * generator.randint(1, 40)
+        late ^= 1
+    return {"balanced": balanced, "biased": biased, "runs": runs[:400], "late": [1] * 400, "early": [0] * 400}
+
+
+def codes(word):
+    """p, prop_seg, band and fine of pll_cosim's output vector."""
+    return word >> 8 & 0xfffff
+
+
+@pytest.fixture(scope="module")
+def parameters():
+    return build_parameters()
+
+
+@pytest.mark.parametrize("div_ps", [10300, 0])
+@pytest.mark.parametrize("name", sorted(sequences()))
+def test_loop_tt_matches_reference(tmp_path, parameters, name, div_ps):
+    decisions = sequences()[name]
+    old = trace(tmp_path / "reference", reference_sources(tmp_path), parameters, decisions, div_ps)
+    new = trace(tmp_path / "current", current_sources(), parameters, decisions, div_ps)
+    assert [codes(word) for word in new[:COMPARED]] == [codes(word) for word in old[:COMPARED]]
+    assert new[:COMPARED] == old[:COMPARED]
+
+    # the codes do move, so the comparison sees the loop at work
+    assert len({codes(word) for word in old[:COMPARED]}) >= 5
+
+
+def test_loop_tt_parameters(parameters):
+    # manual off, search off, start gear 3, codes sent from the presets
+    control = int(parameters["RESET_CTRL"], 0)
+    assert control & 0x89 == 0x01 and control >> 4 & 7 == 3
+    assert parameters["CODES_FROM_RESET"] == "1" and parameters["BIAS_WAIT"] == "0"
+
+
+def test_a_different_decision_changes_the_trace(tmp_path, parameters):
+    # the comparison must see a single changed decision
+    decisions = sequences()["balanced"]
+    changed = list(decisions)
+    changed[50] ^= 1
+    first = trace(tmp_path / "first", current_sources(), parameters, decisions, 10300)
+    second = trace(tmp_path / "second", current_sources(), parameters, changed, 10300)
+    assert first[:51] == second[:51] and first[:COMPARED] != second[:COMPARED]
+
+
+def test_missing_build_parameters_fail():
+    with pytest.raises(pytest.fail.Exception):
+        build_parameters(text="cosim_params_product :=\n")
+    with pytest.raises(pytest.fail.Exception):
+        build_parameters(text="cosim_params_loop_tt := RESET_CTRL=53 GEAR_CYCLES=64\n")
+
+
+@pytest.mark.parametrize("lines", [
+    ["cycle 0 out 0000000x", "done"],
+    ["cycle 0 out", "done"],
+    ["cycle 0 out 00000000", "cycle 1 out 00000000", "done"],
+])
+def test_garbled_trace_fails(lines):
+    with pytest.raises(pytest.fail.Exception):
+        parse_trace(lines, 1)
