@@ -458,6 +458,20 @@ def test_loss_of_lock_relocks(tmp_path):
     assert status[0] == 1 and status[1] & 0b00011 == 0b00011 and status[2] == 1
 
 
+def test_loss_of_lock_without_auto_relock(tmp_path):
+    # the loop runs on, and lock returns without a second search
+    lines = run_pll(tmp_path, "no_relock")
+    stop = fields(lines, "stop")[0]["cycle"]
+    assert len(fields(lines, "search")) == 1
+    locks = fields(lines, "lock")
+    assert [lock["value"] for lock in locks] == [1, 0, 1]
+    assert 8 <= locks[1]["cycle"] - stop <= 12
+    assert locks[2]["cycle"] >= locks[1]["cycle"] + 64
+
+    # the missing divided cycles also stretched a monitor window past the alarm limit
+    assert fields(lines, "status")[0]["value"] == 0b01011
+
+
 def test_monitor_snapshot_read_in_both_byte_orders(tmp_path):
     # windows of 511.5 reference edges read 511 (0x1ff) and 512 (0x200) in turn
     lines = run_pll(tmp_path, "snapshot", f"+div_ps={REF_PS * 511.5 / 512}")
@@ -475,6 +489,18 @@ def test_status_lost_reference_is_sticky(tmp_path):
     lines = run_pll(tmp_path, "lost_reference")
     assert [row["value"] for row in fields(lines, "alarm_ref")] == [1, 0]
     assert [row["value"] for row in fields(lines, "status")] == [0, 16, 0]
+
+
+def test_slow_drift_hops_a_band_and_keeps_lock(tmp_path):
+    # 1.5 % of drift moves the code from 181 past 239; the model's band is exactly 170 codes
+    lines = run_pll(tmp_path, "drift")
+    hops = fields(lines, "hop")
+    assert len(hops) == 1 and hops[0]["band"] == 21 and abs(hops[0]["fine"] - (240 - 171)) <= 1
+    assert len(fields(lines, "lock")) == 1
+    assert fields(lines, "status") == [{"cycle": fields(lines, "final")[0]["cycle"], "value": 1}]
+    final = fields(lines, "final")[0]
+    assert final["hops"] == 0 and abs(final["fine"] - (181 + 0.015 / 0.03 * 170 - 170)) <= 4
+    assert not fields(lines, "alarm_freq")
 
 
 def test_alarm_armed_when_lock_is_late(tmp_path):

@@ -21,6 +21,7 @@ module rtl_pll_ctrl_tb;
     // ring model: 3 % a band, 1/170 of a band a fine code, 30 ppm a proportional unit switched in
     // by the inverted decision; the divided clock runs at the reference at band 20.3 and fine 128
     real fixed_period, period;
+    real speed_up = 0.0;
     bit ref_running = 1'b1;
     bit div_running = 1'b1;
     always #5000 ref_clk = ref_running ? ~ref_clk : 1'b0;
@@ -28,6 +29,7 @@ module rtl_pll_ctrl_tb;
     always_comb begin
         period = 10000.0 * (1.03 ** (band - 20.3)) * (1.03 ** ((fine - 128.0) / 170.0));
         if (!decision) period = period * (1.0 + 30e-6 * prop_seg);
+        period = period / (1.0 + speed_up);
         if (fixed_period > 0) period = fixed_period;
     end
 
@@ -57,6 +59,7 @@ module rtl_pll_ctrl_tb;
     always @(alarm_freq) if (rst_n) $display("alarm_freq cycle %0d value %0d", cycle, alarm_freq);
     always @(alarm_ref) if (rst_n) $display("alarm_ref cycle %0d value %0d", cycle, alarm_ref);
     always @(dut.armed) if (rst_n) $display("armed cycle %0d value %0d", cycle, dut.armed);
+    always @(band) if (lock) $display("hop cycle %0d band %0d fine %0d", cycle, band, fine);
 
     // gear statistics from the first lock on
     bit counting_gears = 1'b0;
@@ -148,6 +151,35 @@ module rtl_pll_ctrl_tb;
                 $display("pair %0d order %0d snapshot %0d read %0d latest %0d", pair, pair[0], snapshot,
                          {high, low}, dut.monitor_count);
             end
+        end
+
+        if (scenario == "no_relock") begin
+            // auto_relock cleared once the reset synchroniser lets go; enable stays set, so no
+            // calibration starts
+            repeat (4) @(negedge ref_clk);
+            write(4'd0, 8'h81);
+            wait (lock === 1'b1);
+            repeat (200) @(negedge ref_clk);
+            div_running = 1'b0;
+            $display("stop cycle %0d", cycle);
+            repeat (20) @(negedge ref_clk);
+            div_running = 1'b1;
+            repeat (3000) @(negedge ref_clk);
+            read(4'd5, status);
+            $display("status cycle %0d value %0d", cycle, status[4:0]);
+        end
+
+        if (scenario == "drift") begin
+            // the ring speeds up by 1.5 % over 3,000 cycles, which moves the code across a rail
+            wait (lock === 1'b1);
+            for (int step = 1; step <= 3000; step++) begin
+                @(negedge ref_clk);
+                speed_up = 0.015 * step / 3000.0;
+            end
+            repeat (1000) @(negedge ref_clk);
+            read(4'd5, status);
+            $display("status cycle %0d value %0d", cycle, status[4:0]);
+            $display("final cycle %0d band %0d fine %0d hops %0d", cycle, band, fine, dut.filter.hops);
         end
 
         if (scenario == "hold") begin
