@@ -11,8 +11,8 @@ BENCH = ROOT / "tests" / "cases" / "rtl_loop_tt_tb.sv"
 
 # the RTL that the transistor loop bench was built from, before the band search, lock detector
 # and monitor were added
-REFERENCE = "2fbe5ba40709aacbea64474e28623f2ed60c94f0"
-REFERENCE_SOURCES = ["rtl/loop_filter.sv", "rtl/pll_ctrl.sv", "rtl/pll_cosim.sv"]
+REFERENCE = ROOT / "tests" / "cases" / "loop_tt_reference"
+REFERENCE_SOURCES = ["loop_filter.sv", "pll_ctrl.sv", "pll_cosim.sv"]
 TOP_PARAMETERS = {"RESET_CTRL", "RESET_RATIO", "RESET_PRESET_BAND", "RESET_PRESET_FINE", "BIAS_WAIT",
                   "CODES_FROM_RESET"}
 
@@ -43,16 +43,10 @@ def current_sources():
 
 
 def reference_sources(folder):
-    if shutil.which("git") is None:
-        pytest.fail("git is not installed")
-    paths = []
-    for name in REFERENCE_SOURCES:
-        shown = subprocess.run(["git", "show", f"{REFERENCE}:{name}"], cwd=ROOT, capture_output=True, text=True)
-        if shown.returncode != 0:
-            pytest.fail(f"cannot read {name} at {REFERENCE}: {shown.stderr}")
-        path = folder / pathlib.Path(name).name
-        path.write_text(shown.stdout)
-        paths.append(path)
+    paths = [REFERENCE / name for name in REFERENCE_SOURCES]
+    for path in paths:
+        if not path.is_file():
+            pytest.fail(f"{path} is missing")
     return paths
 
 
