@@ -66,15 +66,16 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - breaks monitor_off_frequency and monitor_quiet
      - The alarm is armed at the first lock by starting a new window. Only a register calibration
        disarms it. The alarm is raised as soon as a running count passes 521.
-     - Not covered yet. The frequency monitor is not built.
+     - ``tests/test_rtl.py`` (alarm at a window end after arming, quiet before arming, alarm as
+       the running count passes 521), Icarus. The logic bench is not built yet.
    * - R7
      - The range had no margin at its ends. 1.25 GHz times 1.28 is exactly 1.600 GHz at the fast
        corner, which puts N = 16 on a rail.
      - breaks range rows and cold start at the ends
      - The ring spans about 1.15 to 4.3 GHz at typical, each end at least 4 % beyond at its worst
        corner. The divider counts 5 % above the ring's top at every corner.
-     - ``dco`` bench (rows range_high and range_low) at every corner: 3.41 GHz at the slow
-       corner's top and 1.46 GHz at the fast corner's bottom (schematic). The divider's highest
+     - ``dco`` bench (rows range_high and range_low) at every corner: 3.23 GHz at the slow
+       corner's top and 1.46 GHz at the fast corner's bottom (schematic, shared bank drivers). The divider's highest
        frequency is not measured yet, and the divider_headroom row is not built.
    * - R8
      - Off bank switches saw over 1.32 V. Drains held at vddl took most of the swing through the
@@ -101,7 +102,9 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - hides a frequency fault
      - While locked, divided edges are counted over 1,024 reference cycles and lock drops when the
        count is two or more off. Lock is asserted only if no run of equal decisions exceeds 16.
-     - Not built yet. The rule is written into the lock detector's entry on the pending list.
+     - ``tests/test_rtl.py`` (lock detector cases: balanced window, runs of 16 and 17, locked
+       edge count two off, missing divided clock), Icarus. The logic bench's slipping case at
+       0.5 % is not built yet.
    * - S2
      - A supply step of 1 to 2 mV makes the tracking gear lose lock. At 16 %/V the ring moves
        320 ppm, the proportional path removes 30 ppm and the integral 120 ppm in 256 cycles.
@@ -109,18 +112,55 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - After about 16 equal decisions in tracking the loop gains are raised in steps and lowered
        again once decisions alternate. Loss of lock is declared only if this fails. The model
        gets supply steps and 100 kHz ripple among its cases.
-     - Not built yet. Listed with the lock detector and the model on the pending list.
+     - Built as L2 gives it. ``tests/test_rtl.py`` (return after a run of 16, the returned gear's
+       steps). The model's supply-step and ripple cases are not built yet.
    * - S3
      - Reading the monitor count in two bytes can return 256 or 767 instead of 512, because the
        count may change between the two reads.
      - breaks monitor_read
      - Each finished count crosses into the reference domain as one word with a handshake, and a
        read of register 8 captures the high byte that register 9 then returns.
-     - Not built yet. Listed with the register block on the pending list.
+     - ``tests/test_rtl.py`` (snapshot read in both byte orders), Icarus. The logic bench's reads
+       across window ends are not built yet.
    * - S4
      - The frequency alarm stays disarmed after a failed calibration, so the output can stay 5 %
        off indefinitely with alarm_freq low.
      - hides a frequency fault
      - The alarm is also armed, with a new window, when calibration ends in cal_fail or has not
        locked within a fixed time. The failed-calibration test checks alarm_freq too.
-     - Not built yet. Listed with the frequency monitor on the pending list.
+     - ``tests/test_rtl.py`` (alarm armed at a failed calibration and when lock is late), Icarus.
+       The logic bench's failed-calibration case is not built yet.
+   * - L1
+     - A 64-cycle count of the band search resolves 1.56 %, so a count equal to the target could
+       end the search a band off, beyond the fine span and the acquisition's capture.
+     - breaks cold_start
+     - The first four steps count over 128 cycles and the last two over 256, and a count equal to
+       the target keeps the tested band. Each step waits 4 cycles after its band change.
+     - ``tests/test_rtl.py`` (search cases, a band edge among them), Icarus. The cold_start row
+       needs the model, which is not built yet.
+   * - L2
+     - Raising only the integral gain in tracking made a poorly damped loop after a 2 mV step.
+     - breaks monitor_quiet
+     - A run of 16 equal decisions returns the loop to the last acquisition gear, and tracking
+       resumes after 64 quiet cycles with the integral loaded.
+     - ``tests/test_rtl.py``, Icarus. Around a ring model the loop returned 14 times in 1,200
+       cycles after lock, which stands on the pending list (tracking_return). The model's cases
+       are not built yet.
+   * - L3
+     - A railed fine code dropped lock before the band hop that would cure it.
+     - breaks monitor_quiet
+     - In tracking a fine code within 16 codes of a rail hops one band and re-centres, keeping
+       lock. A railed code drops lock only at band 0 or 63.
+     - ``tests/test_rtl.py`` (tracking hop, slow drift across a band in lock), Icarus.
+   * - L4
+     - The monitor count could be read torn across a window end.
+     - breaks monitor_read
+     - A write to register 8 takes a snapshot of the last finished count, and registers 8 and 9
+       read it.
+     - ``tests/test_rtl.py`` (both byte orders), Icarus.
+   * - L5
+     - The lost-reference alarm was too slow while the ring ran slow during the search.
+     - breaks monitor_lost_reference
+     - The timeout runs on the divided clock, 4 cycles without a reference count.
+     - ``tests/test_rtl.py`` (lost reference at the slowest and fastest divided clocks), Icarus.
+       The logic bench's cases in every search step are not built yet.

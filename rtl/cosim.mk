@@ -7,7 +7,7 @@ COSIM_CONFIGS += product behavioural_acquire behavioural_track loop_tt
 cosim_params_product :=
 cosim_params_behavioural_acquire := RESET_CTRL=53 RESET_RATIO=15 RESET_PRESET_BAND=9 RESET_PRESET_FINE=160 BIAS_WAIT=0
 # transistor loop at typical: N = 31 from the preset codes for 3.1 GHz, last acquisition gear
-cosim_params_loop_tt := RESET_CTRL=53 RESET_RATIO=15 RESET_PRESET_BAND=8 RESET_PRESET_FINE=130 BIAS_WAIT=0 CODES_FROM_RESET=1
+cosim_params_loop_tt := RESET_CTRL=53 RESET_RATIO=15 RESET_PRESET_BAND=8 RESET_PRESET_FINE=129 BIAS_WAIT=0 CODES_FROM_RESET=1
 cosim_params_behavioural_track := RESET_CTRL=69 RESET_RATIO=15 RESET_PRESET_BAND=9 RESET_PRESET_FINE=160 BIAS_WAIT=0
 
 # a configuration not listed takes COSIM_PARAMS from the command line, and a bench

@@ -41,3 +41,12 @@ help. A shunt of 1 Tohm from every node to ground (`.option rshunt=1e12`, at mos
 let dynamic gmin stepping converge in 2,330 iterations (5 s); `rshunt=1e10` and `gmin=1e-11`
 converged as well. The deck keeps `rshunt=1e12`, the clock hold and the bias nodeset.
 (Hand runs of the loop bench's operating point at typical, schematic.)
+
+The 1 Gohm shunt alone gave an operating point at tt, ss and ff (1,465, 1,970 and 638
+iterations). The loop's 60-cycle run then stopped with "Timestep too small" at 461.8 ns, 8 ps
+after a reference and a divided edge met at the detector in lock, naming the master's clock
+transistor (xpd.xmaster.xqk1). Raising the iteration limit a time point to 60 stopped it at the
+same instant. With a gmin of 1e-10 S as well (at most 0.25 nA a junction), the run went through
+all 60 cycles, and the loop deck keeps both. With both options, the operating point converges at
+tt but fails at ss and ff, so a deck of the whole loop at those corners (the lockstep bench) still
+needs its own start. (Loop bench at tt, schematic; operating points by hand.)
