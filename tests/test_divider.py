@@ -1,0 +1,243 @@
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from benches import divider
+from sentry import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / divider.DECK
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def deck_lines(path=DECK):
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.split("$")[0].strip())
+    return lines
+
+
+def subcircuits(path):
+    """Nets of every subcircuit in a file: {name: set of nets}, ports included."""
+    found, name = {}, None
+    for line in deck_lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            found[name] = {word for word in words[2:] if "=" not in word}
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name and words[0][0].lower() in "xrcmqv":
+            nets = [word for word in words[1:] if "=" not in word][:-1]
+            found[name].update(nets)
+    return found
+
+
+# plan of a run
+
+def test_plan_first_code_opens_at_first_edge():
+    changes, windows, cycles = divider.plan([0])
+    assert changes == [(0, 16)]
+    assert windows == [(16, 0, (divider.CHECKED + 1) * 16 + divider.TAIL)]
+    assert cycles == windows[0][2]
+
+
+def test_plan_later_codes_wait_for_settling_and_one_period():
+    changes, windows, cycles = divider.plan([12, 13, 15])
+    first = (divider.CHECKED + 1) * 28 + divider.TAIL
+    second = divider.P_SETTLE + 29 + divider.CHECKED * 29 + divider.TAIL
+    third = divider.P_SETTLE + 31 + divider.CHECKED * 31 + divider.TAIL
+    assert changes == [(0, 28), (first, 29), (first + second, 31)]
+    assert windows[1] == (29, first + divider.P_SETTLE, first + second)
+    assert windows[2] == (31, first + second + divider.P_SETTLE, first + second + third)
+    assert cycles == first + second + third
+
+
+def test_plan_waits_for_the_longer_ratio():
+    _, windows, _ = divider.plan([15, 14])
+    ratio, start, stop = windows[1]
+    assert ratio == 30
+    assert stop - start == 31 + divider.CHECKED * 30 + divider.TAIL
+
+
+# deck written by the bench
+
+def test_body_has_one_start_and_the_step():
+    changes = [(0.0, 28), (2e-8, 29)]
+    text = divider.body(3.4e9, changes, 1e-7, "out.txt")
+    assert f".include {divider.DECK}" in text
+    assert ".param fclk=3.4e+09" in text
+    tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.M)
+    assert tran is not None
+    assert float(tran.group(2)) == pytest.approx(1e-7)
+    assert float(tran.group(3)) == pytest.approx(1 / 3.4e9 / 50, rel=1e-3)
+    assert "uic" not in text.lower()
+    assert "nodeset" not in text.lower() and "rshunt" not in text.lower()
+    for bit in range(4):
+        line = re.search(rf"^vp{bit} ps{bit} 0 pwl\((.*)\)$", text, re.M)
+        assert line is not None and line.group(1) == divider.bits_pwl(changes, bit)
+    assert "wrdata out.txt " + " ".join(divider.SAVED) in text
+
+
+def test_simulate_runs_once_and_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    calls = []
+
+    def failing(name, body):
+        calls.append(name)
+        raise spice.SimulationError("Timestep too small")
+    monkeypatch.setattr(divider.spice, "run", failing)
+    with pytest.raises(spice.SimulationError):
+        divider.simulate("divider_sweep_low", 3.4e9, [(0.0, 16)], 49)
+    assert calls == ["divider_sweep_low"]
+
+
+def test_simulate_missing_data_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(divider.spice, "run", lambda name, body: "")
+    with pytest.raises(divider.waves.MeasureError):
+        divider.simulate("divider_delay", 3.1e9, [(0.0, 31)], 94)
+
+
+# testbench deck
+
+def tap(side, t, frequency=3.4e9):
+    """Tap source voltage above tap_mid on one side, from the deck's harmonic lines."""
+    parameters = {}
+    for line in deck_lines():
+        if line.startswith(".param"):
+            for word in line.split()[1:]:
+                name, value = word.split("=")
+                parameters[name] = float(value)
+    parameters["fclk"] = frequency
+    chain = {}
+    for line in deck_lines():
+        found = re.fullmatch(r"vh(\d)" + side + r" (\S+) (\S+) sin\(0 \{(.+)\} \{(.+)\} 0 0 (\S+)\)", line)
+        if found:
+            plus, minus, amplitude, harmonic, phase = found.groups()[1:]
+            chain[minus] = (plus, eval(amplitude, {}, parameters), eval(harmonic, {}, parameters), float(phase))
+    node, total, order = "tap_mid", 0.0, []
+    while node in chain:
+        node, amplitude, harmonic, phase = chain[node]
+        total = total + amplitude * np.sin(2 * np.pi * harmonic * t + np.radians(phase))
+        order.append(harmonic / frequency)
+    return node, total, order
+
+
+def test_tap_is_three_odd_harmonics_of_the_swing():
+    t = np.linspace(0, 1 / 3.4e9, 20001)
+    for side, sign in (("p", 1), ("n", -1)):
+        node, wave, order = tap(side, t)
+        assert node == f"sw{side}"
+        assert order == pytest.approx([1, 3, 5])
+        assert wave[0] == pytest.approx(sign * 0.15, abs=1e-4)
+        assert np.max(sign * wave) == pytest.approx(0.15, abs=2e-3)
+    assert "rtapp swp ckp 760" in deck_lines()
+    assert "rtapn swn ckn 760" in deck_lines()
+
+
+def test_tap_edge_time():
+    frequency = 3.4e9
+    t = np.linspace(0, 1 / frequency, 200001)
+    _, wave, _ = tap("p", t, frequency)
+    rising = (t > 0.5 / frequency) & (t < 1 / frequency)
+    low, high = -0.15 + 0.06, 0.15 - 0.06
+    edge = np.interp([low, high], wave[rising], t[rising])
+    assert edge[1] - edge[0] == pytest.approx(29e-12, abs=3e-12)
+
+
+def hbt_problems(lines):
+    return [line for line in lines if "npn13g2" in line.lower()
+            and not ("selft=0" in line.lower() and "dtemp=" in line.lower())]
+
+
+def ic_nodes(lines):
+    """{node: [values]} of every .ic line."""
+    nodes = {}
+    for line in lines:
+        if line.lower().startswith(".ic"):
+            for node, value in re.findall(r"v\(([^)]+)\)=(\S+)", line):
+                nodes.setdefault(node, []).append(value)
+    return nodes
+
+
+def latch_problems(lines):
+    """Latches of the divider without exactly one high side held at vdd, and nodes held twice."""
+    expected = {"divn", "xdiv.rb"}
+    for cell in range(1, 5):
+        expected |= {f"xdiv.xcell{cell}.a", f"xdiv.ck{cell + 1}p", f"xdiv.mod{cell}n", f"xdiv.xcell{cell}.sb"}
+    nodes = ic_nodes(lines)
+    problems = [f"missing {node}" for node in sorted(expected - set(nodes))]
+    problems += [f"extra {node}" for node in sorted(set(nodes) - expected)]
+    problems += [f"{node} at {values}" for node, values in sorted(nodes.items()) if values != ["{vdd}"]]
+    return problems
+
+
+def test_bench_deck_keeps_self_heating_off_and_sets_every_latch():
+    lines = deck_lines()
+    assert any("npn13g2" in line.lower() for line in lines)
+    assert hbt_problems(lines) == []
+    assert latch_problems(lines) == []
+
+
+def test_deck_checks_catch_a_garbled_deck():
+    lines = deck_lines(CASES / "divider_tb_garbled.sp")
+    assert hbt_problems(lines) == ["xqln vdd divn dln 0 npn13G2 Nx=1 dtemp=1"]
+    assert latch_problems(lines) == ["missing xdiv.xcell3.sb", "extra xdiv.xcell3.s", "xdiv.mod2n at ['{vdd}', '{vdd}']"]
+
+
+def test_power_up_nodes_exist():
+    nets = subcircuits(ROOT / "analog" / "divider.sp")
+    nets.update(subcircuits(ROOT / "analog" / "div23_first.sp"))
+    nets.update(subcircuits(ROOT / "analog" / "div23.sp"))
+    cells = {}
+    for line in deck_lines(ROOT / "analog" / "divider.sp"):
+        if line.startswith("xcell"):
+            words = [word for word in line.split() if "=" not in word]
+            cells[words[0]] = words[-1]
+    assert set(cells.values()) == {"div23_first", "div23"}
+    top = set()
+    for line in deck_lines():
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][0] in "xrv":
+            top.update(words[1:-1])
+    for node in ic_nodes(deck_lines()):
+        path = node.split(".")
+        if len(path) == 1:
+            assert node in top
+        elif len(path) == 2:
+            assert path[0] == "xdiv" and path[1] in nets["divider"]
+        else:
+            assert path[0] == "xdiv" and path[2] in nets[cells[path[1]]]
+
+
+# figures
+
+def test_cpu_minutes_counts_children(monkeypatch):
+    asked = []
+
+    def usage(who):
+        asked.append(who)
+        return SimpleNamespace(ru_utime=150.0, ru_stime=30.0)
+    monkeypatch.setattr(divider.resource, "getrusage", usage)
+    assert divider.cpu_minutes() == pytest.approx(3.0)
+    assert asked == [divider.resource.RUSAGE_CHILDREN]
+
+
+def test_main_prints_every_figure(monkeypatch, capsys):
+    monkeypatch.setattr(divider.spice, "corner", lambda: {})
+    monkeypatch.setattr(divider, "sweep", lambda codes, name: {16 + code: code != 5 for code in codes})
+    monkeypatch.setattr(divider, "delay_and_current", lambda: (26e-12, 5.9e-3))
+    monkeypatch.setattr(divider, "cpu_minutes", lambda: 2.5)
+    monkeypatch.setattr(divider.sys, "argv", ["divider.py"])
+    divider.main()
+    out = capsys.readouterr().out
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
+    assert figures == {"ratios_correct": "15", "div_delay_ps": "26", "div_current_ma": "5.9", "cpu_minutes": "2.5"}
+    assert "ratio 21: wrong" in out and "ratio 20: correct" in out
