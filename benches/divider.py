@@ -24,8 +24,15 @@ P_EDGE = 100e-12
 # cycles of a change are not taken as the start of a clean period.
 P_SETTLE = 4
 
-# a divided edge comes a fraction of an input cycle after the input edge that makes it
-TAIL = 1
+# The bits change this many input cycles after the last checked divided edge of a ratio, after
+# every cell has decided that period's swallows, so the period holding the change keeps the old
+# ratio. The change still has at least 10 cycles to settle before the next divided edge. The
+# run ends as long after its last checked edge.
+LAG = 6
+
+# The power-up state of the testbench deck puts the first divided edge right after this input
+# edge, at every corner and code. The plan places every change from it.
+FIRST_EDGE = 14
 
 SAVED = ["v(ckp)", "v(ckn)", "v(divp)", "v(divn)", "i(vdiv)"]
 
@@ -93,45 +100,52 @@ def correct(clock, divided, ratio, start, stop):
 
 
 def plan(codes):
-    """Ratio changes in input cycles, and each ratio's check window, for codes run in this order.
+    """Ratio changes in input cycles, each ratio's check window, and the run's length.
 
-    The first code is set before the operating point, so its window opens at the first divided
-    edge. Each later one waits for its bit to settle and for one whole period of either ratio.
+    Divided edges are counted in input edges: the first comes at FIRST_EDGE, each ratio then
+    gives its opening edge and CHECKED periods, and the period that holds the next change keeps
+    the old ratio. A window runs from P_SETTLE after its change to the next change, or to the
+    end, so a period that holds a change is never checked. Edges up to about LAG / 2 cycles off
+    the plan, as after a ratio that miscounts by one, still leave every later window whole.
     """
     changes, windows = [], []
-    cycles = 0
-    for code in codes:
+    edge, change = FIRST_EDGE, 0
+    for index, code in enumerate(codes):
         ratio = 16 + code
-        if changes:
-            length = P_SETTLE + max(ratio, changes[-1][1]) + CHECKED * ratio + TAIL
-            windows.append((ratio, cycles + P_SETTLE, cycles + length))
-        else:
-            length = (CHECKED + 1) * ratio + TAIL
-            windows.append((ratio, 0, length))
-        changes.append((cycles, ratio))
-        cycles += length
-    return changes, windows, cycles
+        last = edge + CHECKED * ratio
+        following = last + LAG
+        windows.append((ratio, change + P_SETTLE if index else 0, following))
+        changes.append((change, ratio))
+        edge, change = last + ratio, following
+    return changes, windows, change
+
+
+def first_edge(clock, divided):
+    """Input edges before the first divided edge, or None without one."""
+    return int(np.searchsorted(clock, divided[0])) if len(divided) else None
 
 
 def sweep(codes, name):
     """The ratios of codes in one run at SWEEP_HZ.
 
-    The codes follow a Gray code, so one bit changes at a time and the period that
-    holds the change is either the old ratio or the new one.
+    The codes follow a Gray code, so one bit changes at a time.
     """
     changes, windows, cycles = plan(codes)
     changes = [(start / SWEEP_HZ, ratio) for start, ratio in changes]
     clock, divided = edges(simulate(name, SWEEP_HZ, changes, cycles))
+    if first_edge(clock, divided) != FIRST_EDGE:
+        raise waves.MeasureError(f"{name}: first divided edge after input edge {first_edge(clock, divided)}, "
+                                 f"the plan expects {FIRST_EDGE}")
     return {ratio: correct(clock, divided, ratio, first / SWEEP_HZ, last / SWEEP_HZ)
             for ratio, first, last in windows}
 
 
 def fixed(ratio, frequency, name):
-    """One ratio at one frequency from the power-up state: the opening edge, then CHECKED periods."""
-    _, windows, cycles = plan([ratio - 16])
+    """One ratio at one frequency from the power-up state: the first divided edge, then CHECKED periods."""
+    _, _, cycles = plan([ratio - 16])
     wave = simulate(name, frequency, [(0.0, ratio)], cycles)
     clock, divided = edges(wave)
-    good = correct(clock, divided, ratio, 0.0, cycles / frequency)
+    good = first_edge(clock, divided) == FIRST_EDGE and correct(clock, divided, ratio, 0.0, cycles / frequency)
     return wave, clock, divided, good
 
 
@@ -139,7 +153,8 @@ def delay_and_current():
     ratio = 31
     wave, clock, divided, good = fixed(ratio, DELAY_HZ, "divider_delay")
     if not good:
-        raise waves.MeasureError(f"ratio {ratio} miscounts at {DELAY_HZ / 1e9:g} GHz")
+        raise waves.MeasureError(f"ratio {ratio} miscounts at {DELAY_HZ / 1e9:g} GHz, or its first divided "
+                                 f"edge is not after input edge {FIRST_EDGE}")
 
     # each divided edge against the input edge just before it
     last = divided[-CHECKED:]

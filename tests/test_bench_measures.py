@@ -577,7 +577,7 @@ def fake_simulate(faulty=None):
         def ratio_at(t):
             ratio = [r for start, r in changes if start <= max(t - 3 / frequency, 0)][-1]
             return ratio + 1 if ratio == faulty else ratio
-        return divider_wave(frequency, cycles, ratio_at, 0.45 / frequency)[0]
+        return divider_wave(frequency, cycles, ratio_at, 0.45 / frequency, divider.FIRST_EDGE - 1)[0]
     return simulate
 
 

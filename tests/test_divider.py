@@ -44,26 +44,34 @@ def subcircuits(path):
 def test_plan_first_code_opens_at_first_edge():
     changes, windows, cycles = divider.plan([0])
     assert changes == [(0, 16)]
-    assert windows == [(16, 0, (divider.CHECKED + 1) * 16 + divider.TAIL)]
-    assert cycles == windows[0][2]
+    assert windows == [(16, 0, 52)]
+    assert cycles == 52
 
 
-def test_plan_later_codes_wait_for_settling_and_one_period():
+def test_plan_follows_the_divided_edges():
+    # edges of a divider that counts right: 14, 42, 70, then 98 (the period holding the
+    # change is still 28), 127, 156, then 185, 216, 247
     changes, windows, cycles = divider.plan([12, 13, 15])
-    first = (divider.CHECKED + 1) * 28 + divider.TAIL
-    second = divider.P_SETTLE + 29 + divider.CHECKED * 29 + divider.TAIL
-    third = divider.P_SETTLE + 31 + divider.CHECKED * 31 + divider.TAIL
-    assert changes == [(0, 28), (first, 29), (first + second, 31)]
-    assert windows[1] == (29, first + divider.P_SETTLE, first + second)
-    assert windows[2] == (31, first + second + divider.P_SETTLE, first + second + third)
-    assert cycles == first + second + third
+    assert changes == [(0, 28), (76, 29), (162, 31)]
+    assert windows == [(28, 0, 76), (29, 80, 162), (31, 166, 253)]
+    assert cycles == 253
 
 
-def test_plan_waits_for_the_longer_ratio():
-    _, windows, _ = divider.plan([15, 14])
-    ratio, start, stop = windows[1]
-    assert ratio == 30
-    assert stop - start == 31 + divider.CHECKED * 30 + divider.TAIL
+def test_plan_never_checks_a_period_that_holds_a_change():
+    gray = [code ^ code >> 1 for code in range(16)]
+    for codes in (gray[:8], gray[8:], gray):
+        changes, windows, cycles = divider.plan(codes)
+        times = [change for change, _ in changes]
+        for (ratio, start, stop), change in zip(windows, times):
+            assert start == (change + divider.P_SETTLE if change else 0)
+            assert not any(start < other < stop for other in times)
+        assert windows[-1][2] == cycles
+        # the opening edge of each later ratio comes after its change has settled
+        edge = divider.FIRST_EDGE
+        for (ratio, start, stop), (change, _) in zip(windows, changes):
+            assert edge >= start
+            assert edge + divider.CHECKED * ratio < stop
+            edge += (divider.CHECKED + 1) * ratio
 
 
 # deck written by the bench
@@ -102,7 +110,59 @@ def test_simulate_missing_data_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(divider.spice, "run", lambda name, body: "")
     with pytest.raises(divider.waves.MeasureError):
-        divider.simulate("divider_delay", 3.1e9, [(0.0, 31)], 94)
+        divider.simulate("divider_delay", 3.1e9, [(0.0, 31)], 82)
+
+
+# sweep against ideal dividers
+
+def ideal_divider(first_edge=divider.FIRST_EDGE, late=True):
+    """A divider that counts right from its first divided edge. With late, the period in which
+    the bits change keeps the old ratio, otherwise it takes the new one."""
+    def simulate(name, frequency, changes, cycles):
+        period = 1 / frequency
+        t = np.arange(0, cycles * period, period / 50)
+        phase = 2 * np.pi * frequency * t
+        clock = (np.arange(cycles + 1) + 0.75) * period
+        rises = []
+        index = first_edge - 1
+        while index < len(clock):
+            rises.append(clock[index] + 0.1 * period)
+            moment = rises[-1] if late else rises[-1] + 8 * period
+            index += [ratio for start, ratio in changes if start <= moment][-1]
+        level = np.full_like(t, -1.0)
+        for rise in rises:
+            level[(t >= rise) & (t < rise + 6 * period)] = 1.0
+        return {"time": t, "v(ckp)": 2.35 + 0.15 * np.cos(phase), "v(ckn)": 2.35 - 0.15 * np.cos(phase),
+                "v(divp)": 2.35 + 0.15 * level, "v(divn)": 2.35 - 0.15 * level}
+    return simulate
+
+
+def test_sweep_passes_an_ideal_divider(monkeypatch):
+    monkeypatch.setattr(divider, "simulate", ideal_divider())
+    gray = [code ^ code >> 1 for code in range(16)]
+    results = divider.sweep(gray[8:], "sweep")
+    assert results == {16 + code: True for code in gray[8:]}
+
+
+def test_sweep_fails_ratios_when_the_change_lands_in_its_own_period(monkeypatch):
+    monkeypatch.setattr(divider, "simulate", ideal_divider(late=False))
+    gray = [code ^ code >> 1 for code in range(16)]
+    results = divider.sweep(gray[:8], "sweep")
+    assert not all(results.values())
+    assert results[16] is True
+
+
+@pytest.mark.parametrize("first", [13, 15, 2])
+def test_sweep_rejects_another_first_edge(monkeypatch, first):
+    monkeypatch.setattr(divider, "simulate", ideal_divider(first_edge=first))
+    with pytest.raises(divider.waves.MeasureError, match="first divided edge"):
+        divider.sweep([0, 1], "sweep")
+
+
+@pytest.mark.parametrize("first, good", [(14, True), (13, False), (16, False)])
+def test_fixed_needs_the_first_edge_in_place(monkeypatch, first, good):
+    monkeypatch.setattr(divider, "simulate", ideal_divider(first_edge=first))
+    assert divider.fixed(31, 3.1e9, "divider_delay")[3] is good
 
 
 # testbench deck

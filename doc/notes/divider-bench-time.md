@@ -9,45 +9,52 @@ in the cells it took 3.8 minutes at tt, 4.1 at ss and 4.8 at ff, counted as the 
 
 ## Cause
 
-Device evaluation takes three quarters of the time, and the PSP model of the hv MOS devices
-takes most of that. About 70 of them sit in the bias cell, the tails and the detector load,
-against about 160 HBTs. Every step is set by the 50 steps a cycle, so the runs are as long as
-their input cycles: 1,244 at 3.4 GHz for the sweep and, before this change, 155 at 3.1 GHz for
-the delay. In a hand run of the delay deck at tt (4,811 steps, 17,734 Newton iterations), the
-transient took 15.4 s, of which 11.5 s went to loading the devices and 3.0 s to factoring and
-solving the matrix with the default sparse solver. The start-up added two divided periods to
-every run, and at tt the upper half of the sweep also paid for two failed starts.
+Device evaluation takes three quarters of the time. Every step is set by the 50 steps a cycle,
+so a run costs in proportion to its input cycles: 1,244 at 3.4 GHz for the sweep and 155 at
+3.1 GHz for the delay. In a hand run of the delay deck at tt (4,811 steps, 17,734 Newton
+iterations), the transient took 15.4 s, of which 11.5 s went to loading the devices and 3.0 s to
+factoring and solving the matrix with the default sparse solver. The bias cell takes about a
+tenth of the loading. At ff the same deck needs 4.4 iterations a step against 3.7 at tt, which
+makes ff the longest corner. Looser tolerances (abstol 1e-10, vntol 1e-5) saved under 2 % of the
+iterations, and device bypass stopped the first time step. The old start-up also added two
+divided periods to every run, each sweep window waited for the worst case of its opening edge,
+and at tt the upper half of the sweep paid for two failed starts.
 
 ## Fix
 
 - The operating point is found once in every run with every latch given its state (see the note
-  on the divider's operating point), so each check opens at the first divided edge and no start
-  is repeated. The delay run is 94 input cycles long.
-- The testbench deck sets `.option klu`. In the same hand run KLU cut the transient to 13.0 s
-  (10.0 s of loading, 2.2 s of factoring and solving), and the whole run from 18.7 s to 15.0 s
-  of CPU.
-- The ratios still run in Gray-code order, each with two checked periods after the first whole
-  period past its change, in two runs that go at the same time.
+  on the divider's operating point). The first divided edge then follows the 14th input edge at
+  every corner and code, and every period from it is whole.
+- The bench plans each run from that edge. The ratio bits change 6 input cycles after the last
+  checked divided edge of a ratio, when every cell has decided that period, so the period that
+  holds the change keeps the old ratio and the new ratio's first whole period opens its check.
+  Each ratio costs exactly three periods. A run whose first divided edge comes elsewhere stops
+  with an error. The sweep is 1,114 input cycles and the delay run 82.
+- The testbench deck sets `.option klu`. In the hand run above KLU cut the transient to 13.0 s
+  (10.0 s of loading, 2.2 s of factoring and solving).
 
-The testbench prints `cpu_minutes`, the user and system time of its ngspice runs.
+The testbench prints `cpu_minutes`, the user and system time of its ngspice runs. These vary by
+up to a fifth with the load that other jobs put on the machine, so each corner was run more than
+once (`divider`, schematic).
 
-| Corner | CPU minutes (printed) | User time of `signoff sim` (min) |
-|---|---|---|
-| tt | 2.89 | 2.90 |
-| ss | 2.88 | 2.89 |
-| ff | 3.50 | 3.51 |
+| Corner | Before | Start and KLU, two runs | Planned edges |
+|---|---|---|---|
+| tt | 3.8 | 2.89, 3.29 | 3.03 |
+| ss | 4.1 | 2.88, 2.90 | 3.32 |
+| ff | 4.8 | 3.50, 4.26 | 3.76 |
 
-Every step of the two sweep runs and the delay run is at the 50-steps-a-cycle limit, so further
-savings need fewer input cycles or cheaper devices. Changing the ratio bits inside the second
-checked period would save about a third of the sweep, but it would check a period whose bits
-moved during it, so it was not done.
+The planned edges cut the steps from 65,420 to 60,420 at each corner, although the last column
+reads higher. Other jobs shared the machine during every run, with load averages between 2 and
+8 on its 8 cores. Further savings need fewer input cycles or cheaper devices, since every step is at the
+50-steps-a-cycle limit. Letting the change fall inside the second checked period would save a
+third of the sweep, but it would check a period whose bits moved during it, so it was not done.
 
 ## Highest input frequency
 
 `benches/divider.py --fmax` bisects between 4 and 10 GHz for N = 16 and N = 31, five runs a
 ratio, each checking the first divided edge and two whole periods. It was run by hand with the
-bench's own functions at ss and ff (schematic). Every trial passed for both ratios, so both
-searches returned their last trial, 9.44 GHz, and the divider's limit lies above it. The 10 GHz
-bound itself is never simulated. The ten runs took 1.50 CPU minutes at ss and 2.50 at ff, which
-would bring the testbench to about 4.4 and 6.0 minutes, so the search stays out of the sign-off
-command.
+bench's own functions at ss and ff before the planned edges, and at ff again with them
+(schematic). Every trial passed for both ratios, so both searches returned their last trial,
+9.44 GHz, and the divider's limit lies above it. The 10 GHz bound itself is never simulated. The
+ten runs took 1.50 CPU minutes at ss, and 2.50 and 2.65 at ff, which would bring the testbench
+to about 4.5 and 6 minutes, so the search stays out of the sign-off command.

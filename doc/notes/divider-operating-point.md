@@ -25,7 +25,7 @@ Once a single start was used, two further faults showed:
 
 The bias cell alone (with the tap and the detector load, divider removed) does not converge in
 ngspice's first Newton pass at tt, ss or ff, so every operating point goes on to gmin stepping. A
-nodeset is applied only in the first iterations of each pass. Gmin stepping starts from a large
+nodeset only guides the first iterations of a Newton pass. Gmin stepping starts from a large
 conductance on every node, where no latch has loop gain, and by the time gmin is small again the
 nodeset no longer acts. Each latch then ends wherever the iterations leave it, including its
 metastable point. Nodesets on the bias core's inner nodes let tt converge in the first pass (126
@@ -50,7 +50,7 @@ The testbench's detector followers now match the sampler's own (one tail unit ea
 
 The operating point was run for every start code (0 to 15) at tt, ss and ff with the testbench
 deck (hand runs, schematic). All 48 converged to the set state in 1.1 to 2.6 s of CPU. At tt and
-ff ngspice reports that dynamic gmin stepping failed and completes with true gmin stepping; at ss
-dynamic gmin stepping completes. With the set state the first divided edge comes 14 input cycles
-after t = 0 and every period from there is whole, so the checks open at the first divided edge
-(`divider`, tt, schematic).
+ff ngspice reports that dynamic gmin stepping failed and completes with true gmin stepping. At ss
+dynamic gmin stepping completes. With the set state the first divided edge follows the 14th
+input edge and every period from there is whole, in both sweep runs and the delay run at tt, ss
+and ff (`divider`, schematic), so every check opens at the first divided edge.
