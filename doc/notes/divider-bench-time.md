@@ -13,12 +13,11 @@ Device evaluation takes three quarters of the time. Every step is set by the 50 
 so a run costs in proportion to its input cycles: 1,244 at 3.4 GHz for the sweep and 155 at
 3.1 GHz for the delay. In a hand run of the delay deck at tt (4,811 steps, 17,734 Newton
 iterations), the transient took 15.4 s, of which 11.5 s went to loading the devices and 3.0 s to
-factoring and solving the matrix with the default sparse solver. The bias cell takes about a
-tenth of the loading. At ff the same deck needs 4.4 iterations a step against 3.7 at tt, which
-makes ff the longest corner. Looser tolerances (abstol 1e-10, vntol 1e-5) saved under 2 % of the
-iterations, and device bypass stopped the first time step. The old start-up also added two
-divided periods to every run, each sweep window waited for the worst case of its opening edge,
-and at tt the upper half of the sweep paid for two failed starts.
+factoring and solving the matrix with the default sparse solver. Looser tolerances (abstol
+1e-10, vntol 1e-5) saved under 2 % of the iterations, and device bypass stopped the first time
+step. The old start-up also added two divided periods to every run, each sweep window waited for
+the worst case of its opening edge, and at tt the upper half of the sweep paid for two failed
+starts.
 
 ## Fix
 
@@ -34,20 +33,29 @@ and at tt the upper half of the sweep paid for two failed starts.
   (10.0 s of loading, 2.2 s of factoring and solving).
 
 The testbench prints `cpu_minutes`, the user and system time of its ngspice runs. These vary by
-up to a fifth with the load that other jobs put on the machine, so each corner was run more than
-once (`divider`, schematic).
+up to a quarter with the load that other jobs put on the machine, so each corner was run twice
+with each version (`divider`, schematic).
 
-| Corner | Before | Start and KLU, two runs | Planned edges |
+| Corner | Before | Start and KLU, two runs | Planned edges, two runs |
 |---|---|---|---|
-| tt | 3.8 | 2.89, 3.29 | 3.03 |
-| ss | 4.1 | 2.88, 2.90 | 3.32 |
-| ff | 4.8 | 3.50, 4.26 | 3.76 |
+| tt | 3.8 | 2.89, 3.29 | 3.03, 3.06 |
+| ss | 4.1 | 2.88, 2.90 | 3.32, 2.85 |
+| ff | 4.8 | 3.50, 4.26 | 3.76, 4.39 |
 
-The planned edges cut the steps from 65,420 to 60,420 at each corner, although the last column
-reads higher. Other jobs shared the machine during every run, with load averages between 2 and
-8 on its 8 cores. Further savings need fewer input cycles or cheaper devices, since every step is at the
-50-steps-a-cycle limit. Letting the change fall inside the second checked period would save a
-third of the sweep, but it would check a period whose bits moved during it, so it was not done.
+The planned edges cut the steps from 65,420 to 60,420 at each corner, although the ff runs read
+higher. Other jobs shared the machine during every run, with load averages between 2 and 8 on its
+8 cores, and the ff run of 4.39 minutes ran at a load average of 6 to 7. The ff corner costs most
+because it needs 4.4 Newton iterations a step against 3.7 at tt, in the divider itself: the
+delay deck at ff without the bias cell (its lines held at their operating-point voltage) took
+18,124 iterations against 18,152 with it. Tolerances do not move the count (abstol 1e-9 or
+vntol 1e-4 changed it by under 3 % at ff).
+
+Every step is at the 50-steps-a-cycle limit, so further savings need fewer input cycles or
+cheaper devices. Each ratio already costs three periods, the one that holds its change and the
+two checked ones. Letting
+the change fall inside the second checked period would save a third of the sweep, but it would
+check a period whose bits moved during it, so it was not done. The bias cell takes 10 to 20 % of
+the device loading (delay deck at tt and ff, with and without it).
 
 ## Highest input frequency
 
