@@ -52,10 +52,9 @@ vntol 1e-4 changed it by under 3 % at ff).
 
 Every step is at the 50-steps-a-cycle limit, so further savings need fewer input cycles or
 cheaper devices. Each ratio already costs three periods, the one that holds its change and the
-two checked ones. Letting
-the change fall inside the second checked period would save a third of the sweep, but it would
-check a period whose bits moved during it, so it was not done. The bias cell takes 10 to 20 % of
-the device loading (delay deck at tt and ff, with and without it).
+two checked ones. Letting the change fall inside the second checked period would save a third of
+the sweep, but it would check a period whose bits moved during it, so it was not done. The bias
+cell takes 10 to 20 % of the device loading (delay deck at tt and ff, with and without it).
 
 ## Highest input frequency
 
