@@ -3,22 +3,65 @@
 ## Seen
 
 A first run at one ratio, 96 input cycles at 3.4 GHz with the real bias cell, took 50 s of
-CPU. Checking three periods of every ratio in one run would have taken about 13 minutes a
-corner, against a budget of about three.
+CPU. The first testbench took 10 to 11 CPU minutes a corner. After self-heating was switched off
+in the cells it took 3.8 minutes at tt, 4.1 at ss and 4.8 at ff, counted as the user time of
+`signoff sim signoff/sentry.toml divider --corner C` (schematic), against a budget of 4.
 
 ## Cause
 
-Device evaluation takes three quarters of the time, and the PSP model of the hv MOS devices
-takes most of that. About 70 of them sit in the bias cell, the tails and the detector load,
-against about 160 HBTs. With every tail replaced by an ideal source the load time of a short
-run fell from 10 s to 4 s. The trapezoidal clock added a further 25 % of time steps, because
-ngspice cuts the step after each of its four breakpoints a cycle.
+Device evaluation takes three quarters of the time. Every step is set by the 50 steps a cycle,
+so a run costs in proportion to its input cycles: 1,244 at 3.4 GHz for the sweep and 155 at
+3.1 GHz for the delay. In a hand run of the delay deck at tt (4,811 steps, 17,734 Newton
+iterations), the transient took 15.4 s, of which 11.5 s went to loading the devices and 3.0 s to
+factoring and solving the matrix with the default sparse solver. Looser tolerances (abstol
+1e-10, vntol 1e-5) saved under 2 % of the iterations, and device bypass stopped the first time
+step. The old start-up also added two divided periods to every run, each sweep window waited for
+the worst case of its opening edge, and at tt the upper half of the sweep paid for two failed
+starts.
 
 ## Fix
 
-The tap is now fed as the sum of its first three odd harmonics, which sets no breakpoints and
-gives 29 ps from 20 to 80 % at 3.4 GHz. The ratios are run in Gray-code order so that the period
-that holds a bit change is either the old or the new ratio. Two periods of each ratio are
-checked after that one, and the sweep is split into two runs that go at the same time. The
-testbench still takes about 5.5 minutes of wall time and 10 to 11 minutes of CPU a corner. The
-fmax search is left out of the signoff command and is run with `--fmax`.
+- The operating point is found once in every run with every latch given its state (see the note
+  on the divider's operating point). The first divided edge then follows the 14th input edge at
+  every corner and code, and every period from it is whole.
+- The bench plans each run from that edge. The ratio bits change 6 input cycles after the last
+  checked divided edge of a ratio, when every cell has decided that period, so the period that
+  holds the change keeps the old ratio and the new ratio's first whole period opens its check.
+  Each ratio costs exactly three periods. A run whose first divided edge comes elsewhere stops
+  with an error. The sweep is 1,114 input cycles and the delay run 82.
+- The testbench deck sets `.option klu`. In the hand run above KLU cut the transient to 13.0 s
+  (10.0 s of loading, 2.2 s of factoring and solving).
+
+The testbench prints `cpu_minutes`, the user and system time of its ngspice runs. These vary by
+up to a quarter with the load that other jobs put on the machine, so each corner was run twice
+with each version (`divider`, schematic).
+
+| Corner | Before | Start and KLU, two runs | Planned edges, two runs |
+|---|---|---|---|
+| tt | 3.8 | 2.89, 3.29 | 3.03, 3.06 |
+| ss | 4.1 | 2.88, 2.90 | 3.32, 2.85 |
+| ff | 4.8 | 3.50, 4.26 | 3.76, 4.39 |
+
+The planned edges cut the steps from 65,420 to 60,420 at each corner, although the ff runs read
+higher. Other jobs shared the machine during every run, with load averages between 2 and 8 on its
+8 cores, and the ff run of 4.39 minutes ran at a load average of 6 to 7. The ff corner costs most
+because it needs 4.4 Newton iterations a step against 3.7 at tt, in the divider itself: the
+delay deck at ff without the bias cell (its lines held at their operating-point voltage) took
+18,124 iterations against 18,152 with it. Tolerances do not move the count (abstol 1e-9 or
+vntol 1e-4 changed it by under 3 % at ff).
+
+Every step is at the 50-steps-a-cycle limit, so further savings need fewer input cycles or
+cheaper devices. Each ratio already costs three periods, the one that holds its change and the
+two checked ones. Letting the change fall inside the second checked period would save a third of
+the sweep, but it would check a period whose bits moved during it, so it was not done. The bias
+cell takes 10 to 20 % of the device loading (delay deck at tt and ff, with and without it).
+
+## Highest input frequency
+
+`benches/divider.py --fmax` bisects between 4 and 10 GHz for N = 16 and N = 31, five runs a
+ratio, each checking the first divided edge and two whole periods. It was run by hand with the
+bench's own functions at ss and ff before the planned edges, and at ff again with them
+(schematic). Every trial passed for both ratios, so both searches returned their last trial,
+9.44 GHz, and the divider's limit lies above it. The 10 GHz bound itself is never simulated. The
+ten runs took 1.50 CPU minutes at ss, and 2.50 and 2.65 at ff, which would bring the testbench
+to about 4.5 and 6 minutes, so the search stays out of the sign-off command.
