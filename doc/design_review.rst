@@ -75,8 +75,9 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - The ring spans about 1.15 to 4.3 GHz at typical, each end at least 4 % beyond at its worst
        corner. The divider counts 5 % above the ring's top at every corner.
      - ``dco`` bench (rows range_high and range_low) at every corner: 3.23 GHz at the slow
-       corner's top and 1.46 GHz at the fast corner's bottom (schematic, shared bank drivers). The divider's highest
-       frequency is not measured yet, and the divider_headroom row is not built.
+       corner's top and 1.46 GHz at the fast corner's bottom (schematic, shared bank drivers). Hand runs of the divider's
+       fmax search passed every trial up to 9.44 GHz at ss and ff for N = 16 and 31. The
+       divider_headroom row is not built.
    * - R8
      - Off bank switches saw over 1.32 V. Drains held at vddl took most of the swing through the
        cap_cmim and peaked at 1.36 to 1.43 V.
