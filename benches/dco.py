@@ -13,23 +13,42 @@ from sentry import bands, spice, waves  # noqa: E402
 DCO = os.path.join(ROOT, "analog", "dco.sp")
 BANK = os.path.join(ROOT, "analog", "dco_bank.sp")
 DRIVERS = os.path.join(ROOT, "analog", "dco_drivers.sp")
+DECKS = os.path.join(ROOT, "benches", "dco")
+
+# project-relative, found through the sourcepath of signoff's .spiceinit
+TESTBENCH = "benches/dco/testbench.sp"
+KICK = "benches/dco/kick.sp"
 
 BAND_BITS = [f"band{k}" for k in range(6)]
 FINE_BITS = [f"fine{k}" for k in range(8)]
 CODE_PORTS = BAND_BITS + FINE_BITS + ["prop", "prop_seg0", "prop_seg1"]
+VDD_SOURCES = ["vdd_dco", "vdd_bias", "vdd_load"]
 
-# every run restarts from its own operating point, so a band hop never leaves an
-# off drain recharging through its 100k bias resistor during the window
+# Every sweep run restarts from its own operating point. A code change inside a run
+# leaves the off drains and the fine DAC's node recharging through 100k for 60 to 90 ns
+# (band_settle_ns), while a run from its operating point settles in 3 cycles.
 
-# a run settles for 1 ns or 3 cycles and then measures for 1.5 ns or 4 cycles,
-# whichever is longer
-SETTLE = (1.0, 3)
-WINDOW = (1.5, 4)
+# cycles of the estimated frequency
+SETTLE_CYCLES = 3
+WINDOW_CYCLES = 3.5
+
+# the supply step moves f by tens of ppm, so its two runs measure over more cycles
+KVDD_WINDOW_CYCLES = 12
 STEPS_A_CYCLE = 50
 PROP_BANDS = [0, 16, 32, 48, 63]
 LSB_BANDS = [0, 31, 63]
 SUPPLY_STEP = 0.05
 RAMP_NS = 500.0
+
+# band hop that releases the largest coarse switch
+HOP = {"from": 32, "to": 31, "fine": 128, "at_ns": 4.0, "edge_ns": 0.08, "after_ns": 115.0}
+HOP_STEP_MARGIN = 1.02
+HOP_PPM = 100.0
+HOP_CYCLES = 8
+HOP_FIT_FROM_NS = 25.0
+HOP_FIT_PPM = 20.0
+HOP_MIN_STEP = 1e-3
+HOP_END_SHARE = 0.7
 
 SPEED = {"ss": 0.78, "tt": 1.0, "ff": 1.28}
 
@@ -93,10 +112,6 @@ def lv_devices(top_map):
     return devices
 
 
-def voltage(node):
-    return "0" if node == "0" else f"v({node})"
-
-
 def stress_pairs(devices):
     pairs = set()
     for _, *terminals in devices:
@@ -119,64 +134,29 @@ def junctions(devices):
     return sorted(found)
 
 
-def stress_lines(pairs, junction_list, tag):
-    lines = [f"let lvall = vector({len(pairs)})"]
-    for k, (a, b) in enumerate(pairs):
-        expression = voltage(a) if b == "0" else (f"-{voltage(b)}" if a == "0" else f"{voltage(a)}-{voltage(b)}")
-        lines.append(f"let lvall[{k}] = vecmax(abs({expression}))")
-    lines.append(f"let jall = vector({len(junction_list)})")
-    for k, (high, low) in enumerate(junction_list):
-        expression = voltage(high) if low == "0" else (f"-{voltage(low)}" if high == "0" else f"{voltage(high)}-{voltage(low)}")
-        lines.append(f"let jall[{k}] = vecmin({expression})")
-    lines.append("let lvpk = vecmax(lvall)")
-    lines.append("let jmin = vecmin(jall)")
-    lines.append(f'echo "stress {tag} $&lvpk $&jmin"')
-    return lines
+def stress_nodes(pairs, junction_list):
+    nodes = {node for pair in list(pairs) + list(junction_list) for node in pair}
+    nodes.discard("0")
+    return sorted(nodes)
 
 
-def header(bias_line, supplies):
-    lines = [
-        f'.include "{DCO}"',
-        ".param vdd_step=0",
-        f"vdd_dco vdd_dco 0 {supplies['vdd']}",
-        f"vdd_bias vdd_bias 0 {supplies['vdd']}",
-        f"vdd_load vdd_load 0 {supplies['vdd']}",
-        f"vvddl vddl 0 {supplies['vddl']}",
-        "",
-        "* bias",
-        bias_line,
-        "",
-        "* codes through 1k, the logic's output resistance",
-    ]
-    for port in CODE_PORTS:
-        lines.append(f"vc_{port} {port}_drive 0 dc 0")
-        lines.append(f"rc_{port} {port}_drive {port} 1k")
-    lines += [
-        "",
-        "xdco vdd_dco vddl 0 nbias " + " ".join(CODE_PORTS) + " clkp clkn divp divn dco",
-    ]
-    lines += load_lines()
-    lines.append("")
-    return lines
+def stress(data, pairs, junction_list):
+    """Largest voltage across any pair and least reverse bias of any junction, from a wave file's columns."""
+    length = len(data["time"])
 
+    def node(name):
+        if name == "0":
+            return np.zeros(length)
+        column = f"v({name})"
+        if column not in data:
+            raise waves.MeasureError(f"no column {column} for the stress figures")
+        return data[column]
 
-def load_lines():
-    # outbuf's input follower on clk, and on div the followers of the first 2/3 cell
-    # and of the divider's retimer, with the top level's wires
-    lines = ["", "* next stages"]
-    loads = [("clkp", 1), ("clkn", 1), ("divp", 2), ("divn", 2)]
-    for net, count in loads:
-        lines.append(f"xcwire_{net} {net} 0 cparasitic c=10f")
-        for k in range(count):
-            emitter = f"{net}_follower{k}"
-            lines.append(f"xqload_{net}{k} vdd_load {net} {emitter} 0 npn13G2 Nx=1")
-            lines.append(f"xmload_{net}{k} {emitter} nbias 0 0 sg13_hv_nmos w=20u l=1u ng=2")
-            lines.append(f"xcload_{net}{k} {emitter} 0 cparasitic c=4f")
-    return lines
-
-
-def bias_line():
-    return "xbias vdd_bias 0 vddl nbias nb_div nb_pd nb_buf bias"
+    if not pairs or not junction_list:
+        raise waves.MeasureError("no device terminals to judge")
+    peak = max(float(np.max(np.abs(node(a) - node(b)))) for a, b in pairs)
+    low = min(float(np.min(node(high) - node(low))) for high, low in junction_list)
+    return peak, low
 
 
 def code_lines(codes, previous):
@@ -200,85 +180,123 @@ def codes_for(band, fine, prop=0, segments=0):
     return codes
 
 
-def tran_line(band, fine, process, window):
+def step_ps(band, fine, process):
+    return 1000 / (STEPS_A_CYCLE * estimate_ghz(band, fine, process))
+
+
+def tran_line(band, fine, process, window=WINDOW_CYCLES):
     frequency = estimate_ghz(band, fine, process)
-    step_ps = 1000 / (STEPS_A_CYCLE * frequency)
-    settle = max(SETTLE[0], SETTLE[1] / frequency)
-    stop = settle + max(window[0], window[1] / frequency)
-    return f"tran {step_ps:.3f}p {stop:.3f}n {settle:.3f}n {step_ps:.3f}p"
+    step = step_ps(band, fine, process)
+    settle = SETTLE_CYCLES / frequency
+    stop = settle + window / frequency
+    return f"tran {step:.3f}p {stop:.3f}n {settle:.3f}n {step:.3f}p"
 
 
-def sweep_deck(runs, pairs, junction_list, supplies, nodesets, process):
-    lines = header(bias_line(), supplies)
-    lines += nodesets
-    lines += [
-        "",
-        "* start-up kick",
-        "* An .ic on the ring defeats the operating point of the bias cell's start-up loop,",
-        "* so the ring is started by a 40 ps differential current pulse instead.",
-        "ikickp xdco.ring1p 0 pulse(0 0.4m 0 10p 10p 40p 1)",
-        "ikickn 0 xdco.ring1n pulse(0 0.4m 0 10p 10p 40p 1)",
-    ]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "let vl = @vvddl[dc]", "let zero = 0"]
-    previous = {}
-    for tag, band, fine, codes, extra, window in runs:
-        if extra:
-            # a reset rebuilds the circuit, which drops every earlier alter
-            lines += extra
-            previous = {}
-        lines += code_lines(codes, previous)
-        lines.append(tran_line(band, fine, process, window))
-        lines.append(f"wrdata run_{tag}.txt v(clkp) v(clkn)")
-        lines.append(f"meas tran idco_{tag} avg i(vdd_dco)")
-        lines.append(f"meas tran ivddl_{tag} avg i(vvddl)")
-        if pairs:
-            lines += stress_lines(pairs, junction_list, tag)
-        lines.append("destroy all")
-        lines.append("")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def run_lines(tag, band, fine, codes, process, previous, nodes, window=WINDOW_CYCLES):
+    lines = code_lines(codes, previous)
+    lines.append(tran_line(band, fine, process, window))
+    lines.append(f"wrdata run_{tag}.txt v(clkp) v(clkn)")
+    if nodes:
+        lines.append(f"wrdata stress_{tag}.txt " + " ".join(f"v({node})" for node in nodes))
+    lines.append(f"meas tran idco_{tag} avg i(vdd_dco)")
+    lines.append(f"meas tran ivddl_{tag} avg i(vvddl)")
+    lines.append("destroy all")
+    return lines
 
 
-def ramp_deck(order, pairs, junction_list, supplies, band, fine):
-    first, second = ("vdd", "vddl") if order == "vdd_first" else ("vddl", "vdd")
-    ramps = {first: (0, RAMP_NS), second: (RAMP_NS, 2 * RAMP_NS)}
+def hop_lines(frequency, previous):
+    """A run that starts on one band and hops to the next at HOP['at_ns'], as the logic would.
 
-    def pwl(value, rail):
-        start, stop = ramps[rail]
-        return f"pwl(0 0 {start}n 0 {stop}n {value})"
-
-    lines = [
-        f'.include "{DCO}"',
-        f"vdd_dco vdd_dco 0 {pwl(supplies['vdd'], 'vdd')}",
-        f"vdd_bias vdd_bias 0 {pwl(supplies['vdd'], 'vdd')}",
-        f"vdd_load vdd_load 0 {pwl(supplies['vdd'], 'vdd')}",
-        f"vvddl vddl 0 {pwl(supplies['vddl'], 'vddl')}",
-        "",
-        "* bias",
-        bias_line(),
-        "",
-        "* codes follow the logic rail",
-    ]
-    codes = codes_for(band, fine)
+    The time step is set from the measured frequency of the band hopped to.
+    """
+    before = codes_for(HOP["from"], HOP["fine"])
+    after = codes_for(HOP["to"], HOP["fine"])
+    lines = code_lines(before, previous)
+    lines.append(f"let hop_start = {HOP['at_ns']}e-9")
+    lines.append(f"let hop_end = {HOP['at_ns'] + HOP['edge_ns']}e-9")
     for port in CODE_PORTS:
-        value = supplies["vddl"] if codes[port] else "0"
-        source = pwl(value, "vddl") if codes[port] else "dc 0"
-        lines.append(f"vc_{port} {port}_drive 0 {source}")
-        lines.append(f"rc_{port} {port}_drive {port} 1k")
-    lines += ["", "xdco vdd_dco vddl 0 nbias " + " ".join(CODE_PORTS) + " clkp clkn divp divn dco", ""]
-    lines += load_lines()
-    # the time step is left to the truncation control here, since only peak voltages are read
-    lines += [".control", f"tran 50p {2 * RAMP_NS + 5}n 0 200p uic"]
-    lines += stress_lines(pairs, junction_list, order)
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        if before[port] != after[port]:
+            old = "$&vl" if before[port] else "$&zero"
+            new = "$&vl" if after[port] else "$&zero"
+            lines.append(f"alter @vc_{port}[pwl] = [ 0 {old} $&hop_start {old} $&hop_end {new} ]")
+    step = 1e12 / (STEPS_A_CYCLE * HOP_STEP_MARGIN * frequency)
+    lines.append(f"tran {step:.3f}p {HOP['at_ns'] + HOP['after_ns']:.3f}n 0 {step:.3f}p")
+    lines.append("wrdata run_hop.txt v(clkp) v(clkn)")
+    lines.append("destroy all")
+    return lines
 
 
-def operating_nodesets(folder, supplies):
-    """Nodesets for the ring, taps and bias, taken from a plain operating point."""
-    lines = header(bias_line(), supplies)
-    lines += [".control", "op", "print all", ".endc", ".end"]
-    log = spice.run("dco_op", "\n".join(lines) + "\n", folder)
+def control(lines, saved):
+    head = [".control", "set wr_singlescale", "set wr_vecnames", "let vl = @vvddl[dc]", "let zero = 0"]
+    head.append("save " + " ".join(saved))
+    return "\n".join(head + lines + [".endc", ".end"]) + "\n"
+
+
+def ring_saved(nodes=()):
+    return ["v(clkp)", "v(clkn)", "i(vdd_dco)", "i(vvddl)"] + [f"v({node})" for node in nodes]
+
+
+def sweep_body(runs, nodes, nodesets, process):
+    lines = []
+    previous = {}
+    for tag, band, fine, codes, judged in runs:
+        lines += run_lines(tag, band, fine, codes, process, previous, nodes if judged else [])
+    return "\n".join([f".include {TESTBENCH}", f".include {KICK}", *nodesets, ""]) + control(lines, ring_saved(nodes))
+
+
+def steps_body(band, fine, hop_frequency, nodesets, process):
+    """Supply sensitivity at the given codes, then the band hop."""
+
+    # every 2.5 V source moves together
+    lines = ["let vd = @vdd_dco[dc]"]
+    previous = {}
+    for tag, sign in (("low", "-"), ("high", "+")):
+        lines.append(f"let vd_{tag} = vd {sign} {SUPPLY_STEP}")
+        for source in VDD_SOURCES:
+            lines.append(f"alter {source} dc = $&vd_{tag}")
+        codes = codes_for(band, fine)
+        lines += run_lines(f"kvdd_{tag}", band, fine, codes, process, previous, [], KVDD_WINDOW_CYCLES)
+    for source in VDD_SOURCES:
+        lines.append(f"alter {source} dc = $&vd")
+    lines += hop_lines(hop_frequency, previous)
+    return "\n".join([f".include {TESTBENCH}", f".include {KICK}", *nodesets, ""]) + control(lines, ring_saved())
+
+
+def ramp_body(nodes, band, fine):
+    """Both supply orders, each rail ramped in RAMP_NS, codes following the logic rail."""
+    lines = ["let vd = @vdd_dco[dc]", f"let ramp_first = {RAMP_NS}e-9", f"let ramp_second = {2 * RAMP_NS}e-9"]
+    codes = codes_for(band, fine)
+    for order in ("vdd_first", "vddl_first"):
+        early, late = ("vd", "vl") if order == "vdd_first" else ("vl", "vd")
+        ramps = {
+            early: f"[ 0 0 $&ramp_first $&{early} ]",
+            late: f"[ 0 0 $&ramp_first 0 $&ramp_second $&{late} ]",
+        }
+        for source in VDD_SOURCES:
+            lines.append(f"alter @{source}[pwl] = {ramps['vd']}")
+        lines.append(f"alter @vvddl[pwl] = {ramps['vl']}")
+        for port in CODE_PORTS:
+            if codes[port]:
+                lines.append(f"alter @vc_{port}[pwl] = {ramps['vl']}")
+
+        # the time step is left to the truncation control here, since only peak voltages are read
+        lines.append(f"tran 50p {2 * RAMP_NS + 5:.0f}n 0 200p uic")
+        lines.append(f"wrdata ramp_{order}.txt " + " ".join(f"v({node})" for node in nodes))
+        lines.append("destroy all")
+    return f".include {TESTBENCH}\n\n" + control(lines, [f"v({node})" for node in nodes])
+
+
+def deck_text(name):
+    path = os.path.join(DECKS, f"{name}.sp")
+    if not os.path.isfile(path):
+        raise spice.SimulationError(f"{path} does not exist")
+    with open(path) as stream:
+        return stream.read()
+
+
+def operating_nodesets(folder):
+    """Nodesets for the ring, taps and bias, taken from the operating point with every rail up."""
+    log = spice.run("dco_op", deck_text("operating_point"), folder)
     nodesets = []
     for name, value in re.findall(r"^([a-z0-9_.]+) = (\S+)$", log, re.MULTILINE):
         if "xbank" in name or name.endswith("_drive") or name in CODE_PORTS:
@@ -297,21 +315,69 @@ def ring_frequency(folder, tag):
     return waves.frequency(edges)
 
 
+def band_settle(edges, hop_time, settled_from=None):
+    """Time from the code change until the running frequency stays within HOP_PPM of its final value.
+
+    The running frequency is taken over HOP_CYCLES periods and placed at the middle of them.
+    Its final value comes from an exponential fitted to the tail from HOP_FIT_FROM_NS after
+    the hop, and the run must end within HOP_END_SHARE * HOP_PPM of it. Returns (settle_s, f_before, f_final).
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or len(edges) < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise waves.MeasureError("band hop: edges missing or not increasing")
+    if settled_from is None:
+        settled_from = SETTLE_CYCLES / edges_frequency(edges)
+    before = edges[(edges >= settled_from) & (edges <= hop_time)]
+    if len(before) < 3:
+        raise waves.MeasureError(f"band hop: {len(before)} edges before the hop")
+    f_before = waves.frequency(before)
+
+    after = edges[edges > hop_time]
+    if len(after) < 4 * HOP_CYCLES:
+        raise waves.MeasureError(f"band hop: {len(after)} edges after the hop")
+    running = HOP_CYCLES / (after[HOP_CYCLES:] - after[:-HOP_CYCLES])
+    stamps = (after[HOP_CYCLES:] + after[:-HOP_CYCLES]) / 2 - hop_time
+
+    tail = stamps >= HOP_FIT_FROM_NS * 1e-9
+    if np.count_nonzero(tail) < 4 * HOP_CYCLES:
+        raise waves.MeasureError("band hop: run too short for its final value")
+    f_final, amplitude, tau, rms = exponential_tail(stamps[tail], running[tail])
+    if 1e6 * rms / f_final > HOP_FIT_PPM:
+        raise waves.MeasureError(f"band hop: the tail is no exponential ({1e6 * rms / f_final:.0f} ppm rms)")
+    left = 1e6 * abs(amplitude) * np.exp(-stamps[-1] / tau) / f_final
+    if left > HOP_END_SHARE * HOP_PPM:
+        raise waves.MeasureError(f"band hop: still {left:.0f} ppm from its final value at the end of the run")
+
+    # hopping to a lower band removes capacitance, so f must rise
+    if f_final < f_before * (1 + HOP_MIN_STEP):
+        raise waves.MeasureError(f"band hop: f went from {f_before:.6e} to {f_final:.6e} Hz, not up by a band")
+
+    outside = np.nonzero(1e6 * np.abs(running - f_final) / f_final > HOP_PPM)[0]
+    settle = stamps[outside[-1]] if len(outside) else 0.0
+    return float(max(settle, 0.0)), float(f_before), float(f_final)
+
+
+def edges_frequency(edges):
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def exponential_tail(t, f):
+    """Least-squares fit of f = final + amplitude * exp(-t / tau) over a grid of tau."""
+    best = None
+    for tau in np.geomspace(1e-9, 1e-6, 400):
+        basis = np.column_stack([np.ones_like(t), np.exp(-t / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, f, rcond=None)
+        rms = float(np.sqrt(np.mean((basis @ coefficients - f) ** 2)))
+        if best is None or rms < best[3]:
+            best = (float(coefficients[0]), float(coefficients[1]), float(tau), rms)
+    return best
+
+
 def logged(log, pattern, tag):
     match = re.search(pattern, log, re.MULTILINE)
     if not match:
         raise spice.SimulationError(f"no {tag} in the log")
     return match
-
-
-def stress(log, tag):
-    match = logged(log, rf"^stress {re.escape(tag)} (\S+) (\S+)", f"stress figures of {tag}")
-    values = float(match.group(1)), float(match.group(2))
-
-    # a nan would drop out of the max over the runs
-    if not all(math.isfinite(value) for value in values):
-        raise spice.SimulationError(f"stress figures of {tag} are not finite")
-    return values
 
 
 def measured(log, name):
@@ -332,33 +398,46 @@ def preset(f0, f255, target):
     return best[0], int(round(255 * best[1]))
 
 
+def stress_file(folder, name, pairs, junction_list):
+    path = os.path.join(folder, name)
+    values = stress(waves.read(path), pairs, junction_list)
+
+    # a nan would drop out of the max over the runs
+    if not all(math.isfinite(value) for value in values):
+        raise waves.MeasureError(f"stress figures of {name} are not finite")
+
+    # the node voltages of every band run take about 70 MB, so each file goes once it is read
+    os.remove(path)
+    return values
+
+
 def main():
     started = time.process_time()
     corner = spice.corner()
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise spice.SimulationError("SIGNOFF_DIR is not set")
-    supplies = {"vdd": "{vdd}", "vddl": "{vddl}"}
     top_map = {"vddl": "vddl", "vss": "0", "nbias": "nbias"}
     top_map.update({port: port for port in CODE_PORTS})
     devices = lv_devices(top_map)
     pairs = stress_pairs(devices)
     junction_list = junctions(devices)
+    nodes = stress_nodes(pairs, junction_list)
     process = corner["process"]
-    nodesets = operating_nodesets(folder, supplies)
+    nodesets = operating_nodesets(folder)
 
     # band sweep and proportional steps
     runs = []
     for band in range(64):
         for fine in (0, 255):
-            runs.append((f"b{band}_f{fine}", band, fine, codes_for(band, fine), [], WINDOW))
+            runs.append((f"b{band}_f{fine}", band, fine, codes_for(band, fine), True))
 
     # the proportional runs repeat the fine 0 run's time grid, so its numerical error
     # cancels in a step of a few tens of ppm
     for band in PROP_BANDS:
         for segments in (1, 2, 3):
-            runs.append((f"b{band}_p{segments}", band, 0, codes_for(band, 0, 1, segments), [], WINDOW))
-    log = spice.run("dco_sweep", sweep_deck(runs, pairs, junction_list, supplies, nodesets, process), folder)
+            runs.append((f"b{band}_p{segments}", band, 0, codes_for(band, 0, 1, segments), False))
+    log = spice.run("dco_sweep", sweep_body(runs, nodes, nodesets, process), folder)
 
     frequency = {tag: ring_frequency(folder, tag) for tag, *_ in runs}
     f0 = np.array([frequency[f"b{band}_f0"] for band in range(64)])
@@ -370,30 +449,28 @@ def main():
         for band in range(64):
             stream.write(f"{band},{f0[band]:.6e},{f255[band]:.6e}\n")
 
-    peaks = [stress(log, f"b{band}_f{fine}") for band in range(64) for fine in (0, 255)]
+    peaks = [stress_file(folder, f"stress_b{band}_f{fine}.txt", pairs, junction_list)
+             for band in range(64) for fine in (0, 255)]
     lv_peak = max(peak for peak, _ in peaks)
     junction_min = min(low for _, low in peaks)
 
-    # preset codes and supply sensitivity
+    # preset codes, supply sensitivity and band hop
     presets = {}
     for label, target in (("n31", 3.1e9), ("n16", 1.6e9)):
         presets[label] = preset(f0, f255, target)
     kvdd_band, kvdd_fine = presets["n31"] if presets["n31"] else (0, 0)
-    kvdd_runs = []
-    for tag, offset in (("low", -SUPPLY_STEP), ("high", SUPPLY_STEP)):
-        extra = [f"alterparam vdd_step={offset}", "reset"]
-        kvdd_runs.append((f"kvdd_{tag}", kvdd_band, kvdd_fine, codes_for(kvdd_band, kvdd_fine), extra, WINDOW))
-    supplies_step = {"vdd": "{vdd+vdd_step}", "vddl": "{vddl}"}
-    kvdd_body = sweep_deck(kvdd_runs, [], [], supplies_step, nodesets, process)
-    spice.run("dco_kvdd", kvdd_body, folder)
+    hop_frequency = f0[HOP["to"]] * (f255[HOP["to"]] / f0[HOP["to"]]) ** (HOP["fine"] / 255)
+    spice.run("dco_steps", steps_body(kvdd_band, kvdd_fine, hop_frequency, nodesets, process), folder)
     f_low = ring_frequency(folder, "kvdd_low")
     f_high = ring_frequency(folder, "kvdd_high")
+    hop = waves.read(os.path.join(folder, "run_hop.txt"))
+    hop_edges = waves.differential_edges(hop["time"], hop["v(clkp)"], hop["v(clkn)"], "rise")
+    settle, _, _ = band_settle(hop_edges, HOP["at_ns"] * 1e-9)
 
     # both supply ramp orders
-    ramp = {}
-    for order in ("vdd_first", "vddl_first"):
-        ramp_log = spice.run(f"dco_ramp_{order}", ramp_deck(order, pairs, junction_list, supplies, 21, 128), folder)
-        ramp[order] = stress(ramp_log, order)
+    spice.run("dco_ramp", ramp_body(nodes, 21, 128), folder)
+    ramp = {order: stress_file(folder, f"ramp_{order}.txt", pairs, junction_list)
+            for order in ("vdd_first", "vddl_first")}
 
     spice.figure("fmax_ghz", result["fmax_ghz"])
     spice.figure("fmin_ghz", result["fmin_ghz"])
@@ -419,6 +496,7 @@ def main():
             step = 1e6 * (reference - frequency[f"b{band}_p{segments}"]) / reference
             spice.figure(f"prop_step_ppm_b{band}_s{segments}", step)
 
+    spice.figure("band_settle_ns", 1e9 * settle)
     spice.figure("kvdd_mhz_per_v", (f_high - f_low) / (2 * SUPPLY_STEP) / 1e6)
     spice.figure("kvdd_f_ghz", (f_high + f_low) / 2e9)
     reference = f"b{kvdd_band}_f{0 if kvdd_fine < 128 else 255}"
@@ -429,7 +507,9 @@ def main():
             raise spice.SimulationError(f"no band reaches the {label} target")
         spice.figure(f"preset_band_{label}", presets[label][0])
         spice.figure(f"preset_fine_{label}", presets[label][1])
-    spice.figure("bench_cpu_s", time.process_time() - started + children_cpu())
+    cpu = time.process_time() - started + children_cpu()
+    spice.figure("bench_cpu_s", cpu)
+    spice.figure("cpu_minutes", cpu / 60)
     return 0
 
 

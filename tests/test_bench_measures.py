@@ -213,50 +213,27 @@ def test_junctions_sign_by_kind():
     ]
 
 
-def evaluate_stress(lines, voltages):
-    """Run the let lines of stress_lines on numpy arrays in place of ngspice vectors."""
-    def value(text):
-        text = re.sub(r"v\(([^)]+)\)", lambda m: f"voltages[{m.group(1)!r}]", text)
-        text = text.replace("vecmax", "np.max").replace("vecmin", "np.min").replace("abs", "np.abs")
-        return eval(text, {"np": np, "voltages": voltages})
-
-    vectors = {}
-    echo = None
-    for line in lines:
-        if line.startswith("echo"):
-            echo = line
-            continue
-        match = re.fullmatch(r"let (\w+)(?:\[(\d+)\])? = (.+)", line)
-        name, index, expression = match.groups()
-        if index is None and expression.startswith("vector("):
-            vectors[name] = np.zeros(int(expression[7:-1]))
-        elif index is not None:
-            vectors[name][int(index)] = value(expression)
-        else:
-            source = re.search(r"\((\w+)\)", expression).group(1)
-            vectors[name] = (np.max if expression.startswith("vecmax") else np.min)(vectors[source])
-    tag_and_names = re.fullmatch(r'echo "stress (\S+) \$&lvpk \$&jmin"', echo)
-    return tag_and_names.group(1), vectors["lvpk"], vectors["jmin"]
+def stress_data(columns):
+    length = len(next(iter(columns.values())))
+    data = {"time": np.arange(length) * 1e-12}
+    data.update({f"v({name})": np.asarray(values, dtype=float) for name, values in columns.items()})
+    return data
 
 
 def stress_case(peak_first):
     large = np.array([0.0, 0.6, 1.3, 0.6, 0.0])
     small = np.array([0.0, 0.2, 0.9, 0.2, 0.0])
-    return {
-        "0": np.zeros(5),
+    return stress_data({
         "vddl": np.full(5, 1.2),
         "nd": large if peak_first else small,
         "pd": 1.2 - (small if peak_first else large),
-    }
+    })
 
 
 @pytest.mark.parametrize("peak_first", [True, False])
-def test_stress_lines_pick_peak(peak_first):
+def test_stress_picks_peak(peak_first):
     devices = [("sg13_lv_nmos", "nd", "vddl", "0", "0"), ("sg13_lv_pmos", "pd", "0", "vddl", "vddl")]
-    pairs = dco.stress_pairs(devices)
-    lines = dco.stress_lines(pairs, dco.junctions(devices), "b5_f0")
-    tag, peak, low = evaluate_stress(lines, stress_case(peak_first))
-    assert tag == "b5_f0"
+    peak, low = dco.stress(stress_case(peak_first), dco.stress_pairs(devices), dco.junctions(devices))
 
     # the large swing is 1.3 V from ground on the nmos or from vddl on the pmos, above vddl itself
     assert peak == pytest.approx(1.3)
@@ -264,72 +241,63 @@ def test_stress_lines_pick_peak(peak_first):
 
 
 @pytest.mark.parametrize("forward_on_nmos", [True, False])
-def test_stress_lines_forward_junction_is_negative(forward_on_nmos):
+def test_stress_forward_junction_is_negative(forward_on_nmos):
     devices = [("sg13_lv_nmos", "nd", "0", "0", "0"), ("sg13_lv_pmos", "pd", "vddl", "vddl", "vddl")]
     if forward_on_nmos:
-        voltages = {"nd": np.array([0.6, -0.3, 0.6]), "pd": np.array([0.6, 1.0, 0.6])}
+        columns = {"nd": [0.6, -0.3, 0.6], "pd": [0.6, 1.0, 0.6]}
     else:
-        voltages = {"nd": np.array([0.6, 0.4, 0.6]), "pd": np.array([0.6, 1.5, 0.6])}
-    voltages.update({"0": np.zeros(3), "vddl": np.full(3, 1.2)})
-    lines = dco.stress_lines(dco.stress_pairs(devices), dco.junctions(devices), "ramp")
-    _, peak, low = evaluate_stress(lines, voltages)
+        columns = {"nd": [0.6, 0.4, 0.6], "pd": [0.6, 1.5, 0.6]}
+    columns["vddl"] = [1.2, 1.2, 1.2]
+    peak, low = dco.stress(stress_data(columns), dco.stress_pairs(devices), dco.junctions(devices))
     assert low == pytest.approx(-0.3)
     assert peak == pytest.approx(0.6)
 
 
-# dco: log figures
+def test_stress_missing_column_raises():
+    devices = [("sg13_lv_nmos", "nd", "g", "0", "0")]
+    data = stress_data({"nd": [0.1, 0.2]})
+    with pytest.raises(MeasureError):
+        dco.stress(data, dco.stress_pairs(devices), dco.junctions(devices))
+    with pytest.raises(MeasureError):
+        dco.stress(data, [], [])
 
-STRESS_LOG = """\
+
+def test_stress_nodes_are_the_measured_nets():
+    devices = [("sg13_lv_nmos", "x.d", "x.g", "0", "0"), ("sg13_lv_pmos", "x.g", "band0", "vddl", "vddl")]
+    nodes = dco.stress_nodes(dco.stress_pairs(devices), dco.junctions(devices))
+    assert nodes == ["band0", "vddl", "x.d", "x.g"]
+
+
+def test_stress_file_is_read_once(tmp_path):
+    devices = [("sg13_lv_nmos", "a", "b", "0", "0")]
+    pairs, junction_list = dco.stress_pairs(devices), dco.junctions(devices)
+    t = np.arange(3) * 1e-12
+    write_wave(tmp_path / "stress_b1_f0.txt", {"time": t, "v(a)": [0.3, 1.25, 0.3], "v(b)": [0.0, 0.1, 0.0]})
+    assert dco.stress_file(str(tmp_path), "stress_b1_f0.txt", pairs, junction_list) == pytest.approx((1.25, 0.3))
+    assert not (tmp_path / "stress_b1_f0.txt").exists()
+    with pytest.raises(MeasureError):
+        dco.stress_file(str(tmp_path), "stress_b1_f0.txt", pairs, junction_list)
+
+
+LOG = """\
 Note: some preamble
-stress b1_f255 1.250000e+00 2.000000e-01
-stress b1_f0 1.100000e+00 3.000000e-01
-stress b10_f0 1.300000e+00 1.000000e-01
 idco_b21_f0         =  -9.000000e-03 from=  1.000e-09 to=  2.500e-09
 idco_b2_f0          =  -1.200000e-02 from=  1.000e-09 to=  2.500e-09
 ivddl_b2_f0 = -3.0e-05
 """
 
 
-def test_stress_parses_its_tag():
-    assert dco.stress(STRESS_LOG, "b1_f0") == (1.1, 0.3)
-    assert dco.stress(STRESS_LOG, "b1_f255") == (1.25, 0.2)
-    assert dco.stress(STRESS_LOG, "b10_f0") == (1.3, 0.1)
-
-
-def test_stress_round_trip_with_echo_format():
-    echo = dco.stress_lines([("0", "a")], [("a", "0")], "vdd_first")[-1]
-    text = echo.replace("echo ", "").strip('"').replace("$&lvpk", "1.5e+00").replace("$&jmin", "-2.0e-02")
-    assert dco.stress("run\n" + text + "\n", "vdd_first") == (1.5, -0.02)
-
-
-def test_stress_missing_raises():
-    with pytest.raises(spice.SimulationError):
-        dco.stress(STRESS_LOG, "b2_f0")
-    with pytest.raises(spice.SimulationError):
-        dco.stress(STRESS_LOG.replace("stress b1_f0", "# stress b1_f0"), "b1_f0")
-
-
-def test_stress_garbled_raises():
-    with pytest.raises(ValueError):
-        dco.stress("stress b1_f0 $&lvpk 0.3\n", "b1_f0")
-
-
-def test_stress_nan_raises():
-    with pytest.raises((spice.SimulationError, ValueError)):
-        dco.stress("stress b1_f0 nan 3.0e-01\n", "b1_f0")
-
-
 def test_measured_picks_exact_name():
-    assert dco.measured(STRESS_LOG, "idco_b2_f0") == -1.2e-2
-    assert dco.measured(STRESS_LOG, "idco_b21_f0") == -9e-3
-    assert dco.measured(STRESS_LOG, "ivddl_b2_f0") == -3e-5
+    assert dco.measured(LOG, "idco_b2_f0") == -1.2e-2
+    assert dco.measured(LOG, "idco_b21_f0") == -9e-3
+    assert dco.measured(LOG, "ivddl_b2_f0") == -3e-5
 
 
 def test_measured_missing_or_failed_raises():
     with pytest.raises(spice.SimulationError):
-        dco.measured(STRESS_LOG, "idco_b3_f0")
+        dco.measured(LOG, "idco_b3_f0")
     with pytest.raises(spice.SimulationError):
-        dco.measured(STRESS_LOG, "ivddl_b21_f0")
+        dco.measured(LOG, "ivddl_b21_f0")
     with pytest.raises(ValueError):
         dco.measured("idco_b2_f0 = failed\n", "idco_b2_f0")
 
@@ -398,6 +366,169 @@ def test_ring_frequency_missing_raises(tmp_path):
         dco.ring_frequency(str(tmp_path), "b4_f0")
 
 
+# dco: band hop
+
+def hop_edges(f_before, f_after, tau, overshoot, hop=4e-9, stop=119e-9, late_step=0.0):
+    """Rising edges of a ring at f_before that hops to f_after and settles from f_after * (1 + overshoot)."""
+    edges = [0.3e-9]
+    while edges[-1] < stop:
+        t = edges[-1]
+        if t < hop:
+            frequency = f_before
+        else:
+            frequency = f_after * (1 + overshoot * np.exp(-(t - hop) / tau) + late_step * (t > 80e-9))
+        edges.append(t + 1 / frequency)
+    return np.array(edges[:-1])
+
+
+def expected_settle(tau, overshoot):
+    return tau * np.log(abs(overshoot) / (dco.HOP_PPM * 1e-6))
+
+
+@pytest.mark.parametrize("tau,overshoot", [(10e-9, -0.01), (20e-9, -0.01), (15e-9, 0.004)])
+def test_band_settle_known_tail(tau, overshoot):
+    edges = hop_edges(1.80e9, 1.85e9, tau, overshoot)
+    settle, before, final = dco.band_settle(edges, 4e-9)
+
+    # the running mean over 8 cycles shifts the crossing by well under a window
+    assert settle == pytest.approx(expected_settle(tau, overshoot), abs=1.5e-9)
+    assert before == pytest.approx(1.80e9, rel=1e-9)
+    assert final == pytest.approx(1.85e9, rel=1e-5)
+
+
+@pytest.mark.parametrize("amplitude", [-2e6, 5e5])
+def test_exponential_tail(amplitude):
+    t = np.linspace(25e-9, 115e-9, 200)
+    f = 1.85e9 + amplitude * np.exp(-t / 31e-9)
+    final, fitted, tau, rms = dco.exponential_tail(t, f)
+    assert final == pytest.approx(1.85e9, rel=1e-6)
+    assert tau == pytest.approx(31e-9, rel=0.02)
+    assert fitted == pytest.approx(amplitude, rel=0.05)
+    assert rms / final < 1e-6
+
+
+def test_band_settle_doubles_with_tau():
+    short, _, _ = dco.band_settle(hop_edges(1.8e9, 1.85e9, 10e-9, -0.01), 4e-9)
+    long, _, _ = dco.band_settle(hop_edges(1.8e9, 1.85e9, 20e-9, -0.01), 4e-9)
+    assert long / short == pytest.approx(2.0, rel=0.03)
+
+
+def test_band_settle_at_once_is_zero():
+    settle, _, _ = dco.band_settle(hop_edges(1.8e9, 1.85e9, 1e-12, -0.01), 4e-9)
+    assert settle == 0.0
+
+
+def test_band_settle_wrong_direction_raises():
+    with pytest.raises(MeasureError):
+        dco.band_settle(hop_edges(1.85e9, 1.80e9, 10e-9, 0.01), 4e-9)
+    with pytest.raises(MeasureError):
+        dco.band_settle(hop_edges(1.85e9, 1.85e9, 10e-9, 0.0), 4e-9)
+
+
+def test_band_settle_unsettled_or_short_raises():
+    with pytest.raises(MeasureError):
+        dco.band_settle(hop_edges(1.8e9, 1.85e9, 60e-9, -0.01), 4e-9)
+    with pytest.raises(MeasureError):
+        dco.band_settle(hop_edges(1.8e9, 1.85e9, 10e-9, -0.01, late_step=300e-6), 4e-9)
+    with pytest.raises(MeasureError):
+        dco.band_settle(hop_edges(1.8e9, 1.85e9, 5e-9, -0.01, stop=30e-9), 4e-9)
+    with pytest.raises(MeasureError):
+        dco.band_settle(hop_edges(1.8e9, 1.85e9, 5e-9, -0.01)[5:], 4e-9)
+    with pytest.raises(MeasureError):
+        dco.band_settle([], 4e-9)
+    edges = hop_edges(1.8e9, 1.85e9, 5e-9, -0.01)
+    with pytest.raises(MeasureError):
+        dco.band_settle(edges[::-1], 4e-9)
+
+
+# dco: run schedules
+
+def control_lines(body):
+    return body[body.index(".control"):].splitlines()
+
+
+def test_hop_moves_every_band_bit_once():
+    lines = dco.hop_lines(2.0e9, {})
+    pwl = [line for line in lines if "[pwl]" in line]
+    assert len(pwl) == 6
+    for k in range(5):
+        assert f"alter @vc_band{k}[pwl] = [ 0 $&zero $&hop_start $&zero $&hop_end $&vl ]" in pwl
+    assert "alter @vc_band5[pwl] = [ 0 $&vl $&hop_start $&vl $&hop_end $&zero ]" in pwl
+
+    # the run starts on the upper band with the hop's fine code held
+    assert "alter vc_band5 dc = $&vl" in lines
+    assert "alter vc_fine7 dc = $&vl" in lines
+    assert "alter vc_band0 dc = $&zero" in lines
+    tran = next(line for line in lines if line.startswith("tran")).split()
+    assert tran[2] == f"{dco.HOP['at_ns'] + dco.HOP['after_ns']:.3f}n"
+
+    # 50 steps a cycle of the measured frequency, with a little in hand
+    assert float(tran[1][:-1]) == pytest.approx(1e12 / (50 * dco.HOP_STEP_MARGIN * 2.0e9), abs=1e-3)
+    assert tran[1] == tran[4]
+
+
+def test_sweep_body_runs():
+    runs = [("b0_f0", 0, 0, dco.codes_for(0, 0), True), ("b0_p1", 0, 0, dco.codes_for(0, 0, 1, 1), False)]
+    body = dco.sweep_body(runs, ["a", "b"], [".nodeset v(nbias)=1"], "tt")
+    assert body.startswith(f".include {dco.TESTBENCH}\n.include {dco.KICK}\n.nodeset v(nbias)=1\n")
+    lines = control_lines(body)
+    assert "wrdata stress_b0_f0.txt v(a) v(b)" in lines
+    assert "save v(clkp) v(clkn) i(vdd_dco) i(vvddl) v(a) v(b)" in lines
+    assert "run_hop" not in body
+    assert not any(line.startswith("wrdata stress_b0_p1") for line in lines)
+
+    # both runs share one time grid, and the second alters only what changed
+    trans = [index for index, line in enumerate(lines) if line.startswith("tran")]
+    assert lines[trans[0]] == lines[trans[1]] == dco.tran_line(0, 0, "tt")
+    second = lines[trans[0] + 1:trans[1]]
+    assert [line for line in second if line.startswith("alter")] == [
+        "alter vc_prop dc = $&vl", "alter vc_prop_seg0 dc = $&vl"]
+    assert lines[-2:] == [".endc", ".end"]
+
+
+def test_steps_body_moves_every_vdd_source_then_hops():
+    lines = control_lines(dco.steps_body(8, 173, 2.0e9, [], "tt"))
+    trans = [line for line in lines if line.startswith("tran")]
+    assert trans[:2] == [dco.tran_line(8, 173, "tt", dco.KVDD_WINDOW_CYCLES)] * 2
+    assert trans[0] != dco.tran_line(8, 173, "tt")
+    low, high = lines.index("let vd_low = vd - 0.05"), lines.index("let vd_high = vd + 0.05")
+    assert low < high
+    for source in ("vdd_dco", "vdd_bias", "vdd_load"):
+        assert lines.index(f"alter {source} dc = $&vd_low") < lines.index("wrdata run_kvdd_low.txt v(clkp) v(clkn)")
+        assert high < lines.index(f"alter {source} dc = $&vd_high") < lines.index(
+            "wrdata run_kvdd_high.txt v(clkp) v(clkn)")
+
+        # the hop runs at the nominal supply
+        assert lines.index("wrdata run_kvdd_high.txt v(clkp) v(clkn)") < lines.index(
+            f"alter {source} dc = $&vd") < lines.index("wrdata run_hop.txt v(clkp) v(clkn)")
+
+
+def test_ramp_body_orders():
+    body = dco.ramp_body(["a"], 21, 128)
+    assert dco.KICK not in body
+    lines = control_lines(body)
+    assert "save v(a)" in lines
+    first = lines[:lines.index("wrdata ramp_vdd_first.txt v(a)")]
+    second = lines[len(first):lines.index("wrdata ramp_vddl_first.txt v(a)")]
+    early_vdd = "alter @vdd_dco[pwl] = [ 0 0 $&ramp_first $&vd ]"
+    late_vddl = "alter @vvddl[pwl] = [ 0 0 $&ramp_first 0 $&ramp_second $&vl ]"
+    assert early_vdd in first and late_vddl in first
+    assert "alter @vdd_dco[pwl] = [ 0 0 $&ramp_first 0 $&ramp_second $&vd ]" in second
+    assert "alter @vvddl[pwl] = [ 0 0 $&ramp_first $&vl ]" in second
+
+    # band 21 and fine 128 set band0, band2, band4 and fine7, which follow the logic rail
+    raised = sorted(line.split("[")[0][len("alter @vc_"):] for line in first if line.startswith("alter @vc_"))
+    assert raised == ["band0", "band2", "band4", "fine7"]
+    assert all(line.endswith("$&ramp_second $&vl ]") for line in first if line.startswith("alter @vc_"))
+    assert sum(line.endswith(" uic") for line in lines) == 2
+
+
+def test_decks_exist_and_include_the_testbench():
+    assert dco.deck_text("operating_point").count(f".include {dco.TESTBENCH}") == 1
+    with pytest.raises(spice.SimulationError):
+        dco.deck_text("no_such_deck")
+
+
 # dco: operating point and whole bench
 
 def test_operating_nodesets(tmp_path, monkeypatch):
@@ -410,16 +541,36 @@ def test_operating_nodesets(tmp_path, monkeypatch):
         "vdd_dco#branch = -1.2e-02",
         "",
     ])
-    monkeypatch.setattr(dco.spice, "run", lambda name, body, folder=None: log)
-    nodesets = dco.operating_nodesets(str(tmp_path), {"vdd": "{vdd}", "vddl": "{vddl}"})
+    bodies = []
+
+    def run(name, body, folder=None):
+        bodies.append(body)
+        return log
+
+    monkeypatch.setattr(dco.spice, "run", run)
+    nodesets = dco.operating_nodesets(str(tmp_path))
     assert nodesets == [".nodeset v(xdco.ring1p)=2.100000e+00", ".nodeset v(nbias)=9.1e-01"]
+    assert bodies == [dco.deck_text("operating_point")]
     monkeypatch.setattr(dco.spice, "run", lambda name, body, folder=None: "band0 = 0\n")
     with pytest.raises(spice.SimulationError):
-        dco.operating_nodesets(str(tmp_path), {"vdd": "{vdd}", "vddl": "{vddl}"})
+        dco.operating_nodesets(str(tmp_path))
 
 
 def model_ring_hz(band, fine, segments=0):
     return 4.3e9 / (1 + 0.043 * (band + 1.5 * fine / 255)) * (1 - 50e-6 * segments)
+
+
+def hop_wave(path, tau):
+    edges = hop_edges(model_ring_hz(32, 128), model_ring_hz(31, 128), tau, -0.01)
+    t = np.arange(0, edges[-1], 1 / (40 * 2.0e9))
+    phase = np.interp(t, edges, np.arange(len(edges)))
+    wave = 0.15 * np.sin(2 * np.pi * phase)
+    write_wave(path, {"time": t, "v(clkp)": 2.35 + wave, "v(clkn)": 2.35 - wave})
+
+
+def stress_wave(path, peak, low):
+    t = np.arange(3) * 1e-12
+    write_wave(path, {"time": t, "v(a)": [low, peak, low], "v(b)": [0.0, 0.0, 0.0]})
 
 
 def fake_dco_run(worst_band, ramp_worse):
@@ -427,13 +578,18 @@ def fake_dco_run(worst_band, ramp_worse):
         folder = Path(folder)
         if name == "dco_op":
             return "xdco.ring1p = 2.1\n"
-        if name.startswith("dco_ramp"):
-            order = name[len("dco_ramp_"):]
+        for order in re.findall(r"wrdata ramp_(\w+)\.txt", body):
             peak = 1.4 if ramp_worse and order == "vddl_first" else 1.0
             low = -0.1 if ramp_worse and order == "vdd_first" else 0.35
-            return f"stress {order} {peak:.6e} {low:.6e}\n"
+            stress_wave(folder / f"ramp_{order}.txt", peak, low)
+        for tag in re.findall(r"wrdata stress_(\S+)\.txt", body):
+            peak, low = (1.2, 0.3) if tag != f"b{worst_band}_f255" else (1.31, 0.05)
+            stress_wave(folder / f"stress_{tag}.txt", peak, low)
         lines = []
         for tag in re.findall(r"wrdata run_(\S+)\.txt", body):
+            if tag == "hop":
+                hop_wave(folder / "run_hop.txt", 12e-9)
+                continue
             if tag.startswith("kvdd"):
                 frequency = 3.1e9 + (0.5e6 if tag == "kvdd_high" else -0.5e6)
             else:
@@ -441,8 +597,6 @@ def fake_dco_run(worst_band, ramp_worse):
                 kind, value = rest[0], int(rest[1:])
                 frequency = model_ring_hz(int(band), value if kind == "f" else 0, value if kind == "p" else 0)
             ring_file(folder, tag, frequency)
-            peak, low = (1.2, 0.3) if tag != f"b{worst_band}_f255" else (1.31, 0.05)
-            lines.append(f"stress {tag} {peak:.6e} {low:.6e}")
             lines.append(f"idco_{tag} = -1.2e-02 from= 1e-09 to= 2.5e-09")
             lines.append(f"ivddl_{tag} = -4.0e-05 from= 1e-09 to= 2.5e-09")
         return "\n".join(lines) + "\n"
@@ -455,6 +609,7 @@ def test_dco_main_figures(tmp_path, monkeypatch, capsys, worst_band, ramp_worse)
                             ("VDD", "2.5"), ("VDDL", "1.2"), ("TEMP", "27")):
         monkeypatch.setenv(f"SIGNOFF_{variable}", value)
     monkeypatch.setattr(dco.spice, "run", fake_dco_run(worst_band, ramp_worse))
+    monkeypatch.setattr(dco, "lv_devices", lambda top_map: [("sg13_lv_nmos", "a", "b", "0", "0")])
     assert dco.main() == 0
     figures = dict((name, float(value)) for name, value in
                    re.findall(r"^(\w+) = (\S+)$", capsys.readouterr().out, re.MULTILINE))
@@ -477,12 +632,30 @@ def test_dco_main_figures(tmp_path, monkeypatch, capsys, worst_band, ramp_worse)
         for segments in (1, 2, 3):
             assert figures[f"prop_step_ppm_b{band}_s{segments}"] == pytest.approx(50 * segments, rel=1e-3)
 
+    assert figures["band_settle_ns"] == pytest.approx(1e9 * expected_settle(12e-9, -0.01), abs=1.5)
     assert figures["kvdd_mhz_per_v"] == pytest.approx(10.0, rel=1e-4)
     assert figures["kvdd_f_ghz"] == pytest.approx(3.1, rel=1e-6)
     assert figures["dco_current_ma"] == pytest.approx(12.0)
     assert figures["dco_vddl_current_ua"] == pytest.approx(40.0)
     assert (figures["preset_band_n31"], figures["preset_fine_n31"]) == (8, 173)
     assert (figures["preset_band_n16"], figures["preset_fine_n16"]) == (38, 212)
+    assert figures["cpu_minutes"] == pytest.approx(figures["bench_cpu_s"] / 60, rel=1e-3)
+    assert not list(tmp_path.glob("stress_*.txt"))
+
+
+def test_dco_main_fails_without_the_hop(tmp_path, monkeypatch):
+    for variable, value in (("DIR", str(tmp_path)), ("CORNER", "tt"), ("PROCESS", "tt"),
+                            ("VDD", "2.5"), ("VDDL", "1.2"), ("TEMP", "27")):
+        monkeypatch.setenv(f"SIGNOFF_{variable}", value)
+    fake = fake_dco_run(2, False)
+
+    def run(name, body, folder=None):
+        return fake(name, body.replace("wrdata run_hop.txt", "wrdata lost_hop.txt"), folder)
+
+    monkeypatch.setattr(dco.spice, "run", run)
+    monkeypatch.setattr(dco, "lv_devices", lambda top_map: [("sg13_lv_nmos", "a", "b", "0", "0")])
+    with pytest.raises(MeasureError):
+        dco.main()
 
 
 # divider: counts and correctness

@@ -19,3 +19,7 @@ The unit capacitance is fixed while the node capacitance grows about 3.7 times f
 ## Fix
 
 The segments are used as two and three units. With prop_seg1 alone for bands 0 to 27 and both segments for bands 28 to 63 the step stays between 33 and 48 ppm at typical, which is 41 ppm within plus or minus 19 %. Centring this on 30 ppm needs a unit about 27 % smaller, for example a larger shunt cmim on the proportional node. That change has not been made or simulated.
+
+## Measurement spread
+
+Each proportional step is the difference of two short runs from their own operating points, and it carries about 1 ppm of spread from the start-up of each run. At typical, 40 ns runs of band 63 gave 10.6 to 10.8 ppm for one unit over windows from 5 ns on, and band 48 gave 12.5 to 14.0 ppm, against 12.1 and 13.8 ppm from the `dco` testbench's 3.5-cycle window (`signoff sim signoff/sentry.toml dco --corner tt`, schematic) and 10.8 and 12.7 ppm from its earlier windows. The table above carries the same spread. A step at the low bands is therefore known to about 10 %, which is finer than the plus or minus 25 % it must hold.
