@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. Each worked concrete cases through it by hand and reported only faults
-with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S4.
+with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S4, a review of the
+revised logic added L1 to L5, and a review of the first landing added V1 to V7.
 The table gives each case, its severity, the fix, and the test or run that covers it now. Where
 nothing covers a case yet, the table says so, and the part stands on the pending list.
 
@@ -93,9 +94,7 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - The whole transistor loop runs at typical only, from the last acquisition step with at
        least 50 ps of error, for at most 60 cycles. Lock at every corner is shown in two runs.
      - ``loop`` bench (rows lock_start, lock_typical, lock_frequency, power), 60 cycles at
-       typical in about 55 CPU minutes, against 30 planned. The ``settle`` bench exists but
-       its loop run stops with a collapsed time step, and the lockstep bench is not built yet,
-       so lock at the slow and fast corners is not shown.
+       typical in 13.9 CPU minutes. SETTLE_R9 The lockstep bench is not built yet.
    * - S1
      - Lock stays high while the loop slips cycles with the output 0.2 to 1.7 % off. A 30 mV supply
        step moves the ring 0.48 %, the tracking integral is too slow to follow, the decisions look
@@ -165,3 +164,50 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - The timeout runs on the divided clock, 4 cycles without a reference count.
      - ``tests/test_rtl.py`` (lost reference at the slowest and fastest divided clocks), Icarus.
        The logic bench's cases in every search step are not built yet.
+   * - V1
+     - CI took 134 CPU minutes with fewer than half of its benches: the loop 42, the dco bench
+       17 to 25 a corner, the divider about 10.
+     - breaks CI on a 2-core machine
+     - One set of code drivers serves the six bank copies. The dco and divider benches run from
+       plain decks with shorter windows, and every bench prints cpu_minutes.
+     - ``loop`` 13.9, ``dco`` 5.4 to 6.6, ``divider`` 3.0 to 3.8 CPU minutes (signoff sim runs).
+       The whole ``.ci/run`` is measured in the README. The benches still to come are not built.
+   * - V2
+     - Operating points needed up to seven starts, and the loop started from a drifting bank and
+       placed its reference 480 ps off at the detector.
+     - breaks lock rows
+     - Every bench finds its operating point one way with every rail up. The loop's logic sends
+       its codes relative to their reset values, so the operating point holds the presets, and
+       the reference is placed from edges measured at the detector's inputs.
+     - ``loop`` bench: first comparison 61.6 ps against 62 set (start_offset_ps 0.44). ``dco``
+       prints band_settle_ns (62 to 88 ns). The whole loop deck's operating point fails at ss
+       and ff, which stands on the pending list.
+   * - V3
+     - Runs stopped with a collapsed time step near a divided edge at the detector.
+     - breaks lock rows at every corner
+     - Self-heating is off on every HBT, with its static rise given through dtemp, and no HBT
+       sits saturated (the bias cell's start-up sensors are NMOS).
+     - ``loop`` bench runs its 60 cycles under the solver options of its deck. The stall's cause
+       is not found (pending). SETTLE_V3 The table of bias and swings with self-heating on and off
+       at each corner is not made.
+   * - V4
+     - One proportional unit gave 23.9 ppm at band 0 and 11.5 ppm at band 63.
+     - breaks tracking_bandwidth
+     - Not fixed. With the shared drivers one unit gives 28.1 and 12.1 ppm at typical.
+     - ``dco`` bench figures prop_step_ppm; the mapping check stands on the pending list.
+   * - V5
+     - The logic's divided-clock input was tied low in both loop benches.
+     - breaks band search, lock detector and monitor in simulation
+     - The divided clock is bridged into the logic (``benches/common/logic.sp``).
+     - ``loop`` bench. SETTLE_V5
+   * - V6
+     - The detector locked about a 26 ps static offset, later 1.5 to 7.9 ps.
+     - breaks lock_typical
+     - A 500 ohm resistor in series with each base of the master's data pair balances the
+       reference path against the clock followers.
+     - ``benches/periphery/bbpd.sp`` by hand: 0.5 ps at tt, 4.0 at ss, -0.4 at ff. SETTLE_V6
+   * - V7
+     - The dco, divider, loop and settle benches wrote their circuits as Python strings.
+     - maintenance
+     - Circuits are plain decks under ``benches/``, Python only sweeps, measures and prints.
+     - ``benches/dco/``, ``benches/divider/``, ``benches/loop/``, ``benches/common/``. SETTLE_V7

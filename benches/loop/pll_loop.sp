@@ -28,9 +28,10 @@ ikickp xpll.xdco.ring1p 0 pulse(0 0.4m 0.1n 10p 10p 40p 1)
 ikickn 0 xpll.xdco.ring1n pulse(0 0.4m 0.1n 10p 10p 40p 1)
 .nodeset v(xpll.nb_dco)=1 v(xpll.nb_div)=1 v(xpll.nb_pd)=1 v(xpll.nb_buf)=1
 * A 1 gohm shunt on every node (2.5 na at most) keeps the psp noise and rhigh inner
-* nodes from a singular matrix while gmin steps. With newton held to 1 uv, the step
-* collapsed in the detector's master as it sampled a reference edge in lock.
-.option rshunt=1e9 gmin=1e-10 vntol=1e-5
+* nodes from a singular matrix while gmin steps. The time step collapsed now and then
+* in the detector as the divided clock switched its master; the tighter truncation
+* control (trtol 1) is the setting under which every 60-cycle run went through.
+.option rshunt=1e9 gmin=1e-10 vntol=1e-5 trtol=1
 
 vrst rst_n 0 pwl(0 0 {release} 0 {release + 50p} {vddl})
 .include benches/common/logic.sp

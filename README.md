@@ -19,46 +19,52 @@ acquisition and tracking gears. CML blocks run from 2.5 V and the logic from 1.2
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet) through `signoff run
-signoff/sentry.toml` in a clean clone of this revision, at the typical (tt, 2.5 V and 1.2 V,
-27 C), slow (ss, 2.375 V and 1.14 V, 125 C) and fast (ff, 2.625 V and 1.26 V, -40 C) corners.
-Random jitter and the model's rows are not estimated yet.
+Every figure comes from the schematic (no block is drawn yet), from `signoff sim
+signoff/sentry.toml BENCH --corner C` runs of this revision's benches, at the typical (tt, 2.5 V
+and 1.2 V, 27 C), slow (ss, 2.375 V and 1.14 V, 125 C) and fast (ff, 2.625 V and 1.26 V, -40 C)
+corners. Random jitter and the model's rows are not estimated yet.
 
-| Whole transistor loop (`loop`, tt, N = 31) | Limit | First run | Current bench |
-|---|---|---|---|
-| phase error at the first comparison (ps) | at least 50 | 482 | not finished |
-| largest phase error, last 20 cycles (ps) | at most 15 | 624 | not finished |
-| mean frequency error, last 20 cycles (ppm) | at most 150 | 2,292 | not finished |
-| power from both rails at 3.1 GHz (mW) | at most 50 | 39.6 | not finished |
-| CPU minutes | | 54.6 | about 60, estimated |
+| Whole transistor loop (`loop`, tt, N = 31) | Limit | Figure |
+|---|---|---|
+| phase error at the first comparison (ps) | at least 50 | 61.6 |
+| largest phase error at the detector, last 20 cycles (ps) | at most 15 | 9.4 |
+| mean frequency error, last 20 cycles (ppm) | at most 150 | 48.4 |
+| power from both rails at 3.1 GHz (mW) | at most 50 | 39.4 |
+| preset's frequency error before the loop acts (ppm) | | -55.8 |
+| reference buffer's delay to the detector (ps) | | 563 |
+| CPU minutes | 20 (architecture) | 13.9 |
 
-The first run released the logic at 1 ns, while the bank still settled from the oscillator's
-rail ramp, and did not lock (`doc/plots/lock_transient_first_run.png`,
-`doc/notes/loop-bank-settling.md`). The current bench holds the logic in reset until 120 ns and
-starts the loop 80 ps late from there. Its run had not finished when this revision was made.
+The loop starts from the preset codes (band 8, fine 129) in the last acquisition gear, with the
+reference placed 62 ps ahead of the first compared divided edge at the detector's inputs, and
+settles in about 20 cycles to a limit cycle of about 7 ps either side of zero
+(`doc/plots/lock_transient.png`). The first landing's run did not lock
+(`doc/plots/lock_transient_first_run.png`).
 
 | Oscillator bench (`dco`) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| band 0, fine 0 (GHz) | at least 3.1 | 4.288 | 3.406 | 5.410 |
-| band 63, fine 255 (GHz) | at most 1.6 | 1.148 | 0.918 | 1.461 |
-| least overlap of adjacent bands (% of a band) | at least 10 | 33.9 | 25.4 | 40.7 |
-| least fine span (coarse steps) | at least 1.2 | 1.47 | 1.31 | 1.65 |
-| peak voltage on a bank lv device (V) | at most 1.32 | 1.241 | 1.183 | 1.301 |
-| fine LSB (ppm), bands 0 to 63 | | 249 to 83 | | |
-| proportional step, one unit (ppm), bands 0 to 63 | | 23.9 to 11.5 | | |
-| supply sensitivity near 3.1 GHz (MHz/V) | | 12.3 | 15.3 | 3.0 |
-| oscillator current (mA) | | 5.03 | 4.64 | 5.51 |
-| preset for N = 31 (band, fine) | | 10, 76 | 2, 140 | 19, 103 |
+| band 0, fine 0 (GHz) | at least 3.1 | 4.046 | 3.232 | 5.066 |
+| band 63, fine 255 (GHz) | at most 1.6 | 1.148 | 0.917 | 1.461 |
+| least overlap of adjacent bands (% of a band) | at least 10 | 35.4 | 27.3 | 42.5 |
+| least fine span (coarse steps) | at least 1.2 | 1.51 | 1.33 | 1.68 |
+| peak voltage on a bank lv device (V) | at most 1.32 | 1.222 | 1.166 | 1.281 |
+| fine LSB (ppm), band 0 / 31 / 63 | | 254 / 135 / 85 | 233 / 123 / 76 | 269 / 148 / 94 |
+| proportional step, one unit (ppm), band 0 / 63 | | 28.1 / 12.1 | 25.1 / 9.5 | 32.3 / 12.6 |
+| band hop 32 to 31, settled within 100 ppm (ns) | | 75 | 88 | 62 |
+| supply sensitivity near 3.1 GHz (MHz/V) | | 9.9 | 13.8 | 1.6 |
+| CPU minutes | 8 (architecture) | 5.4 | 6.1 | 6.6 |
 
 | Divider bench (`divider`) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | ratios 16 to 31 correct at 3.4 GHz | 16 | 16 | 16 | 16 |
-| delay, input edge to divided edge (ps) | | 25.9 | 35.1 | 19.7 |
-| current at 3.1 GHz, N = 31 (mA) | | 5.89 | 5.46 | 6.45 |
+| delay, input edge to divided edge (ps) | | 26.0 | 35.2 | 19.7 |
+| current at 3.1 GHz, N = 31 (mA) | | 5.86 | 5.43 | 6.42 |
+| CPU minutes | 4 (architecture) | 3.0 | 3.3 | 3.8 |
 
-The logic's reset test in Icarus (`reset`) finds no unknown output among 32 output bits over
-304 checks in and after reset. Rows that are not met, and every part of the specification that
-is not built yet, stand in `signoff/pending`, which CI prints.
+SETTLE_RESULTS
+
+The logic's reset test in Icarus (`reset`) finds no unknown output over 1,604 checks in and
+after reset, through the band search and into the loop. Rows that are not met, and every part
+of the specification that is not built yet, stand in `signoff/pending`, which CI prints.
 
 ## Analog top
 
@@ -81,28 +87,35 @@ like standard cells at 1.2 V.
 | div_clk | out | divided clock to the logic |
 | clk_outp, clk_outn | out | CML output clock, 50 fF each side |
 
-The ring and the divider have their own 2.5 V pin. The loop testbench holds it at 0 V while the
-operating point is found and ramps it in 0.5 ns, because the operating point stalls between the
-divider latches' stable states (see `doc/notes/loop-operating-point.md`).
+The ring and the divider have their own 2.5 V pin. The logic is in `rtl/` as SystemVerilog: the
+loop filter with its gears and sigma-delta, the band search, the lock detector, the frequency
+monitor and the register block with the start-up sequence (`pll_ctrl`).
 
 ## Testbenches
 
 | Bench | What it runs | Corners | CPU minutes a run |
 |---|---|---|---|
-| `dco` | 64 bands at fine 0 and 255, fine LSB, proportional step, supply sensitivity, lv stress with both supply ramps | tt, ss, ff | 31 (tt), 36 (ff), 41 (ss) |
-| `divider` | every N from 16 to 31 at 3.4 GHz, delay and current at 3.1 GHz | tt, ss, ff | 10 to 11, in two ngspice runs |
-| `loop` | whole transistor loop with the co-simulated logic at N = 31 from the preset codes in the last acquisition gear, 80 ps late at the first comparison, 60 reference cycles | tt | 55 (first run), about 60 now |
-| `settle` | behavioural ring and divider fitted at the corner, transistor bias, reference buffer, detector and converter, co-simulated logic, 100 reference cycles | tt, ss, ff | about 10, stops early (pending) |
+| `dco` | 64 bands at fine 0 and 255, fine LSB, proportional steps, supply sensitivity, a band hop, lv stress with both supply ramps; decks in `benches/dco/` | tt, ss, ff | 5.4 to 6.6 |
+| `divider` | every N from 16 to 31 at 3.4 GHz, three periods each, delay and current at 3.1 GHz; deck in `benches/divider/` | tt, ss, ff | 3.0 to 3.8 |
+| `loop` | whole transistor loop with the co-simulated logic at N = 31 from the preset codes in the last acquisition gear, 62 ps at the first comparison, 60 reference cycles; deck in `benches/loop/` | tt | 13.9 |
+| `settle` | behavioural ring and divider fitted at the corner, transistor bias, reference buffer, detector and converter, co-simulated logic, 100 reference cycles | tt, ss, ff | SETTLE_CPU |
 | `reset` | the logic in Icarus, counting unknown outputs in and after reset | none | under 0.1 |
 
-Two sets of decks are run by hand and are not part of the sign-off yet: `benches/periphery/`
-checks the bias cell, reference buffer, detector, converter and output buffer at each corner,
-and `benches/behavioural/loop.py` closes the loop on a behavioural ring, divider and detector
-around the co-simulated logic, which set the gains of the gears.
+Every bench finds its operating point with every rail up from the start. The loop deck holds the
+divider's clock at one level until t = 0 and seeds the bias lines, since Newton otherwise stalls
+between the divider latches' stable states (`doc/notes/loop-operating-point.md`), and the logic
+sends its codes as differences from their reset values, so that the operating point already holds
+the preset codes (`doc/notes/loop-codes-at-op.md`). A short run with the logic in reset measures
+the divided clock's phase and the reference buffer's delay at the detector's inputs, and the main
+run places the reference from them. The bank's code drivers are shared by the six bank copies,
+which brought the loop to about 9 ms a time point (`doc/notes/dco-shared-drivers.md`).
 
-The loop bench spends its time in the transistor models. At 50 steps a ring cycle a run of
-600 ns needs about 93,000 time points, and each costs about 35 ms for the 384 bank devices, the
-divider's HBTs and the PSP models of the bias and tails.
+The loop deck's time step can still collapse at the detector for reasons not yet found, and the
+deck sets the solver options under which the present circuit runs through
+(`doc/notes/loop-time-step.md`). Two sets of decks are run by hand and are not part of the
+sign-off: `benches/periphery/` checks the bias cell, reference buffer, detector, converter and
+output buffer at each corner, and `benches/behavioural/loop.py` closes the loop on a behavioural
+ring, divider and detector around the co-simulated logic, which set the gains of the gears.
 
 ## Set-up
 
@@ -133,7 +146,8 @@ OPEN` means that everything that failed stands on `signoff/pending`. The limits 
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and the analog top `pll.sp` |
 | `rtl/` | the logic in SystemVerilog, and `cosim.mk`, which builds the co-simulation libraries |
-| `benches/` | the sign-off benches (Python command benches writing ngspice decks) |
+| `benches/` | the sign-off benches: plain ngspice decks, and Python that sweeps, measures and prints |
 | `sentry/` | measurement code used by the benches, tested under `tests/` |
+| `tests/` | pytest tests of the measurement code and the logic; their own inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
