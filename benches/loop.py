@@ -24,6 +24,12 @@ RELEASE = 0.5e-9
 
 DECK = "benches/loop/pll_loop.sp"
 
+# the deck's breakpoints run from 60 ps before the reference's arrival to 800 ps after it
+WINDOW_BEFORE = 60e-12
+WINDOW_AFTER = 800e-12
+# before the phase run the arrival is unknown, and a window mid-period does no harm
+PHASE_ARRIVAL = PERIOD / 2
+
 # presets and the last acquisition gear are the reset values of this build (rtl/cosim.mk)
 LIBRARY = "build/cosim/loop_{corner}/pll_cosim.so"
 
@@ -51,10 +57,18 @@ def masks(parameters):
     return found
 
 
-def body(reference_delay, release, stop, saved, pin_masks):
+def breakpoint_window(arrival):
+    """Breakpoint window of the deck: the reference's arrival at the detector modulo a period."""
+    start = arrival % PERIOD
+    if start < WINDOW_BEFORE or start + WINDOW_AFTER > PERIOD:
+        raise spice.SimulationError(f"reference arrival {start * 1e9:.3f} ns leaves the breakpoint window outside the period")
+    return start
+
+
+def body(reference_delay, release, stop, saved, pin_masks, arrival):
     return f"""
 .param {" ".join(f"{name}={value}" for name, value in sorted(pin_masks.items()))}
-.param ref_delay={reference_delay:.6e} release={release:.6e}
+.param ref_delay={reference_delay:.6e} release={release:.6e} window={breakpoint_window(arrival):.6e}
 .include {DECK}
 .option klu
 
@@ -128,7 +142,7 @@ def main():
 
     # The logic holds the preset codes in reset, so a short run finds the divided clock's
     # phase and the reference buffer's delay, both at the detector's inputs.
-    spice.run("loop_phase", body(0.0, 2 * PHASE_STOP, PHASE_STOP, SAVED[:4], pin_masks))
+    spice.run("loop_phase", body(0.0, 2 * PHASE_STOP, PHASE_STOP, SAVED[:4], pin_masks, PHASE_ARRIVAL))
     data = waves.read(os.path.join(folder, "waves.txt"))
     phase_divided = edges(data, "v(xpll.divp)", "v(xpll.divn)")
     delay, first, lag = placement(phase_divided, edges(data, "v(xpll.refp)", "v(xpll.refn)"), 0.0)
@@ -137,7 +151,7 @@ def main():
     # The synchroniser lets the logic out of reset at the second reference edge after the
     # release, which is the first comparison.
     stop = first + (CYCLES - 0.5) * PERIOD
-    spice.run("loop", body(delay, min(RELEASE, delay / 2), stop, SAVED, pin_masks))
+    spice.run("loop", body(delay, min(RELEASE, delay / 2), stop, SAVED, pin_masks, first - START_ERROR))
     data = waves.read(os.path.join(folder, "waves.txt"))
 
     divided = edges(data, "v(xpll.divp)", "v(xpll.divn)")

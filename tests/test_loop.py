@@ -122,3 +122,21 @@ def test_masks_need_the_offset_build():
         loop.masks("RESET_RATIO=15 RESET_PRESET_BAND=10 CODES_FROM_RESET=1")
     with pytest.raises(spice.SimulationError):
         loop.masks("RESET_RATIO=15 RESET_PRESET_BAND CODES_FROM_RESET=1")
+
+
+def test_breakpoint_window_is_the_arrival_within_a_period():
+    assert loop.breakpoint_window(11.7e-9) == pytest.approx(1.7e-9)
+    assert loop.breakpoint_window(1.7e-9) == pytest.approx(1.7e-9)
+
+
+def test_breakpoint_window_must_fit_the_period():
+    with pytest.raises(spice.SimulationError):
+        loop.breakpoint_window(10.03e-9)
+    with pytest.raises(spice.SimulationError):
+        loop.breakpoint_window(9.5e-9)
+    assert loop.breakpoint_window(9.1e-9) == pytest.approx(9.1e-9)
+
+
+def test_body_places_the_window():
+    text = loop.body(1.2e-9, 0.5e-9, 600e-9, ["v(x)"], {"mask_p0": 1}, 11.76e-9)
+    assert "window=1.760000e-09" in text
