@@ -1,0 +1,3 @@
+* settling deck that includes a fragment that does not exist
+.include benches/settle/supplies.sp
+.include benches/settle/reference.sp

@@ -2,79 +2,66 @@
 
 ## Seen
 
-Every settling run at the typical and fast corners since the bbpd's master latch was changed
-to four units into 750 ohm stopped with "Timestep too small", at times between 22.6 and
-442.7 ns.
-Every stop fell 0.56 to 0.6 ns after a reference edge left its source, which is where the
-divided edges reach the detector, and the two stops that were examined came within 20 ps after
-a divided edge crossed at the detector's inputs. Every earlier divided edge of each run had
-passed. The solver named the bias core's diode HBT (xbias.xq1) or the bbpd's clock follower on
-divp (xpd.xqcp). The bias lines had moved by less than 13 mV before any stop.
+Settling runs stop with "Timestep too small" at a time step of 1.6e-23 s (delmin over 8). Every
+stop examined falls 5 to 20 ps after a divided edge crosses at the detector's inputs, rising or
+falling, whether or not a reference edge arrives at the same time. The device or node that the
+solver names changes from run to run (the master's clock transistor xpd.xmaster.xqk1, divp, the
+decision converter's xpd.xconv.xq1 and xpd.xconv.bp, the bias core's xbias.xq1), so it is a victim.
+A stop is deterministic for a given deck, but any change to the deck moves it.
 
-The runs below used an 11.6 ps time step, gmin of 1e-10 S, 100 Mohm shunts and the bias cell
-started from its own solution, except where a row says otherwise.
-
-| Run | Stop |
-|---|---|
-| as above | 132.6 ns |
-| 12.9 ps step, as in the testbench | 312.6 ns, and 312.4 ns at the fast corner |
-| 12.9 ps step, without gmin, shunts or the bias cell's start | 82.6 ns |
-| 6.45 ps step | 352.6 ns |
-| unit diode from 100 uA in place of the bias cell | 352.6 ns |
-| without gmin and shunts | 142.6 ns |
-| reltol 1e-4 | 272.6 ns |
-| trapezoidal damping (xmu 0.45) | 22.6 ns |
-| Gear integration | 22.6 ns |
-| adc_bridge thresholds at 0.4 and 0.6 of vddl | 152.6 ns |
-| fixed codes in place of the co-simulated logic, phase error held near 78 ps | 442.7 ns |
-| the earlier bbpd (master on one unit into 3 kohm) | 92.6 ns |
-
-Only one run completed its 100 cycles: the earlier bbpd, the ref_buf before its last change,
-a 6.45 ps step, and no gmin, shunts or start of the bias cell.
+The runs before self-heating was switched off, and the first runs with `selft=0`, are kept in the
+history of this note. With `selft=0` and the NMOS start-up sensors the settling run of the earlier
+bench still stopped at typical (212.56 ns). Raising itl4 to 100, gmin, vntol or reltol of 2e-3 gave
+the same stop at the same time point, so Newton fails even at the smallest step and more
+iterations do not help. KLU (22.0 ns without the logic), Gear (482.6 ns), abstol 1e-10 with
+chgtol 1e-15 (52.6 ns) and trtol 1 (52.6 ns) moved the stop.
 
 ## Cause
 
-Not isolated. The stop comes with a divided edge, but not only near a metastable comparison:
-with fixed codes the divided edge was 78 ps behind the reference when the run stopped. It does
-not depend on the bias cell, the logic, the integration method, the tolerances or the change
-to the detector's master latch.
+The stop needs a divided clock driven by a behavioural source. The decks below were cut from the
+earlier bench at typical (schematic, 12.9 ps maximum step, the bias cell started from its own
+solution, gmin 1e-10 S and 100 Mohm shunts); each ran for up to 1 us.
+
+| Deck | Result |
+|---|---|
+| bias, ref_buf, bbpd, cml2cmos and the co-simulated logic, divided clock from the fitted B-source divider | stop at 212.56 ns |
+| same without the logic, codes from sources | stop at 212.63 ns |
+| same with the logic, divided clock from a pulse source sweeping the comparison over -26 to +11 ps | stop at 492.57 ns |
+| same without the logic, pulse source | 100 cycles, no stop |
+| without the logic, ref_buf and cml2cmos (reference from a pulse source through 750 ohm), B-source divider | stop at 52.6 ns |
+| same, divided clock a B-source function of time alone at 3.1 GHz / 31 | 100 cycles, no stop (three edge positions) |
+| same, B-source function of time alone, 100 ppm off 3.1 GHz / 31 | stop at 17.6 ns |
+| same at -100 ppm | stop at 222.7 ns |
+| same at +100 ppm, time taken from a PWL ramp source in place of `time` | stop at 232.6 ns |
+| same at +100 ppm, linear edge clipped in place of tanh | stop at the first edge (2.65 ns) |
+| same at +100 ppm, pulse source of the same period | 100 cycles, no stop |
+| same at +100 ppm, B-source with breakpoints 40 ps either side of each edge | stop at 822.6 ns |
+
+Neither the reference buffer, the converter nor the logic is needed for the stop. The detector
+and the bias cell driven from a behavioural divided clock stop within a few cycles once the
+divided edge moves against the time grid from one cycle to the next. With an exactly periodic
+divided clock every cycle repeats the first one, which passed. A pulse source did not stop in any
+run, and breakpoints at the behavioural edges delayed the stop by a factor of four or more.
+The stop is therefore numerical, in the solution of the HBT detector against a dependent source
+without breakpoints at its edges. It is not isolated further: the kit's npn13G2 is a built-in
+VBIC model, and its equations were not instrumented.
 
 ## Fix
 
-None yet. The settling testbench fails at the typical and fast corners with the present blocks,
-and prints the ring's and divider's fitted numbers before the loop run so that they are kept.
+None that holds. The settling bench now adds a breakpoint every 5 ps from 60 ps before to 140 ps
+after each rising and falling divided edge, and solves with KLU, which is what the loop bench
+uses. Runs of the new bench at typical (the same deck with the variations named) gave:
 
-## Runs with self-heating off
-
-Every HBT now has `selft=0`. The settling run at the typical corner (schematic, the testbench
-as it stands, 12.9 ps step) still stopped with "Timestep too small" at 182.56 ns, naming the
-bias cell's start-up HBT xbias.xqs1. A copy of the same deck with xqs1 and xqs2 replaced by
-10 kohm resistors stopped at exactly the same time, naming the master's clock transistor
-xpd.xmaster.xqk1, so neither self-heating nor the named device is the cause.
-
-At that time the reference and the divided clock cross within a few picoseconds of each
-other at the detector's inputs, and the run stops about 20 ps after both. In the last 250 ps
-before the stop several nodes of ref_buf leave the rails: xref.y falls to -0.31 V through its
-cap_cmim, xref.gn rises to 2.64 V and refn to 2.525 V at a 2.5 V rail, and the master's
-output mn reaches 2.518 V. These junction excursions happen at every reference edge, but the
-stop comes only where they meet the divided clock's edge.
-
-The operating point at typical shows two HBTs deeply saturated in normal operation, the
-start-up sensors xbias.xqs1 and xbias.xqs2 (base-collector forward by 0.72 V, collector at
-about 10 mV). The latches' on-side data and hold devices and the pairs of cml2cmos and the
-decision converter run with about 0.3 V forward across the base-collector junction.
-
-At the slow corner a plain operating point of the loop deck (no `.ic`, gmin or shunts) still
-fails after gmin and source stepping, naming the bias core's diode HBT xbias.xq1, with and
-without the start-up HBTs. The bias cell alone converges there.
-
-| Run (tt unless named, schematic) | Result |
+| Variation of the loop deck | Result |
 |---|---|
-| settle bench as it stands | ring fit 10 runs in about 6 CPU minutes, loop stopped at 182.56 ns after 56 s, 8.4 CPU minutes in all |
-| same deck, start-up HBTs replaced by resistors | stopped at 182.56 ns |
-| loop deck operating point, ss, plain | failed (xbias.xq1) |
-| same with the start-up HBTs replaced | failed (xbias.xq1) |
+| breakpoints every 4 ps, -40 to +60 ps about the comparison | 100 cycles |
+| breakpoints every 5 ps, -60 to +140 ps about the comparison | stop at 137.56 ns |
+| same with a 26 ps divider edge | 100 cycles |
+| same with a 26 ps edge and a 354 mV swing | stop at 907.6 ns |
+| same (20 ps edge) with KLU | 100 cycles, 2.8 CPU minutes |
+| KLU without breakpoints | stop at 382.6 ns |
+| KLU and breakpoints about rising edges only, slow corner | stop at 277.8 ns, a falling edge |
 
-The cause of the stop is still open. The next steps are to remove the start-up sensors'
-saturation in the bias cell, to keep ref_buf's internal nodes within the rails, and to repeat
-the stop at 182.56 ns in a deck of the detector side alone with fixed codes.
+The results of the final bench at each corner are in the note on the settling figures. A lasting
+fix needs either a divided clock that the solver takes as an independent source or the cause
+inside the detector's HBT solution found, and it is open.
