@@ -323,6 +323,7 @@ def run_loop(bias, pin_masks, ring, divider_delay):
     band = data["band_code"]
     if np.any(np.abs(band - ring["band"]) > 0.5):
         raise waves.MeasureError(f"the band code left the preset band {ring['band']}")
+
     # codes at the comparisons, since the bridges' ramps pass through other codes
     fine = np.interp(divided[:CYCLES], data["time"], data["v(fine_code)"])
 

@@ -27,7 +27,18 @@ instant met the reference edge.
 The loop itself settles, so nothing changes in the logic or in the testbench. The detector's
 offset must come down to a few picoseconds, and the master latch has since been changed to
 four units into 750 ohm, which keeps the 300 mV swing and cuts its time constant to near 11 ps.
-The settling run with that detector stops before its last 20 cycles (see the note on the
-collapsed time step), so the new offset is not measured yet. The testbench prints the offset
-that it finds (`detector_offset_ps`) and the limit cycle about it (`final_spread_ps`) beside the
-figures that the specification judges.
+The testbench prints the offset that it finds (`detector_offset_ps`) and the limit cycle about it
+(`final_spread_ps`) beside the figures that the specification judges. The offset is the phase
+error at which the decisions of the 100 comparisons of the settling run turn, so it is resolved to
+the spacing of the errors near the turn, about 1 ps.
+
+## Measured with the present detector
+
+Settling bench (`signoff sim signoff/sentry.toml settle --corner C`), schematic, four-unit master
+into 750 ohm. Every offset is within the 5 ps that the loop allows.
+
+| Corner | Offset (ps) | Limit cycle, half peak to peak (ps) |
+|---|---|---|
+| tt | -0.40 | 9.99 |
+| ss | -2.53 | 10.22 |
+| ff | 0.83 | 8.32 |

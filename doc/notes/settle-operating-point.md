@@ -24,8 +24,15 @@ starts the divider, phase and loop runs from that solution with `.ic` on the bia
 bias cell's own nodes, besides gmin and the 100 Mohm shunts. The divider run now converges at
 the slow corner, with 31 clock cycles in every divided period and a delay of 35.0 ps.
 
-The loop deck at the slow corner (ref_buf, bbpd, cml2cmos and the bias cell, with the
-behavioural ring and divider and the co-simulated logic) still finds no operating point, with
-`.ic` on every node of the bias cell as well. It converges with a unit diode in place of the
-bias cell, and at the typical and fast corners. This part is open, so the settling testbench
-fails at the slow corner.
+With the bias cell's NMOS start-up sensors and `selft=0` on every HBT, the loop deck now finds
+its operating point at every corner in this same way: dynamic gmin stepping fails at the slow
+corner and true gmin stepping completes, which the log notes. What the earlier bench reported as
+no operating point at the slow corner was its phase run, which stopped 0.5 ns after the first
+divided edge that it placed. It assumed that the reference reached the detector with the divided
+edge, while the reference buffer delays it by 0.56 ns at typical and 0.80 ns at slow, so the run
+ended before the reference edge arrived and found none. The phase run now lasts 2 ns after the
+reference's first edge and measures that delay (`reference_lag_ps`).
+
+The nodeset and 1 Gohm shunts of the whole loop deck were tried in the divider run at typical
+and found no operating point there ("Transient op failed", xbias.xq1), so the settling bench
+keeps its own start. (Runs of the settling bench at tt, ss and ff, schematic.)

@@ -62,6 +62,24 @@ uses. Runs of the new bench at typical (the same deck with the variations named)
 | KLU without breakpoints | stop at 382.6 ns |
 | KLU and breakpoints about rising edges only, slow corner | stop at 277.8 ns, a falling edge |
 
-The results of the final bench at each corner are in the note on the settling figures. A lasting
-fix needs either a divided clock that the solver takes as an independent source or the cause
-inside the detector's HBT solution found, and it is open.
+With breakpoints about both edges and KLU, the bench completed its 100 cycles at every corner
+(`signoff sim signoff/sentry.toml settle --corner C`, schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| phase error at the first comparison (ps) | 75.3 | 74.1 | 75.9 |
+| largest phase error, last 20 cycles (ps) | 11.6 | 12.9 | 8.9 |
+| mean frequency error, last 20 cycles (ppm) | 1.4 | 44.3 | 0.8 |
+| detector offset (ps) | -0.40 | -2.53 | 0.83 |
+| reference buffer delay to the detector (ps) | 563 | 799 | 428 |
+| preset band, fine | 8, 125 | 0, 165 | 17, 170 |
+| CPU minutes, whole bench | 4.76 | 4.26 | 4.55 |
+| of which the loop run, about | 3.1 | 3.1 | 2.7 |
+
+The same loop decks rerun by hand with the start phase moved by 7 ps (a different sequence of
+edges against the time grid) completed at every corner: 11.8 ps and 4.0 ppm at tt, 10.7 ps and 3.1 ppm at ss, and
+8.8 ps and 0.8 ppm at ff, with offsets of -0.53, -2.47 and 0.81 ps.
+
+Because the stop depends on where the edges fall, these passes show that the stop has become
+rare, not that it is gone. A lasting fix needs either a divided clock that the solver takes as an
+independent source or the cause inside the detector's HBT solution found, and it is open.
