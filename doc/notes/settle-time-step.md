@@ -11,7 +11,7 @@ A stop is deterministic for a given deck, but any change to the deck moves it.
 
 The runs before self-heating was switched off, and the first runs with `selft=0`, are kept in the
 history of this note. With `selft=0` and the NMOS start-up sensors the settling run of the earlier
-bench still stopped at typical (212.56 ns). Raising itl4 to 100, gmin, vntol or reltol of 2e-3 gave
+bench still stopped at typical (212.56 ns). Raising itl4 to 100, vntol to 1e-4 or reltol to 2e-3 gave
 the same stop at the same time point, so Newton fails even at the smallest step and more
 iterations do not help. KLU (22.0 ns without the logic), Gear (482.6 ns), abstol 1e-10 with
 chgtol 1e-15 (52.6 ns) and trtol 1 (52.6 ns) moved the stop.
