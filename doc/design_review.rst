@@ -94,7 +94,7 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - The whole transistor loop runs at typical only, from the last acquisition step with at
        least 50 ps of error, for at most 60 cycles. Lock at every corner is shown in two runs.
      - ``loop`` bench (rows lock_start, lock_typical, lock_frequency, power), 60 cycles at
-       typical in 13.9 CPU minutes. SETTLE_R9 The lockstep bench is not built yet.
+       typical in 13.9 CPU minutes. The ``settle`` bench holds lock at tt, ss and ff (11.6, 12.9 and 8.9 ps). The lockstep bench is not built yet.
    * - S1
      - Lock stays high while the loop slips cycles with the output 0.2 to 1.7 % off. A 30 mV supply
        step moves the ring 0.48 %, the tracking integral is too slow to follow, the decisions look
@@ -188,7 +188,7 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - Self-heating is off on every HBT, with its static rise given through dtemp, and no HBT
        sits saturated (the bias cell's start-up sensors are NMOS).
      - ``loop`` bench runs its 60 cycles under the solver options of its deck. The stall's cause
-       is not found (pending). SETTLE_V3 The table of bias and swings with self-heating on and off
+       is not found (pending). The ``settle`` bench completes 100 cycles at tt, ss and ff with breakpoints about the divided edges. The table of bias and swings with self-heating on and off
        at each corner is not made.
    * - V4
      - One proportional unit gave 23.9 ppm at band 0 and 11.5 ppm at band 63.
@@ -199,15 +199,15 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - The logic's divided-clock input was tied low in both loop benches.
      - breaks band search, lock detector and monitor in simulation
      - The divided clock is bridged into the logic (``benches/common/logic.sp``).
-     - ``loop`` bench. SETTLE_V5
+     - ``loop`` and ``settle`` benches.
    * - V6
      - The detector locked about a 26 ps static offset, later 1.5 to 7.9 ps.
      - breaks lock_typical
      - A 500 ohm resistor in series with each base of the master's data pair balances the
        reference path against the clock followers.
-     - ``benches/periphery/bbpd.sp`` by hand: 0.5 ps at tt, 4.0 at ss, -0.4 at ff. SETTLE_V6
+     - ``benches/periphery/bbpd.sp`` by hand: 0.5 ps at tt, 4.0 at ss, -0.4 at ff. ``settle`` bench detector_offset_ps: -0.40, -2.53 and 0.83 ps at tt, ss and ff. The lockstep bench is not built.
    * - V7
      - The dco, divider, loop and settle benches wrote their circuits as Python strings.
      - maintenance
      - Circuits are plain decks under ``benches/``, Python only sweeps, measures and prints.
-     - ``benches/dco/``, ``benches/divider/``, ``benches/loop/``, ``benches/common/``. SETTLE_V7
+     - ``benches/dco/``, ``benches/divider/``, ``benches/loop/``, ``benches/common/``., ``benches/settle/``.

@@ -60,7 +60,14 @@ settles in about 20 cycles to a limit cycle of about 7 ps either side of zero
 | current at 3.1 GHz, N = 31 (mA) | | 5.86 | 5.43 | 6.42 |
 | CPU minutes | 4 (architecture) | 3.0 | 3.3 | 3.8 |
 
-SETTLE_RESULTS
+| Settling run (`settle`, behavioural ring and divider fitted at the corner) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| phase error at the first comparison (ps) | at least 50 | 75.3 | 74.1 | 75.9 |
+| largest phase error, last 20 cycles (ps) | at most 15 | 11.6 | 12.9 | 8.9 |
+| mean frequency error, last 20 cycles (ppm) | at most 150 | 1.4 | 44.3 | 0.8 |
+| detector offset (ps) | under 5 (review) | -0.40 | -2.53 | 0.83 |
+| reference buffer's delay to the detector (ps) | | 563 | 799 | 428 |
+| CPU minutes | 6 (architecture) | 4.8 | 4.3 | 4.6 |
 
 The logic's reset test in Icarus (`reset`) finds no unknown output over 1,604 checks in and
 after reset, through the band search and into the loop. Rows that are not met, and every part
@@ -98,7 +105,7 @@ monitor and the register block with the start-up sequence (`pll_ctrl`).
 | `dco` | 64 bands at fine 0 and 255, fine LSB, proportional steps, supply sensitivity, a band hop, lv stress with both supply ramps; decks in `benches/dco/` | tt, ss, ff | 5.4 to 6.6 |
 | `divider` | every N from 16 to 31 at 3.4 GHz, three periods each, delay and current at 3.1 GHz; deck in `benches/divider/` | tt, ss, ff | 3.0 to 3.8 |
 | `loop` | whole transistor loop with the co-simulated logic at N = 31 from the preset codes in the last acquisition gear, 62 ps at the first comparison, 60 reference cycles; deck in `benches/loop/` | tt | 13.9 |
-| `settle` | behavioural ring and divider fitted at the corner, transistor bias, reference buffer, detector and converter, co-simulated logic, 100 reference cycles | tt, ss, ff | SETTLE_CPU |
+| `settle` | behavioural ring and divider fitted at the corner, transistor bias, reference buffer, detector and converter, co-simulated logic with the divided clock, 100 reference cycles; decks in `benches/settle/` | tt, ss, ff | 4.3 to 4.8 |
 | `reset` | the logic in Icarus, counting unknown outputs in and after reset | none | under 0.1 |
 
 Every bench finds its operating point with every rail up from the start. The loop deck holds the
@@ -110,9 +117,9 @@ the divided clock's phase and the reference buffer's delay at the detector's inp
 run places the reference from them. The bank's code drivers are shared by the six bank copies,
 which brought the loop to about 9 ms a time point (`doc/notes/dco-shared-drivers.md`).
 
-The loop deck's time step can still collapse at the detector for reasons not yet found, and the
-deck sets the solver options under which the present circuit runs through
-(`doc/notes/loop-time-step.md`). Two sets of decks are run by hand and are not part of the
+Newton fails now and then at a divided edge in the detector, for reasons not yet found. Both
+loop decks place breakpoints every 5 ps about those edges, under which their runs go through
+(`doc/notes/loop-time-step.md`, `doc/notes/settle-time-step.md`). Two sets of decks are run by hand and are not part of the
 sign-off: `benches/periphery/` checks the bias cell, reference buffer, detector, converter and
 output buffer at each corner, and `benches/behavioural/loop.py` closes the loop on a behavioural
 ring, divider and detector around the co-simulated logic, which set the gains of the gears.

@@ -20,3 +20,11 @@ search and the frequency monitor read it and neither is built. cml2cmos stays in
 divider's load. XSPICE lowers trtol to 1 when A devices are present; `.option xtrtol=7`
 restores the default, which gave the same phase within the time step. The bridge on the divided
 clock must come back with the band search, and this note with it.
+
+## Divided clock bridged again
+
+Both loop testbenches now bridge the divided clock into the logic, which the band search, the
+lock detector and the monitor read. The stops that followed came at the divided edges at the
+detector, 8 to 46 ps after the reference edge, with no digital event near them (see the notes
+on the loop's and the settling run's time steps), and they are avoided by breakpoints about those
+edges rather than by removing the bridge.
