@@ -94,7 +94,7 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - The whole transistor loop runs at typical only, from the last acquisition step with at
        least 50 ps of error, for at most 60 cycles. Lock at every corner is shown in two runs.
      - ``loop`` bench (rows lock_start, lock_typical, lock_frequency, power), 60 cycles at
-       typical in 13.9 CPU minutes. The ``settle`` bench holds lock at tt, ss and ff (11.6, 12.9 and 8.9 ps). The lockstep bench is not built yet.
+       typical in 16.8 CPU minutes. The ``settle`` bench holds lock at tt, ss and ff (12.3, 14.1 and 10.0 ps). The lockstep bench is not built yet.
    * - S1
      - Lock stays high while the loop slips cycles with the output 0.2 to 1.7 % off. A 30 mV supply
        step moves the ring 0.48 %, the tracking integral is too slow to follow, the decisions look
@@ -170,7 +170,7 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - breaks CI on a 2-core machine
      - One set of code drivers serves the six bank copies. The dco and divider benches run from
        plain decks with shorter windows, and every bench prints cpu_minutes.
-     - ``loop`` 13.9, ``dco`` 5.4 to 6.6, ``divider`` 3.0 to 3.8 CPU minutes (signoff sim runs).
+     - ``loop`` 16.8, ``dco`` 5.4 to 6.6, ``divider`` 3.0 to 3.8 CPU minutes (signoff sim runs).
        The whole ``.ci/run`` is measured in the README. The benches still to come are not built.
    * - V2
      - Operating points needed up to seven starts, and the loop started from a drifting bank and
@@ -179,7 +179,7 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - Every bench finds its operating point one way with every rail up. The loop's logic sends
        its codes relative to their reset values, so the operating point holds the presets, and
        the reference is placed from edges measured at the detector's inputs.
-     - ``loop`` bench: first comparison 61.6 ps against 62 set (start_offset_ps 0.44). ``dco``
+     - ``loop`` bench: first comparison 61.4 ps against 62 set (start_offset_ps 0.57). ``dco``
        prints band_settle_ns (62 to 88 ns). The whole loop deck's operating point fails at ss
        and ff, which stands on the pending list.
    * - V3
@@ -187,7 +187,7 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - breaks lock rows at every corner
      - Self-heating is off on every HBT, with its static rise given through dtemp, and no HBT
        sits saturated (the bias cell's start-up sensors are NMOS).
-     - ``loop`` bench runs its 60 cycles under the solver options of its deck. The stall's cause
+     - ``loop`` bench runs its 60 cycles with breakpoints about the detector's edges. The stall's cause
        is not found (pending). The ``settle`` bench completes 100 cycles at tt, ss and ff with breakpoints about the divided edges. The table of bias and swings with self-heating on and off
        at each corner is not made.
    * - V4
@@ -205,7 +205,7 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - breaks lock_typical
      - A 500 ohm resistor in series with each base of the master's data pair balances the
        reference path against the clock followers.
-     - ``benches/periphery/bbpd.sp`` by hand: 0.5 ps at tt, 4.0 at ss, -0.4 at ff. ``settle`` bench detector_offset_ps: -0.40, -2.53 and 0.83 ps at tt, ss and ff. The lockstep bench is not built.
+     - ``benches/periphery/bbpd.sp`` by hand: 0.5 ps at tt, 4.0 at ss, -0.4 at ff. ``settle`` bench detector_offset_ps: 3.0, 2.6 and 3.2 ps at tt, ss and ff, with its behavioural divided clock. The lockstep bench is not built.
    * - V7
      - The dco, divider, loop and settle benches wrote their circuits as Python strings.
      - maintenance

@@ -26,13 +26,13 @@ corners. Random jitter and the model's rows are not estimated yet.
 
 | Whole transistor loop (`loop`, tt, N = 31) | Limit | Figure |
 |---|---|---|
-| phase error at the first comparison (ps) | at least 50 | 61.6 |
-| largest phase error at the detector, last 20 cycles (ps) | at most 15 | 9.4 |
-| mean frequency error, last 20 cycles (ppm) | at most 150 | 48.4 |
+| phase error at the first comparison (ps) | at least 50 | 61.4 |
+| largest phase error at the detector, last 20 cycles (ps) | at most 15 | 10.9 |
+| mean frequency error, last 20 cycles (ppm) | at most 150 | 5.0 |
 | power from both rails at 3.1 GHz (mW) | at most 50 | 39.4 |
-| preset's frequency error before the loop acts (ppm) | | -55.8 |
+| preset's frequency error before the loop acts (ppm) | | 44.4 |
 | reference buffer's delay to the detector (ps) | | 563 |
-| CPU minutes | 20 (architecture) | 13.9 |
+| CPU minutes | 20 (architecture) | 16.8 |
 
 The loop starts from the preset codes (band 8, fine 129) in the last acquisition gear, with the
 reference placed 62 ps ahead of the first compared divided edge at the detector's inputs, and
@@ -62,12 +62,16 @@ settles in about 20 cycles to a limit cycle of about 7 ps either side of zero
 
 | Settling run (`settle`, behavioural ring and divider fitted at the corner) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| phase error at the first comparison (ps) | at least 50 | 75.3 | 74.1 | 75.9 |
-| largest phase error, last 20 cycles (ps) | at most 15 | 11.6 | 12.9 | 8.9 |
-| mean frequency error, last 20 cycles (ppm) | at most 150 | 1.4 | 44.3 | 0.8 |
-| detector offset (ps) | under 5 (review) | -0.40 | -2.53 | 0.83 |
+| phase error at the first comparison (ps) | at least 50 | 75.3 | 74.7 | 75.8 |
+| largest phase error, last 20 cycles (ps) | at most 15 | 12.3 | 14.1 | 10.0 |
+| mean frequency error, last 20 cycles (ppm) | at most 150 | 14.0 | 0.8 | 44.6 |
+| detector offset (ps) | under 5 (review) | 3.0 | 2.6 | 3.2 |
 | reference buffer's delay to the detector (ps) | | 563 | 799 | 428 |
-| CPU minutes | 6 (architecture) | 4.8 | 4.3 | 4.6 |
+| CPU minutes | 6 (architecture) | 4.8 | 4.2 | 4.8 |
+
+The detector's offset depends on the divided clock's edge. The detector's own deck, with a CML
+stage for the divided clock, gives 0.5, 4.0 and -0.4 ps, the settling run's behavioural divided
+clock gives about 3 ps, and the whole transistor loop settles about 1.5 ps from zero.
 
 The logic's reset test in Icarus (`reset`) finds no unknown output over 1,604 checks in and
 after reset, through the band search and into the loop. Rows that are not met, and every part
@@ -104,8 +108,8 @@ monitor and the register block with the start-up sequence (`pll_ctrl`).
 |---|---|---|---|
 | `dco` | 64 bands at fine 0 and 255, fine LSB, proportional steps, supply sensitivity, a band hop, lv stress with both supply ramps; decks in `benches/dco/` | tt, ss, ff | 5.4 to 6.6 |
 | `divider` | every N from 16 to 31 at 3.4 GHz, three periods each, delay and current at 3.1 GHz; deck in `benches/divider/` | tt, ss, ff | 3.0 to 3.8 |
-| `loop` | whole transistor loop with the co-simulated logic at N = 31 from the preset codes in the last acquisition gear, 62 ps at the first comparison, 60 reference cycles; deck in `benches/loop/` | tt | 13.9 |
-| `settle` | behavioural ring and divider fitted at the corner, transistor bias, reference buffer, detector and converter, co-simulated logic with the divided clock, 100 reference cycles; decks in `benches/settle/` | tt, ss, ff | 4.3 to 4.8 |
+| `loop` | whole transistor loop with the co-simulated logic at N = 31 from the preset codes in the last acquisition gear, 62 ps at the first comparison, 60 reference cycles; deck in `benches/loop/` | tt | 16.8 |
+| `settle` | behavioural ring and divider fitted at the corner, transistor bias, reference buffer, detector and converter, co-simulated logic with the divided clock, 100 reference cycles; decks in `benches/settle/` | tt, ss, ff | 4.2 to 4.8 |
 | `reset` | the logic in Icarus, counting unknown outputs in and after reset | none | under 0.1 |
 
 Every bench finds its operating point with every rail up from the start. The loop deck holds the

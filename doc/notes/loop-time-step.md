@@ -33,7 +33,12 @@ device or model term behind it is not identified.
 
 ## Fix
 
-The loop deck keeps rshunt 1e9, gmin 1e-10, vntol 1e-5 and trtol 1, under which the present
-circuit ran its 60 cycles. Gear integration is not used, since it damps the ring and moves its
-frequency. The stall stays open on the pending list until its cause is known, because another
-circuit change can bring it back.
+The settling run met the same stops and went through with a breakpoint every 5 ps about each
+divided edge (see the note on its time step). The loop deck now does the same: breakpoints every
+5 ps from 60 ps before to 140 ps after each reference edge at the detector, where the divided
+edge falls once the loop runs, and from 540 to 800 ps after it, about the divided clock's
+falling edge. It keeps rshunt 1e9 and gmin 1e-10 and drops the other options. Three runs went
+through their 60 cycles, with the preset at fine 129 (10.9 ps, 5.0 ppm), 128 (10.9 ps, 13.0 ppm)
+and 130 (10.7 ps, 34.4 ppm), at 16.8 to 16.9 CPU minutes against 13.9 without breakpoints (loop
+bench at tt, schematic). Gear integration is not used, since it damps the ring and moves its
+frequency. The cause stays open on the pending list.

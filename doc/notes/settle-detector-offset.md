@@ -42,3 +42,10 @@ into 750 ohm. Every offset is within the 5 ps that the loop allows.
 | tt | -0.40 | 9.99 |
 | ss | -2.53 | 10.22 |
 | ff | 0.83 | 8.32 |
+
+With the 500 ohm base resistors in front of the master's data pair (see the note on the sampler
+offset), the same bench gave 3.00 ps at tt, 2.60 ps at ss and 3.19 ps at ff, and largest errors
+of 12.3, 14.1 and 10.0 ps. The resistors were sized with the detector's own deck, whose divided
+clock comes from a CML stage, and in the whole transistor loop the limit cycle moved from about
+5 ps to about 1.5 ps from zero. The offset therefore depends on the shape of the divided edge, and
+the settling run's behavioural divided clock does not reproduce the divider's edge.
