@@ -32,11 +32,11 @@ corners. Random jitter and the model's rows are not estimated yet.
 | power from both rails at 3.1 GHz (mW) | at most 50 | 39.4 |
 | preset's frequency error before the loop acts (ppm) | | 44.4 |
 | reference buffer's delay to the detector (ps) | | 563 |
-| CPU minutes | 20 (architecture) | 16.8 |
+| CPU minutes | 20 (architecture) | 16.8 (17.8 in CI) |
 
 The loop starts from the preset codes (band 8, fine 129) in the last acquisition gear, with the
 reference placed 62 ps ahead of the first compared divided edge at the detector's inputs, and
-settles in about 20 cycles to a limit cycle of about 7 ps either side of zero
+settles in about 20 cycles to a limit cycle of about 8 ps either side of -1.5 ps
 (`doc/plots/lock_transient.png`). The first landing's run did not lock
 (`doc/plots/lock_transient_first_run.png`).
 
@@ -139,11 +139,13 @@ IHP SG13G2 PDK under `$PDK_ROOT`) and run the project:
 | tests: pytest, then the sign-off | `make check` |
 
 `.ci/run` installs what is missing, builds the co-simulation libraries and the Python environment
-from source, runs `make check` and prints `signoff/pending`. No whole `.ci/run` was completed
-while this revision was made: one run on a clean clone finished every bench but the loop, which
-was then changed. From the benches' own times the wall time on 8 cores is set by the loop bench
-(about 60 CPU minutes, single-threaded), with the three dco runs (31 to 41 minutes) and the rest
-beside it, so about 70 minutes are expected.
+from source, runs `make check` and prints `signoff/pending`. On a clean clone of the revision
+before this paragraph was written (which differs from it only in this README), run with an empty
+HOME on 8 cores, it took 1,174 s of wall time and ended in `SIGNOFF OPEN` with every failed row on
+the pending list. Its benches took 63.7 CPU minutes: dco 6.0, 7.5 and 7.2 (tt, ss, ff), divider
+3.5, 3.4 and 4.2, settle 5.0, 4.3 and 5.0, loop 17.8, and the reset test under 0.01. Their
+figures were the same as those in the tables above. On 2 cores the same work would take about
+35 minutes.
 
 The project needs the command `signoff`, which is installed on the machine and is the project's
 sign-off. It runs every bench of `signoff/sentry.toml` at the typical, slow and fast corners and
