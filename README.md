@@ -141,12 +141,11 @@ IHP SG13G2 PDK under `$PDK_ROOT`) and run the project:
 `.ci/run` installs what is missing, builds the co-simulation libraries and the Python environment
 from source, runs `make check` and prints `signoff/pending`. On a clean clone of the revision
 before this paragraph was written (which differs from it only in this README and the text of one
-pending row), run with an empty
-HOME on 8 cores, it took 1,174 s of wall time and ended in `SIGNOFF OPEN` with every failed row on
-the pending list. Its benches took 63.7 CPU minutes: dco 6.0, 7.5 and 7.2 (tt, ss, ff), divider
-3.5, 3.4 and 4.2, settle 5.0, 4.3 and 5.0, loop 17.8, and the reset test under 0.01. Their
-figures were the same as those in the tables above. On 2 cores the same work would take about
-35 minutes.
+pending row), run with an empty HOME on 8 cores, it took 1,174 s of wall time and ended in
+`SIGNOFF OPEN` with every failed row on the pending list. Its benches took 63.7 CPU minutes: dco
+6.0, 7.5 and 7.2 (tt, ss, ff), divider 3.5, 3.4 and 4.2, settle 5.0, 4.3 and 5.0, loop 17.8, and
+the reset test under 0.01. Their figures were the same as those in the tables above. On 2 cores
+the same work is estimated at about 35 minutes.
 
 The project needs the command `signoff`, which is installed on the machine and is the project's
 sign-off. It runs every bench of `signoff/sentry.toml` at the typical, slow and fast corners and
