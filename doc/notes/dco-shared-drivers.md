@@ -15,12 +15,17 @@ currents sum to nearly zero, so the fine and proportional drivers are twice one 
 and the coarse gate drivers grow with the switch they hold. Each line carries an estimated 30 fF
 of wire past the six banks.
 
-| Run (schematic, typical unless named) | Before | After |
+| Figure (schematic) | Before | After |
 |---|---|---|
-| loop bench, CPU a time point | about 42 ms | 8.6 ms (7,555 points in 65 s) |
+| loop bench at tt, CPU a time point | 15 ms (60 cycles, 95,222 points in 24.2 min) | 8.6 ms (4 cycles, 7,555 points in 65 s) |
 | dco bench, CPU a run at ff / ss | 34 / over 40 min | 7.0 / 8.9 min |
 | band 0 fine 0 at ff / ss (GHz) | 5.410 / 3.406 | 5.059 / 3.229 |
 | band 63 fine 255 at ff / ss (GHz) | 1.461 / 0.918 | 1.460 / 0.917 |
+
+Both loop figures come from `signoff sim` runs of the loop bench with self-heating off, the
+second with its cycle count cut to four for the measurement. The earlier estimate of about
+42 ms a point came from hand runs with self-heating on. The dco figures before are the first
+landing's CI run, and after are `signoff sim` runs of the dco bench as it then stood.
 
 The old per-bank gate driver of a coarse switch was a 0.3 um device, weak enough that an off
 switch's gate followed its drain at ring frequency. The shared line is held firmly, so the
