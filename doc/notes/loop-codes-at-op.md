@@ -20,6 +20,7 @@ The co-simulated top sends the ratio and codes as their difference from the rese
 (parameter CODES_FROM_RESET), and the testbench's bridge for every bit whose reset value is 1
 has its levels swapped. The zero outputs at the operating point then stand for exactly the reset
 codes, and the phase run's divided period matches the main run's first periods (preset error
--4,403 ppm against -4,555 ppm over the first four cycles at band 8 fine 150).
+-4,403 ppm against -4,555 ppm over the first four cycles at band 8 fine 150, in a four-cycle
+run of the loop bench at tt, schematic).
 The bias line's dependence on the code stays a fault of the bank (see bank settling on the
 pending list).

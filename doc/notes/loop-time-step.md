@@ -12,6 +12,8 @@ at every step size. The stop at 171.8 ns was examined: the reference had switche
 the decision had not changed since the start (the loop was still slewing), no digital event of
 the co-simulation fell near it, and no node was outside the rails.
 
+Each row below is one run of the loop bench at tt on the schematic.
+
 | Solver options besides rshunt 1e9 and KLU | Result |
 |---|---|
 | none | stop at 461.8 ns |

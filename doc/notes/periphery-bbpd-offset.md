@@ -27,7 +27,7 @@ replace the present master.
 ## Clock and data paths balanced
 
 With every HBT at `selft=0` and the bias cell's NMOS start-up sensors, the detector's deck
-(`benches/periphery/bbpd.sp`, run by hand, 2 ps steps) gave offsets of 4.4 ps at tt, 7.9 ps at ss
+(`benches/periphery/bbpd.sp`, run by hand on the schematic, 2 ps steps) gave offsets of 4.4 ps at tt, 7.9 ps at ss
 and 1.5 ps at ff, and the whole transistor loop settled with the divided clock about 5 ps early.
 The clock reaches the latches through the emitter followers, while the reference went straight
 to the master's bases. Weaker followers made the offset larger (8.4 ps with 70 % of the follower
