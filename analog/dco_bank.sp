@@ -5,13 +5,14 @@
 * bias for off drains and varactor gates
 xrd1 vddl bias_gate vss rhigh w=0.5u l=13u b=0 $ 45k, bias_gate at 0.85 vddl for full inversion at slow and hot
 xrd2 bias_gate bias_mid vss rhigh w=0.5u l=31u b=0 $ 105k
-xrd3 bias_mid vss vss rhigh w=0.5u l=41u b=0 $ 150k, bias_mid at vddl/2
+xrd3 bias_mid vss vss rhigh w=0.5u l=41u b=0 $ 150k, bias_mid at vddl/2 with every bit off
 xcd1 bias_mid vss cap_cmim w=5u l=5u $ keeps the coupled swing off the shared line
 xcd2 bias_gate vss cap_cmim w=5u l=5u
 
 * coarse bank
-* Off drains sit at vddl/2 through 100k, so the coupled ring swing stays inside
-* the 1.32 V limit and the drain junctions stay reverse-biased.
+* Off drains sit on bias_mid through 100k, so the coupled ring swing stays inside
+* the 1.32 V limit. Each on bit pulls bias_mid down through its resistor (0.12 V at
+* band 31), which leaves the off junctions near zero bias.
 * Each cmim is sized so that on minus off is 8.3 fF times the bit weight. The off
 * state leaves the junction and the bias resistor's own 2 to 3 fF in series, which
 * would otherwise make the upper bits heavy and open a gap at band 31 to 32.
