@@ -31,27 +31,10 @@ ikickn 0 xpll.xdco.ring1n pulse(0 0.4m 0.1n 10p 10p 40p 1)
 * nodes from a singular matrix while gmin steps
 .option rshunt=1e9 gmin=1e-10
 
-* Newton failed now and then at a divided edge in the detector, at every step size, and the
-* run stopped. A breakpoint every 5 ps from 60 ps before to 140 ps after each reference edge at
-* the detector, and about the divided clock's falling edge 0.65 ns later, restarts the
-* integration there with a short step. window is the reference's arrival modulo 10 ns.
-vbreak breakpoints 0 pwl(0 0 {window-60p} 0 {window-55p} 1 {window-50p} 0 {window-45p} 1
-+ {window-40p} 0 {window-35p} 1 {window-30p} 0 {window-25p} 1 {window-20p} 0 {window-15p} 1
-+ {window-10p} 0 {window-5p} 1 {window+0p} 0 {window+5p} 1 {window+10p} 0 {window+15p} 1
-+ {window+20p} 0 {window+25p} 1 {window+30p} 0 {window+35p} 1 {window+40p} 0 {window+45p} 1
-+ {window+50p} 0 {window+55p} 1 {window+60p} 0 {window+65p} 1 {window+70p} 0 {window+75p} 1
-+ {window+80p} 0 {window+85p} 1 {window+90p} 0 {window+95p} 1 {window+100p} 0 {window+105p} 1
-+ {window+110p} 0 {window+115p} 1 {window+120p} 0 {window+125p} 1 {window+130p} 0 {window+135p} 1
-+ {window+140p} 0 {window+540p} 1 {window+545p} 0 {window+550p} 1 {window+555p} 0 {window+560p} 1
-+ {window+565p} 0 {window+570p} 1 {window+575p} 0 {window+580p} 1 {window+585p} 0 {window+590p} 1
-+ {window+595p} 0 {window+600p} 1 {window+605p} 0 {window+610p} 1 {window+615p} 0 {window+620p} 1
-+ {window+625p} 0 {window+630p} 1 {window+635p} 0 {window+640p} 1 {window+645p} 0 {window+650p} 1
-+ {window+655p} 0 {window+660p} 1 {window+665p} 0 {window+670p} 1 {window+675p} 0 {window+680p} 1
-+ {window+685p} 0 {window+690p} 1 {window+695p} 0 {window+700p} 1 {window+705p} 0 {window+710p} 1
-+ {window+715p} 0 {window+720p} 1 {window+725p} 0 {window+730p} 1 {window+735p} 0 {window+740p} 1
-+ {window+745p} 0 {window+750p} 1 {window+755p} 0 {window+760p} 1 {window+765p} 0 {window+770p} 1
-+ {window+775p} 0 {window+780p} 1 {window+785p} 0 {window+790p} 1 {window+795p} 0 {window+800p} 1 10n 0) r=0
-rbreak breakpoints 0 1meg
+* window is the reference's arrival modulo 10 ns, where the divided clock rises once the loop
+* runs, and the divider's output falls about 0.6 ns later
+.param bp_rise={window} bp_fall={window+0.6n}
+.include benches/common/breakpoints.sp
 
 vrst rst_n 0 pwl(0 0 {release} 0 {release + 50p} {vddl})
 .include benches/common/logic.sp

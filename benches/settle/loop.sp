@@ -4,24 +4,8 @@
 * comparison (first reference edge at the detector)
 .include benches/settle/detector.sp
 
-* A divided edge that reaches the detector within a 12.9 ps trap step can collapse the time
-* step. A breakpoint every 5 ps from 60 ps before to 140 ps after each rising and falling
-* divided edge restarts the integration there with a short step.
-vbreak breakpoints 0 pwl(0 0 {comparison-60p} 0 {comparison-55p} 1 {comparison-50p} 0 {comparison-45p} 1 {comparison-40p} 0
-+ {comparison-35p} 1 {comparison-30p} 0 {comparison-25p} 1 {comparison-20p} 0 {comparison-15p} 1 {comparison-10p} 0
-+ {comparison-5p} 1 {comparison+0p} 0 {comparison+5p} 1 {comparison+10p} 0 {comparison+15p} 1 {comparison+20p} 0
-+ {comparison+25p} 1 {comparison+30p} 0 {comparison+35p} 1 {comparison+40p} 0 {comparison+45p} 1 {comparison+50p} 0
-+ {comparison+55p} 1 {comparison+60p} 0 {comparison+65p} 1 {comparison+70p} 0 {comparison+75p} 1 {comparison+80p} 0
-+ {comparison+85p} 1 {comparison+90p} 0 {comparison+95p} 1 {comparison+100p} 0 {comparison+105p} 1 {comparison+110p} 0
-+ {comparison+115p} 1 {comparison+120p} 0 {comparison+125p} 1 {comparison+130p} 0 {comparison+135p} 1 {comparison+140p} 0
-+ {comparison+5n-60p} 1 {comparison+5n-55p} 0 {comparison+5n-50p} 1 {comparison+5n-45p} 0 {comparison+5n-40p} 1 {comparison+5n-35p} 0
-+ {comparison+5n-30p} 1 {comparison+5n-25p} 0 {comparison+5n-20p} 1 {comparison+5n-15p} 0 {comparison+5n-10p} 1 {comparison+5n-5p} 0
-+ {comparison+5n+0p} 1 {comparison+5n+5p} 0 {comparison+5n+10p} 1 {comparison+5n+15p} 0 {comparison+5n+20p} 1 {comparison+5n+25p} 0
-+ {comparison+5n+30p} 1 {comparison+5n+35p} 0 {comparison+5n+40p} 1 {comparison+5n+45p} 0 {comparison+5n+50p} 1 {comparison+5n+55p} 0
-+ {comparison+5n+60p} 1 {comparison+5n+65p} 0 {comparison+5n+70p} 1 {comparison+5n+75p} 0 {comparison+5n+80p} 1 {comparison+5n+85p} 0
-+ {comparison+5n+90p} 1 {comparison+5n+95p} 0 {comparison+5n+100p} 1 {comparison+5n+105p} 0 {comparison+5n+110p} 1 {comparison+5n+115p} 0
-+ {comparison+5n+120p} 1 {comparison+5n+125p} 0 {comparison+5n+130p} 1 {comparison+5n+135p} 0 {comparison+5n+140p} 1 10n 0) r=0
-rbreak breakpoints 0 1meg
+.param bp_rise={comparison} bp_fall={comparison+5n}
+.include benches/common/breakpoints.sp
 .option klu
 
 vrst rst_n 0 pwl(0 0 {release} 0 {release + 50p} {vddl})
