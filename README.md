@@ -32,7 +32,7 @@ corners. Random jitter and the model's rows are not estimated yet.
 | power from both rails at 3.1 GHz (mW) | at most 50 | 39.4 |
 | preset's frequency error before the loop acts (ppm) | | 44.4 |
 | reference buffer's delay to the detector (ps) | | 563 |
-| CPU minutes | 20 (architecture) | 16.8 (17.8 in CI) |
+| CPU minutes | 20 (architecture) | 16.8 (16.5 in CI) |
 
 The loop starts from the preset codes (band 8, fine 129) in the last acquisition gear, with the
 reference placed 62 ps ahead of the first compared divided edge at the detector's inputs, and
@@ -140,12 +140,13 @@ IHP SG13G2 PDK under `$PDK_ROOT`) and run the project:
 
 `.ci/run` installs what is missing, builds the co-simulation libraries and the Python environment
 from source, runs `make check` and prints `signoff/pending`. On a clean clone of the revision
-before this paragraph was written (which differs from it only in this README and the text of one
-pending row), run with an empty HOME on 8 cores, it took 1,174 s of wall time and ended in
-`SIGNOFF OPEN` with every failed row on the pending list. Its benches took 63.7 CPU minutes: dco
-6.0, 7.5 and 7.2 (tt, ss, ff), divider 3.5, 3.4 and 4.2, settle 5.0, 4.3 and 5.0, loop 17.8, and
-the reset test under 0.01. Their figures were the same as those in the tables above. On 2 cores
-the same work is estimated at about 35 minutes.
+before this paragraph was written (which differs from it only in this README, the text of one
+pending row and the removal of a stray hand-run deck), run with an empty HOME on 8 cores, it took
+1,109 s of wall time and ended in `SIGNOFF OPEN` with every failed row on the pending list. Its
+benches took 61.5 CPU minutes: dco 5.7, 7.5 and 7.2 (tt, ss, ff), divider 3.1, 2.9 and 3.7,
+settle 5.0, 4.6 and 5.3, loop 16.5, and the reset test under 0.01. Their figures were those in
+the tables above, to the last digit shown. On 2 cores the same work is estimated at about 35
+minutes.
 
 The project needs the command `signoff`, which is installed on the machine and is the project's
 sign-off. It runs every bench of `signoff/sentry.toml` at the typical, slow and fast corners and
