@@ -2,24 +2,65 @@
 
 ## Observed
 
-One proportional unit moves the frequency by 23.9 ppm at band 0 and by 11.5 ppm at band 63 at the typical corner, and two and three units give two and three times that to within 4 %. A 30 ppm step cannot be held within plus or minus 25 % with the mapping that the segments were meant for (one unit at the top bands, two in the middle, three at the bottom).
+The proportional step must be 30 ppm within plus or minus 25 % (22.5 to 37.5 ppm) at every band
+and corner, with the segments that the logic selects from the band code. The logic enables one
+unit for bands 0 to 20, two for 21 to 41 and three above. This mapping misses the window at
+band 16 (typical and slow) and at band 48 (typical and fast), and no other mapping of one, two or
+three units holds.
 
-| Band | 1 unit | 2 units | 3 units |
-|---|---|---|---|
-| 0 | 23.9 | 46.7 | 73.2 |
-| 16 | 19.6 | 38.6 | 58.7 |
-| 32 | 15.3 | 30.1 | 45.2 |
-| 48 | 12.1 | 23.8 | 35.6 |
-| 63 | 11.5 | 22.7 | 33.9 |
+The steps below are the `prop_step_ppm_b<band>_s<units>` figures of the oscillator bench
+(`signoff sim signoff/sentry.toml dco --corner tt`, then `ss` and `ff`, schematic), each at fine
+code 0. Two and three units give 1.97 to 2.01 and 2.89 to 2.97 times one unit.
+
+| Band | tt, 1 / 2 / 3 units (ppm) | ss, 1 / 2 / 3 units (ppm) | ff, 1 / 2 / 3 units (ppm) | Units selected |
+|---|---|---|---|---|
+| 0 | 28.1 / 56.5 / 83.3 | 25.1 / 49.7 / 73.7 | 32.3 / 64.3 / 94.7 | 1 |
+| 16 | 21.1 / 41.8 / 62.0 | 19.8 / 39.1 / 58.1 | 26.0 / 51.1 / 75.4 | 1 |
+| 32 | 15.7 / 31.0 / 46.0 | 14.6 / 28.9 / 43.0 | 18.4 / 36.5 / 53.7 | 2 |
+| 48 | 13.8 / 27.2 / 40.3 | 11.2 / 22.2 / 32.9 | 15.5 / 30.5 / 45.1 | 3 |
+| 63 | 12.1 / 23.9 / 35.3 | 9.5 / 18.9 / 28.0 | 12.6 / 24.4 / 36.3 | 3 |
+
+At band 16 on the typical corner one unit gives 21.1 ppm and two give 41.8 ppm, so no count of
+units holds there. The slow corner has the same gap at band 16 (19.8 and 39.1 ppm). At band 63,
+three units give 36.3 ppm at fast, 1.2 ppm inside the window, which is about the spread of one
+measured step.
 
 ## Cause
 
-The unit capacitance is fixed while the node capacitance grows about 3.7 times from band 0 to band 63. A window of plus or minus 25 % spans a ratio of 1.67, so it can never bridge the change from one unit to two (a ratio of 2). With two and three units only (a ratio of 1.5) it covers a unit that varies up to 2.5 times, and the unit varies 2.1 times.
+The unit's capacitance is fixed while the node's grows with the coarse code, so the step of one
+unit falls 2.3 times (typical) to 2.6 times (slow) from band 0 to band 63. Consecutive counts of
+units differ by a ratio of 2 or 1.5, while the window spans only 1.67. Corners take a further
+share of the window, since at one band the fast step is 1.26 to 1.38 times the slow one. Over
+the whole fine span of a band the step must hold at both ends of the span, and the window left
+for one band across all three corners is only 1.23 to 1.24 wide (fit below).
 
-## Fix
+For the bands between the five measured ones, the step of one unit was taken as a power of the
+band's frequency, fitted at each corner to the five bands (exponent 0.69 at typical, 0.80 at
+slow and 0.79 at fast, residuals within 8 %), with the frequencies at fine codes 0 and 255 from
+the same runs' band tables. With this fit, bands 9 to 21 at typical, 5 to 15 at slow and 18 to
+31 at fast have no count of one to three units that holds over their fine span.
 
-The segments are used as two and three units. With prop_seg1 alone for bands 0 to 27 and both segments for bands 28 to 63 the step stays between 33 and 48 ppm at typical, which is 41 ppm within plus or minus 19 %. Centring this on 30 ppm needs a unit about 27 % smaller, for example a larger shunt cmim on the proportional node. That change has not been made or simulated.
+## What the bank would need
+
+Levels no more than about 1.2 times apart, from about 0.9 to 2.9 present units, so that at each
+band one level lies within the window at every corner and fine code. With the fit above, a
+proportional capacitor of one present unit that is always switched with the decision, plus four
+binary segments of 1/8, 1/4, 1/2 and 1 unit, gives 1 to 2.875 units in steps of 1/8. Fourteen
+band ranges (levels of 8 to 21 eighths, starting at bands 0, 3, 8, 13, 18, 23, 27, 33, 37, 42, 47,
+52, 57 and 62) then hold the window with at least 6 % to spare at the
+worst band, which is less than the fit's residual. Steps of 1/6 unit would leave 3.7 % and steps
+of 1/5 unit 1.7 %.
+
+This needs four segment lines in place of two, through the bank, its drivers, the oscillator,
+the top level and the logic, and the step must then be measured at more than five bands. The
+bank has not been changed, and the logic keeps its present mapping because no mapping of the
+present segments holds.
 
 ## Measurement spread
 
-Each proportional step is the difference of two short runs from their own operating points, and it carries about 1 ppm of spread from the start-up of each run. At typical, 40 ns runs of band 63 gave 10.6 to 10.8 ppm for one unit over windows from 5 ns on, and band 48 gave 12.5 to 14.0 ppm, against 12.1 and 13.8 ppm from the `dco` testbench's 3.5-cycle window (`signoff sim signoff/sentry.toml dco --corner tt`, schematic) and 10.8 and 12.7 ppm from its earlier windows. The table above carries the same spread. A step at the low bands is therefore known to about 10 %, which is finer than the plus or minus 25 % it must hold.
+Each step is the difference of two short runs from their own operating points, and it carries
+about 1 ppm of spread from the start-up of each run. Earlier 40 ns hand runs at typical, made with
+an earlier bank whose unit gave 23.9 ppm at band 0, gave 10.6 to 10.8 ppm for one unit at band 63 over windows
+from 5 ns on, where the oscillator bench's 3.5-cycle window gave 12.1 ppm. They were not repeated
+with the present bank. A step is therefore known to about 1 ppm, finer than the plus or minus
+25 % it must hold but not finer than the margins above.
