@@ -134,3 +134,21 @@ def test_ring_files_set_the_corner_codes():
     assert ".include analog/dco.sp" not in files["fixture.sp"]
     assert "selft=0" not in files["fixture.sp"]
     assert "selft=1 dtemp=0" in files["fixture.sp"]
+
+
+def test_divider_files_take_the_testbench_with_its_followers_heating():
+    files = heating.divider_files("ff", "on", MODELS)
+    assert set(files) == {"divider.sp", "divider_tb.sp"}
+    assert files["divider.sp"].splitlines()[1:9] == heating.header("ff", MODELS)
+    assert ".include divider_tb.sp" in files["divider.sp"]
+    assert ".include analog/divider.sp" in files["divider_tb.sp"]
+    assert "selft=0" not in files["divider_tb.sp"]
+    assert files["divider_tb.sp"].count("selft=1 dtemp=0") == 2
+
+
+def test_divider_files_fail_when_the_testbench_moves(monkeypatch, tmp_path):
+    moved = tmp_path / "divider_tb.sp"
+    moved.write_text("* divider\n.include divider.sp\n")
+    monkeypatch.setattr(heating, "DIVIDER_TESTBENCH", str(moved))
+    with pytest.raises(heating.HeatingError, match="no longer includes"):
+        heating.divider_files("tt", "off", MODELS)

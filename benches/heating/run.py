@@ -30,7 +30,8 @@ CORNERS = {
 LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib",
              "cornerHBT.lib", "cornerDIO.lib")
 MODES = ("off", "on")
-DECKS = ("ring", "outbuf", "ref_buf", "bbpd", "cml2cmos", "bias")
+DECKS = ("ring", "divider", "outbuf", "ref_buf", "bbpd", "cml2cmos", "bias")
+DIVIDER_TESTBENCH = os.path.join(ROOT, "benches", "divider", "divider_tb.sp")
 
 HBT = re.compile(r"\bselft=0(\s+)dtemp=(\{[^}]*\}|\S+)", re.IGNORECASE)
 LIB_LINE = re.compile(r"^\.lib\s+(\S+)\s+\S+\s*$", re.IGNORECASE)
@@ -130,6 +131,17 @@ def printed_names(deck):
     return names
 
 
+def divider_files(corner, mode, models):
+    with open(os.path.join(HEATING, "divider.sp")) as stream:
+        lines = stream.read().splitlines()
+    with open(DIVIDER_TESTBENCH) as stream:
+        testbench = stream.read()
+    if ".include analog/divider.sp" not in testbench:
+        raise HeatingError("the divider testbench no longer includes analog/divider.sp")
+    return {"divider.sp": "\n".join([lines[0], *header(corner, models), *lines[1:]]) + "\n",
+            "divider_tb.sp": self_heating(testbench, mode)}
+
+
 def figures(log, names):
     """The named scalars that the deck printed, and the thermal node rises of op's print all.
 
@@ -172,6 +184,8 @@ def prepare(corner, mode, deck, spiceinit):
     models = kit_models()
     if deck == "ring":
         files = ring_files(corner, mode, models)
+    elif deck == "divider":
+        files = divider_files(corner, mode, models)
     else:
         with open(os.path.join(PERIPHERY, f"{deck}.sp")) as stream:
             text = periphery_deck(stream.read(), corner, mode, models)

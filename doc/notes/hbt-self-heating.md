@@ -26,7 +26,9 @@ periphery testbench to the corner's models, supplies and temperature, and adds a
 point ahead of its first transient. The ring testbench (`benches/heating/ring.sp`) is the
 oscillator with banks, taps, divider tap loads and the output buffer of the outbuf bench, at the
 codes nearest 3.1 GHz at each corner, run for 40 ns with the last 8 ns read, so the thermal
-nodes have settled. Every figure below comes from that run, with no mismatch.
+nodes have settled. The divider testbench (`benches/heating/divider.sp`, around the divider
+bench's own testbench) runs N = 31 from a 3.1 GHz tap for 45 ns and reads the last two divided
+periods. Every figure below comes from these runs, with no mismatch.
 
 ```
 build/venv/bin/python benches/heating/run.py --spiceinit build/signoff/sentry.sim.dco/spice/.spiceinit -j 1
@@ -44,6 +46,9 @@ build/venv/bin/python benches/heating/run.py --spiceinit build/signoff/sentry.si
 | outbuf driven by the ring, current (mA) | 2.531 | 2.530 | 2.341 | 2.339 | 2.766 | 2.765 |
 | outbuf driven by the ring, swing (mV) | 419.8 | 419.7 | 425.6 | 425.5 | 417.4 | 417.2 |
 | outbuf driven by the ring, duty cycle (%) | 50.00 | 50.00 | 50.00 | 50.00 | 50.00 | 49.99 |
+| divider, current (mA) | 5.865 | 5.863 | 5.435 | 5.434 | 6.422 | 6.420 |
+| divider output swing (mV) | 368.9 | 368.7 | 379.2 | 379.0 | 359.5 | 359.4 |
+| first 2/3 cell output swing (mV) | 386.7 | 386.5 | 394.6 | 394.5 | 376.1 | 375.9 |
 | outbuf testbench, current (mA) | 2.534 | 2.532 | 2.342 | 2.340 | 2.770 | 2.769 |
 | outbuf testbench, swing (mV) | 412.6 | 411.9 | 419.5 | 419.0 | 409.4 | 408.5 |
 | outbuf testbench, duty cycle (%) | 50.00 | 50.45 | 50.00 | 50.42 | 50.00 | 50.47 |
@@ -74,7 +79,9 @@ both ways.
 
 The rises of the operating point depend on the state that it finds. In the ring testbench every
 pair is balanced there, and the mean over the last 8 ns of the 40 ns run is the rise in
-operation. The table compares them with the `dtemp` that each instance carries (K).
+operation. The divider testbench holds its latches by initial conditions through its operating
+point, so it gives only the rise in operation, over its last 20 ns. The table compares them with
+the `dtemp` that each instance carries (K).
 
 | Device | dtemp | tt op | tt running | ss op | ss running | ff op | ff running |
 |---|---|---|---|---|---|---|---|
@@ -82,15 +89,25 @@ operation. The table compares them with the `dtemp` that each instance carries (
 | output and divider taps (dco) | 2 | 2.13 | 1.75 | 1.79 | 1.45 | 2.47 | 2.04 |
 | outbuf follower | 3.5 | 3.50 | 3.49 | 3.01 | 2.99 | 4.01 | 4.01 |
 | outbuf pair | 9.5 | 9.32 | 7.92 | 7.80 | 6.57 | 10.8 | 9.18 |
+| first 2/3 cell, clock pair | 2 | | 2.04 | | 1.68 | | 2.39 |
+| first 2/3 cell, clock follower | 2.5 | | 2.27 | | 1.92 | | 2.62 |
+| divider retimer, clock pair | 1 | | 1.32 | | 1.09 | | 1.55 |
 
 A switching device dissipates less on average than at the balanced point, because it carries the
-whole tail current only while its collector sits low. At typical the fixed `dtemp` values are therefore up
-to 1.6 K above the rise in operation (the output pair), and at slow, where the currents are lower,
-up to 2.9 K. At fast the ring pairs run 0.4 K and the followers 0.5 K hotter than their `dtemp`,
-while the output pair runs 0.3 K cooler. In the periphery testbenches the operating point has one side of each pair on. Among the
-block devices, the largest rises found there were 3.6 K (tt), 3.0 K (ss) for the clock pair of the
-detector's master latch, whose `dtemp` is 1.5 K, and 0.57 K (tt), 0.30 K (ss) and 0.82 K (ff) for the
-cml2cmos output pair, whose `dtemp` is 0.5 K.
+whole tail current only while its collector sits low. At typical the fixed `dtemp` values of the
+ring and the buffer are therefore up to 1.6 K above the rise in operation (the output pair), and
+at slow, where the currents are lower, up to 2.9 K. At fast the ring pairs run 0.4 K and the
+buffer's followers 0.5 K hotter than their `dtemp`, while the output pair runs 0.3 K cooler. In
+the divider the retimer's clock pair runs 0.1 to 0.55 K hotter than its 1 K.
+
+In the periphery testbenches the operating point has one side of each pair on. Among the block
+devices, the largest rises found there were 3.6 K (tt) and 3.0 K (ss) for the clock pair of the
+detector's master latch, whose `dtemp` is 1.5 K, and 0.57 K (tt), 0.30 K (ss) and 0.82 K (ff)
+for the cml2cmos output pair, whose `dtemp` is 0.5 K. These are rises of one static state, not
+means in operation.
+
+None of these differences moves a current, swing or delay of the table by more than the amounts
+given above, so the fixed `dtemp` values were left as they are.
 
 ## Failure with self-heating on
 
@@ -101,6 +118,6 @@ figure. Its off counterpart ran.
 
 ## Cost
 
-Each ring run took 0.40 to 0.57 CPU minutes, each bbpd run 1.2 to 1.6, each ref_buf run 0.25 to
-0.34, and the others under 0.13. The whole table took about 15 CPU minutes, one ngspice run at a
-time. The divider cells were not part of these runs.
+Each ring run took 0.40 to 0.57 CPU minutes, each divider run 0.32 to 0.46, each bbpd run 1.2 to
+1.6, each ref_buf run 0.25 to 0.34, and the others under 0.13. The whole table took about 18 CPU
+minutes, with at most two ngspice runs at a time.
