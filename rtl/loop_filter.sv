@@ -7,13 +7,17 @@ module loop_filter #(
     parameter int ACQUIRE_GEARS = 4,
     parameter int QUIET_CYCLES = 64,
     parameter int RAIL_GUARD = 16,
-    parameter int HOP_SPAN = 171
+    parameter int HOP_SPAN = 171,
+    parameter int SLIP_STEP = 16,
+    parameter int SLIP_HOLD = 16,
+    parameter int EDGE_BITS = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
     input  logic       run,
     input  logic       decision,
+    input  logic [EDGE_BITS-1:0] edges,
     input  logic [2:0] start_gear,
     input  logic [5:0] preset_band,
     input  logic [7:0] preset_fine,
@@ -42,6 +46,12 @@ module loop_filter #(
     localparam int QUIET_BITS = $clog2(QUIET_CYCLES);
     localparam logic [QUIET_BITS-1:0] LAST_QUIET = QUIET_BITS'(QUIET_CYCLES - 1);
     localparam logic [WIDTH-1:0] HOP_STEP = WIDTH'(HOP_SPAN << FRACTION);
+    localparam logic [WIDTH-1:0] SLIP_KICK = WIDTH'(SLIP_STEP << FRACTION);
+    localparam int DRIFT_BITS = EDGE_BITS + 2;
+    localparam int SLIP_HOLD_BITS = $clog2(SLIP_HOLD + 1);
+    localparam logic signed [DRIFT_BITS-1:0] DRIFT_ONE = 1;
+    localparam logic signed [DRIFT_BITS-1:0] SLIP_AHEAD = 2;
+    localparam logic signed [DRIFT_BITS-1:0] SLIP_BEHIND = -2;
 
     // the sampler settles well before the falling edge, so no synchroniser here
     always_ff @(negedge clk or negedge rst_n)
@@ -68,29 +78,52 @@ module loop_filter #(
     logic [RUN_BITS-1:0] rail_run;
     logic [2:0] hops;
 
-    // integral step, saturating at both rails
-    logic [WIDTH-1:0] stepped;
-    always_comb begin
-        if (late) stepped = (integral > ki) ? integral - ki : '0;
-        else stepped = (TOP - integral > ki) ? integral + ki : TOP;
-    end
-
-    // one-sided decisions on a rail ask for a band hop
     logic acquiring;
     assign acquiring = !tracking && !returned;
 
-    logic at_low_rail, at_high_rail, railed, hop_due, hop_down, hop_blocked;
+    // cycle slips in acquisition
+    // Beyond the bang-bang capture range the decisions stay balanced and the integral stalls, so
+    // divided edges are counted against reference cycles. A drift of two edges is a true slip,
+    // since an edge on the sampling instant moves the count by one at most. A slip kicks the
+    // integral toward the target and restarts the gears, and a slip on a rail hops the band.
+    logic signed [DRIFT_BITS-1:0] drift, drift_next, edges_signed;
+    logic [SLIP_HOLD_BITS-1:0] slip_hold;
+    logic slip_fast, slip_slow, slip;
+    assign edges_signed = signed'(DRIFT_BITS'(edges));
+    assign drift_next = drift + edges_signed - DRIFT_ONE;
+    assign slip_fast = acquiring && slip_hold == '0 && drift_next >= SLIP_AHEAD;
+    assign slip_slow = acquiring && slip_hold == '0 && drift_next <= SLIP_BEHIND;
+    assign slip = slip_fast || slip_slow;
+
+    // integral step, saturating at both rails; a slip adds its kick
+    logic [WIDTH-1:0] stepped, step_size;
+    logic step_down;
+    assign step_size = slip ? SLIP_KICK : ki;
+    assign step_down = slip ? slip_slow : late;
+    always_comb begin
+        if (step_down) stepped = (integral > step_size) ? integral - step_size : '0;
+        else stepped = (TOP - integral > step_size) ? integral + step_size : TOP;
+    end
+
+    // one-sided decisions on a rail ask for a band hop, as does a slip on a rail
+
+    logic at_low_rail, at_high_rail, railed, slip_hop, hop_due, hop_down, hop_blocked;
     assign at_low_rail = late && integral[WIDTH-1:FRACTION] == 8'd0;
     assign at_high_rail = !late && integral[WIDTH-1:FRACTION] == 8'hff;
     assign railed = at_low_rail || at_high_rail;
-    assign hop_due = acquiring && railed && rail_run == LAST_RUN;
-    assign hop_down = at_low_rail;
+    // the bang-bang steps pull the code off its rail between slips, so the rail is remembered
+    logic low_seen, high_seen, touched_low, touched_high;
+    assign touched_low = low_seen || integral[WIDTH-1:FRACTION] == 8'd0;
+    assign touched_high = high_seen || integral[WIDTH-1:FRACTION] == 8'hff;
+    assign slip_hop = (slip_slow && touched_low) || (slip_fast && touched_high);
+    assign hop_due = acquiring && ((railed && rail_run == LAST_RUN) || slip_hop);
+    assign hop_down = slip_hop ? slip_slow : at_low_rail;
     assign hop_blocked = hops == 3'(HOP_LIMIT) || (hop_down ? band == 6'd0 : band == 6'h3f);
 
     // gear change loads the mean code of the last 64 cycles, fraction kept
     logic gear_due;
     logic [13:0] window_sum;
-    assign gear_due = acquiring && gear_count == LAST_CYCLE;
+    assign gear_due = acquiring && !slip && gear_count == LAST_CYCLE;
     assign window_sum = code_sum + 14'(fine);
 
     // after acquisition a code near a rail hops one band and moves the code by one band's worth
@@ -146,6 +179,10 @@ module loop_filter #(
             rail_run <= '0;
             hops <= '0;
             cal_fail <= 1'b0;
+            drift <= '0;
+            slip_hold <= '0;
+            low_seen <= 1'b0;
+            high_seen <= 1'b0;
         end else if (start) begin
             integral <= {preset_fine, FRACTION'(0)};
             residue <= '0;
@@ -160,6 +197,10 @@ module loop_filter #(
             rail_run <= '0;
             hops <= '0;
             cal_fail <= 1'b0;
+            drift <= '0;
+            slip_hold <= SLIP_HOLD_BITS'(SLIP_HOLD);
+            low_seen <= 1'b0;
+            high_seen <= 1'b0;
         end else if (run) begin
             integral <= integral_next;
             residue <= residue_sum[FRACTION-1:0];
@@ -182,9 +223,30 @@ module loop_filter #(
 
             if (track_hop) band <= near_low ? band - 1'b1 : band + 1'b1;
 
+            // slips restart the drift, and the ring and the edge count settle after a hop
+            if (slip || hop_due || !acquiring) begin
+                low_seen <= 1'b0;
+                high_seen <= 1'b0;
+            end else begin
+                low_seen <= touched_low;
+                high_seen <= touched_high;
+            end
+            if (hop_due && !hop_blocked) begin
+                drift <= '0;
+                slip_hold <= SLIP_HOLD_BITS'(SLIP_HOLD);
+            end else if (slip || !acquiring || slip_hold != '0) begin
+                drift <= '0;
+                if (slip_hold != '0) slip_hold <= slip_hold - 1'b1;
+            end else begin
+                drift <= drift_next;
+            end
+
             // gear schedule
             if (hop_due && !hop_blocked) begin
                 gear_count <= '0;
+            end else if (slip) begin
+                gear_count <= '0;
+                gear <= '0;
             end else if (gear_due) begin
                 gear_count <= '0;
                 gear <= gear + 1'b1;

@@ -208,6 +208,7 @@ module pll_ctrl #(
         .start(loop_start),
         .run(loop_run),
         .decision(decision),
+        .edges(div_edges),
         .start_gear(start_gear),
         .preset_band(search ? search_band : preset_band),
         .preset_fine(preset_fine),

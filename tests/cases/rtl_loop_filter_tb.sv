@@ -22,6 +22,7 @@ module rtl_loop_filter_tb;
         .start(start),
         .run(run),
         .decision(decision),
+        .edges(5'd1),
         .start_gear(start_gear),
         .preset_band(preset_band),
         .preset_fine(preset_fine),
