@@ -8,6 +8,7 @@ module loop_filter #(
     parameter int QUIET_CYCLES = 64,
     parameter int RAIL_GUARD = 16,
     parameter int HOP_SPAN = 171,
+    parameter int HOP_GEAR = 1,
     parameter int SLIP_STEP = 16,
     parameter int SLIP_HOLD = 16,
     parameter int EDGE_BITS = 5
@@ -121,9 +122,13 @@ module loop_filter #(
     assign hop_blocked = hops == 3'(HOP_LIMIT) || (hop_down ? band == 6'd0 : band == 6'h3f);
 
     // gear change loads the mean code of the last 64 cycles, fraction kept
-    logic gear_due;
+    // A run of 16 equal decisions in that window means the phase is not captured yet, and the
+    // window repeats in the same gear; stepping down there left a swing of several ns.
+    logic gear_due, gear_step, settled, settled_now;
     logic [13:0] window_sum;
     assign gear_due = acquiring && !slip && gear_count == LAST_CYCLE;
+    assign settled_now = (gear_count == WINDOW_START || settled) && !equal_run;
+    assign gear_step = gear_due && settled_now;
     assign window_sum = code_sum + 14'(fine);
 
     // after acquisition a code near a rail hops one band and moves the code by one band's worth
@@ -148,7 +153,7 @@ module loop_filter #(
     logic [WIDTH-1:0] integral_next;
     always_comb begin
         if (hop_due && !hop_blocked) integral_next = MIDDLE;
-        else if (gear_due || back_to_track) integral_next = {window_sum, 4'b0};
+        else if (gear_step || back_to_track) integral_next = {window_sum, 4'b0};
         else if (track_hop) integral_next = hopped;
         else integral_next = stepped;
     end
@@ -183,6 +188,7 @@ module loop_filter #(
             slip_hold <= '0;
             low_seen <= 1'b0;
             high_seen <= 1'b0;
+            settled <= 1'b0;
         end else if (start) begin
             integral <= {preset_fine, FRACTION'(0)};
             residue <= '0;
@@ -201,6 +207,7 @@ module loop_filter #(
             slip_hold <= SLIP_HOLD_BITS'(SLIP_HOLD);
             low_seen <= 1'b0;
             high_seen <= 1'b0;
+            settled <= 1'b0;
         end else if (run) begin
             integral <= integral_next;
             residue <= residue_sum[FRACTION-1:0];
@@ -241,12 +248,13 @@ module loop_filter #(
                 drift <= drift_next;
             end
 
-            // gear schedule
-            if (hop_due && !hop_blocked) begin
-                gear_count <= '0;
-            end else if (slip) begin
+            // gear schedule, restarted by a hop or a slip
+            settled <= settled_now;
+            if ((hop_due && !hop_blocked) || slip) begin
                 gear_count <= '0;
                 gear <= '0;
+            end else if (gear_due && !gear_step) begin
+                gear_count <= WINDOW_START;
             end else if (gear_due) begin
                 gear_count <= '0;
                 gear <= gear + 1'b1;
@@ -267,6 +275,16 @@ module loop_filter #(
                 gear <= TRACK;
             end else if (returned) begin
                 quiet_count <= (equal_run || track_hop) ? '0 : quiet_count + 1'b1;
+            end
+
+            // The fine codes of one band differ from HOP_SPAN by up to a fifth between bands and
+            // corners, which leaves up to 0.5 % that the tracking gears can't capture, so a
+            // tracking hop goes back to acquisition. Lock is kept and the hop is not counted.
+            if (track_hop) begin
+                tracking <= 1'b0;
+                returned <= 1'b0;
+                gear <= 3'(HOP_GEAR);
+                gear_count <= '0;
             end
 
             if (!acquiring) code_sum <= (returned && !equal_run && !track_hop) ? window_sum : '0;

@@ -247,7 +247,7 @@ module pll_ctrl #(
     assign loop_active = state == LOOP;
     always_comb begin
         if (loop_active) band = loop_band;
-        else if (state == SEARCH && search_busy) band = search_band;
+        else if (state == SEARCH && (search_busy || search_done)) band = search_band;
         else band = preset_band;
     end
     assign fine = loop_active ? loop_fine : preset_fine;

@@ -332,7 +332,12 @@ def test_tracking_band_hop(tmp_path, band, fine, new_band, new_fine):
     assert rows[0]["band"] == new_band
     assert abs(rows[0]["fine"] - new_fine) <= 1
     assert all(row["band"] == new_band for row in rows)
-    assert all(row["hops"] == 0 and row["cal_fail"] == 0 and row["tracking"] == 1 for row in rows)
+    assert all(row["hops"] == 0 and row["cal_fail"] == 0 for row in rows)
+
+    # a hop goes back to the second acquisition gear; at the end bands no hop is made
+    hopped = new_band != band
+    assert all(row["tracking"] == (0 if hopped else 1) for row in rows)
+    assert all(row["gear"] == (1 if hopped else 4) and row["returned"] == 0 for row in rows)
 
 
 def test_no_tracking_hop_in_acquisition(tmp_path):
@@ -410,8 +415,9 @@ def test_running_reference_raises_no_lost_alarm(tmp_path, div_ps):
 
 # start-up, relock and registers, around a ring model in tests/cases/rtl_pll_ctrl_tb.sv
 
-def run_pll(tmp_path, scenario, *plusargs):
-    lines = simulate(tmp_path, "rtl_pll_ctrl_tb.sv", [f"+scenario={scenario}", *plusargs])
+def run_pll(tmp_path, scenario, *plusargs, parameters=None):
+    lines = simulate(tmp_path, "rtl_pll_ctrl_tb.sv", [f"+scenario={scenario}", *plusargs],
+                     parameters=parameters)
     if "timeout" in lines:
         pytest.fail(f"{scenario} timed out:\n" + "\n".join(lines[-20:]))
     return lines
@@ -504,12 +510,24 @@ def test_slow_drift_hops_a_band_and_keeps_lock(tmp_path):
 
 
 def test_alarm_armed_when_lock_is_late(tmp_path):
-    # a ring that ignores its codes, 0.1 % fast: the search ends at band 63 and no lock follows
-    lines = run_pll(tmp_path, "hold", "+cycles=4400", f"+div_ps={REF_PS * 511.5 / 512}")
+    # a timeout shorter than the start-up: the alarm is armed before the first lock
+    lines = run_pll(tmp_path, "hold", "+cycles=2600", parameters={"LOCK_TIMEOUT": 1500})
     assert fields(lines, "search")[0]["fail"] == 0
-    assert not fields(lines, "lock")
-    assert fields(lines, "armed") == [{"cycle": START + 1 + 4096, "value": 1}]
+    assert fields(lines, "armed") == [{"cycle": START + 1 + 1500, "value": 1}]
+    assert fields(lines, "lock")[0]["cycle"] > START + 1 + 1500
     assert not fields(lines, "alarm_freq")
+
+
+def test_ring_fast_at_the_slowest_code_fails_calibration(tmp_path):
+    # a ring that ignores its codes, 0.1 % fast: the search ends at band 63, and the first slip
+    # with the code on its high rail asks for a hop that band 63 can't make
+    lines = run_pll(tmp_path, "hold", "+cycles=4400", f"+div_ps={REF_PS * 511.5 / 512}")
+    search = fields(lines, "search")[0]
+    assert search["band"] == 63 and search["fail"] == 0
+    assert not fields(lines, "lock")
+    armed = fields(lines, "armed")
+    assert len(armed) == 1 and armed[0]["cycle"] < START + 1 + 4096
+    assert fields(lines, "status")[0]["value"] & 0b00100
 
 
 def test_alarm_armed_at_failed_calibration(tmp_path):

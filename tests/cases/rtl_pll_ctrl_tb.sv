@@ -1,6 +1,6 @@
 `timescale 1ps / 1fs
 
-module rtl_pll_ctrl_tb;
+module rtl_pll_ctrl_tb #(parameter int LOCK_TIMEOUT = 4096);
     logic ref_clk = 1'b0;
     logic div_clk = 1'b0;
     logic decision = 1'b0;
@@ -16,7 +16,7 @@ module rtl_pll_ctrl_tb;
     logic [1:0] prop_seg;
     logic [3:0] p;
 
-    pll_ctrl dut (.*);
+    pll_ctrl #(.LOCK_TIMEOUT(LOCK_TIMEOUT)) dut (.*);
 
     // ring model: 3 % a band, 1/170 of a band a fine code, 30 ppm a proportional unit switched in
     // by the inverted decision; the divided clock runs at the reference at band 20.3 and fine 128
