@@ -6,7 +6,8 @@ module pll_ctrl #(
     parameter int RESET_GAIN = 'h09,
     parameter int BIAS_WAIT = 100,
     parameter int GEAR_CYCLES = 128,
-    parameter int LOCK_TIMEOUT = 4096
+    parameter int LOCK_TIMEOUT = 4096,
+    parameter int SEARCH_FINE = 24
 ) (
     input  logic       ref_clk,
     input  logic       div_clk,
@@ -195,6 +196,11 @@ module pll_ctrl #(
         else if (sequence_start) search_failed <= 1'b0;
         else if (state == SEARCH && search_done && search_fail) search_failed <= 1'b1;
 
+    // The search compares bands at a low fine code, and the loop starts there, so the residual
+    // of up to one band that the search leaves lies within the fine span's reach, down to 1.2
+    // bands of span. At fine 128 only 0.6 band was left above the start.
+    localparam logic [7:0] START_FINE = 8'(SEARCH_FINE);
+
     // loop filter
     logic [5:0] loop_band;
     logic [7:0] loop_fine;
@@ -211,7 +217,7 @@ module pll_ctrl #(
         .edges(div_edges),
         .start_gear(start_gear),
         .preset_band(search ? search_band : preset_band),
-        .preset_fine(preset_fine),
+        .preset_fine(search ? START_FINE : preset_fine),
         .track_shift(track_shift),
         .equal_run(equal_run),
         .band(loop_band),
@@ -250,7 +256,11 @@ module pll_ctrl #(
         else if (state == SEARCH && (search_busy || search_done)) band = search_band;
         else band = preset_band;
     end
-    assign fine = loop_active ? loop_fine : preset_fine;
+    always_comb begin
+        if (loop_active) fine = loop_fine;
+        else if (state == SEARCH) fine = START_FINE;
+        else fine = preset_fine;
+    end
     assign p = ratio;
     assign bias_en = enable;
 
