@@ -1,6 +1,5 @@
 module loop_filter #(
     parameter int GEAR_CYCLES = 128,
-    parameter int HOP_RUN = 64,
     parameter int HOP_LIMIT = 4,
     parameter int KP_FIRST = 16,
     parameter int KI_FIRST = 2048,
@@ -40,10 +39,8 @@ module loop_filter #(
     localparam logic [2:0] TRACK = 3'(ACQUIRE_GEARS);
     localparam int WINDOW = 64;
     localparam int COUNT_BITS = $clog2(GEAR_CYCLES);
-    localparam int RUN_BITS = $clog2(HOP_RUN);
     localparam logic [COUNT_BITS-1:0] LAST_CYCLE = COUNT_BITS'(GEAR_CYCLES - 1);
     localparam logic [COUNT_BITS-1:0] WINDOW_START = COUNT_BITS'(GEAR_CYCLES - WINDOW);
-    localparam logic [RUN_BITS-1:0] LAST_RUN = RUN_BITS'(HOP_RUN - 1);
     localparam int QUIET_BITS = $clog2(QUIET_CYCLES);
     localparam logic [QUIET_BITS-1:0] LAST_QUIET = QUIET_BITS'(QUIET_CYCLES - 1);
     localparam logic [WIDTH-1:0] HOP_STEP = WIDTH'(HOP_SPAN << FRACTION);
@@ -76,7 +73,6 @@ module loop_filter #(
     logic [FRACTION-1:0] residue;
     logic [COUNT_BITS-1:0] gear_count;
     logic [13:0] code_sum;
-    logic [RUN_BITS-1:0] rail_run;
     logic [2:0] hops;
 
     logic acquiring;
@@ -87,13 +83,17 @@ module loop_filter #(
     // divided edges are counted against reference cycles. A drift of two edges is a true slip,
     // since an edge on the sampling instant moves the count by one at most. A slip kicks the
     // integral toward the target and restarts the gears, and a slip on a rail hops the band.
+    // A divided clock that stops, or that a bench holds low, is no slip: the drift rests after
+    // four cycles without an edge.
     logic signed [DRIFT_BITS-1:0] drift, drift_next, edges_signed;
     logic [SLIP_HOLD_BITS-1:0] slip_hold;
-    logic slip_fast, slip_slow, slip;
+    logic [2:0] idle;
+    logic alive, slip_fast, slip_slow, slip;
+    assign alive = idle < 3'd4;
     assign edges_signed = signed'(DRIFT_BITS'(edges));
     assign drift_next = drift + edges_signed - DRIFT_ONE;
-    assign slip_fast = acquiring && slip_hold == '0 && drift_next >= SLIP_AHEAD;
-    assign slip_slow = acquiring && slip_hold == '0 && drift_next <= SLIP_BEHIND;
+    assign slip_fast = acquiring && alive && slip_hold == '0 && drift_next >= SLIP_AHEAD;
+    assign slip_slow = acquiring && alive && slip_hold == '0 && drift_next <= SLIP_BEHIND;
     assign slip = slip_fast || slip_slow;
 
     // integral step, saturating at both rails; a slip adds its kick
@@ -106,19 +106,19 @@ module loop_filter #(
         else stepped = (TOP - integral > step_size) ? integral + step_size : TOP;
     end
 
-    // one-sided decisions on a rail ask for a band hop, as does a slip on a rail
+    // a slip with the code on its rail asks for a band hop
 
-    logic at_low_rail, at_high_rail, railed, slip_hop, hop_due, hop_down, hop_blocked;
-    assign at_low_rail = late && integral[WIDTH-1:FRACTION] == 8'd0;
-    assign at_high_rail = !late && integral[WIDTH-1:FRACTION] == 8'hff;
-    assign railed = at_low_rail || at_high_rail;
+    // Runs of one-sided decisions on a rail are no sign of a code out of reach: with the phase
+    // near half a period they last well over 64 cycles while the ring already runs the other
+    // way, and such hops went back and forth between two bands.
+    logic slip_hop, hop_due, hop_down, hop_blocked;
     // the bang-bang steps pull the code off its rail between slips, so the rail is remembered
     logic low_seen, high_seen, touched_low, touched_high;
     assign touched_low = low_seen || integral[WIDTH-1:FRACTION] == 8'd0;
     assign touched_high = high_seen || integral[WIDTH-1:FRACTION] == 8'hff;
     assign slip_hop = (slip_slow && touched_low) || (slip_fast && touched_high);
-    assign hop_due = acquiring && ((railed && rail_run == LAST_RUN) || slip_hop);
-    assign hop_down = slip_hop ? slip_slow : at_low_rail;
+    assign hop_due = acquiring && slip_hop;
+    assign hop_down = slip_slow;
     assign hop_blocked = hops == 3'(HOP_LIMIT) || (hop_down ? band == 6'd0 : band == 6'h3f);
 
     // gear change loads the mean code of the last 64 cycles, fraction kept
@@ -181,11 +181,11 @@ module loop_filter #(
             quiet_count <= '0;
             gear_count <= '0;
             code_sum <= '0;
-            rail_run <= '0;
             hops <= '0;
             cal_fail <= 1'b0;
             drift <= '0;
             slip_hold <= '0;
+            idle <= '0;
             low_seen <= 1'b0;
             high_seen <= 1'b0;
             settled <= 1'b0;
@@ -200,11 +200,11 @@ module loop_filter #(
             quiet_count <= '0;
             gear_count <= '0;
             code_sum <= '0;
-            rail_run <= '0;
             hops <= '0;
             cal_fail <= 1'b0;
             drift <= '0;
             slip_hold <= SLIP_HOLD_BITS'(SLIP_HOLD);
+            idle <= '0;
             low_seen <= 1'b0;
             high_seen <= 1'b0;
             settled <= 1'b0;
@@ -216,10 +216,7 @@ module loop_filter #(
             else fine <= code[7:0];
 
             // band hop
-            if (railed && acquiring) rail_run <= rail_run + 1'b1;
-            else rail_run <= '0;
             if (hop_due) begin
-                rail_run <= '0;
                 if (hop_blocked) begin
                     cal_fail <= 1'b1;
                 end else begin
@@ -231,6 +228,8 @@ module loop_filter #(
             if (track_hop) band <= near_low ? band - 1'b1 : band + 1'b1;
 
             // slips restart the drift, and the ring and the edge count settle after a hop
+            if (edges != '0) idle <= '0;
+            else if (alive) idle <= idle + 1'b1;
             if (slip || hop_due || !acquiring) begin
                 low_seen <= 1'b0;
                 high_seen <= 1'b0;
@@ -241,7 +240,7 @@ module loop_filter #(
             if (hop_due && !hop_blocked) begin
                 drift <= '0;
                 slip_hold <= SLIP_HOLD_BITS'(SLIP_HOLD);
-            end else if (slip || !acquiring || slip_hold != '0) begin
+            end else if (slip || !acquiring || !alive || slip_hold != '0) begin
                 drift <= '0;
                 if (slip_hold != '0) slip_hold <= slip_hold - 1'b1;
             end else begin

@@ -106,7 +106,9 @@ def parameters():
     return build_parameters()
 
 
-@pytest.mark.parametrize("div_ps", [10300, 0])
+# a divided clock 300 ppm slow stays within a period over the compared cycles, as in the transistor
+# loop; one that slips wakes the slip detector of acquisition, which the reference lacks
+@pytest.mark.parametrize("div_ps", [10003, 0])
 @pytest.mark.parametrize("name", sorted(sequences()))
 def test_loop_tt_matches_reference(tmp_path, parameters, name, div_ps):
     decisions = sequences()[name]

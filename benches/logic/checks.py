@@ -13,11 +13,12 @@ DROP_LIMIT = 2100
 LOST_REF_WAIT = 60
 
 EXPECTED = (
-    ["cold_n16_ff", "cold_n23_tt", "cold_n31_ss", "cold_n31_tt", "stand_in_residual",
+    ["cold_n16_ff", "cold_n23_tt", "cold_n31_ss", "cold_n31_tt", "monitor_reads",
      "least_span_wide_residual", "least_span_narrow_residual", "band_edge_fast", "band_edge_slow",
      "impossible_slow_ring", "impossible_fast_ring", "off_fast_2pct", "off_slow_2pct",
      "off_slow_1p5pct", "slipping_0p5pct", "supply_step", "polarity"]
-    + [f"lost_ref_search_{corner}_step{step}" for corner in ("ss", "ff") for step in range(6)])
+    + [f"lost_ref_search_{corner}_step{step}" for corner in ("ss", "ff") for step in range(6)]
+    + [f"stand_in_{f_band0}mhz" for f_band0 in (3950, 3975, 4000, 4025, 4050, 4075)])
 
 COLUMNS = ("cycle", "lock", "band", "fine", "tracking", "returned", "cal_fail", "alarm_freq",
            "alarm_ref", "error", "prop_seg")
@@ -160,6 +161,13 @@ def cold_start(outcome, case):
         check_lost_reference(outcome, case)
 
 
+def monitor_reads(outcome, case):
+    reads = case.get("reads")
+    outcome.check(case.name, "reads in both byte orders",
+                  {read["order"] for read in reads} == {"low_first", "high_first"})
+    check_reads(outcome, case, case.get("frequency"))
+
+
 def band_edge(outcome, case):
     check_lock(outcome, case, case.get("first_lock"), case.get("quiet_until"))
 
@@ -265,7 +273,7 @@ def polarity(outcome, case):
                   min(units) >= 1 and units == sorted(units), f"{pairs}")
 
 
-KINDS = {"cold_start": cold_start, "band_edge": band_edge, "impossible": impossible,
+KINDS = {"cold_start": cold_start, "monitor_reads": monitor_reads, "band_edge": band_edge, "impossible": impossible,
          "lost_reference": lost_reference, "off_frequency": off_frequency,
          "supply_step": supply_step, "polarity": polarity}
 

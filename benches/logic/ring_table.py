@@ -21,7 +21,8 @@ def interpolate(points, bands):
 
 
 def generate(figures=DCO_TT):
-    """Period linear in band and fine, as a capacitive load gives, fitted to the printed ends."""
+    """Period linear in band and fine, as a capacitive load gives, fitted to the printed ends.
+    The fine LSB is taken as a share of the band's period at fine 0."""
     bands = np.arange(64)
     lsb = interpolate(figures["fine_lsb_ppm"], bands) * 1e-6
     period_top = 1 / (figures["f_band0_fine0_ghz"] * 1e9)

@@ -24,6 +24,9 @@ def main():
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
     arguments = parser.parse_args()
 
+    unknown = set(arguments.scenarios or []) - set(checks.EXPECTED)
+    if unknown:
+        raise checks.MeasureError(f"no such case: {', '.join(sorted(unknown))}")
     out = Path(arguments.out).resolve()
     build = rtl.build(out / "build")
     case = {"scenarios": arguments.scenarios} if arguments.scenarios else {}
@@ -32,6 +35,9 @@ def main():
     (out / "results.json").write_text(json.dumps(results))
 
     outcome = checks.evaluate(results, complete=not arguments.scenarios)
+    missing = set(arguments.scenarios or []) - set(results)
+    if missing:
+        raise checks.MeasureError(f"cases left no result: {', '.join(sorted(missing))}")
     for line in checks.report(outcome):
         print(line)
     print(f"cpu_minutes = {cpu_minutes():.3f}")

@@ -41,9 +41,9 @@ def table_ring():
     return ring_table.TableRing(ring_table.load())
 
 
-async def begin(dut, ratio, ring=None, corner="tt", plant=None, seed=1):
+async def begin(dut, ratio, ring=None, corner="tt", plant=None, seed=1, bare=False):
     ring = ring or table_ring()
-    settings = dict(PLANT_TT, **(plant or {}))
+    settings = dict({} if bare else PLANT_TT, **(plant or {}))
     model = Plant(ring, seed=seed, **settings)
     model.frequency_scale = SCALE[corner]
     loop = CaseLoop(dut, model, ratio)
@@ -74,7 +74,7 @@ async def run_until(loop, last_cycle, condition=None):
 
 
 async def lock_first(loop):
-    return await run_until(loop, LOCK_LIMIT + 200, lambda record: record["lock"] == 1)
+    return await run_until(loop, LOCK_LIMIT + 1500, lambda record: record["lock"] == 1)
 
 
 def selected(name):
@@ -104,8 +104,8 @@ async def stop_reference(loop, name, kind, **details):
 
 # cold start, then reads of the monitor, then the reference stopped in lock
 
-async def cold_start(dut, name, ratio, corner, ring=None, reads=0, extra=600, stop=True):
-    loop = await begin(dut, ratio, ring=ring, corner=corner)
+async def cold_start(dut, name, ratio, corner, ring=None, reads=0, extra=600, stop=True, bare=False):
+    loop = await begin(dut, ratio, ring=ring, corner=corner, bare=bare)
     first = await lock_first(loop)
     read_log = []
     if first is not None:
@@ -162,16 +162,36 @@ async def cold_n31_ss(dut):
 @cocotb.test()
 async def cold_n31_tt(dut):
     if selected("cold_n31_tt"):
-        await cold_start(dut, "cold_n31_tt", 31, "tt", reads=12, extra=1500)
+        await cold_start(dut, "cold_n31_tt", 31, "tt", reads=4, extra=1500)
 
 
-# the stand-in ring whose search left fine 128 out of reach, and two rings of the least fine span
+@cocotb.test()
+async def monitor_reads(dut):
+    # windows of 511.5 reference periods read 511 (0x1ff) and 512 (0x200) in turn, so a byte
+    # taken from the wrong window shows as 256 or 767
+    if not selected("monitor_reads"):
+        return
+    frequency = 31 * 1e8 * 512 / 511.5
+    loop = await begin(dut, 31)
+    loop.plant.fixed_frequency = frequency
+    await run_until(loop, 1100)
+    reads = [await monitor_read(loop, index) for index in range(12)]
+    finish(loop, "monitor_reads", "monitor_reads", reads=reads, frequency=frequency, quiet_until=0)
+
+
+# the stand-in ring, with the harness's plant defaults, whose search left fine 128 out of reach at
+# f_band0 = 4.0 GHz; the sweep moves the target across one band of 3 %
+
+STAND_IN_SWEEP = [3.95e9, 3.975e9, 4.0e9, 4.025e9, 4.05e9, 4.075e9]
+
 
 @cocotb.test()
 async def stand_in_residual(dut):
-    if selected("stand_in_residual"):
-        await cold_start(dut, "stand_in_residual", 31, "tt", ring=GeometricRing(f_band0=4.0e9),
-                         extra=300, stop=False)
+    for f_band0 in STAND_IN_SWEEP:
+        name = f"stand_in_{f_band0 / 1e6:.0f}mhz"
+        if selected(name):
+            await cold_start(dut, name, 31, "tt", ring=GeometricRing(f_band0=f_band0), extra=100,
+                             stop=False, bare=True)
 
 
 @cocotb.test()

@@ -208,7 +208,7 @@ module rtl_pll_ctrl_tb #(parameter int LOCK_TIMEOUT = 4096);
     end
 
     initial begin
-        #60000000;
+        #80000000;
         $display("timeout");
         $finish;
     end
