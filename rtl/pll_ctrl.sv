@@ -180,7 +180,9 @@ module pll_ctrl #(
 
     // band search
     logic search_busy, search_fail, search_failed;
-    band_search search_unit (
+    // band 63 at the search's fine code may count up to 3 over 256 and still be reached, since
+    // 1.2 bands of span from fine 24 lower f by 1.2 % at 1.1 % a band
+    band_search #(.RAIL_MARGIN(3)) search_unit (
         .clk(ref_clk),
         .rst_n(reset_n),
         .start(sequence_start && search),
