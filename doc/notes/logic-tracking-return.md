@@ -25,3 +25,14 @@ returned gear as well as in tracking, so the loop locks and lock is kept across 
 acquisition lock never qualifies. Whether tracking needs a hold-off after each handover, a longer
 run limit or an intermediate gear must be settled with the model, because the returned gear's
 proportional step dominates the jitter budget while the loop sits there.
+
+## Seen in the logic bench
+
+The logic bench (benches/logic) counts tracking over twelve locked runs: the four cold starts on
+the table ring at tt (detector noise 1 ps, offset 3 ps), five of the six stand-in starts and the
+narrow least-span start (harness defaults, no detector noise), and the supply step. Every first
+lock qualified in tracking, none in the returned gear, so the qualification in the returned gear
+was not needed there. The returns remain: 17 over the locked spans, 89.7 % of the cycles in
+tracking. The noiseless stand-in starts returned 7 times in their 100 cycles after lock (31 to 34
+cycles in tracking in four of them), the supply step 4 times, N = 31 at tt 4 times in 5,128 cycles
+and N = 31 on the slow-scaled ring twice in 600.
