@@ -29,7 +29,7 @@ proportional step dominates the jitter budget while the loop sits there.
 ## Seen in the logic bench
 
 The logic bench (benches/logic) counts tracking over twelve locked runs: the four cold starts on
-the table ring at tt (detector noise 1 ps, offset 3 ps), five of the six stand-in starts and the
+the table ring at tt (detector noise 1 ps, offset 3 ps), the six stand-in starts and the
 narrow least-span start (harness defaults, no detector noise), and the supply step. Every first
 lock qualified in tracking, none in the returned gear, so the qualification in the returned gear
 was not needed there. The returns remain: 17 over the locked spans, 89.7 % of the cycles in
