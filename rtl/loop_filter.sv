@@ -1,19 +1,23 @@
 module loop_filter #(
     parameter int GEAR_CYCLES = 128,
-    parameter int HOP_RUN = 64,
     parameter int HOP_LIMIT = 4,
     parameter int KP_FIRST = 16,
     parameter int KI_FIRST = 2048,
     parameter int ACQUIRE_GEARS = 4,
     parameter int QUIET_CYCLES = 64,
     parameter int RAIL_GUARD = 16,
-    parameter int HOP_SPAN = 171
+    parameter int HOP_SPAN = 171,
+    parameter int HOP_GEAR = 1,
+    parameter int SLIP_STEP = 16,
+    parameter int SLIP_HOLD = 16,
+    parameter int EDGE_BITS = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
     input  logic       run,
     input  logic       decision,
+    input  logic [EDGE_BITS-1:0] edges,
     input  logic [2:0] start_gear,
     input  logic [5:0] preset_band,
     input  logic [7:0] preset_fine,
@@ -35,13 +39,17 @@ module loop_filter #(
     localparam logic [2:0] TRACK = 3'(ACQUIRE_GEARS);
     localparam int WINDOW = 64;
     localparam int COUNT_BITS = $clog2(GEAR_CYCLES);
-    localparam int RUN_BITS = $clog2(HOP_RUN);
     localparam logic [COUNT_BITS-1:0] LAST_CYCLE = COUNT_BITS'(GEAR_CYCLES - 1);
     localparam logic [COUNT_BITS-1:0] WINDOW_START = COUNT_BITS'(GEAR_CYCLES - WINDOW);
-    localparam logic [RUN_BITS-1:0] LAST_RUN = RUN_BITS'(HOP_RUN - 1);
     localparam int QUIET_BITS = $clog2(QUIET_CYCLES);
     localparam logic [QUIET_BITS-1:0] LAST_QUIET = QUIET_BITS'(QUIET_CYCLES - 1);
     localparam logic [WIDTH-1:0] HOP_STEP = WIDTH'(HOP_SPAN << FRACTION);
+    localparam logic [WIDTH-1:0] SLIP_KICK = WIDTH'(SLIP_STEP << FRACTION);
+    localparam int DRIFT_BITS = EDGE_BITS + 2;
+    localparam int SLIP_HOLD_BITS = $clog2(SLIP_HOLD + 1);
+    localparam logic signed [DRIFT_BITS-1:0] DRIFT_ONE = 1;
+    localparam logic signed [DRIFT_BITS-1:0] SLIP_AHEAD = 2;
+    localparam logic signed [DRIFT_BITS-1:0] SLIP_BEHIND = -2;
 
     // the sampler settles well before the falling edge, so no synchroniser here
     always_ff @(negedge clk or negedge rst_n)
@@ -65,32 +73,62 @@ module loop_filter #(
     logic [FRACTION-1:0] residue;
     logic [COUNT_BITS-1:0] gear_count;
     logic [13:0] code_sum;
-    logic [RUN_BITS-1:0] rail_run;
     logic [2:0] hops;
 
-    // integral step, saturating at both rails
-    logic [WIDTH-1:0] stepped;
-    always_comb begin
-        if (late) stepped = (integral > ki) ? integral - ki : '0;
-        else stepped = (TOP - integral > ki) ? integral + ki : TOP;
-    end
-
-    // one-sided decisions on a rail ask for a band hop
     logic acquiring;
     assign acquiring = !tracking && !returned;
 
-    logic at_low_rail, at_high_rail, railed, hop_due, hop_down, hop_blocked;
-    assign at_low_rail = late && integral[WIDTH-1:FRACTION] == 8'd0;
-    assign at_high_rail = !late && integral[WIDTH-1:FRACTION] == 8'hff;
-    assign railed = at_low_rail || at_high_rail;
-    assign hop_due = acquiring && railed && rail_run == LAST_RUN;
-    assign hop_down = at_low_rail;
+    // cycle slips in acquisition
+    // Beyond the bang-bang capture range the decisions stay balanced and the integral stalls, so
+    // divided edges are counted against reference cycles. A drift of two edges is a true slip,
+    // since an edge on the sampling instant moves the count by one at most. A slip kicks the
+    // integral toward the target and restarts the gears, and a slip on a rail hops the band.
+    // A divided clock that stops, or that a bench holds low, is no slip: the drift rests after
+    // four cycles without an edge.
+    logic signed [DRIFT_BITS-1:0] drift, drift_next, edges_signed;
+    logic [SLIP_HOLD_BITS-1:0] slip_hold;
+    logic [2:0] idle;
+    logic alive, slip_fast, slip_slow, slip;
+    assign alive = idle < 3'd4;
+    assign edges_signed = signed'(DRIFT_BITS'(edges));
+    assign drift_next = drift + edges_signed - DRIFT_ONE;
+    assign slip_fast = acquiring && alive && slip_hold == '0 && drift_next >= SLIP_AHEAD;
+    assign slip_slow = acquiring && alive && slip_hold == '0 && drift_next <= SLIP_BEHIND;
+    assign slip = slip_fast || slip_slow;
+
+    // integral step, saturating at both rails; a slip adds its kick
+    logic [WIDTH-1:0] stepped, step_size;
+    logic step_down;
+    assign step_size = slip ? SLIP_KICK : ki;
+    assign step_down = slip ? slip_slow : late;
+    always_comb begin
+        if (step_down) stepped = (integral > step_size) ? integral - step_size : '0;
+        else stepped = (TOP - integral > step_size) ? integral + step_size : TOP;
+    end
+
+    // a slip with the code on its rail asks for a band hop
+
+    // Runs of one-sided decisions on a rail are no sign of a code out of reach: with the phase
+    // near half a period they last well over 64 cycles while the ring already runs the other
+    // way, and such hops went back and forth between two bands.
+    logic slip_hop, hop_due, hop_down, hop_blocked;
+    // the bang-bang steps pull the code off its rail between slips, so the rail is remembered
+    logic low_seen, high_seen, touched_low, touched_high;
+    assign touched_low = low_seen || integral[WIDTH-1:FRACTION] == 8'd0;
+    assign touched_high = high_seen || integral[WIDTH-1:FRACTION] == 8'hff;
+    assign slip_hop = (slip_slow && touched_low) || (slip_fast && touched_high);
+    assign hop_due = acquiring && slip_hop;
+    assign hop_down = slip_slow;
     assign hop_blocked = hops == 3'(HOP_LIMIT) || (hop_down ? band == 6'd0 : band == 6'h3f);
 
     // gear change loads the mean code of the last 64 cycles, fraction kept
-    logic gear_due;
+    // A run of 16 equal decisions in that window means the phase is not captured yet, and the
+    // window repeats in the same gear; stepping down there left a swing of several ns.
+    logic gear_due, gear_step, settled, settled_now;
     logic [13:0] window_sum;
-    assign gear_due = acquiring && gear_count == LAST_CYCLE;
+    assign gear_due = acquiring && !slip && gear_count == LAST_CYCLE;
+    assign settled_now = (gear_count == WINDOW_START || settled) && !equal_run;
+    assign gear_step = gear_due && settled_now;
     assign window_sum = code_sum + 14'(fine);
 
     // after acquisition a code near a rail hops one band and moves the code by one band's worth
@@ -115,7 +153,7 @@ module loop_filter #(
     logic [WIDTH-1:0] integral_next;
     always_comb begin
         if (hop_due && !hop_blocked) integral_next = MIDDLE;
-        else if (gear_due || back_to_track) integral_next = {window_sum, 4'b0};
+        else if (gear_step || back_to_track) integral_next = {window_sum, 4'b0};
         else if (track_hop) integral_next = hopped;
         else integral_next = stepped;
     end
@@ -143,9 +181,14 @@ module loop_filter #(
             quiet_count <= '0;
             gear_count <= '0;
             code_sum <= '0;
-            rail_run <= '0;
             hops <= '0;
             cal_fail <= 1'b0;
+            drift <= '0;
+            slip_hold <= '0;
+            idle <= '0;
+            low_seen <= 1'b0;
+            high_seen <= 1'b0;
+            settled <= 1'b0;
         end else if (start) begin
             integral <= {preset_fine, FRACTION'(0)};
             residue <= '0;
@@ -157,9 +200,14 @@ module loop_filter #(
             quiet_count <= '0;
             gear_count <= '0;
             code_sum <= '0;
-            rail_run <= '0;
             hops <= '0;
             cal_fail <= 1'b0;
+            drift <= '0;
+            slip_hold <= SLIP_HOLD_BITS'(SLIP_HOLD);
+            idle <= '0;
+            low_seen <= 1'b0;
+            high_seen <= 1'b0;
+            settled <= 1'b0;
         end else if (run) begin
             integral <= integral_next;
             residue <= residue_sum[FRACTION-1:0];
@@ -168,10 +216,7 @@ module loop_filter #(
             else fine <= code[7:0];
 
             // band hop
-            if (railed && acquiring) rail_run <= rail_run + 1'b1;
-            else rail_run <= '0;
             if (hop_due) begin
-                rail_run <= '0;
                 if (hop_blocked) begin
                     cal_fail <= 1'b1;
                 end else begin
@@ -182,9 +227,33 @@ module loop_filter #(
 
             if (track_hop) band <= near_low ? band - 1'b1 : band + 1'b1;
 
-            // gear schedule
+            // slips restart the drift, and the ring and the edge count settle after a hop
+            if (edges != '0) idle <= '0;
+            else if (alive) idle <= idle + 1'b1;
+            if (slip || hop_due || !acquiring) begin
+                low_seen <= 1'b0;
+                high_seen <= 1'b0;
+            end else begin
+                low_seen <= touched_low;
+                high_seen <= touched_high;
+            end
             if (hop_due && !hop_blocked) begin
+                drift <= '0;
+                slip_hold <= SLIP_HOLD_BITS'(SLIP_HOLD);
+            end else if (slip || !acquiring || !alive || slip_hold != '0) begin
+                drift <= '0;
+                if (slip_hold != '0) slip_hold <= slip_hold - 1'b1;
+            end else begin
+                drift <= drift_next;
+            end
+
+            // gear schedule, restarted by a hop or a slip
+            settled <= settled_now;
+            if ((hop_due && !hop_blocked) || slip) begin
                 gear_count <= '0;
+                gear <= '0;
+            end else if (gear_due && !gear_step) begin
+                gear_count <= WINDOW_START;
             end else if (gear_due) begin
                 gear_count <= '0;
                 gear <= gear + 1'b1;
@@ -205,6 +274,16 @@ module loop_filter #(
                 gear <= TRACK;
             end else if (returned) begin
                 quiet_count <= (equal_run || track_hop) ? '0 : quiet_count + 1'b1;
+            end
+
+            // The fine codes of one band differ from HOP_SPAN by up to a fifth between bands and
+            // corners, which leaves up to 0.5 % that the tracking gears can't capture, so a
+            // tracking hop goes back to acquisition. Lock is kept and the hop is not counted.
+            if (track_hop) begin
+                tracking <= 1'b0;
+                returned <= 1'b0;
+                gear <= 3'(HOP_GEAR);
+                gear_count <= '0;
             end
 
             if (!acquiring) code_sum <= (returned && !equal_run && !track_hop) ? window_sum : '0;
