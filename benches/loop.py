@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
+from model import agreement, rtl  # noqa: E402
 from sentry import spice, waves  # noqa: E402
 
 RATIO = 31
@@ -174,6 +175,16 @@ def main():
     spice.figure("reference_lag_ps", lag * 1e12)
     spice.figure("preset_error_ppm", (preset_hz / (RATIO * REFERENCE_HZ) - 1) * 1e6)
     spice.figure("power_mw", power * 1e3)
+
+    # the model from the same start, noiseless, with the ring of the oscillator bench's figures
+    try:
+        model_error, model_cycles, transistor_cycles = agreement.model_error_pct(error, preset_hz, folder)
+    except (agreement.AgreementError, rtl.SimulationError) as failure:
+        print(f"model comparison failed: {failure}", file=sys.stderr)
+    else:
+        spice.figure("model_error_pct", model_error)
+        spice.figure("model_quarter_cycles", model_cycles)
+        spice.figure("quarter_cycles", transistor_cycles)
     spice.figure("cpu_minutes", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
 
 

@@ -14,6 +14,8 @@ def apply(loop, action):
     if "supply_sine" in action:
         amplitude, frequency = action["supply_sine"]
         plant.supply_sines.append((t, amplitude, frequency))
+    if "drift_per_s" in action:
+        plant.drifts.append((t, action["drift_per_s"]))
     if "frequency_scale" in action:
         plant.frequency_scale = action["frequency_scale"]
     if "fixed_frequency" in action:
@@ -50,5 +52,12 @@ async def closed_loop(dut):
         "comparisons": loop.comparisons if case.get("comparisons", True) else [],
         "divided_edges": loop.divided_edges if case.get("edges", False) else [],
     }
+    if case.get("timing", False):
+        result.update({
+            "ring_edges": loop.ring_edges,
+            "reference_edges": loop.reference_edges,
+            "detector_noise": loop.detector_noise,
+            "divider_noise": loop.divider_noise,
+        })
     with open(os.environ["MODEL_RESULT"], "w") as handle:
         json.dump(result, handle)

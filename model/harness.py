@@ -40,7 +40,8 @@ class Plant:
 
     def __init__(self, ring, seed=1, band_tau_s=0.0, supply_hz_per_v=0.0, divider_delay_s=0.0,
                  detector_offset_s=0.0, detector_window_s=0.0, detector_noise_s=0.0,
-                 divider_noise_s=0.0, ref_noise_s=0.0, ring_noise_s=0.0, **unused):
+                 divider_noise_s=0.0, ref_noise_s=0.0, ring_noise_s=0.0, ring_frequency_noise=None,
+                 start_cycles=0.0, **unused):
         self.ring = ring
         self.rng = np.random.default_rng(seed)
         self.band_tau_s = band_tau_s
@@ -53,9 +54,14 @@ class Plant:
         self.ref_noise_s = ref_noise_s
         # ring_noise_s: rms jitter the free ring gathers over one reference period (white FM)
         self.ring_noise_s = ring_noise_s
+        # relative frequency error a reference cycle (flicker FM), held over each cycle
+        self.ring_frequency_noise = np.asarray(ring_frequency_noise or [], dtype=float)
+        # ring cycles already counted toward the first divided edge at t = 0
+        self.start_cycles = start_cycles
 
         self.supply_steps = []      # (time_s, volts)
         self.supply_sines = []      # (start_s, amplitude_v, frequency_hz)
+        self.drifts = []            # (start_s, relative frequency change a second)
         self.frequency_scale = 1.0  # a ring that runs off its table
         self.fixed_frequency = None  # a ring that ignores its codes
         self.running = True
@@ -83,7 +89,15 @@ class Plant:
         self.band = band
         f *= 1 + self.current_lag(t)
         f += self.supply_hz_per_v * self.supply(t)
+        f *= 1 + self.frequency_error(t)
         return f * self.frequency_scale
+
+    def frequency_error(self, t):
+        error = sum(rate * (t - start) for start, rate in self.drifts if t >= start)
+        if len(self.ring_frequency_noise):
+            index = min(int(t / REF_PERIOD), len(self.ring_frequency_noise) - 1)
+            error += self.ring_frequency_noise[index]
+        return error
 
     def current_lag(self, t):
         if self.band_tau_s <= 0:
@@ -103,6 +117,9 @@ class Loop:
         self.comparisons = []
         self.divided_edges = []
         self.reference_edges = []
+        self.ring_edges = []
+        self.detector_noise = []
+        self.divider_noise = []
         self.cycle = 0
         self.decision = 0
 
@@ -129,7 +146,7 @@ class Loop:
         plant = self.plant
         rng = plant.rng
         t = self.now()
-        phase = 0.0                 # ring cycles since the last divided edge left the divider
+        phase = plant.start_cycles  # ring cycles since the last divided edge left the divider
         divider_count = self.ratio  # ring cycles to the next divided edge
         half_done = False
         ref_index = 1
@@ -168,9 +185,11 @@ class Loop:
                     pending.append((t + plant.divider_delay_s, 0))
                 else:
                     half_done = False
+                    self.ring_edges.append(t - (phase - divider_count) / f if f > 0 else t)
                     phase -= divider_count
                     divider_count = int(dut.p.value) + 16
                     delay = plant.divider_delay_s + plant.divider_noise_s * rng.standard_normal()
+                    self.divider_noise.append(delay - plant.divider_delay_s)
                     pending.append((t + delay, 1))
                     pending.sort()
             elif t_next == pending_time:
@@ -197,6 +216,7 @@ class Loop:
     def _compare(self, t, last_ref_rise):
         plant = self.plant
         noise = plant.detector_noise_s * plant.rng.standard_normal()
+        self.detector_noise.append(noise)
         sampled = t - plant.detector_offset_s + noise
         # the reference edge nearest the sampling instant, known or predicted
         nearest = last_ref_rise

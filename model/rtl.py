@@ -45,6 +45,9 @@ def run(build_dir, case, work_dir, test_module="model.closed_loop", testcase="cl
     if result_path.exists():
         result_path.unlink()
 
+    # the runner hands its own sys.path to the simulator as PYTHONPATH, so the root must be on it
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     runner = get_runner("verilator")
     environment = {
         "MODEL_CASE": str(case_path),

@@ -1,0 +1,153 @@
+import json
+import math
+import os
+import resource
+import sys
+import time
+
+sys.path.insert(0, os.getcwd())
+from model import blocks, linear, noise, ring, rtl, runs  # noqa: E402
+from sentry import spice  # noqa: E402
+
+STAND_IN = "tests/cases/model_blocks_standin.json"
+
+RATIOS = range(16, 32)
+CASE_RATIO = 31
+COLD_CYCLES = 4000
+CYCLES = 9728
+WINDOW = 8192
+
+# supply and drift cases, started from the preset codes, which lock within about 400 cycles
+DISTURB_CYCLE = 1500
+STEP_V = 2e-3
+STEP_CYCLES = 4500
+RIPPLE_V = 5e-3
+RIPPLE_HZ = 100e3
+RIPPLE_CYCLES = 5500
+DRIFT_PER_S = 200.0
+DRIFT_CYCLES = 28500
+
+# the architecture's supply step: 2 mV moving the ring by 320 ppm, far above the measured sensitivity
+BOUND_STEP_PPM = 320.0
+
+
+def stand_in(folder):
+    """Block figures of the README's dco, divider and settle benches, with assumed noise."""
+    with open(STAND_IN) as stream:
+        return json.load(stream)[spice.corner()["name"]]
+
+
+def measure(folder):
+    return stand_in(folder)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def drift_sign(fitted, ratio):
+    """Drift toward the middle of the bank, so that the hop always has a band to go to."""
+    target = ratio * 1e8
+    band = min(range(64), key=lambda code: abs(fitted.frequency(code, 128) - target))
+    # a higher band is slower; a ring that speeds up pushes the code up, toward a higher band
+    return 1.0 if band < 32 else -1.0
+
+
+def main():
+    started = time.time()
+    corner = spice.corner()["name"]
+    folder = os.environ["SIGNOFF_DIR"]
+
+    measured = blocks.check(measure(folder))
+    if measured["corner"] != corner:
+        raise blocks.BlockError(f"block measurements are of corner {measured['corner']}, not {corner}")
+    fitted = ring.fit(measured["ring_points"])
+    with open(os.path.join(folder, "model_fit.json"), "w") as stream:
+        json.dump({"measured": measured, "ring": fitted.to_dict(), "residual_ppm": fitted.residual_ppm}, stream,
+                  indent=1)
+    spice.figure("ring_fit_residual_ppm", fitted.residual_ppm)
+    spice.figure("divider_headroom_pct", runs.divider_headroom_pct(fitted, measured))
+
+    build = rtl.build(os.path.join(folder, "rtl_build"))
+    unlocked = set()
+    summary = {}
+
+    # cold start through the band search at every ratio
+    for ratio in RATIOS:
+        result = rtl.run(build, runs.case(fitted, measured, ratio, COLD_CYCLES, seed=ratio, timing=False),
+                         os.path.join(folder, f"cold{ratio}"))
+        lock = runs.first_lock(result["records"])
+        if lock is None:
+            # a loop that never locks is shown with the run's length, which is past the limit
+            print(f"N = {ratio}: no lock within {COLD_CYCLES} reference cycles of a cold start", flush=True)
+            unlocked.add(ratio)
+            lock = COLD_CYCLES * runs.REFERENCE_PERIOD
+        spice.figure(f"cold_lock_us_n{ratio}", lock * 1e6)
+        spice.figure("cold_lock_us", lock * 1e6)
+
+    # tracking bandwidth and jitter at every ratio, from the preset codes
+    for ratio in RATIOS:
+        result = rtl.run(build, runs.case(fitted, measured, ratio, CYCLES, seed=ratio, from_preset=True),
+                         os.path.join(folder, f"track{ratio}"))
+        if not runs.locked_throughout(result["records"], WINDOW):
+            print(f"N = {ratio}: lock not held over the last {WINDOW} of {CYCLES} cycles from the preset", flush=True)
+            unlocked.add(ratio)
+            continue
+        loop = runs.bandwidth(result, fitted, WINDOW)
+        _, response, _ = runs.timing(result, measured, WINDOW)
+        jitter = runs.jitter(response)
+        summary[ratio] = dict(loop, jitter_s=jitter)
+        spice.figure(f"tracking_bw_mhz_n{ratio}", loop["bandwidth_hz"] / 1e6)
+        spice.figure("tracking_bw_mhz", loop["bandwidth_hz"] / 1e6)
+        spice.figure(f"detector_jitter_ps_n{ratio}", loop["sigma_s"] * 1e12)
+        spice.figure(f"jitter_rms_ps_n{ratio}", jitter * 1e12)
+        spice.figure("jitter_rms_ps", jitter * 1e12)
+    spice.figure("unlocked_ratios", len(unlocked))
+    print("jitter_rms_ps is an estimate from simulated sensitivities and device noise, integrated from 10 kHz "
+          "to 50 MHz; the reference is taken as -150 dBc/Hz flat at 100 MHz", flush=True)
+
+    # the linearised loop solved for its own detector jitter, beside the runs
+    if CASE_RATIO in summary:
+        carrier = CASE_RATIO * 1e8
+        settings = blocks.plant(measured, carrier)
+        white = math.sqrt(settings["ref_noise_s"] ** 2 + measured["detector_noise_s"] ** 2
+                          + measured["divider_noise_s"] ** 2)
+        solved = linear.operating_point(summary[CASE_RATIO]["prop_step_ppm"], settings["ring_noise_s"], white)
+        spice.figure("linear_bw_mhz", solved["bandwidth_hz"] / 1e6)
+        spice.figure("linear_detector_jitter_ps", solved["sigma_s"] * 1e12)
+
+    # supply step, supply ripple and a drift across a band, at the top ratio
+    cases = {
+        "supply_step": (STEP_CYCLES, {"cycle": DISTURB_CYCLE, "supply_step_v": STEP_V}),
+        "supply_ripple": (RIPPLE_CYCLES, {"cycle": DISTURB_CYCLE, "supply_sine": [RIPPLE_V, RIPPLE_HZ]}),
+        "drift": (DRIFT_CYCLES, {"cycle": DISTURB_CYCLE,
+                                 "drift_per_s": DRIFT_PER_S * drift_sign(fitted, CASE_RATIO)}),
+    }
+    spice.figure("supply_step_ppm", measured["supply_hz_per_v"] * STEP_V / (CASE_RATIO * 1e8) * 1e6)
+    cases["supply_step_bound"] = cases["supply_step"]
+    for name, (cycles, action) in cases.items():
+        run = runs.case(fitted, measured, CASE_RATIO, cycles, seed=101, actions=[action], timing=False,
+                        from_preset=True)
+        if name == "supply_step_bound":
+            run["plant"]["supply_hz_per_v"] = BOUND_STEP_PPM * 1e-6 * CASE_RATIO * 1e8 / STEP_V
+        result = rtl.run(build, run, os.path.join(folder, name))
+        found = runs.events(result["records"], DISTURB_CYCLE)
+        spice.figure(f"{name}_upsets", found["lock_losses"] + found["alarm_cycles"])
+        if name == "drift":
+            spice.figure("drift_band_hops", runs.band_hops(result["records"], DISTURB_CYCLE))
+
+    with open(os.path.join(folder, "model_summary.json"), "w") as stream:
+        json.dump({str(key): value for key, value in summary.items()}, stream, indent=1)
+    spice.figure("model_wall_s", time.time() - started)
+    spice.figure("cpu_minutes", cpu_seconds() / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, blocks.BlockError, ring.FitError, noise.NoiseError, runs.RunError,
+            rtl.SimulationError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

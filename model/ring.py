@@ -1,0 +1,178 @@
+import math
+
+import numpy as np
+
+KIND = "capacitance"
+BAND_BITS = 6
+BANDS = 64
+FINE_CODES = 256
+PROP_UNITS = 3
+
+
+class FitError(ValueError):
+    pass
+
+
+def band_bits(band):
+    return [band >> bit & 1 for bit in range(BAND_BITS)]
+
+
+class Ring:
+    """Ring frequency from the capacitance of one node.
+
+    The period is proportional to the node's capacitance, so it is linear in the bank's bits,
+    the fine code and the proportional units:
+
+        1 / f = k (C0 + C_band(band) + C_fine(band) fine + C_prop(band) prop_units)
+
+    Everything is kept in units of k C, which is seconds. C_band is either the sum of six binary
+    weights or a polynomial in the band code, whichever the points identify. The fine and
+    proportional units sit on an attenuating node that sees the bank, so their capacitance may
+    change with the band, as a polynomial in the band code, and the fine DAC's may bow with its
+    code (a term in fine squared).
+    """
+
+    def __init__(self, base_s, band_form, band_terms, fine_terms, prop_terms, bow_terms=()):
+        if band_form not in ("binary", "polynomial"):
+            raise FitError(f"unknown band form {band_form!r}")
+        self.base_s = float(base_s)
+        self.band_form = band_form
+        self.band_terms = [float(value) for value in band_terms]
+        self.fine_terms = [float(value) for value in fine_terms]
+        self.prop_terms = [float(value) for value in prop_terms]
+        self.bow_terms = [float(value) for value in bow_terms]
+        if not self.fine_terms or not self.prop_terms:
+            raise FitError("a ring needs fine and proportional terms")
+
+    def band_capacitance(self, band):
+        if self.band_form == "binary":
+            return sum(weight * bit for weight, bit in zip(self.band_terms, band_bits(band)))
+        return sum(term * band ** (power + 1) for power, term in enumerate(self.band_terms))
+
+    def period(self, band, fine, prop_units):
+        fine_unit = sum(term * band ** power for power, term in enumerate(self.fine_terms))
+        prop_unit = sum(term * band ** power for power, term in enumerate(self.prop_terms))
+        bow = sum(term * band ** power for power, term in enumerate(self.bow_terms))
+        return (self.base_s + self.band_capacitance(band) + fine_unit * fine + bow * fine * (fine - 255)
+                + prop_unit * prop_units)
+
+    def frequency(self, band, fine, prop_units=0):
+        period = self.period(band, fine, prop_units)
+        if period <= 0:
+            raise FitError(f"the fitted period at band {band}, fine {fine} is not positive")
+        return 1.0 / period
+
+    def prop_step_ppm(self, band, segments, fine=128):
+        """Frequency step, in ppm (positive), of the proportional units that the segments enable."""
+        return (1 - self.frequency(band, fine, segments) / self.frequency(band, fine, 0)) * 1e6
+
+    def fine_lsb_ppm(self, band, fine=128):
+        return (1 - self.frequency(band, fine + 1, 0) / self.frequency(band, fine, 0)) * 1e6
+
+    def scaled(self, factor):
+        """The same ring running factor times faster at every code."""
+        return Ring(self.base_s / factor, self.band_form, [term / factor for term in self.band_terms],
+                    [term / factor for term in self.fine_terms], [term / factor for term in self.prop_terms],
+                    [term / factor for term in self.bow_terms])
+
+    def to_dict(self):
+        return {
+            "kind": KIND,
+            "base_s": self.base_s,
+            "band_form": self.band_form,
+            "band_terms": list(self.band_terms),
+            "fine_terms": list(self.fine_terms),
+            "prop_terms": list(self.prop_terms),
+            "bow_terms": list(self.bow_terms),
+        }
+
+
+def from_dict(spec):
+    if not isinstance(spec, dict) or spec.get("kind") != KIND:
+        raise FitError(f"unknown ring kind {spec.get('kind') if isinstance(spec, dict) else spec!r}")
+    keys = ("base_s", "band_form", "band_terms", "fine_terms", "prop_terms")
+    missing = [key for key in keys if key not in spec]
+    if missing:
+        raise FitError(f"ring description lacks {', '.join(missing)}")
+    return Ring(*(spec[key] for key in keys), spec.get("bow_terms", ()))
+
+
+def to_dict(ring):
+    return ring.to_dict()
+
+
+def check_points(points):
+    if not isinstance(points, (list, tuple)) or not points:
+        raise FitError("no ring points")
+    rows = []
+    for point in points:
+        try:
+            band, fine, prop = int(point["band"]), int(point["fine"]), int(point["prop_units"])
+            frequency = float(point["freq_hz"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise FitError(f"garbled ring point {point!r}") from error
+        if not (0 <= band < BANDS and 0 <= fine < FINE_CODES and 0 <= prop <= PROP_UNITS):
+            raise FitError(f"ring point {point!r} lies outside the codes")
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise FitError(f"ring point {point!r} has no frequency")
+        rows.append((band, fine, prop, frequency))
+    return rows
+
+
+def design(rows, band_form, band_order, fine_order, bow_order, prop_order):
+    matrix = []
+    for band, fine, prop, _ in rows:
+        row = [1.0]
+        if band_form == "binary":
+            row += band_bits(band)
+        else:
+            row += [band ** (power + 1) for power in range(band_order)]
+        row += [fine * band ** power for power in range(fine_order + 1)]
+        row += [fine * (fine - 255) * band ** power for power in range(bow_order + 1)]
+        row += [prop * band ** power for power in range(prop_order + 1)]
+        matrix.append(row)
+    return np.array(matrix, dtype=float)
+
+
+def forms():
+    """Model forms from the richest to the plainest; a bow order of -1 leaves the bow out."""
+    for band_form, band_order in [("binary", 0)] + [("polynomial", order) for order in (4, 3, 2, 1)]:
+        for fine_order, bow_order, prop_order in ((2, 2, 2), (2, 1, 2), (2, 0, 2), (1, 0, 1), (2, -1, 2),
+                                                  (1, -1, 1), (1, -1, 0), (0, -1, 1), (0, -1, 0)):
+            yield band_form, band_order, fine_order, bow_order, prop_order
+
+
+def fit(ring_points, tolerance_ppm=500.0):
+    """Least-squares fit of the node's capacitance model to the measured periods, in relative error.
+
+    The richest form that the points identify, with more points than terms, is taken. A fit whose
+    worst point misses by more than tolerance_ppm fails.
+    """
+    rows = check_points(ring_points)
+    periods = np.array([1.0 / row[3] for row in rows])
+    bands = sorted({row[0] for row in rows})
+    if len({row[1] for row in rows}) < 2:
+        raise FitError("the ring points hold one fine code, so the fine capacitance is unknown")
+    if not any(row[2] for row in rows):
+        raise FitError("the ring points hold no proportional unit")
+
+    for band_form, band_order, fine_order, bow_order, prop_order in forms():
+        matrix = design(rows, band_form, band_order, fine_order, bow_order, prop_order)
+        if matrix.shape[0] <= matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+            continue
+        scale = np.abs(matrix).max(axis=0)
+        scale[scale == 0] = 1
+        weighted = matrix / scale / periods[:, None]
+        solution, *_ = np.linalg.lstsq(weighted, np.ones(len(rows)), rcond=None)
+        solution = solution / scale
+        count = BAND_BITS if band_form == "binary" else band_order
+        terms = np.split(solution[1:], np.cumsum([count, fine_order + 1, bow_order + 1]))
+        ring = Ring(solution[0], band_form, terms[0], terms[1], terms[3], terms[2])
+        misses = [abs(ring.period(band, fine, prop) * frequency - 1) * 1e6
+                  for band, fine, prop, frequency in rows]
+        if max(misses) > tolerance_ppm:
+            raise FitError(f"the capacitance model misses a ring point by {max(misses):.0f} ppm")
+        ring.residual_ppm = max(misses)
+        ring.bands_measured = bands
+        return ring
+    raise FitError(f"the ring points ({len(rows)}, bands {bands}) identify no capacitance model")

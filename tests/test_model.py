@@ -1,0 +1,299 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import blocks, harness, linear, noise, ring, runs
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 1e-8
+
+
+def binary_ring():
+    # node of 230 fF plus a binary bank of 9 fF a step, fine and proportional units that grow with the band
+    return ring.Ring(base_s=230e-15, band_form="binary",
+                     band_terms=[9e-15 * (1 << bit) * (1 + 0.02 * bit) for bit in range(6)],
+                     fine_terms=[50e-18, 0.2e-18], prop_terms=[7e-18, 0.05e-18])
+
+
+def table(model, bands, fines=(0, 128, 255), props=(1, 2, 3)):
+    points = [{"band": band, "fine": fine, "prop_units": 0, "freq_hz": model.frequency(band, fine, 0)}
+              for band in bands for fine in fines]
+    points += [{"band": band, "fine": 128, "prop_units": units, "freq_hz": model.frequency(band, 128, units)}
+               for band in bands for units in props]
+    return points
+
+
+# ring fit
+
+def test_fit_recovers_binary_bank_between_points():
+    truth = binary_ring()
+    fitted = ring.fit(table(truth, [0, 1, 2, 4, 8, 16, 32, 63]))
+    assert fitted.band_form == "binary"
+    for band, fine, units in [(5, 17, 0), (37, 200, 0), (50, 128, 2), (63, 255, 3)]:
+        assert fitted.frequency(band, fine, units) == pytest.approx(truth.frequency(band, fine, units), rel=1e-9)
+    assert fitted.prop_step_ppm(40, 2) == pytest.approx(truth.prop_step_ppm(40, 2), rel=1e-6)
+
+
+def test_fit_falls_back_to_a_polynomial_on_few_bands():
+    smooth = ring.Ring(230e-15, "polynomial", [20e-15, 0.05e-15], [50e-18, 0.3e-18], [7e-18, 0.04e-18])
+    fitted = ring.fit(table(smooth, [0, 16, 32, 48, 63]))
+    assert fitted.band_form == "polynomial"
+    assert fitted.frequency(24, 64, 1) == pytest.approx(smooth.frequency(24, 64, 1), rel=1e-9)
+
+
+def test_fit_is_a_capacitance_model():
+    fitted = ring.fit(table(binary_ring(), [0, 1, 2, 4, 8, 16, 32, 63]))
+    # a higher code adds capacitance and lowers the frequency, in every field
+    assert fitted.frequency(0, 0, 0) > fitted.frequency(1, 0, 0) > fitted.frequency(63, 0, 0)
+    assert fitted.frequency(10, 0, 0) > fitted.frequency(10, 255, 0)
+    assert fitted.frequency(10, 128, 0) > fitted.frequency(10, 128, 1)
+    # one fine LSB of 50 aF on 230 fF is 217 ppm at band 0
+    assert fitted.fine_lsb_ppm(0, 0) == pytest.approx(50e-18 / 230e-15 * 1e6, rel=0.01)
+
+
+def test_round_trip_and_harness_rebuild():
+    fitted = ring.fit(table(binary_ring(), [0, 1, 2, 4, 8, 16, 32, 63]))
+    rebuilt = harness.ring_from_dict(json.loads(json.dumps(fitted.to_dict())))
+    assert rebuilt.frequency(33, 77, 1) == fitted.frequency(33, 77, 1)
+
+
+@pytest.mark.parametrize("spec", [{"kind": "nonesuch"}, {"kind": "capacitance", "base_s": 1e-13}, "capacitance"])
+def test_unknown_or_partial_ring_description_fails(spec):
+    with pytest.raises(ring.FitError):
+        ring.from_dict(spec)
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    None,
+    [{"band": 0, "fine": 0, "prop_units": 0}],
+    [{"band": 0, "fine": 0, "prop_units": 0, "freq_hz": "fast"}],
+    [{"band": 64, "fine": 0, "prop_units": 0, "freq_hz": 4e9}],
+    [{"band": 0, "fine": 0, "prop_units": 0, "freq_hz": float("nan")}],
+    [{"band": 0, "fine": 0, "prop_units": 0, "freq_hz": -4e9}],
+])
+def test_garbled_ring_points_fail(points):
+    with pytest.raises(ring.FitError):
+        ring.fit(points)
+
+
+def test_points_that_do_not_identify_the_model_fail():
+    truth = binary_ring()
+    with pytest.raises(ring.FitError, match="one fine code"):
+        ring.fit(table(truth, [0, 32, 63], fines=(128,)))
+    with pytest.raises(ring.FitError, match="no proportional"):
+        ring.fit(table(truth, [0, 32, 63], props=()))
+    with pytest.raises(ring.FitError, match="identify no"):
+        ring.fit(table(truth, [0], fines=(0, 255), props=(1,)))
+
+
+def test_a_table_the_model_cannot_follow_fails():
+    points = table(binary_ring(), [0, 16, 32, 48, 63])
+    points[3]["freq_hz"] *= 1.01
+    with pytest.raises(ring.FitError, match="misses"):
+        ring.fit(points)
+
+
+# block measurements
+
+def standin(corner="tt"):
+    return json.loads((CASES / "model_blocks_standin.json").read_text())[corner]
+
+
+def test_standin_blocks_pass_and_fit():
+    for corner in ("tt", "ss", "ff"):
+        measured = blocks.check(standin(corner))
+        fitted = ring.fit(measured["ring_points"])
+        assert fitted.residual_ppm < 1
+
+
+@pytest.mark.parametrize("key", ["divider_fmax_hz", "ring_noise", "ring_points", "detector_offset_s", "corner"])
+def test_missing_block_figure_fails(key):
+    measured = standin()
+    del measured[key]
+    with pytest.raises(blocks.BlockError):
+        blocks.check(measured)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("divider_delay_s", "26 ps"), ("divider_delay_s", float("nan")), ("detector_noise_s", -1e-13),
+    ("divider_fmax_hz", 0.0), ("detector_offset_s", 3.0), ("supply_hz_per_v", True),
+    ("ring_noise", {"sources": {}}), ("ring_noise", {"sources": {"tail": 12.0}}),
+    ("ring_noise", {"sources": {"tail": -95.0}, "flicker_corner_hz": -1.0}),
+])
+def test_garbled_block_figure_fails(key, value):
+    measured = standin()
+    measured[key] = value
+    with pytest.raises(blocks.BlockError):
+        blocks.check(measured)
+
+
+def test_divider_headroom_against_the_ring_top():
+    measured = standin()
+    fitted = ring.fit(measured["ring_points"])
+    measured["divider_fmax_hz"] = 1.05 * fitted.frequency(0, 0, 0)
+    assert runs.divider_headroom_pct(fitted, measured) == pytest.approx(5.0, abs=1e-9)
+    measured["divider_fmax_hz"] = 0.9 * fitted.frequency(0, 0, 0)
+    assert runs.divider_headroom_pct(fitted, measured) == pytest.approx(-10.0, abs=1e-9)
+
+
+def test_preset_puts_the_ring_on_target():
+    fitted = ring.fit(standin()["ring_points"])
+    for ratio in (16, 31):
+        band, fine = runs.preset(fitted, ratio)
+        assert fitted.frequency(band, fine) == pytest.approx(ratio * 1e8, rel=3e-4)
+        assert 16 < fine < 240
+    with pytest.raises(runs.RunError):
+        runs.preset(fitted, 60)
+
+
+# noise
+
+def test_reference_at_minus_150_dbc():
+    # sqrt(2 L fref / 2) / (2 pi fref) with L = 1e-15
+    assert noise.reference_edge_jitter() == pytest.approx(math.sqrt(1e-7) / (2 * math.pi * 1e8), rel=1e-12)
+    assert noise.reference_edge_jitter() == pytest.approx(0.5033e-12, rel=1e-3)
+
+
+def test_sources_add_in_power():
+    assert noise.ring_level({"sources": {"a": -100.0, "b": -100.0}}) == pytest.approx(-96.9897, abs=1e-3)
+    assert noise.ring_level({"sources": {"a": -90.0, "b": -120.0}}) == pytest.approx(-89.9957, abs=1e-3)
+
+
+def test_flat_phase_noise_integrates_to_its_known_jitter():
+    offsets = np.logspace(4, math.log10(50e6), 2001)
+    found = noise.jitter_from_dbc(offsets, np.full_like(offsets, -120.0), 3.1e9)
+    expected = math.sqrt(2e-12 * (50e6 - 10e3)) / (2 * math.pi * 3.1e9)
+    assert found == pytest.approx(expected, rel=1e-3)
+
+
+def test_white_fm_integrates_to_its_known_jitter():
+    offsets = np.logspace(4, math.log10(50e6), 20001)
+    levels = noise.ring_dbc_hz(offsets, -90.0, 0.0)
+    found = noise.jitter_from_dbc(offsets, levels, 3.1e9)
+    expected = math.sqrt(2e-9 * 1e12 * (1 / 10e3 - 1 / 50e6)) / (2 * math.pi * 3.1e9)
+    assert found == pytest.approx(expected, rel=2e-3)
+
+
+def test_white_timing_noise_spectrum_integrates_to_its_rms():
+    rng = np.random.default_rng(3)
+    sigma = 1e-12
+    frequency, density = noise.timing_spectrum(sigma * rng.standard_normal(1 << 16))
+    assert noise.integrate(frequency, density) == pytest.approx(sigma, rel=0.03)
+    half = noise.integrate(frequency, density, (10e3, 25e6))
+    assert half == pytest.approx(sigma / math.sqrt(2), rel=0.04)
+
+
+def test_random_walk_matches_its_phase_noise():
+    # a ring with white FM of L(1 MHz) gathers sqrt(L f1^2 / f0^2 T) a period
+    level, carrier = -95.0, 3.1e9
+    step = noise.period_jitter(level, carrier)
+    rng = np.random.default_rng(5)
+    walk = np.cumsum(step * rng.standard_normal(1 << 16))
+    frequency, density = noise.timing_spectrum(walk, segment=4096)
+    pick = (frequency > 200e3) & (frequency < 2e6)
+    # S_x = 2 L / (2 pi f0)^2 at each offset
+    expected = 2 * 10 ** (noise.ring_dbc_hz(frequency[pick], level, 0.0) / 10) / (2 * math.pi * carrier) ** 2
+    ratio = np.median(density[pick] / expected)
+    assert ratio == pytest.approx(1.0, rel=0.15)
+
+
+def test_flicker_series_has_its_density():
+    level, corner, carrier = -95.0, 1e6, 3.1e9
+    series = noise.flicker_frequency_series(1 << 16, level, corner, carrier, seed=7)
+    frequency, density = noise.timing_spectrum(series, segment=8192)
+    pick = (frequency > 50e3) & (frequency < 5e6)
+    expected = 2 * 10 ** (level / 10) * 1e12 * corner / (carrier ** 2 * frequency[pick])
+    assert np.median(density[pick] / expected) == pytest.approx(1.0, rel=0.2)
+    assert not np.any(noise.flicker_frequency_series(100, level, 0.0, carrier, seed=7))
+
+
+@pytest.mark.parametrize("samples", [np.zeros(10), np.full(100, np.nan), np.zeros((100, 2))])
+def test_spectrum_of_bad_samples_fails(samples):
+    with pytest.raises(noise.NoiseError):
+        noise.timing_spectrum(samples)
+
+
+def test_integration_outside_the_spectrum_fails():
+    frequency = np.linspace(0, 50e6, 11)
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(frequency, np.ones(11))
+
+
+# linearised loop
+
+@pytest.mark.parametrize("gain", [0.01, 0.1, 0.5])
+def test_first_order_bandwidth_is_the_half_power_point(gain):
+    found = linear.first_order_bandwidth(gain, 1e8)
+    z = np.exp(2j * math.pi * found / 1e8)
+    assert abs(gain / (z - (1 - gain))) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    if gain <= 0.01:
+        assert found == pytest.approx(gain * 1e8 / (2 * math.pi), rel=0.01)
+
+
+def test_bang_bang_gain_of_gaussian_jitter():
+    rng = np.random.default_rng(11)
+    sigma = 1.5e-12
+    errors = sigma * rng.standard_normal(200000)
+    decisions = np.sign(errors)
+    bussgang = np.mean(decisions * errors) / np.var(errors)
+    assert bussgang == pytest.approx(linear.bang_bang_gain(sigma), rel=0.01)
+
+
+def test_linearised_bang_bang_loop_has_its_closed_form_bandwidth():
+    # a bang-bang loop of step 0.3 ps in white input noise of 2 ps: its own decisions give
+    # the gain, which must match the closed form and set the bandwidth
+    rng = np.random.default_rng(13)
+    step, sigma_in = 0.3e-12, 2e-12
+    count = 100000
+    noise_in = sigma_in * rng.standard_normal(count)
+    phase = 0.0
+    sampled = np.empty(count)
+    for index in range(count):
+        sampled[index] = phase + noise_in[index]
+        phase -= step / 2 * (1 if sampled[index] > 0 else -1)
+    decisions = np.where(sampled > 0, 1.0, -1.0)
+    gain = np.mean(decisions * sampled) / np.var(sampled)
+    solved = linear.operating_point(step / PERIOD * 1e6, 0.0, sigma_in)
+    assert gain * step / 2 == pytest.approx(solved["gain"], rel=0.03)
+    assert solved["sigma_s"] == pytest.approx(np.std(sampled), rel=0.03)
+
+
+@pytest.mark.parametrize("latency", [0, 1, 2])
+def test_noiseless_limit_cycle_has_its_textbook_size(latency):
+    step = 0.3e-12
+    errors = np.array(linear.simulate_bang_bang(step, latency, 0.1 * step, 400))[100:]
+    expected = linear.limit_cycle(step, latency)
+    assert np.ptp(errors) == pytest.approx(expected["peak_to_peak_s"], rel=1e-9)
+    period = expected["periods"]
+    assert np.allclose(errors[period:], errors[:-period], atol=1e-18)
+    assert not np.allclose(errors[period // 2:], errors[:-(period // 2)], atol=1e-18)
+
+
+# run records
+
+def records(locks, alarms=None, bands=None):
+    alarms = alarms or [0] * len(locks)
+    bands = bands or [5] * len(locks)
+    return [{"cycle": index + 1, "time": (index + 0.5) * PERIOD, "lock": lock, "alarm_freq": alarm,
+             "alarm_ref": 0, "band": band} for index, (lock, alarm, band) in enumerate(zip(locks, alarms, bands))]
+
+
+def test_events_count_losses_and_alarms():
+    found = runs.events(records([0, 1, 1, 0, 1, 1], [0, 0, 0, 1, 1, 0]), 2)
+    assert found == {"lock_losses": 1, "alarm_cycles": 2}
+    assert runs.events(records([0, 0, 1, 1]), 2)["lock_losses"] == 1
+    with pytest.raises(runs.RunError):
+        runs.events(records([1, 1]), 5)
+
+
+def test_first_lock_from_release():
+    assert runs.first_lock(records([0] * 100 + [1] * 3)) == pytest.approx(100.5 * PERIOD - runs.RELEASE_S)
+    assert runs.first_lock(records([0] * 10)) is None
+
+
+def test_band_hops_counted_after_the_start():
+    assert runs.band_hops(records([1] * 6, bands=[3, 4, 4, 5, 5, 4]), 3) == 2
