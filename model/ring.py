@@ -119,60 +119,87 @@ def check_points(points):
     return rows
 
 
-def design(rows, band_form, band_order, fine_order, bow_order, prop_order):
-    matrix = []
-    for band, fine, prop, _ in rows:
-        row = [1.0]
-        if band_form == "binary":
-            row += band_bits(band)
-        else:
-            row += [band ** (power + 1) for power in range(band_order)]
-        row += [fine * band ** power for power in range(fine_order + 1)]
-        row += [fine * (fine - 255) * band ** power for power in range(bow_order + 1)]
-        row += [prop * band ** power for power in range(prop_order + 1)]
-        matrix.append(row)
-    return np.array(matrix, dtype=float)
-
-
-def forms():
-    """Model forms from the richest to the plainest; a bow order of -1 leaves the bow out."""
-    for band_form, band_order in [("binary", 0)] + [("polynomial", order) for order in (4, 3, 2, 1)]:
-        for fine_order, bow_order, prop_order in ((2, 2, 2), (2, 1, 2), (2, 0, 2), (1, 0, 1), (2, -1, 2),
-                                                  (1, -1, 1), (1, -1, 0), (0, -1, 1), (0, -1, 0)):
-            yield band_form, band_order, fine_order, bow_order, prop_order
+def polynomial(bands, values, order):
+    """Least-squares polynomial in the band code of at most order, lowered until the bands identify it."""
+    bands = np.asarray(bands, dtype=float)
+    values = np.asarray(values, dtype=float)
+    for degree in range(min(order, len(set(bands.tolist())) - 1), -1, -1):
+        matrix = np.vander(bands / 63.0, degree + 1, increasing=True)
+        if np.linalg.matrix_rank(matrix) == degree + 1:
+            solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+            return [term / 63.0 ** power for power, term in enumerate(solution)]
+    raise FitError("no band to fit a polynomial to")
 
 
 def fit(ring_points, tolerance_ppm=500.0):
-    """Least-squares fit of the node's capacitance model to the measured periods, in relative error.
+    """Fit of the node's capacitance model to the measured periods, in three steps.
 
-    The richest form that the points identify, with more points than terms, is taken. A fit whose
-    worst point misses by more than tolerance_ppm fails.
+    The proportional and fine capacitances come from period differences at one band, which the
+    bank's own error cancels from; the bank is fitted last to what they leave. A fit whose worst
+    point misses by more than tolerance_ppm fails.
     """
     rows = check_points(ring_points)
-    periods = np.array([1.0 / row[3] for row in rows])
+    periods = {(band, fine, prop): 1.0 / frequency for band, fine, prop, frequency in rows}
     bands = sorted({row[0] for row in rows})
-    if len({row[1] for row in rows}) < 2:
-        raise FitError("the ring points hold one fine code, so the fine capacitance is unknown")
-    if not any(row[2] for row in rows):
-        raise FitError("the ring points hold no proportional unit")
+    if len(bands) < 2:
+        raise FitError("the ring points hold one band, so the bank is unknown")
 
-    for band_form, band_order, fine_order, bow_order, prop_order in forms():
-        matrix = design(rows, band_form, band_order, fine_order, bow_order, prop_order)
-        if matrix.shape[0] <= matrix.shape[1] or np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-            continue
-        scale = np.abs(matrix).max(axis=0)
-        scale[scale == 0] = 1
-        weighted = matrix / scale / periods[:, None]
-        solution, *_ = np.linalg.lstsq(weighted, np.ones(len(rows)), rcond=None)
-        solution = solution / scale
-        count = BAND_BITS if band_form == "binary" else band_order
-        terms = np.split(solution[1:], np.cumsum([count, fine_order + 1, bow_order + 1]))
-        ring = Ring(solution[0], band_form, terms[0], terms[1], terms[3], terms[2])
-        misses = [abs(ring.period(band, fine, prop) * frequency - 1) * 1e6
-                  for band, fine, prop, frequency in rows]
-        if max(misses) > tolerance_ppm:
-            raise FitError(f"the capacitance model misses a ring point by {max(misses):.0f} ppm")
-        ring.residual_ppm = max(misses)
-        ring.bands_measured = bands
-        return ring
-    raise FitError(f"the ring points ({len(rows)}, bands {bands}) identify no capacitance model")
+    # proportional units against the same codes without them
+    prop_bands, prop_values = [], []
+    for (band, fine, prop), period in periods.items():
+        if prop and (band, fine, 0) in periods:
+            prop_bands.append(band)
+            prop_values.append((period - periods[(band, fine, 0)]) / prop)
+    if not prop_values:
+        raise FitError("the ring points hold no proportional unit beside the same codes without it")
+    prop_terms = polynomial(prop_bands, prop_values, 2)
+
+    # fine slope and bow from fine codes at one band
+    fine_rows, fine_values = [], []
+    for band in bands:
+        codes = sorted(fine for (other, fine, prop) in periods if other == band and prop == 0)
+        for fine in codes[1:]:
+            fine_rows.append((band, fine, codes[0]))
+            fine_values.append(periods[(band, fine, 0)] - periods[(band, codes[0], 0)])
+    if not fine_rows:
+        raise FitError("the ring points hold one fine code, so the fine capacitance is unknown")
+    fine_bands = sorted({band for band, _, _ in fine_rows})
+    bowed_bands = sorted({band for band in fine_bands
+                          if len([1 for other, _, _ in fine_rows if other == band]) >= 2})
+    fine_order = min(4, len(fine_bands) - 1)
+    bow_order = min(2, len(bowed_bands) - 1)
+    columns = []
+    for band, fine, start in fine_rows:
+        row = [(fine - start) * band ** power for power in range(fine_order + 1)]
+        row += [(fine * (fine - 255) - start * (start - 255)) * band ** power for power in range(bow_order + 1)]
+        columns.append(row)
+    matrix = np.array(columns, dtype=float)
+    scale = np.abs(matrix).max(axis=0)
+    scale[scale == 0] = 1
+    if np.linalg.matrix_rank(matrix / scale) < matrix.shape[1]:
+        raise FitError("the fine codes of the ring points do not identify the fine capacitance")
+    solution, *_ = np.linalg.lstsq(matrix / scale, np.array(fine_values), rcond=None)
+    solution = solution / scale
+    fine_terms, bow_terms = list(solution[:fine_order + 1]), list(solution[fine_order + 1:])
+
+    # the bank and the fixed load from what is left, binary weights where the bands identify them
+    partial = Ring(0.0, "polynomial", [], fine_terms, prop_terms, bow_terms)
+    left = {}
+    for (band, fine, prop), period in periods.items():
+        left.setdefault(band, []).append(period - partial.period(band, fine, prop))
+    codes = sorted(left)
+    base = np.array([np.mean(left[band]) for band in codes])
+    binary = np.array([[1.0] + band_bits(band) for band in codes])
+    if len(codes) > BAND_BITS + 1 and np.linalg.matrix_rank(binary) == BAND_BITS + 1:
+        weights, *_ = np.linalg.lstsq(binary, base, rcond=None)
+        ring = Ring(weights[0], "binary", weights[1:], fine_terms, prop_terms, bow_terms)
+    else:
+        terms = polynomial(codes, base, 4)
+        ring = Ring(terms[0], "polynomial", terms[1:], fine_terms, prop_terms, bow_terms)
+
+    misses = [abs(ring.period(band, fine, prop) * frequency - 1) * 1e6 for band, fine, prop, frequency in rows]
+    if max(misses) > tolerance_ppm:
+        raise FitError(f"the capacitance model misses a ring point by {max(misses):.0f} ppm")
+    ring.residual_ppm = max(misses)
+    ring.bands_measured = bands
+    return ring

@@ -44,6 +44,24 @@ def test_fit_falls_back_to_a_polynomial_on_few_bands():
     assert fitted.frequency(24, 64, 1) == pytest.approx(smooth.frequency(24, 64, 1), rel=1e-9)
 
 
+def test_fit_of_a_short_table_with_a_bowed_fine_dac():
+    # five bands at both fine rails, three of them also mid-scale and with every proportional unit
+    truth = ring.Ring(300e-15, "polynomial", [9e-15, 0.06e-15, -0.2e-18], [70e-18, 0.4e-18, -4e-21],
+                      [1.5e-18, 0.2e-18], [0.02e-18, 0.3e-21])
+    points = [{"band": band, "fine": fine, "prop_units": units, "freq_hz": truth.frequency(band, fine, units)}
+              for band, fine, units in [(band, fine, 0) for band in (0, 16, 32, 48, 63) for fine in (0, 255)]
+              + [(band, 128, 0) for band in (0, 32, 63)]
+              + [(band, 0, units) for band in (0, 32, 63) for units in (1, 2, 3)]]
+    fitted = ring.fit(points)
+    assert fitted.residual_ppm < 0.01
+    for band in (0, 8, 24, 40, 56, 63):
+        for fine in (0, 64, 200):
+            assert fitted.frequency(band, fine, 0) == pytest.approx(truth.frequency(band, fine, 0), rel=2e-6)
+        assert fitted.prop_step_ppm(band, 1) == pytest.approx(truth.prop_step_ppm(band, 1), rel=1e-3)
+    # the bow bends the fine code's step: mid-scale differs from the straight line by the bow term
+    assert fitted.fine_lsb_ppm(32, 10) != pytest.approx(fitted.fine_lsb_ppm(32, 240), rel=1e-3)
+
+
 def test_fit_is_a_capacitance_model():
     fitted = ring.fit(table(binary_ring(), [0, 1, 2, 4, 8, 16, 32, 63]))
     # a higher code adds capacitance and lowers the frequency, in every field
@@ -86,7 +104,7 @@ def test_points_that_do_not_identify_the_model_fail():
         ring.fit(table(truth, [0, 32, 63], fines=(128,)))
     with pytest.raises(ring.FitError, match="no proportional"):
         ring.fit(table(truth, [0, 32, 63], props=()))
-    with pytest.raises(ring.FitError, match="identify no"):
+    with pytest.raises(ring.FitError, match="one band"):
         ring.fit(table(truth, [0], fines=(0, 255), props=(1,)))
 
 
