@@ -315,3 +315,30 @@ def test_first_lock_from_release():
 
 def test_band_hops_counted_after_the_start():
     assert runs.band_hops(records([1] * 6, bands=[3, 4, 4, 5, 5, 4]), 3) == 2
+
+
+def test_plant_from_blocks():
+    measured = standin()
+    settings = blocks.plant(measured, 3.1e9)
+    assert settings["ref_noise_s"] == pytest.approx(noise.reference_edge_jitter())
+    assert settings["divider_delay_s"] == measured["divider_delay_s"]
+    # the sources are taken at 3.1 GHz, so half the carrier has the same timing diffusion
+    assert blocks.ring_level_at(measured, 1.55e9) == pytest.approx(blocks.ring_level_at(measured, 3.1e9) - 6.0206,
+                                                                   abs=1e-3)
+    assert blocks.plant(measured, 1.55e9)["ring_noise_s"] == pytest.approx(settings["ring_noise_s"], rel=1e-9)
+    measured["ring_noise"]["carrier_hz"] = 1.55e9
+    assert blocks.plant(measured, 3.1e9)["ring_noise_s"] == pytest.approx(settings["ring_noise_s"] * 2, rel=1e-9)
+
+
+def test_cases_write_the_ratio_and_presets():
+    measured = standin()
+    fitted = ring.fit(measured["ring_points"])
+    cold = runs.case(fitted, measured, 16, 100, timing=False)
+    assert cold["actions"] == [] and cold["ratio"] == 16
+    preset = runs.case(fitted, measured, 31, 100, from_preset=True)
+    band, fine = runs.preset(fitted, 31)
+    writes = [action["write"] for action in preset["actions"]]
+    assert writes == [[1, 15], [2, band], [3, fine], [0, runs.PRESET_START]]
+    assert all(action["cycle"] >= runs.WRITE_CYCLE for action in preset["actions"])
+    assert len(preset["plant"]["ring_frequency_noise"]) >= 100
+    assert ring.from_dict(preset["ring"]).frequency(band, fine) == fitted.frequency(band, fine)

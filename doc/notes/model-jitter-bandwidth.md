@@ -23,13 +23,26 @@ noise-driven run through the RTL reproduces (5.1 ps, 0.33 MHz). The architecture
 1 to 1.4 ps at the detector; with a 0.3 ps step that needs a ring whose free-running error is about
 0.4 ps a period (near -98 dBc/Hz at 1 MHz from 3.1 GHz, a figure of merit near -157 dBc/Hz).
 
-Switching the ring noise off leaves 0.70 ps at the detector and 2.8 MHz, and white or flicker
-noise alone each gives about 5 ps. With 7 dB less of both the N = 31 run still sits near 4.9 ps,
-because the loop keeps returning to the last acquisition gear, whose limit cycle then dominates
-(see the note on tracking returns).
+Hand runs of the same N = 31 case at tt (`model.runs.case` from the preset codes, seed 31) give:
+
+| ring noise against the stand-in | proportional unit | detector (ps) | bandwidth (MHz) | jitter (ps) |
+|---|---|---|---|---|
+| as assumed | as measured, 26 ppm | 5.1 | 0.33 | 5.0 |
+| 10 dB lower | as measured | 4.0 | 0.38 | 4.2 |
+| 15 dB lower | as measured | 1.3 | 1.18 | 0.95 |
+| off (detector, divider and reference noise kept off too) | as measured | 0.70 | 2.8 | 0.70 |
+| as assumed | doubled, 52 ppm | 4.8 | 0.70 | 4.7 |
+| 10 dB lower | doubled | 1.4 | 2.2 | 1.3 |
+| 15 dB lower | doubled | 1.0 | 3.7 | 0.82 |
+
+Between the assumed level and 10 dB below it the loop keeps returning to the last acquisition
+gear, whose limit cycle then sets the detector's jitter (see the note on tracking returns). Even a
+ring 15 dB quieter than the stand-in leaves 1.2 MHz, because the architecture's 3 MHz took the
+whole proportional step as the correction either way, while the capacitor switched in by one
+decision and out by the other corrects by half of it about the mean.
 
 ## Fix
 
 None yet. The figures must be redone with the measured ring noise once the block measurements
-replace the stand-in. If they confirm this, the proportional step must grow with the detector's
-jitter or the ring's noise must fall, and the tracking return must be settled.
+replace the stand-in. If they confirm this, the proportional step must about double at a quiet
+ring, or grow further as the ring's noise rises, and the tracking return must be settled.
