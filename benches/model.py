@@ -88,6 +88,9 @@ def main():
         spice.figure("cold_lock_us", lock * 1e6)
 
     # tracking bandwidth and jitter at every ratio, from the preset codes
+    print("jitter_rms_ps and detector_jitter_ps are estimates from simulated sensitivities and device noise; "
+          "jitter_rms_ps is integrated from 10 kHz to 50 MHz, and the reference is taken as -150 dBc/Hz flat "
+          "at 100 MHz", flush=True)
     for ratio in RATIOS:
         result = rtl.run(build, runs.case(fitted, measured, ratio, CYCLES, seed=ratio, from_preset=True),
                          os.path.join(folder, f"track{ratio}"))
@@ -105,8 +108,6 @@ def main():
         spice.figure(f"jitter_rms_ps_n{ratio}", jitter * 1e12)
         spice.figure("jitter_rms_ps", jitter * 1e12)
     spice.figure("unlocked_ratios", len(unlocked))
-    print("jitter_rms_ps is an estimate from simulated sensitivities and device noise, integrated from 10 kHz "
-          "to 50 MHz; the reference is taken as -150 dBc/Hz flat at 100 MHz", flush=True)
 
     # the linearised loop solved for its own detector jitter, beside the runs
     if CASE_RATIO in summary:
