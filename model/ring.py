@@ -23,16 +23,17 @@ class Ring:
     The period is proportional to the node's capacitance, so it is linear in the bank's bits,
     the fine code and the proportional units:
 
-        1 / f = k (C0 + C_band(band) + C_fine(band) fine + C_prop(band) prop_units)
+        1 / f = k (C0 + C_band(band) + C_fine(band) fine + C_one(band) s0 + C_two(band) s1)
 
     Everything is kept in units of k C, which is seconds. C_band is either the sum of six binary
     weights or a polynomial in the band code, whichever the points identify. The fine and
     proportional units sit on an attenuating node that sees the bank, so their capacitance may
     change with the band, as a polynomial in the band code, and the fine DAC's may bow with its
-    code (a term in fine squared).
+    code (a term in fine squared). The proportional code's bits s0 and s1 switch a one-unit and a
+    two-unit segment; without terms of its own the second is twice the first.
     """
 
-    def __init__(self, base_s, band_form, band_terms, fine_terms, prop_terms, bow_terms=()):
+    def __init__(self, base_s, band_form, band_terms, fine_terms, prop_terms, bow_terms=(), pair_terms=None):
         if band_form not in ("binary", "polynomial"):
             raise FitError(f"unknown band form {band_form!r}")
         self.base_s = float(base_s)
@@ -41,6 +42,9 @@ class Ring:
         self.fine_terms = [float(value) for value in fine_terms]
         self.prop_terms = [float(value) for value in prop_terms]
         self.bow_terms = [float(value) for value in bow_terms]
+        if pair_terms is None:
+            pair_terms = [2 * term for term in self.prop_terms]
+        self.pair_terms = [float(value) for value in pair_terms]
         if not self.fine_terms or not self.prop_terms:
             raise FitError("a ring needs fine and proportional terms")
 
@@ -51,10 +55,11 @@ class Ring:
 
     def period(self, band, fine, prop_units):
         fine_unit = sum(term * band ** power for power, term in enumerate(self.fine_terms))
-        prop_unit = sum(term * band ** power for power, term in enumerate(self.prop_terms))
+        one = sum(term * band ** power for power, term in enumerate(self.prop_terms))
+        two = sum(term * band ** power for power, term in enumerate(self.pair_terms))
         bow = sum(term * band ** power for power, term in enumerate(self.bow_terms))
         return (self.base_s + self.band_capacitance(band) + fine_unit * fine + bow * fine * (fine - 255)
-                + prop_unit * prop_units)
+                + one * (prop_units & 1) + two * (prop_units >> 1 & 1))
 
     def frequency(self, band, fine, prop_units=0):
         period = self.period(band, fine, prop_units)
@@ -73,7 +78,7 @@ class Ring:
         """The same ring running factor times faster at every code."""
         return Ring(self.base_s / factor, self.band_form, [term / factor for term in self.band_terms],
                     [term / factor for term in self.fine_terms], [term / factor for term in self.prop_terms],
-                    [term / factor for term in self.bow_terms])
+                    [term / factor for term in self.bow_terms], [term / factor for term in self.pair_terms])
 
     def to_dict(self):
         return {
@@ -84,6 +89,7 @@ class Ring:
             "fine_terms": list(self.fine_terms),
             "prop_terms": list(self.prop_terms),
             "bow_terms": list(self.bow_terms),
+            "pair_terms": list(self.pair_terms),
         }
 
 
@@ -94,7 +100,7 @@ def from_dict(spec):
     missing = [key for key in keys if key not in spec]
     if missing:
         raise FitError(f"ring description lacks {', '.join(missing)}")
-    return Ring(*(spec[key] for key in keys), spec.get("bow_terms", ()))
+    return Ring(*(spec[key] for key in keys), spec.get("bow_terms", ()), spec.get("pair_terms"))
 
 
 def to_dict(ring):
@@ -131,6 +137,33 @@ def polynomial(bands, values, order):
     raise FitError("no band to fit a polynomial to")
 
 
+def segments(steps):
+    """One-unit and two-unit segments, each a polynomial in the band code, from (band, code, step)."""
+    bands = sorted({band for band, _, _ in steps})
+    two_seen = any(code >> 1 & 1 for _, code, _ in steps)
+    one_seen = any(code & 1 for _, code, _ in steps)
+    for order in range(min(2, len(bands) - 1), -1, -1):
+        rows = []
+        for band, code, _ in steps:
+            powers = [band ** power for power in range(order + 1)]
+            if two_seen and one_seen:
+                rows.append([(code & 1) * value for value in powers] + [(code >> 1 & 1) * value for value in powers])
+            else:
+                # one segment alone seen: the other is taken as the binary weight says
+                rows.append([((code & 1) + 2 * (code >> 1 & 1)) * value for value in powers])
+        matrix = np.array(rows, dtype=float)
+        scale = np.abs(matrix).max(axis=0)
+        scale[scale == 0] = 1
+        if np.linalg.matrix_rank(matrix / scale) < matrix.shape[1]:
+            continue
+        solution, *_ = np.linalg.lstsq(matrix / scale, np.array([step for _, _, step in steps]), rcond=None)
+        solution = list(solution / scale)
+        if two_seen and one_seen:
+            return solution[:order + 1], solution[order + 1:]
+        return solution, [2 * term for term in solution]
+    raise FitError("the proportional points do not identify the segments")
+
+
 def fit(ring_points, tolerance_ppm=500.0):
     """Fit of the node's capacitance model to the measured periods, in three steps.
 
@@ -144,15 +177,12 @@ def fit(ring_points, tolerance_ppm=500.0):
     if len(bands) < 2:
         raise FitError("the ring points hold one band, so the bank is unknown")
 
-    # proportional units against the same codes without them
-    prop_bands, prop_values = [], []
-    for (band, fine, prop), period in periods.items():
-        if prop and (band, fine, 0) in periods:
-            prop_bands.append(band)
-            prop_values.append((period - periods[(band, fine, 0)]) / prop)
-    if not prop_values:
+    # proportional segments against the same codes without them
+    steps = [(band, prop, period - periods[(band, fine, 0)])
+             for (band, fine, prop), period in periods.items() if prop and (band, fine, 0) in periods]
+    if not steps:
         raise FitError("the ring points hold no proportional unit beside the same codes without it")
-    prop_terms = polynomial(prop_bands, prop_values, 2)
+    prop_terms, pair_terms = segments(steps)
 
     # fine slope and bow from fine codes at one band
     fine_rows, fine_values = [], []
@@ -183,7 +213,7 @@ def fit(ring_points, tolerance_ppm=500.0):
     fine_terms, bow_terms = list(solution[:fine_order + 1]), list(solution[fine_order + 1:])
 
     # the bank and the fixed load from what is left, binary weights where the bands identify them
-    partial = Ring(0.0, "polynomial", [], fine_terms, prop_terms, bow_terms)
+    partial = Ring(0.0, "polynomial", [], fine_terms, prop_terms, bow_terms, pair_terms)
     left = {}
     for (band, fine, prop), period in periods.items():
         left.setdefault(band, []).append(period - partial.period(band, fine, prop))
@@ -192,10 +222,10 @@ def fit(ring_points, tolerance_ppm=500.0):
     binary = np.array([[1.0] + band_bits(band) for band in codes])
     if len(codes) > BAND_BITS + 1 and np.linalg.matrix_rank(binary) == BAND_BITS + 1:
         weights, *_ = np.linalg.lstsq(binary, base, rcond=None)
-        ring = Ring(weights[0], "binary", weights[1:], fine_terms, prop_terms, bow_terms)
+        ring = Ring(weights[0], "binary", weights[1:], fine_terms, prop_terms, bow_terms, pair_terms)
     else:
         terms = polynomial(codes, base, 4)
-        ring = Ring(terms[0], "polynomial", terms[1:], fine_terms, prop_terms, bow_terms)
+        ring = Ring(terms[0], "polynomial", terms[1:], fine_terms, prop_terms, bow_terms, pair_terms)
 
     misses = [abs(ring.period(band, fine, prop) * frequency - 1) * 1e6 for band, fine, prop, frequency in rows]
     if max(misses) > tolerance_ppm:

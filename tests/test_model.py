@@ -342,3 +342,17 @@ def test_cases_write_the_ratio_and_presets():
     assert all(action["cycle"] >= runs.WRITE_CYCLE for action in preset["actions"])
     assert len(preset["plant"]["ring_frequency_noise"]) >= 100
     assert ring.from_dict(preset["ring"]).frequency(band, fine) == fitted.frequency(band, fine)
+
+
+def test_segments_are_fitted_apart():
+    # a one-unit segment drawn as large as the two-unit one: codes 1 and 2 step alike, 3 twice that
+    truth = ring.Ring(300e-15, "polynomial", [9e-15], [70e-18], [3e-18, 0.02e-18], pair_terms=[3e-18, 0.02e-18])
+    fitted = ring.fit(table(truth, [0, 32, 63]))
+    for band in (0, 20, 63):
+        one, two, three = (fitted.prop_step_ppm(band, code) for code in (1, 2, 3))
+        assert one == pytest.approx(two, rel=1e-6)
+        assert three == pytest.approx(2 * one, rel=1e-3)
+    plain = ring.fit(table(binary_ring(), [0, 1, 2, 4, 8, 16, 32, 63]))
+    assert plain.prop_step_ppm(10, 2) == pytest.approx(2 * plain.prop_step_ppm(10, 1), rel=1e-3)
+    only_one = ring.fit(table(binary_ring(), [0, 32, 63], props=(1,)))
+    assert only_one.prop_step_ppm(32, 2) == pytest.approx(2 * only_one.prop_step_ppm(32, 1), rel=1e-3)
