@@ -1,0 +1,235 @@
+import math
+
+import numpy as np
+
+KIND = "capacitance"
+BAND_BITS = 6
+BANDS = 64
+FINE_CODES = 256
+PROP_UNITS = 3
+
+
+class FitError(ValueError):
+    pass
+
+
+def band_bits(band):
+    return [band >> bit & 1 for bit in range(BAND_BITS)]
+
+
+class Ring:
+    """Ring frequency from the capacitance of one node.
+
+    The period is proportional to the node's capacitance, so it is linear in the bank's bits,
+    the fine code and the proportional units:
+
+        1 / f = k (C0 + C_band(band) + C_fine(band) fine + C_one(band) s0 + C_two(band) s1)
+
+    Everything is kept in units of k C, which is seconds. C_band is either the sum of six binary
+    weights or a polynomial in the band code, whichever the points identify. The fine and
+    proportional units sit on an attenuating node that sees the bank, so their capacitance may
+    change with the band, as a polynomial in the band code, and the fine DAC's may bow with its
+    code (a term in fine squared). The proportional code's bits s0 and s1 switch a one-unit and a
+    two-unit segment; without terms of its own the second is twice the first.
+    """
+
+    def __init__(self, base_s, band_form, band_terms, fine_terms, prop_terms, bow_terms=(), pair_terms=None):
+        if band_form not in ("binary", "polynomial"):
+            raise FitError(f"unknown band form {band_form!r}")
+        self.base_s = float(base_s)
+        self.band_form = band_form
+        self.band_terms = [float(value) for value in band_terms]
+        self.fine_terms = [float(value) for value in fine_terms]
+        self.prop_terms = [float(value) for value in prop_terms]
+        self.bow_terms = [float(value) for value in bow_terms]
+        if pair_terms is None:
+            pair_terms = [2 * term for term in self.prop_terms]
+        self.pair_terms = [float(value) for value in pair_terms]
+        if not self.fine_terms or not self.prop_terms:
+            raise FitError("a ring needs fine and proportional terms")
+
+    def band_capacitance(self, band):
+        if self.band_form == "binary":
+            return sum(weight * bit for weight, bit in zip(self.band_terms, band_bits(band)))
+        return sum(term * band ** (power + 1) for power, term in enumerate(self.band_terms))
+
+    def period(self, band, fine, prop_units):
+        fine_unit = sum(term * band ** power for power, term in enumerate(self.fine_terms))
+        one = sum(term * band ** power for power, term in enumerate(self.prop_terms))
+        two = sum(term * band ** power for power, term in enumerate(self.pair_terms))
+        bow = sum(term * band ** power for power, term in enumerate(self.bow_terms))
+        return (self.base_s + self.band_capacitance(band) + fine_unit * fine + bow * fine * (fine - 255)
+                + one * (prop_units & 1) + two * (prop_units >> 1 & 1))
+
+    def frequency(self, band, fine, prop_units=0):
+        period = self.period(band, fine, prop_units)
+        if period <= 0:
+            raise FitError(f"the fitted period at band {band}, fine {fine} is not positive")
+        return 1.0 / period
+
+    def prop_step_ppm(self, band, segments, fine=128):
+        """Frequency step, in ppm (positive), of the proportional units that the segments enable."""
+        return (1 - self.frequency(band, fine, segments) / self.frequency(band, fine, 0)) * 1e6
+
+    def fine_lsb_ppm(self, band, fine=128):
+        return (1 - self.frequency(band, fine + 1, 0) / self.frequency(band, fine, 0)) * 1e6
+
+    def scaled(self, factor):
+        """The same ring running factor times faster at every code."""
+        return Ring(self.base_s / factor, self.band_form, [term / factor for term in self.band_terms],
+                    [term / factor for term in self.fine_terms], [term / factor for term in self.prop_terms],
+                    [term / factor for term in self.bow_terms], [term / factor for term in self.pair_terms])
+
+    def to_dict(self):
+        return {
+            "kind": KIND,
+            "base_s": self.base_s,
+            "band_form": self.band_form,
+            "band_terms": list(self.band_terms),
+            "fine_terms": list(self.fine_terms),
+            "prop_terms": list(self.prop_terms),
+            "bow_terms": list(self.bow_terms),
+            "pair_terms": list(self.pair_terms),
+        }
+
+
+def from_dict(spec):
+    if not isinstance(spec, dict) or spec.get("kind") != KIND:
+        raise FitError(f"unknown ring kind {spec.get('kind') if isinstance(spec, dict) else spec!r}")
+    keys = ("base_s", "band_form", "band_terms", "fine_terms", "prop_terms")
+    missing = [key for key in keys if key not in spec]
+    if missing:
+        raise FitError(f"ring description lacks {', '.join(missing)}")
+    return Ring(*(spec[key] for key in keys), spec.get("bow_terms", ()), spec.get("pair_terms"))
+
+
+def to_dict(ring):
+    return ring.to_dict()
+
+
+def check_points(points):
+    if not isinstance(points, (list, tuple)) or not points:
+        raise FitError("no ring points")
+    rows = []
+    for point in points:
+        try:
+            band, fine, prop = int(point["band"]), int(point["fine"]), int(point["prop_units"])
+            frequency = float(point["freq_hz"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise FitError(f"garbled ring point {point!r}") from error
+        if not (0 <= band < BANDS and 0 <= fine < FINE_CODES and 0 <= prop <= PROP_UNITS):
+            raise FitError(f"ring point {point!r} lies outside the codes")
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise FitError(f"ring point {point!r} has no frequency")
+        rows.append((band, fine, prop, frequency))
+    return rows
+
+
+def polynomial(bands, values, order):
+    """Least-squares polynomial in the band code of at most order, lowered until the bands identify it."""
+    bands = np.asarray(bands, dtype=float)
+    values = np.asarray(values, dtype=float)
+    for degree in range(min(order, len(set(bands.tolist())) - 1), -1, -1):
+        matrix = np.vander(bands / 63.0, degree + 1, increasing=True)
+        if np.linalg.matrix_rank(matrix) == degree + 1:
+            solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+            return [term / 63.0 ** power for power, term in enumerate(solution)]
+    raise FitError("no band to fit a polynomial to")
+
+
+def segments(steps):
+    """One-unit and two-unit segments, each a polynomial in the band code, from (band, code, step)."""
+    bands = sorted({band for band, _, _ in steps})
+    two_seen = any(code >> 1 & 1 for _, code, _ in steps)
+    one_seen = any(code & 1 for _, code, _ in steps)
+    for order in range(min(2, len(bands) - 1), -1, -1):
+        rows = []
+        for band, code, _ in steps:
+            powers = [band ** power for power in range(order + 1)]
+            if two_seen and one_seen:
+                rows.append([(code & 1) * value for value in powers] + [(code >> 1 & 1) * value for value in powers])
+            else:
+                # one segment alone seen: the other is taken as the binary weight says
+                rows.append([((code & 1) + 2 * (code >> 1 & 1)) * value for value in powers])
+        matrix = np.array(rows, dtype=float)
+        scale = np.abs(matrix).max(axis=0)
+        scale[scale == 0] = 1
+        if np.linalg.matrix_rank(matrix / scale) < matrix.shape[1]:
+            continue
+        solution, *_ = np.linalg.lstsq(matrix / scale, np.array([step for _, _, step in steps]), rcond=None)
+        solution = list(solution / scale)
+        if two_seen and one_seen:
+            return solution[:order + 1], solution[order + 1:]
+        return solution, [2 * term for term in solution]
+    raise FitError("the proportional points do not identify the segments")
+
+
+def fit(ring_points, tolerance_ppm=500.0):
+    """Fit of the node's capacitance model to the measured periods, in three steps.
+
+    The proportional and fine capacitances come from period differences at one band, which the
+    bank's own error cancels from; the bank is fitted last to what they leave. A fit whose worst
+    point misses by more than tolerance_ppm fails.
+    """
+    rows = check_points(ring_points)
+    periods = {(band, fine, prop): 1.0 / frequency for band, fine, prop, frequency in rows}
+    bands = sorted({row[0] for row in rows})
+    if len(bands) < 2:
+        raise FitError("the ring points hold one band, so the bank is unknown")
+
+    # proportional segments against the same codes without them
+    steps = [(band, prop, period - periods[(band, fine, 0)])
+             for (band, fine, prop), period in periods.items() if prop and (band, fine, 0) in periods]
+    if not steps:
+        raise FitError("the ring points hold no proportional unit beside the same codes without it")
+    prop_terms, pair_terms = segments(steps)
+
+    # fine slope and bow from fine codes at one band
+    fine_rows, fine_values = [], []
+    for band in bands:
+        codes = sorted(fine for (other, fine, prop) in periods if other == band and prop == 0)
+        for fine in codes[1:]:
+            fine_rows.append((band, fine, codes[0]))
+            fine_values.append(periods[(band, fine, 0)] - periods[(band, codes[0], 0)])
+    if not fine_rows:
+        raise FitError("the ring points hold one fine code, so the fine capacitance is unknown")
+    fine_bands = sorted({band for band, _, _ in fine_rows})
+    bowed_bands = sorted({band for band in fine_bands
+                          if len([1 for other, _, _ in fine_rows if other == band]) >= 2})
+    fine_order = min(4, len(fine_bands) - 1)
+    bow_order = min(2, len(bowed_bands) - 1)
+    columns = []
+    for band, fine, start in fine_rows:
+        row = [(fine - start) * band ** power for power in range(fine_order + 1)]
+        row += [(fine * (fine - 255) - start * (start - 255)) * band ** power for power in range(bow_order + 1)]
+        columns.append(row)
+    matrix = np.array(columns, dtype=float)
+    scale = np.abs(matrix).max(axis=0)
+    scale[scale == 0] = 1
+    if np.linalg.matrix_rank(matrix / scale) < matrix.shape[1]:
+        raise FitError("the fine codes of the ring points do not identify the fine capacitance")
+    solution, *_ = np.linalg.lstsq(matrix / scale, np.array(fine_values), rcond=None)
+    solution = solution / scale
+    fine_terms, bow_terms = list(solution[:fine_order + 1]), list(solution[fine_order + 1:])
+
+    # the bank and the fixed load from what is left, binary weights where the bands identify them
+    partial = Ring(0.0, "polynomial", [], fine_terms, prop_terms, bow_terms, pair_terms)
+    left = {}
+    for (band, fine, prop), period in periods.items():
+        left.setdefault(band, []).append(period - partial.period(band, fine, prop))
+    codes = sorted(left)
+    base = np.array([np.mean(left[band]) for band in codes])
+    binary = np.array([[1.0] + band_bits(band) for band in codes])
+    if len(codes) > BAND_BITS + 1 and np.linalg.matrix_rank(binary) == BAND_BITS + 1:
+        weights, *_ = np.linalg.lstsq(binary, base, rcond=None)
+        ring = Ring(weights[0], "binary", weights[1:], fine_terms, prop_terms, bow_terms, pair_terms)
+    else:
+        terms = polynomial(codes, base, 4)
+        ring = Ring(terms[0], "polynomial", terms[1:], fine_terms, prop_terms, bow_terms, pair_terms)
+
+    misses = [abs(ring.period(band, fine, prop) * frequency - 1) * 1e6 for band, fine, prop, frequency in rows]
+    if max(misses) > tolerance_ppm:
+        raise FitError(f"the capacitance model misses a ring point by {max(misses):.0f} ppm")
+    ring.residual_ppm = max(misses)
+    ring.bands_measured = bands
+    return ring
