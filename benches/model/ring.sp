@@ -1,0 +1,90 @@
+* ring testbench of the model's block measurements: rails, bias, codes, oscillator and its loads
+
+* The bias cell needs gmin stepping from a cold start at every corner.
+.options noopiter
+
+* rails
+vdd_dco vdd_dco 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
+vdd_load vdd_load 0 {vdd}
+vvddl vddl 0 {vddl}
+
+* bias
+xbias vdd_bias 0 vddl nbias nb_div nb_pd nb_buf bias
+
+* codes through 1k, the logic's output resistance
+vc_band0 band0_drive 0 dc 0
+rc_band0 band0_drive band0 1k
+vc_band1 band1_drive 0 dc 0
+rc_band1 band1_drive band1 1k
+vc_band2 band2_drive 0 dc 0
+rc_band2 band2_drive band2 1k
+vc_band3 band3_drive 0 dc 0
+rc_band3 band3_drive band3 1k
+vc_band4 band4_drive 0 dc 0
+rc_band4 band4_drive band4 1k
+vc_band5 band5_drive 0 dc 0
+rc_band5 band5_drive band5 1k
+vc_fine0 fine0_drive 0 dc 0
+rc_fine0 fine0_drive fine0 1k
+vc_fine1 fine1_drive 0 dc 0
+rc_fine1 fine1_drive fine1 1k
+vc_fine2 fine2_drive 0 dc 0
+rc_fine2 fine2_drive fine2 1k
+vc_fine3 fine3_drive 0 dc 0
+rc_fine3 fine3_drive fine3 1k
+vc_fine4 fine4_drive 0 dc 0
+rc_fine4 fine4_drive fine4 1k
+vc_fine5 fine5_drive 0 dc 0
+rc_fine5 fine5_drive fine5 1k
+vc_fine6 fine6_drive 0 dc 0
+rc_fine6 fine6_drive fine6 1k
+vc_fine7 fine7_drive 0 dc 0
+rc_fine7 fine7_drive fine7 1k
+vc_prop prop_drive 0 dc 0
+rc_prop prop_drive prop 1k
+vc_prop_seg0 prop_seg0_drive 0 dc 0
+rc_prop_seg0 prop_seg0_drive prop_seg0 1k
+vc_prop_seg1 prop_seg1_drive 0 dc 0
+rc_prop_seg1 prop_seg1_drive prop_seg1 1k
+
+.include analog/dco.sp
+xdco vdd_dco vddl 0 nbias band0 band1 band2 band3 band4 band5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop prop_seg0 prop_seg1
++ clkp clkn divp divn dco
+
+* loads of the taps at the top level
+* outbuf's input follower on clk, and on div the followers of the first 2/3 cell and of the retimer
+xcwire_clkp clkp 0 cparasitic c=10f
+xqload_clkp0 vdd_load clkp clkp_follower0 0 npn13G2 Nx=1 selft=0 dtemp=2.5
+xmload_clkp0 clkp_follower0 nbias 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xcload_clkp0 clkp_follower0 0 cparasitic c=4f
+xcwire_clkn clkn 0 cparasitic c=10f
+xqload_clkn0 vdd_load clkn clkn_follower0 0 npn13G2 Nx=1 selft=0 dtemp=2.5
+xmload_clkn0 clkn_follower0 nbias 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xcload_clkn0 clkn_follower0 0 cparasitic c=4f
+xcwire_divp divp 0 cparasitic c=10f
+xqload_divp0 vdd_load divp divp_follower0 0 npn13G2 Nx=1 selft=0 dtemp=2.5
+xmload_divp0 divp_follower0 nbias 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xcload_divp0 divp_follower0 0 cparasitic c=4f
+xqload_divp1 vdd_load divp divp_follower1 0 npn13G2 Nx=1 selft=0 dtemp=2.5
+xmload_divp1 divp_follower1 nbias 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xcload_divp1 divp_follower1 0 cparasitic c=4f
+xcwire_divn divn 0 cparasitic c=10f
+xqload_divn0 vdd_load divn divn_follower0 0 npn13G2 Nx=1 selft=0 dtemp=2.5
+xmload_divn0 divn_follower0 nbias 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xcload_divn0 divn_follower0 0 cparasitic c=4f
+xqload_divn1 vdd_load divn divn_follower1 0 npn13G2 Nx=1 selft=0 dtemp=2.5
+xmload_divn1 divn_follower1 nbias 0 0 sg13_hv_nmos w=20u l=1u ng=2
+xcload_divn1 divn_follower1 0 cparasitic c=4f
+
+* start-up pulse
+* An .ic on the ring defeats the bias cell's start-up loop at the operating point, so the
+* ring is started by a 40 ps differential current pulse.
+ikickp xdco.ring1p 0 pulse(0 0.4m 0 10p 10p 40p 1)
+ikickn 0 xdco.ring1n pulse(0 0.4m 0 10p 10p 40p 1)
+
+* charge kicks into one ring node, set by the bench as a pwl
+ikick 0 xdco.ring1p pwl(0 0 1 0)
+* unit ac current into the same node, for its admittance
+iac 0 xdco.ring1p dc 0 ac 1
