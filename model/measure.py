@@ -70,8 +70,10 @@ DIVIDER_CEILING_HZ = 12.5e9
 DIVIDER_TRIALS = 3
 DIVIDER_RATIOS = (16, 31)
 
-# input cycles after the divided edge that closes the checked period
+# input cycles after the divided edge that closes the checked periods, and the room left for a late first edge
+CHECKED_PERIODS = 2
 SHORT_TAIL = 2
+FIRST_EDGE_SLACK = 2
 
 # detector skew sweep
 REF_PERIOD = 10e-9
@@ -534,19 +536,21 @@ def search(passes, low, high, trials):
 
 
 def short_run(ratio, frequency, name):
-    """The first divided edge at its place and one whole period of ratio input cycles.
+    """Whether the divider closes CHECKED_PERIODS whole periods of ratio input cycles after its
+    first divided edge, and the delay from the input edge before the last of them to that edge.
 
-    Returns whether the divider counted so, and the delay from the input edge before the
-    divided edge that closes the period.
+    The first edge follows input edge 14 from the testbench's power-up state at 3.4 GHz, and one
+    edge later at some corners near 9 GHz, so its place is no part of the check.
     """
-    cycles = divider.FIRST_EDGE + ratio + SHORT_TAIL
+    cycles = divider.FIRST_EDGE + FIRST_EDGE_SLACK + CHECKED_PERIODS * ratio + SHORT_TAIL
     wave = divider.simulate(name, frequency, [(0.0, ratio)], cycles)
     clock, divided = divider.edges(wave)
-    if divider.first_edge(clock, divided) != divider.FIRST_EDGE or len(divided) < 2:
+    if len(divided) < CHECKED_PERIODS + 1:
         return False, None
-    periods = divider.counts(clock, divided[:2])
-    delay = float(divided[1] - clock[np.searchsorted(clock, divided[1]) - 1])
-    return int(periods[0]) == ratio, delay
+    periods = divider.counts(clock, divided[:CHECKED_PERIODS + 1])
+    last = divided[CHECKED_PERIODS]
+    delay = float(last - clock[np.searchsorted(clock, last) - 1])
+    return bool(np.all(periods == ratio)), delay
 
 
 def divider_figures():

@@ -497,3 +497,27 @@ def test_divider_figures_ratio_31_failing_everywhere_fails(monkeypatch):
     fake_divider(monkeypatch, {16: 11e9, 31: 1e9})
     with pytest.raises(MeasureError):
         measure.divider_figures()
+
+
+def fake_edges(monkeypatch, first, periods, frequency=10e9):
+    clock = np.arange(200) / frequency
+    indices = [first]
+    for period in periods:
+        indices.append(indices[-1] + period)
+    divided = clock[indices] + 25e-12
+    monkeypatch.setattr(measure.divider, "simulate", lambda *args: {})
+    monkeypatch.setattr(measure.divider, "edges", lambda wave: (clock, divided))
+
+
+@pytest.mark.parametrize("first", [14, 15])
+def test_short_run_counts_whole_periods(monkeypatch, first):
+    fake_edges(monkeypatch, first, [16, 16])
+    good, delay = measure.short_run(16, 10e9, "x")
+    assert good
+    assert delay == pytest.approx(25e-12)
+
+
+@pytest.mark.parametrize("periods", [[16, 15], [17, 16], [16]])
+def test_short_run_wrong_or_missing_period_fails(monkeypatch, periods):
+    fake_edges(monkeypatch, 14, periods)
+    assert not measure.short_run(16, 10e9, "x")[0]
