@@ -7,9 +7,9 @@ import time
 
 sys.path.insert(0, os.getcwd())
 from model import blocks, linear, noise, ring, rtl, runs  # noqa: E402
+from model.measure import measure_blocks as measure  # noqa: E402
 from sentry import spice, waves  # noqa: E402
 
-STAND_IN = "tests/cases/model_blocks_standin.json"
 
 RATIOS = range(16, 32)
 CASE_RATIO = 31
@@ -30,15 +30,6 @@ DRIFT_CYCLES = 28500
 # the architecture's supply step: 2 mV moving the ring by 320 ppm, far above the measured sensitivity
 BOUND_STEP_PPM = 320.0
 
-
-def stand_in(folder):
-    """Block figures of the README's dco, divider and settle benches, with assumed noise."""
-    with open(STAND_IN) as stream:
-        return json.load(stream)[spice.corner()["name"]]
-
-
-# the block figures' source; model.measure.measure_blocks takes the stand-in's place
-measure = stand_in
 
 
 def cpu_seconds():
