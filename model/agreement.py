@@ -3,9 +3,7 @@ import os
 
 import numpy as np
 
-from model import blocks, ring, rtl, runs
-
-STAND_IN = "tests/cases/model_blocks_standin.json"
+from model import measure, ring, rtl, runs
 
 # the transistor loop's build (rtl/cosim.mk, loop_tt): N = 31 from band 8, fine 129, in the last
 # acquisition gear without a search, and no bias wait
@@ -32,11 +30,6 @@ def quarter_cycles(errors):
     return int(inside[0]) + 1
 
 
-def stand_in(corner="tt"):
-    with open(STAND_IN) as stream:
-        return blocks.check(json.load(stream)[corner])
-
-
 def model_errors(build, measured, fitted, preset_hz, start_error, folder):
     """The model's phase error at the detector from the same start as the transistor loop.
 
@@ -46,14 +39,9 @@ def model_errors(build, measured, fitted, preset_hz, start_error, folder):
     """
     band, fine = LOOP_BUILD["RESET_PRESET_BAND"], LOOP_BUILD["RESET_PRESET_FINE"]
     scaled = fitted.scaled(preset_hz / fitted.frequency(band, fine, 0))
-    settings = blocks.plant(measured, RATIO / runs.REFERENCE_PERIOD)
-    # a noiseless run, so the comparison is of the deterministic settling
-    for key in ("detector_noise_s", "divider_noise_s", "ref_noise_s", "ring_noise_s"):
-        settings[key] = 0.0
-    settings["detector_window_s"] = 0.0
-    # no band changes in this run; left in, the bank's settling would act on the harness's first
-    # read of the codes at t = 0, before the logic drives them
-    settings["band_tau_s"] = 0.0
+    # a noiseless run with no band change, so the comparison is of the deterministic settling
+    settings = {"divider_delay_s": measured["divider_delay_s"],
+                "detector_offset_s": measured["detector_offset_s"]}
 
     # until the first decision the proportional capacitor is in
     frequency = scaled.frequency(band, fine, runs.prop_segments(band))
@@ -77,9 +65,10 @@ def model_errors(build, measured, fitted, preset_hz, start_error, folder):
     raise AgreementError(f"the model's first comparison stays {miss * 1e12:.2f} ps off the transistor loop's")
 
 
-def model_error_pct(transistor_errors, preset_hz, folder):
+def model_error_pct(transistor_errors, preset_hz, folder, measured=None):
     """Model against transistors: cycles for the phase error to fall to a quarter of its start."""
-    measured = stand_in()
+    if measured is None:
+        measured = measure.loop_blocks(folder)
     fitted = ring.fit(measured["ring_points"])
     build = rtl.build(os.path.join(folder, "agreement_build"), LOOP_BUILD)
     transistor = quarter_cycles(transistor_errors)

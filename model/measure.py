@@ -779,13 +779,18 @@ def stage_noise(folder, slews, vddl):
 
 # ring
 
-def ring_figures(folder, process):
-    nodesets = ring_nodesets(folder)
+def ring_table(folder, process, nodesets):
     spice.run("model_ring_table", table_body(nodesets, process), folder)
     points = []
     for band, fine, units in table_runs():
         data = waves.read(os.path.join(folder, f"run_{ring_tag(band, fine, units)}.txt"))
         points.append({"band": band, "fine": fine, "prop_units": units, "freq_hz": wave_frequency(data)})
+    return points
+
+
+def ring_figures(folder, process):
+    nodesets = ring_nodesets(folder)
+    points = ring_table(folder, process, nodesets)
 
     top = top_codes(points, TOP_HZ)
     by_code = {(p["band"], p["fine"], p["prop_units"]): p["freq_hz"] for p in points}
@@ -868,6 +873,25 @@ def measure_blocks(workdir):
         result = {"corner": corner["name"]}
         result.update(ring.result())
         result.update(rest.result())
+    result["cpu_minutes"] = cpu_seconds(started) / 60
+    return result
+
+
+def loop_blocks(workdir, ratio=31, frequency=3.1e9):
+    """The ring table, the detector's offset and the divider's delay, which the whole loop's
+    comparison with the model needs; the noise and supply runs are left out."""
+    started = time.process_time()
+    corner = spice.corner()
+    if not os.path.isdir(workdir):
+        raise spice.SimulationError(f"{workdir} does not exist")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        table = pool.submit(lambda: ring_table(workdir, corner["process"], ring_nodesets(workdir)))
+        detector = pool.submit(detector_figures, workdir)
+        good, delay = short_run(ratio, frequency, f"model_div{ratio}_loop")
+        if not good:
+            raise MeasureError(f"ratio {ratio} miscounts at {frequency / 1e9:g} GHz")
+        result = {"corner": corner["name"], "ring_points": table.result(), "divider_delay_s": delay}
+        result.update(detector.result()[0])
     result["cpu_minutes"] = cpu_seconds(started) / 60
     return result
 

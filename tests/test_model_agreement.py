@@ -1,9 +1,11 @@
+import json
+
 import numpy as np
 import pytest
 
 from model import agreement
 
-CASES = agreement.STAND_IN.rsplit("/", 1)[0]
+CASES = "tests/cases"
 
 
 def test_quarter_cycles_of_a_known_decay():
@@ -32,7 +34,9 @@ def test_model_against_the_transistor_loop_run(tmp_path):
     data = np.loadtxt(f"{CASES}/model_loop_phase_tt.csv", delimiter=",", skiprows=1)
     errors = data[:, 2]
     assert agreement.quarter_cycles(errors) == 16
-    percent, model, transistor = agreement.model_error_pct(errors, 31e8 * (1 + 44.5e-6), tmp_path)
+    # block figures of the dco, divider and settle benches at tt, with assumed noise
+    measured = json.loads(open(f"{CASES}/model_blocks_standin.json").read())["tt"]
+    percent, model, transistor = agreement.model_error_pct(errors, 31e8 * (1 + 44.5e-6), tmp_path, measured)
     assert transistor == 16
     assert percent == pytest.approx(abs(model - 16) / 16 * 100)
     assert 2 <= model <= 40
