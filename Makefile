@@ -32,5 +32,11 @@ signoff: build
 
 check: test signoff
 
+.PHONY: crossings
+
+# not run in CI
+crossings: build
+	bash benches/crossings/run.sh
+
 clean:
 	rm -rf build
