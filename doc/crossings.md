@@ -33,7 +33,8 @@ signoff judges each figure at each crossing.
 | bias, ref_buf, bbpd, cml2cmos, outbuf | the block with the bias cell | the deck under `benches/periphery/` through `benches/crossings/periphery.py` |
 
 The oscillator and settle benches take the ring's speed from the process name, which is wrong at
-the crossings, so `ring_speed.py` gives them the speed of each crossing (doc/notes/crossings-ring-speed.md).
+the crossings, so `ring_speed.py` gives them the speed of each crossing
+(doc/notes/crossings-ring-speed.md).
 The periphery decks carry their own typical model calls and supplies. `periphery.py` drops those,
 runs the rest of the deck with signoff's header and netlist for the corner, prints every figure
 that the deck prints, and adds its CPU minutes.
@@ -43,46 +44,56 @@ that the deck prints, and adds its CPU minutes.
 Every run was on the schematic (no block is drawn). The first `make crossings` ran the oscillator
 and settle benches without `ring_speed.py` at ss_cold, ff_hot and ss_bcs, and the oscillator at
 ff_wcs already with it. Runs repeated afterwards with the present configuration, one at a time
-through the same `signoff sim` command, are marked as reruns. A figure not kept is one that the
-first form of `run.sh` lost when the next corner emptied the bench's folder.
+through the same `signoff sim` command, are marked as reruns. A figure marked as not kept was lost
+because the first runs kept only each bench's log and the next corner's run emptied the bench's
+folder. `run.sh` now gives each run a folder of its own.
 
 | Bench | Corner | Form | Result | CPU minutes |
 |---|---|---|---|---|
 | dco | ss_cold | plain | stopped: band hop 128 ppm from final at the end | about 6 (wall 361 s) |
+| dco | ss_cold | rerun | stopped: band hop 133 ppm from final at the end | about 6 (wall 375 s) |
 | dco | ff_hot | plain | stopped: run b0_f0 had 2 rising edges | about 6 (wall 371 s) |
 | dco | ff_hot | rerun | every row met | 6.21 |
 | dco | ss_bcs | plain | every row met | about 7 (wall 430 s) |
+| dco | ss_bcs | rerun | every row met | 7.46 |
 | dco | ff_wcs | ring_speed | stopped: band hop 91 ppm from final at the end | about 5 (wall 319 s) |
 | divider | ss_cold | | divider_ratios met | 3.23 |
-| divider | ff_hot | | stopped: "incomplete or empty netlist" | about 2 (wall 64 s) |
+| divider | ff_hot | | stopped: "incomplete or empty netlist" | about 2 (wall 64 s, two threads) |
 | divider | ss_bcs | | divider_ratios met | 2.42 |
-| divider | ff_wcs | | stopped: operating point failed in two of three decks | about 3 (wall 99 s) |
+| divider | ff_wcs | | stopped: operating point failed in two of three decks | about 3 (wall 99 s, two threads) |
 | settle | ss_cold | plain | lock_corners missed (16.05 ps) | 4.52 |
 | settle | ff_hot | plain | every row met (settle_frequency by hand, see below) | 5.35 |
 | settle | ss_bcs | plain | every row met | 4.83 |
 | settle | ff_wcs | plain | stopped: ring run b20 had 4 edges | under 0.2 |
+| settle | ff_wcs | rerun | every row met | 4.38 |
 | bias, ref_buf, bbpd, cml2cmos, outbuf | every crossing | | ran | 0.06 to 1.31 each, 7.0 in all |
 
-CPU minutes are each bench's own `cpu_minutes` figure. A bench that stopped prints none, and
-its wall time stands in, which on one ngspice thread is close to its CPU time.
+CPU minutes are each bench's own `cpu_minutes` figure. A bench that stopped prints none, and its
+wall time stands in. With one ngspice thread that is close to its CPU time, and the divider bench,
+which runs two, takes up to twice its wall time.
 
 ## Oscillator
 
 | Figure | Limit | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| band 0, fine 0 (GHz) | at least 3.1 | | 4.621 | 4.299 | 3.768 (by hand) |
-| band 63, fine 255 (GHz) | at most 1.6 | | 1.361 | 1.330 | 1.000 (by hand) |
-| least overlap of adjacent bands (%) | at least 10 | | 39.9 | 35.3 | 36.7 (by hand) |
-| least fine span (coarse steps) | at least 1.2 | | 1.62 | 1.51 | 1.55 (by hand) |
+| band 0, fine 0 (GHz) | at least 3.1 | 3.519 (by hand) | 4.621 | 4.304 | 3.768 (by hand) |
+| band 63, fine 255 (GHz) | at most 1.6 | 0.976 (by hand) | 1.361 | 1.332 | 1.000 (by hand) |
+| least overlap of adjacent bands (%) | at least 10 | 31.6 (by hand) | 39.9 | 34.9 | 36.7 (by hand) |
+| least fine span (coarse steps) | at least 1.2 | 1.43 (by hand) | 1.62 | 1.49 | 1.55 (by hand) |
 | peak voltage on a bank lv device (V) | at most 1.32 | | 1.284 | 1.166 | |
-| band hop 32 to 31, within 100 ppm (ns) | | fails | 35.4 | not kept | fails |
-| proportional step, one unit, band 0 / 63 (ppm) | | | 31.1 / 12.3 | 27.4 / 10.4 | |
-| supply sensitivity near 3.1 GHz (MHz/V) | | | 9.8 | not kept | |
-| CPU minutes | 8 (architecture) | | 6.21 | about 7 | |
+| band hop 32 to 31, within 100 ppm (ns) | | fails | 35.4 | 45.5 | fails |
+| proportional step, one unit, band 0 / 63 (ppm) | | | 31.1 / 12.3 | 26.9 / 11.0 | |
+| supply sensitivity near 3.1 GHz (MHz/V) | | | 9.8 | 15.6 | |
+| CPU minutes | 8 (architecture) | about 6 | 6.21 | 7.46 | about 5 |
 
-The ss_bcs run was made with the process's speed estimate, so its ring, which runs at about 1.13
-of typical, had about 41 time steps a cycle at band 0, against about 56 at typical. The ff_wcs figures marked by hand come
-from that run's saved band sweep (doc/notes/crossings-band-hop.md).
+The ss_bcs column is the rerun's. The first ss_bcs run, made with the process's speed estimate,
+had about 41 time steps a cycle at band 0 against about 56 at typical, because its ring runs at
+about 1.13 of typical and not at 0.78. Its range and stress figures agree with the rerun's to
+within 0.2 %, and its overlap and fine span to within 1.3 %. Its one-unit proportional steps
+differ by -9 to +13 % (15.9 against 17.5 ppm at band 32, 14.4 against 12.8 ppm at band 48), so
+that figure depends on the time step.
+The figures marked by hand come from the saved band sweeps of the ss_cold rerun and the ff_wcs
+run, which stopped later at the band hop (doc/notes/crossings-band-hop.md).
 
 ## Divider
 
@@ -97,14 +108,14 @@ from that run's saved band sweep (doc/notes/crossings-band-hop.md).
 
 | Figure | Limit | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| phase error at the first comparison (ps) | at least 50 | 75.5 | 75.7 | 74.5 | |
-| largest phase error, last 20 cycles (ps) | at most 15 | 16.05 | 9.98 | 9.61 | |
-| mean frequency error, last 20 cycles (ppm) | at most 150 | 1.99 | 0.085 | 46.5 | |
-| detector offset (ps) | under 5 (review) | 5.64 | 0.69 | 2.71 | |
-| limit cycle, peak to peak (ps) | | 10.7 | 9.6 | 7.6 | |
-| reference buffer's delay to the detector (ps) | | 703 | 509 | 790 | |
-| preset band and fine code for 3.1 GHz | | 3, 114 | 14, 111 | 13, 13 | |
-| CPU minutes | 6 (architecture) | 4.52 | 5.35 | 4.83 | |
+| phase error at the first comparison (ps) | at least 50 | 75.5 | 75.7 | 74.5 | 75.7 |
+| largest phase error, last 20 cycles (ps) | at most 15 | 16.05 | 9.98 | 9.61 | 14.32 |
+| mean frequency error, last 20 cycles (ppm) | at most 150 | 1.99 | 0.085 | 46.5 | 0.57 |
+| detector offset (ps) | under 5 (review) | 5.64 | 0.69 | 2.71 | 3.85 |
+| limit cycle, half peak to peak (ps) | | 10.7 | 9.6 | 7.6 | 11.9 |
+| reference buffer's delay to the detector (ps) | | 703 | 509 | 790 | 436 |
+| preset band and fine code for 3.1 GHz | | 3, 114 | 14, 111 | 13, 13 | 5, 87 |
+| CPU minutes | 6 (architecture) | 4.52 | 5.35 | 4.83 | 4.38 (rerun) |
 
 At ff_hot signoff did not judge the mean frequency error, because 0.085 ppm looked to it like a
 figure printed without its unit's prefix. The figure is in ppm and meets its row, and the settle
@@ -139,11 +150,11 @@ architecture where it gives one.
 | CPU minutes, all five decks | | 1.71 | 1.78 | 1.79 | 1.75 |
 
 Every periphery deck ran at every crossing, the detector's deck at ff and 125 C included, where
-it had failed its operating point when run by hand with ngspice. The two crossings with bcs resistors, both at
-125 C, give about 26 % more bias current than the two with wcs resistors at -40 C. The budgets
-are those of typical, so the currents over budget at ff_hot and ss_bcs are not misses.
-The outbuf duty cycle comes from one sample without mismatch and is no figure of the duty_cycle
-row.
+it had failed its operating point when run by hand with ngspice. The two crossings with bcs
+resistors, both at 125 C, give about 26 % more bias current than the two with wcs resistors at
+-40 C. The budgets are those of typical, so the currents over budget at ff_hot and ss_bcs are not
+misses. The outbuf duty cycle comes from one sample without mismatch and is no figure of the
+duty_cycle row.
 
 ## Failures
 

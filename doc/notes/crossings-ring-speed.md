@@ -28,8 +28,12 @@ went through with about 41 steps a cycle at band 0, against about 56 at typical.
 
 `benches/crossings/ring_speed.py` runs either bench with the speed of each crossing in place of
 its process's: 0.85 (ss_cold), 1.16 (ff_hot), 1.13 (ss_bcs) and 0.90 (ff_wcs). The values come
-from the settle bench's preset bands at those corners and keep the benches' own 10 % margin.
-`signoff/crossings.toml` runs the oscillator and settle benches through it.
+from the first settle runs, from the preset band chosen at ss_cold, ff_hot and ss_bcs and from
+the two saved search bands at ff_wcs. `signoff/crossings.toml` runs the oscillator and settle
+benches through it. The oscillator runs made with it then measured band 0 at fine 0 at 0.87,
+1.14, 1.06 and 0.93 of the 4.046 GHz of typical. The oscillator bench's estimate for band 0 thus
+lay 9, 13, 19 and 8 % above the ring, against 12 % at typical with the process's own value, and
+every sweep went through.
 
 ## Mend
 

@@ -11,15 +11,17 @@ lock_corners.
 |---|---|---|
 | largest phase error, last 20 cycles (ps) | 16.05 | 14.1 |
 | detector offset (ps) | 5.64 | 2.60 |
-| limit cycle, peak to peak (ps) | 10.72 | |
+| limit cycle, half peak to peak (ps) | 10.72 | |
 | mean frequency error (ppm) | 1.99 | 0.8 |
 | reference buffer's delay to the detector (ps) | 703 | 799 |
+
+The ss column is the settle bench's run at the signed-off slow corner given in the README.
 
 ## Cause
 
 The loop settles about the detector's offset, and at ss_cold the offset in this run is 5.64 ps,
-above the 5 ps that the loop allows, so the limit cycle of about 10.7 ps peak to peak reaches past
-15 ps on one side. The detector's own deck at the same corner (`benches/periphery/bbpd.sp`,
+above the 5 ps that the loop allows, and the limit cycle of about 10.7 ps either side of it reaches
+16 ps on one side. The detector's own deck at the same corner (`benches/periphery/bbpd.sp`,
 through `benches/crossings/periphery.py`) gives -1.05 ps, with its divided clock from a CML stage.
 As at the signed-off corners, the settling run's behavioural divided clock gives a larger offset
 than the detector's deck, so part of the miss may belong to the bench and not to the detector.
