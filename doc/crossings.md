@@ -59,6 +59,7 @@ folder. `run.sh` now gives each run a folder of its own.
 | dco | ff_wcs | ring_speed | stopped: band hop 91 ppm from final at the end | about 5 (wall 319 s) |
 | divider | ss_cold | | divider_ratios met | 3.23 |
 | divider | ff_hot | | stopped: "incomplete or empty netlist" | about 2 (wall 64 s, two threads) |
+| divider | ff_hot | rerun | stopped in the same way: time step too small in the bias core at 125.4 ns | about 2 (wall 65 s, two threads) |
 | divider | ss_bcs | | divider_ratios met | 2.42 |
 | divider | ff_wcs | | stopped: operating point failed in two of three decks | about 3 (wall 99 s, two threads) |
 | settle | ss_cold | plain | lock_corners missed (16.05 ps) | 4.52 |
@@ -71,6 +72,10 @@ folder. `run.sh` now gives each run a folder of its own.
 CPU minutes are each bench's own `cpu_minutes` figure. A bench that stopped prints none, and its
 wall time stands in. With one ngspice thread that is close to its CPU time, and the divider bench,
 which runs two, takes up to twice its wall time.
+
+The first `make crossings` took about 58 CPU minutes and 33 minutes of wall time, and the reruns
+about 26 CPU minutes more. One pass with the present configuration should take about 60 CPU
+minutes, most of it in the oscillator bench (about 6.5 a crossing) and the settle bench (about 5).
 
 ## Oscillator
 
@@ -99,10 +104,14 @@ run, which stopped later at the band hop (doc/notes/crossings-band-hop.md).
 
 | Figure | Limit | ss_cold | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| ratios 16 to 31 correct at 3.4 GHz | 16 | 16 | | 16 | |
+| ratios 16 to 31 correct at 3.4 GHz | 16 | 16 | 13 of 13 reached (by hand) | 16 | |
 | delay, input edge to divided edge (ps) | | 28.0 | | 29.2 | |
 | current at 3.1 GHz, N = 31 (mA) | | 5.10 | | 6.70 | |
-| CPU minutes | 4 (architecture) | 3.23 | | 2.42 | |
+| CPU minutes | 4 (architecture) | 3.23 | about 2 | 2.42 | about 3 |
+
+At ff_hot the upper half of the sweep stopped at 125.4 ns, and the ratios were checked by hand on
+the saved waveforms. At ff_wcs two of the three decks found no operating point
+(doc/notes/crossings-divider-start.md).
 
 ## Settling run
 
@@ -163,4 +172,4 @@ duty_cycle row.
 | dco bench | ff_hot, and settle bench at ff_wcs | windows and search bands set from the process name | doc/notes/crossings-ring-speed.md |
 | dco | ss_cold, ff_wcs | band hop still 128 and 91 ppm off at the end of the run | doc/notes/crossings-band-hop.md |
 | settle | ss_cold | lock_corners 16.05 ps with a detector offset of 5.64 ps | doc/notes/crossings-settle-offset.md |
-| divider bench | ff_wcs, ff_hot | operating point; incomplete netlist | doc/notes/crossings-divider-start.md |
+| divider bench | ff_wcs, ff_hot | operating point at ff_wcs, time step in the bias core at ff_hot | doc/notes/crossings-divider-start.md |
