@@ -34,8 +34,7 @@ signoff judges each figure at each crossing.
 
 The oscillator and settle benches take the ring's speed from the process name, which is wrong at
 the crossings, so `ring_speed.py` gives them the speed of each crossing
-(doc/notes/crossings-ring-speed.md).
-The periphery decks carry their own typical model calls and supplies. `periphery.py` drops those,
+(doc/notes/crossings-ring-speed.md). The periphery decks carry their own typical model calls and supplies. `periphery.py` drops those,
 runs the rest of the deck with signoff's header and netlist for the corner, prints every figure
 that the deck prints, and adds its CPU minutes.
 
@@ -44,9 +43,9 @@ that the deck prints, and adds its CPU minutes.
 Every run was on the schematic (no block is drawn). The first `make crossings` ran the oscillator
 and settle benches without `ring_speed.py` at ss_cold, ff_hot and ss_bcs, and the oscillator at
 ff_wcs already with it. Runs repeated afterwards with the present configuration, one at a time
-through the same `signoff sim` command, are marked as reruns. A figure marked as not kept was lost
-because the first runs kept only each bench's log and the next corner's run emptied the bench's
-folder. `run.sh` now gives each run a folder of its own.
+through the same `signoff sim` command, are marked as reruns. The first runs kept only each
+bench's log, and the next corner's run emptied the bench's folder, so some of their figures are
+known only from the log. `run.sh` now gives each run a folder of its own.
 
 | Bench | Corner | Form | Result | CPU minutes |
 |---|---|---|---|---|
