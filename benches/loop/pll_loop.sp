@@ -27,6 +27,10 @@ iclockhold xpll.ckp 0 pwl(0 0.3m 10p 0)
 ikickp xpll.xdco.ring1p 0 pulse(0 0.4m 0.1n 10p 10p 40p 1)
 ikickn 0 xpll.xdco.ring1n pulse(0 0.4m 0.1n 10p 10p 40p 1)
 .nodeset v(xpll.nb_dco)=1 v(xpll.nb_div)=1 v(xpll.nb_pd)=1 v(xpll.nb_buf)=1
+* At -40 c the bias core went to nan under every method from the bias lines' nodeset alone.
+* Its inner nodes are seeded near their typical values, which ngspice reached at every corner.
+.nodeset v(xpll.xbias.b1)=0.72 v(xpll.xbias.b3)=0.72 v(xpll.xbias.c3)=1.7 v(xpll.xbias.e2)=0.055
++ v(xpll.xbias.pg_ptat)=1.25 v(xpll.xbias.pg_vbe)=1.1
 * a 1 gohm shunt on every node (2.5 na at most) keeps the psp noise and rhigh inner
 * nodes from a singular matrix while gmin steps
 .option rshunt=1e9 gmin=1e-10

@@ -1,0 +1,361 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from benches import settle  # noqa: E402
+from benches.loop import breakpoint_window, masks  # noqa: E402
+from sentry import fit, spice, waves  # noqa: E402
+
+ROOT = os.getcwd()
+RATIO = 31
+REFERENCE_HZ = 100e6
+PERIOD = 1 / REFERENCE_HZ
+TARGET_HZ = RATIO * REFERENCE_HZ
+STEP = 1 / TARGET_HZ / 50
+CYCLES = 10
+
+# The phase moves by at most about 1.5 ps a cycle in tracking (preset error and half a
+# proportional step), so 35 ps keeps all ten decisions on one side and every divided edge
+# inside the deck's breakpoint window.
+HELD_ERROR = 35e-12
+DIRECTIONS = {"late": 1, "early": -1}
+
+# The ring runs up to 1,800 ppm fast for about 10 ns after its kick, so the first
+# comparison is the third divided edge, and the preset's frequency is taken after the second.
+FIRST_AFTER = 18e-9
+PHASE_STOP = 23e-9
+SETTLED_AFTER = 11e-9
+RELEASE = 0.5e-9
+# the ring kick's time in the loop deck
+KICK = 0.1e-9
+# the deck's breakpoints run from 60 ps before to 140 ps after the window's start, which is
+# placed this far ahead of the divided edge
+WINDOW_LEAD = 20e-12
+
+# ring edges after the first divided edge, once the decision has switched the proportional capacitor
+PROPORTIONAL_SETTLE = 0.5e-9
+CODE_MARGIN = 0.1e-9
+
+# tracking gear (CTRL 69), so the run starts as the loop runs in lock
+CONTROL = 69
+DECK = "benches/loop/pll_loop.sp"
+
+SAVED = ["v(xpll.refp)", "v(xpll.refn)", "v(xpll.divp)", "v(xpll.divn)", "v(xpll.ckp)", "v(xpll.ckn)",
+         "v(decision)", "v(prop_seg0)", "v(prop_seg1)"]
+
+
+# block measurements of the phase-domain model
+
+def model_measurements():
+    """Runs the model's block measurements at this corner; None while model.measure is not in the tree."""
+    try:
+        from model import measure
+    except ImportError:
+        print("lockstep: model.measure is not in this tree, so the model's block measurements did not run",
+              file=sys.stderr)
+        return None
+    return measure.measure()
+
+
+def report_model_error(measured_ppm, predicted_ppm):
+    """Prints model_error_pct of the measured proportional step against a predicted one."""
+    if not np.isfinite(predicted_ppm) or predicted_ppm == 0:
+        raise waves.MeasureError(f"predicted step {predicted_ppm} ppm can't be compared")
+    error = abs(measured_ppm - predicted_ppm) / abs(predicted_ppm) * 100
+    spice.figure("model_error_pct", error)
+    return error
+
+
+def ring_bench_step_ppm(ring, segments):
+    """Stand-in for the model's step: the ring bench's proportional unit at the fitted codes, times the segments."""
+    return ring["prop_unit"] * segments * 1e6
+
+
+# measurements
+
+def ring_counts(divided, ring):
+    """Ring edges in each divided period (d[k], d[k+1]]."""
+    divided = np.asarray(divided, dtype=float)
+    ring = np.asarray(ring, dtype=float)
+    if len(divided) < 2:
+        raise waves.MeasureError(f"{len(divided)} divided edges, need at least 2 to count a period")
+    if len(ring) == 0 or ring[0] > divided[0] or ring[-1] < divided[-1]:
+        raise waves.MeasureError("the ring's edges do not cover the divided periods")
+    return np.diff(np.searchsorted(ring, divided, side="right"))
+
+
+def count_errors(divided, ring, ratio=RATIO):
+    return int(np.count_nonzero(ring_counts(divided, ring) != ratio))
+
+
+def period_frequencies(divided, ratio=RATIO):
+    """Mean ring frequency over each divided period, which holds ratio ring periods.
+
+    Edges inside a period would miss the ring's pull at the divided edges themselves.
+    """
+    periods = np.diff(np.asarray(divided, dtype=float))
+    if len(periods) == 0:
+        raise waves.MeasureError("no divided period")
+    if np.any(periods <= 0):
+        raise waves.MeasureError("divided edges are not strictly increasing")
+    return ratio / periods
+
+
+def corrections(frequencies, neutral_hz):
+    """Sign of each cycle's frequency correction: +1 faster, -1 slower, 0 none."""
+    return np.sign(np.asarray(frequencies, dtype=float) - neutral_hz).astype(int)
+
+
+def wrong_corrections(decisions, signs):
+    """Cycles whose correction is absent or opposes the decision (+1 late: the ring must speed up)."""
+    decisions = np.asarray(decisions, dtype=int)
+    signs = np.asarray(signs, dtype=int)
+    if decisions.shape != signs.shape or decisions.size == 0:
+        raise waves.MeasureError(f"{decisions.size} decisions against {signs.size} corrections")
+    if not np.all(np.isin(decisions, (-1, 1))):
+        raise waves.MeasureError("a decision is neither late nor early")
+    return int(np.count_nonzero(signs != decisions))
+
+
+def decisions_at(times, t, decision, vddl):
+    """Detector decisions a quarter period after each divided edge, +1 late and -1 early."""
+    level = np.interp(times, t, decision)
+    undecided = np.abs(level - vddl / 2) < 0.25 * vddl
+    if np.any(undecided):
+        raise waves.MeasureError(f"the decision sits between its levels at {np.count_nonzero(undecided)} edges")
+    return np.where(level > vddl / 2, 1, -1)
+
+
+def step_ppm(late_hz, early_hz, target_hz=TARGET_HZ):
+    """Frequency step between a late and an early decision, positive when late speeds the ring up."""
+    return (late_hz - early_hz) / target_hz * 1e6
+
+
+def segments_at(time, t, seg0, seg1, vddl):
+    levels = [np.interp(time, t, seg) for seg in (seg0, seg1)]
+    if any(abs(level - vddl / 2) < 0.25 * vddl for level in levels):
+        raise waves.MeasureError("a proportional segment enable sits between its levels")
+    return int(levels[0] > vddl / 2) + 2 * int(levels[1] > vddl / 2)
+
+
+# runs
+
+def cosim_parameters(ring):
+    return (f"RESET_CTRL={CONTROL} RESET_RATIO={RATIO - 16} RESET_PRESET_BAND={ring['band']} "
+            f"RESET_PRESET_FINE={ring['fine']} BIAS_WAIT=0 CODES_FROM_RESET=1")
+
+
+def build_logic(ring, folder):
+    """Builds the logic with the corner's lock codes as reset values and links it into the run folder."""
+    build = os.path.join(folder, "cosim")
+    settings = cosim_parameters(ring)
+    library = os.path.join(build, "lockstep", "pll_cosim.so")
+    result = subprocess.run(["make", "--no-print-directory", "-f", "rtl/cosim.mk", f"COSIM_DIR={build}",
+                             f"COSIM_PARAMS={settings}", library],
+                            cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0 or not os.path.isfile(library):
+        raise spice.SimulationError(f"co-simulation build failed:\n{result.stdout[-2000:]}")
+    link = os.path.join(folder, "pll_cosim.so")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(library, link)
+    return masks(settings)
+
+
+def body(reference_delay, release, stop, saved, pin_masks, window, step=STEP, deck=DECK):
+    return f"""
+.param {" ".join(f"{name}={value}" for name, value in sorted(pin_masks.items()))}
+.param ref_delay={reference_delay:.6e} release={release:.6e} window={breakpoint_window(window):.6e}
+.include {deck}
+.option klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+save {" ".join(saved)}
+tran 1p {stop:.6e} 0 {step:.3e}
+wrdata waves.txt {" ".join(saved)}
+.endc
+"""
+
+
+def differential(data, positive, negative):
+    return waves.differential_edges(data["time"], data[positive], data[negative], "rise")
+
+
+def placement(divided, reference, reference_delay, error):
+    """Source delay that puts the divided edge error after the reference at the first comparison.
+
+    Both edge lists are taken at the detector's inputs in a run whose source had reference_delay.
+    """
+    divided = np.asarray(divided, dtype=float)
+    first = divided[divided > FIRST_AFTER]
+    if len(first) == 0:
+        raise waves.MeasureError(f"no divided edge after {FIRST_AFTER * 1e9:g} ns")
+    reference = np.asarray(reference, dtype=float)
+    if len(reference) == 0:
+        raise waves.MeasureError("no reference edge at the detector")
+    lag = float(np.median((reference - reference_delay) % PERIOD))
+    return (first[0] - error - lag) % PERIOD, first[0], lag
+
+
+def held_run(name, direction, pin_masks, first, lag, corner):
+    folder = os.environ["SIGNOFF_DIR"]
+    delay = (first - direction * HELD_ERROR - lag) % PERIOD
+
+    # the synchroniser lets the logic out of reset at the second reference edge after the
+    # release, so a release just after the first edge makes that the first comparison
+    stop = first + (CYCLES + 0.3) * PERIOD
+    spice.run(name, body(delay, delay + RELEASE, stop, SAVED, pin_masks, first - WINDOW_LEAD))
+    data = waves.read(os.path.join(folder, "waves.txt"))
+    os.replace(os.path.join(folder, "waves.txt"), os.path.join(folder, f"{name}.txt"))
+
+    t = data["time"]
+    divided = differential(data, "v(xpll.divp)", "v(xpll.divn)")
+    reference = differential(data, "v(xpll.refp)", "v(xpll.refn)")
+    ring = differential(data, "v(xpll.ckp)", "v(xpll.ckn)")
+
+    # the ten comparisons and the period after the last
+    start = divided[divided > first - PERIOD / 2]
+    if len(start) < CYCLES + 1:
+        raise waves.MeasureError(f"{name}: {len(start)} divided edges from the first comparison, expected {CYCLES + 1}")
+    compared = start[:CYCLES + 1]
+    before = divided[divided < first - PERIOD / 2]
+    if len(before) < 2:
+        raise waves.MeasureError(f"{name}: {len(before)} divided edges before the first comparison, expected 2")
+    periods = np.concatenate((before, compared))
+
+    # codes first move at the reference edge of the second comparison, which reaches the
+    # logic one buffer lag before the detector
+    preset = ring[(ring > before[-1] + PROPORTIONAL_SETTLE) & (ring < compared[1] - lag - HELD_ERROR - CODE_MARGIN)]
+
+    return {
+        "count_errors": count_errors(periods, ring),
+        "preset_hz": waves.frequency(preset),
+        "frequencies": period_frequencies(compared),
+        "decisions": decisions_at(compared[:CYCLES] + PERIOD / 4, t, data["v(decision)"], corner["vddl"]),
+        "phase": waves.phase_errors(compared[:CYCLES], reference),
+        "segments": segments_at(compared[0], t, data["v(prop_seg0)"], data["v(prop_seg1)"], corner["vddl"]),
+        "lag": lag,
+    }
+
+
+def preset_frequency(divided, ring):
+    """Ring frequency after the start-up, up to the last divided edge of a phase run."""
+    divided = np.asarray(divided, dtype=float)
+    ring = np.asarray(ring, dtype=float)
+    if len(divided) == 0:
+        raise waves.MeasureError("no divided edge in the phase run")
+    return waves.frequency(ring[(ring > SETTLED_AFTER) & (ring < divided[-1])])
+
+
+def relative_period(ring, fine):
+    """Period at fine against the period at the ring fit's own fine code, less one."""
+    polynomial, origin = ring["polynomial"], ring["origin"]
+    return fit.period(polynomial, fine - origin) / fit.period(polynomial, ring["fine"] - origin) - 1
+
+
+def corrected_fine(ring, error):
+    """Fine code that removes a relative frequency error measured at the ring fit's fine code."""
+    lsb = relative_period(ring, ring["fine"] + 1)
+    if lsb <= 0:
+        raise waves.MeasureError(f"the ring fit's period falls with the fine code ({lsb:.3g} a code)")
+    fine = ring["fine"] + int(round(error / lsb))
+    if not 0 <= fine <= 255:
+        raise waves.MeasureError(f"the lock code moves to fine {fine}, outside the fine span")
+    return fine
+
+
+def phase_run(name, pin_masks):
+    folder = os.environ["SIGNOFF_DIR"]
+    spice.run(name, body(0.0, 2 * PHASE_STOP, PHASE_STOP, SAVED[:6], pin_masks, PERIOD / 2))
+    data = waves.read(os.path.join(folder, "waves.txt"))
+    divided = differential(data, "v(xpll.divp)", "v(xpll.divn)")
+    reference = differential(data, "v(xpll.refp)", "v(xpll.refn)")
+    ring = differential(data, "v(xpll.ckp)", "v(xpll.ckn)")
+    _, first, lag = placement(divided, reference, 0.0, 0.0)
+    return first, lag, preset_frequency(divided, ring)
+
+
+def lock_codes(corner, folder, name):
+    """The corner's lock codes for N = 31, the logic built with them, and the first comparison.
+
+    Short runs of the ring alone give the codes, and one phase run of the whole deck in reset
+    corrects the fine code, since the ring alone runs some 500 ppm off the loop's ring.
+    """
+    ring = settle.fit_ring(corner["process"])
+    spice.figure("ring_fit_fine", ring["fine"])
+    pin_masks = build_logic(ring, folder)
+    first, lag, preset_hz = phase_run(f"{name}_phase", pin_masks)
+    fitted_error = preset_hz / TARGET_HZ - 1
+    spice.figure("ring_fit_error_ppm", fitted_error * 1e6)
+
+    # The divided edges of the corrected codes are predicted from the change of period rather
+    # than run again. They start with the ring's kick.
+    fine = corrected_fine(ring, fitted_error)
+    if fine != ring["fine"]:
+        first += relative_period(ring, fine) * (first - KICK)
+        ring = dict(ring, fine=fine)
+        pin_masks = build_logic(ring, folder)
+    spice.figure("preset_band", ring["band"])
+    spice.figure("preset_fine", ring["fine"])
+    return ring, pin_masks, first, lag
+
+
+def main():
+    corner = spice.corner()
+    folder = os.environ["SIGNOFF_DIR"]
+
+    # fitted by the model at the merge; the stand-in below serves until then
+    measurements = model_measurements()  # noqa: F841
+    ring, pin_masks, first, lag = lock_codes(corner, folder, "lockstep")
+
+    runs = {name: held_run(f"lockstep_{name}", direction, pin_masks, first, lag, corner)
+            for name, direction in DIRECTIONS.items()}
+
+    for name, direction in DIRECTIONS.items():
+        run = runs[name]
+        if np.any(run["decisions"] != direction):
+            raise waves.MeasureError(f"the {name} run's decisions are not all {name}: {run['decisions'].tolist()}")
+
+    # each cycle's correction is taken about the mean of both runs in that cycle, so the
+    # ring's own drift and the divided edges' kicks, common to both, cancel
+    neutral = (runs["late"]["frequencies"][:CYCLES] + runs["early"]["frequencies"][:CYCLES]) / 2
+    wrong = sum(wrong_corrections(run["decisions"], corrections(run["frequencies"][:CYCLES], neutral))
+                for run in runs.values())
+    wrong_decisions = sum(int(np.count_nonzero(np.sign(run["phase"]) != run["decisions"])) for run in runs.values())
+    measured = step_ppm(runs["late"]["preset_hz"], runs["early"]["preset_hz"])
+    segments = runs["late"]["segments"]
+    if runs["early"]["segments"] != segments:
+        raise waves.MeasureError("the two runs enable different proportional segments")
+
+    spice.figure("count_errors", sum(run["count_errors"] for run in runs.values()))
+    spice.figure("wrong_corrections", wrong)
+    spice.figure("wrong_decisions", wrong_decisions)
+    spice.figure("step_ppm", measured)
+    spice.figure("prop_segments", segments)
+    preset = (runs["late"]["preset_hz"] + runs["early"]["preset_hz"]) / 2
+    spice.figure("preset_error_ppm", (preset / TARGET_HZ - 1) * 1e6)
+    for name, run in runs.items():
+        spice.figure(f"{name}_first_phase_ps", run["phase"][0] * 1e12)
+        spice.figure(f"{name}_last_phase_ps", run["phase"][-1] * 1e12)
+    spice.figure("reference_lag_ps", lag * 1e12)
+
+    # the ring bench's step stands in for the model's until the model's fit is wired in here
+    standin = ring_bench_step_ppm(ring, segments)
+    spice.figure("standin_step_ppm", standin)
+    report_model_error(measured, standin)
+
+    times = os.times()
+    spice.figure("cpu_minutes", (times.user + times.system + times.children_user + times.children_system) / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, waves.MeasureError) as error:
+        print(f"lockstep bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,229 @@
+import numpy as np
+import pytest
+
+from benches import lockstep
+from sentry import spice
+from sentry.waves import MeasureError
+
+RING_PERIOD = 1 / lockstep.TARGET_HZ
+DELAY = 26e-12
+
+
+def ring_edges(count=400, start=1e-9, period=RING_PERIOD):
+    return start + np.arange(count) * period
+
+
+def divided_from(ring, counts, first=3):
+    """Divided edges a fixed delay after the ring edges that close each count."""
+    positions = first + np.concatenate(([0], np.cumsum(counts)))
+    return ring[positions] + DELAY
+
+
+def test_whole_periods_count_no_error():
+    ring = ring_edges()
+    divided = divided_from(ring, [31] * 11)
+    assert lockstep.ring_counts(divided, ring).tolist() == [31] * 11
+    assert lockstep.count_errors(divided, ring) == 0
+
+
+def test_short_and_long_periods_count():
+    ring = ring_edges()
+    divided = divided_from(ring, [31, 30, 31, 32, 31, 31])
+    assert lockstep.count_errors(divided, ring) == 2
+    assert lockstep.ring_counts(divided, ring).tolist() == [31, 30, 31, 32, 31, 31]
+
+
+def test_half_ratio_is_an_error_every_period():
+    ring = ring_edges()
+    divided = divided_from(ring, [16] * 8)
+    assert lockstep.count_errors(divided, ring) == 8
+
+
+def test_count_needs_ring_edges_over_the_periods():
+    ring = ring_edges(count=100)
+    divided = divided_from(ring_edges(), [31] * 5)
+    with pytest.raises(MeasureError):
+        lockstep.count_errors(divided, ring)
+    with pytest.raises(MeasureError):
+        lockstep.count_errors(divided, np.array([]))
+    with pytest.raises(MeasureError):
+        lockstep.count_errors(divided[:1], ring_edges())
+
+
+def test_period_frequencies_follow_the_divided_periods():
+    fast = lockstep.TARGET_HZ * (1 + 100e-6)
+    slow = lockstep.TARGET_HZ * (1 - 300e-6)
+    divided = np.cumsum([1.8e-9, lockstep.RATIO / fast, lockstep.RATIO / slow])
+    found = lockstep.period_frequencies(divided)
+    assert found[0] == pytest.approx(fast, rel=1e-9)
+    assert found[1] == pytest.approx(slow, rel=1e-9)
+    assert lockstep.period_frequencies(divided, ratio=16)[0] == pytest.approx(fast * 16 / 31, rel=1e-9)
+
+
+def test_period_frequencies_need_ordered_edges():
+    with pytest.raises(MeasureError):
+        lockstep.period_frequencies(np.array([1.8e-9]))
+    with pytest.raises(MeasureError):
+        lockstep.period_frequencies(np.array([11.8e-9, 1.8e-9]))
+
+
+def test_corrections_take_the_sign_about_the_neutral_frequency():
+    neutral = lockstep.TARGET_HZ
+    frequencies = neutral * (1 + np.array([14e-6, -14e-6, 200e-6, -1e-6]))
+    assert lockstep.corrections(frequencies, neutral).tolist() == [1, -1, 1, -1]
+
+
+def test_late_decisions_with_faster_ring_are_right():
+    assert lockstep.wrong_corrections([1] * 10, [1] * 10) == 0
+    assert lockstep.wrong_corrections([-1] * 10, [-1] * 10) == 0
+
+
+def test_swapped_sign_is_wrong_every_cycle():
+    assert lockstep.wrong_corrections([1] * 10, [-1] * 10) == 10
+    assert lockstep.wrong_corrections([-1] * 10, [1] * 10) == 10
+
+
+def test_one_wrong_cycle_in_either_position():
+    signs = [1] * 10
+    signs[2] = -1
+    assert lockstep.wrong_corrections([1] * 10, signs) == 1
+    signs = [1] * 10
+    signs[9] = -1
+    assert lockstep.wrong_corrections([1] * 10, signs) == 1
+
+
+def test_absent_correction_is_wrong():
+    signs = [1] * 10
+    signs[4] = 0
+    assert lockstep.wrong_corrections([1] * 10, signs) == 1
+
+
+def test_decisions_must_be_late_or_early_and_match_in_number():
+    with pytest.raises(MeasureError):
+        lockstep.wrong_corrections([1, 0, 1], [1, 1, 1])
+    with pytest.raises(MeasureError):
+        lockstep.wrong_corrections([1] * 10, [1] * 9)
+    with pytest.raises(MeasureError):
+        lockstep.wrong_corrections([], [])
+
+
+def test_decisions_read_from_the_levels():
+    t = np.linspace(0, 100e-9, 1001)
+    level = np.where((t // 10e-9) % 2 == 0, 1.2, 0.0)
+    times = 2.5e-9 + np.arange(4) * 10e-9
+    assert lockstep.decisions_at(times, t, level, 1.2).tolist() == [1, -1, 1, -1]
+
+
+def test_decision_between_levels_fails():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(MeasureError):
+        lockstep.decisions_at(np.array([5e-9]), t, np.full_like(t, 0.6), 1.2)
+
+
+def test_step_sign_and_size():
+    target = lockstep.TARGET_HZ
+    assert lockstep.step_ppm(target * (1 + 14e-6), target * (1 - 14e-6)) == pytest.approx(28, rel=1e-6)
+    assert lockstep.step_ppm(target * (1 - 14e-6), target * (1 + 14e-6)) == pytest.approx(-28, rel=1e-6)
+
+
+def test_model_error(capsys):
+    assert lockstep.report_model_error(28.0, 25.0) == pytest.approx(12.0)
+    assert "model_error_pct = 12" in capsys.readouterr().out
+    assert lockstep.report_model_error(28.0, 56.0) == pytest.approx(50.0)
+    assert lockstep.report_model_error(56.0, 28.0) == pytest.approx(100.0)
+
+
+def test_model_error_of_opposite_sign_is_large():
+    assert lockstep.report_model_error(-28.0, 28.0) == pytest.approx(200.0)
+
+
+def test_model_error_needs_a_prediction():
+    with pytest.raises(MeasureError):
+        lockstep.report_model_error(28.0, 0.0)
+    with pytest.raises(MeasureError):
+        lockstep.report_model_error(28.0, float("nan"))
+
+
+def test_stand_in_scales_with_segments():
+    ring = {"prop_unit": 28e-6}
+    assert lockstep.ring_bench_step_ppm(ring, 1) == pytest.approx(28)
+    assert lockstep.ring_bench_step_ppm(ring, 3) == pytest.approx(84)
+
+
+def test_segments_read_from_the_enables():
+    t = np.array([0.0, 1e-9, 2e-9])
+    high, low = np.full(3, 1.2), np.zeros(3)
+    assert lockstep.segments_at(1e-9, t, high, low, 1.2) == 1
+    assert lockstep.segments_at(1e-9, t, low, high, 1.2) == 2
+    assert lockstep.segments_at(1e-9, t, high, high, 1.2) == 3
+    with pytest.raises(MeasureError):
+        lockstep.segments_at(1e-9, t, np.full(3, 0.6), low, 1.2)
+
+
+def test_placement_late_and_early():
+    divided = np.array([1.8e-9, 11.8e-9, 21.8e-9])
+    reference = np.array([0.563e-9, 10.563e-9, 20.563e-9])
+    for direction in (1, -1):
+        error = direction * lockstep.HELD_ERROR
+        delay, first, lag = lockstep.placement(divided, reference, 0.0, error)
+        arrival = delay + lag + 2 * lockstep.PERIOD
+        assert first == pytest.approx(21.8e-9)
+        assert first - arrival == pytest.approx(error, abs=1e-15)
+
+
+def test_placement_needs_edges():
+    with pytest.raises(MeasureError):
+        lockstep.placement(np.array([1.8e-9, 11.8e-9]), np.array([0.5e-9, 10.5e-9]), 0.0, 35e-12)
+    with pytest.raises(MeasureError):
+        lockstep.placement(np.array([1.8e-9, 11.8e-9, 21.8e-9]), np.array([]), 0.0, 35e-12)
+
+
+def test_logic_starts_in_tracking_at_the_lock_codes():
+    settings = lockstep.cosim_parameters({"band": 8, "fine": 125})
+    assert "RESET_CTRL=69" in settings
+    assert "RESET_PRESET_BAND=8" in settings and "RESET_PRESET_FINE=125" in settings
+    assert "RESET_RATIO=15" in settings and "CODES_FROM_RESET=1" in settings
+
+
+def test_body_places_window_and_step():
+    text = lockstep.body(1.2e-9, 0.5e-9, 120e-9, ["v(x)"], {"mask_p0": 1}, 11.76e-9)
+    assert "window=1.760000e-09" in text
+    assert f"{lockstep.STEP:.3e}" in text
+    with pytest.raises(spice.SimulationError):
+        lockstep.body(1.2e-9, 0.5e-9, 120e-9, ["v(x)"], {"mask_p0": 1}, 10.02e-9)
+
+
+def fitted_ring(lsb=100e-6, fine=125):
+    period = 1 / lockstep.TARGET_HZ
+    return {"polynomial": (period, period * lsb, 0.0), "origin": fine, "fine": fine, "band": 8}
+
+
+def test_fast_preset_raises_the_fine_code():
+    # 420 ppm fast at 100 ppm a code wants four codes more capacitance
+    assert lockstep.corrected_fine(fitted_ring(), 420e-6) == 129
+    assert lockstep.corrected_fine(fitted_ring(), -420e-6) == 121
+    assert lockstep.corrected_fine(fitted_ring(), 30e-6) == 125
+
+
+def test_correction_beyond_the_fine_span_fails():
+    with pytest.raises(MeasureError):
+        lockstep.corrected_fine(fitted_ring(fine=250), 1000e-6)
+    with pytest.raises(MeasureError):
+        lockstep.corrected_fine(fitted_ring(lsb=-100e-6), 420e-6)
+
+
+def test_relative_period_of_the_corrected_code():
+    assert lockstep.relative_period(fitted_ring(), 129) == pytest.approx(400e-6, rel=1e-6)
+    assert lockstep.relative_period(fitted_ring(), 121) == pytest.approx(-400e-6, rel=1e-6)
+
+
+def test_preset_frequency_after_the_start_up():
+    fast = lockstep.TARGET_HZ * (1 + 1800e-6)
+    steady = lockstep.TARGET_HZ * (1 + 420e-6)
+    early = 0.5e-9 + np.arange(30) / fast
+    late = early[-1] + np.arange(1, 80) / steady
+    ring = np.concatenate((early, late))
+    found = lockstep.preset_frequency(np.array([1.8e-9, 11.8e-9, 21.8e-9]), ring)
+    assert found == pytest.approx(steady, rel=1e-9)
+    with pytest.raises(MeasureError):
+        lockstep.preset_frequency(np.array([]), ring)

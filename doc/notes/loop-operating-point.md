@@ -50,3 +50,25 @@ same instant. With a gmin of 1e-10 S as well (at most 0.25 nA a junction), the r
 all 60 cycles, and the loop deck keeps both. With both options, the operating point converges at
 tt but fails at ss and ff, so a deck of the whole loop at those corners (the lockstep bench) still
 needs its own start. (Loop bench at tt, schematic; operating points by hand.)
+
+## One start at every corner
+
+At -40 C (ff) the deck above still failed. Dynamic and true gmin stepping, source stepping and
+the transient fallback all left the bias core's nodes at NaN. Without `gmin=1e-10` the same deck
+converged at ff by dynamic gmin stepping, and so did the deck with the bias core's inner nodes
+seeded by nodesets from the bias cell's own operating point at that corner, through the
+transient fallback. The inner nodes differ little between corners (b1 and b3 0.62 to 0.81 V,
+c3 1.54 to 1.79 V, pg_ptat 1.0 to 1.48 V, pg_vbe 1.02 to 1.26 V, bias cell alone), so the deck
+now seeds them at fixed values near typical, the same at every corner, with every rail up from
+the start and the clock hold, bias line nodeset, `rshunt=1e9` and `gmin=1e-10` kept.
+
+| Corner | Route to the operating point | Result |
+|---|---|---|
+| tt | dynamic gmin stepping | same bias lines and clock levels as without the new nodesets, to ten digits |
+| ss | dynamic gmin stepping | converged |
+| ff | gmin and source stepping fail, transient fallback succeeds | converged |
+
+The route differs at ff because ngspice falls back in its own order. Going to the transient
+method directly (`optran 0 0 0 100n 10u 0`) failed at both tt and ff, so the fallback order stays.
+(Hand runs of the loop deck's operating point with the loop bench's typical codes, schematic. The
+same start then served the lockstep bench's runs at every corner with that corner's codes.)
