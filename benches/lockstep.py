@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -26,7 +27,7 @@ DIRECTIONS = {"late": 1, "early": -1}
 # The ring runs up to 1,800 ppm fast for about 10 ns after its kick, so the first
 # comparison is the third divided edge, and the preset's frequency is taken after the second.
 FIRST_AFTER = 18e-9
-PHASE_STOP = 23e-9
+PHASE_STOP = 26e-9
 SETTLED_AFTER = 11e-9
 RELEASE = 0.5e-9
 # the ring kick's time in the loop deck
@@ -165,12 +166,13 @@ def build_logic(ring, folder):
     return masks(settings)
 
 
-def body(reference_delay, release, stop, saved, pin_masks, window, step=STEP, deck=DECK):
+def body(reference_delay, release, stop, saved, pin_masks, window, start, step=STEP, deck=DECK):
     return f"""
 .param {" ".join(f"{name}={value}" for name, value in sorted(pin_masks.items()))}
 .param ref_delay={reference_delay:.6e} release={release:.6e} window={breakpoint_window(window):.6e}
 .include {deck}
 .option klu
+{start}
 
 .control
 set wr_singlescale
@@ -180,6 +182,44 @@ tran 1p {stop:.6e} 0 {step:.3e}
 wrdata waves.txt {" ".join(saved)}
 .endc
 """
+
+
+def initial_conditions(log):
+    """.ic lines for every circuit node printed in an operating point's log."""
+    found = re.findall(r"^([a-z][a-z0-9_.]*) = (\S+)$", log, re.MULTILINE)
+    lines = []
+    for node, value in found:
+        try:
+            number = float(value)
+        except ValueError:
+            raise waves.MeasureError(f"operating point of {node} reads {value!r}") from None
+        if not np.isfinite(number):
+            raise waves.MeasureError(f"operating point of {node} is {value}")
+        lines.append(f".ic v({node})={value}")
+    if not any(line.startswith(".ic v(xpll.nb_dco)=") for line in lines):
+        raise waves.MeasureError("the operating point printed no bias line")
+    return "\n".join(lines)
+
+
+def seeded_start(name, pin_masks):
+    """Every node of the loop deck at these codes, solved with the default gmin.
+
+    The deck's gmin of 1e-10 S keeps its transient going, but at ff it leaves the operating point
+    unsolved at the corner's own codes, under every method. At the default gmin the operating
+    point converges at every corner, and the runs start from it with the deck's options.
+    """
+    log = spice.run(name, f"""
+.param {" ".join(f"{pin}={value}" for pin, value in sorted(pin_masks.items()))}
+.param ref_delay=0 release={2 * PHASE_STOP:.6e} window={PERIOD / 2:.6e}
+.include {DECK}
+.option klu gmin=1e-12
+
+.control
+op
+print all
+.endc
+""")
+    return initial_conditions(log)
 
 
 def differential(data, positive, negative):
@@ -202,14 +242,14 @@ def placement(divided, reference, reference_delay, error):
     return (first[0] - error - lag) % PERIOD, first[0], lag
 
 
-def held_run(name, direction, pin_masks, first, lag, corner):
+def held_run(name, direction, pin_masks, start, first, lag, corner):
     folder = os.environ["SIGNOFF_DIR"]
     delay = (first - direction * HELD_ERROR - lag) % PERIOD
 
     # the synchroniser lets the logic out of reset at the second reference edge after the
     # release, so a release just after the first edge makes that the first comparison
     stop = first + (CYCLES + 0.3) * PERIOD
-    spice.run(name, body(delay, delay + RELEASE, stop, SAVED, pin_masks, first - WINDOW_LEAD))
+    spice.run(name, body(delay, delay + RELEASE, stop, SAVED, pin_masks, first - WINDOW_LEAD, start))
     data = waves.read(os.path.join(folder, "waves.txt"))
     os.replace(os.path.join(folder, "waves.txt"), os.path.join(folder, f"{name}.txt"))
 
@@ -269,9 +309,9 @@ def corrected_fine(ring, error):
     return fine
 
 
-def phase_run(name, pin_masks):
+def phase_run(name, pin_masks, start, step):
     folder = os.environ["SIGNOFF_DIR"]
-    spice.run(name, body(0.0, 2 * PHASE_STOP, PHASE_STOP, SAVED[:6], pin_masks, PERIOD / 2))
+    spice.run(name, body(0.0, 2 * PHASE_STOP, PHASE_STOP, SAVED[:6], pin_masks, PERIOD / 2, start, step))
     data = waves.read(os.path.join(folder, "waves.txt"))
     divided = differential(data, "v(xpll.divp)", "v(xpll.divn)")
     reference = differential(data, "v(xpll.refp)", "v(xpll.refn)")
@@ -280,16 +320,19 @@ def phase_run(name, pin_masks):
     return first, lag, preset_frequency(divided, ring)
 
 
-def lock_codes(corner, folder, name):
+def lock_codes(corner, folder, name, step=STEP):
     """The corner's lock codes for N = 31, the logic built with them, and the first comparison.
 
     Short runs of the ring alone give the codes, and one phase run of the whole deck in reset
-    corrects the fine code, since the ring alone runs some 500 ppm off the loop's ring.
+    corrects the fine code, since the ring alone runs some 500 ppm off the loop's ring. The
+    phase run takes the time step of the runs that follow, because trap integration moves the
+    ring's frequency with it (about 1,450 ppm from 50 to 200 steps a cycle).
     """
     ring = settle.fit_ring(corner["process"])
     spice.figure("ring_fit_fine", ring["fine"])
     pin_masks = build_logic(ring, folder)
-    first, lag, preset_hz = phase_run(f"{name}_phase", pin_masks)
+    start = seeded_start(f"{name}_fitted_op", pin_masks)
+    first, lag, preset_hz = phase_run(f"{name}_phase", pin_masks, start, step)
     fitted_error = preset_hz / TARGET_HZ - 1
     spice.figure("ring_fit_error_ppm", fitted_error * 1e6)
 
@@ -300,9 +343,10 @@ def lock_codes(corner, folder, name):
         first += relative_period(ring, fine) * (first - KICK)
         ring = dict(ring, fine=fine)
         pin_masks = build_logic(ring, folder)
+        start = seeded_start(f"{name}_op", pin_masks)
     spice.figure("preset_band", ring["band"])
     spice.figure("preset_fine", ring["fine"])
-    return ring, pin_masks, first, lag
+    return ring, pin_masks, start, first, lag
 
 
 def main():
@@ -311,9 +355,9 @@ def main():
 
     # fitted by the model at the merge; the stand-in below serves until then
     measurements = model_measurements()  # noqa: F841
-    ring, pin_masks, first, lag = lock_codes(corner, folder, "lockstep")
+    ring, pin_masks, start, first, lag = lock_codes(corner, folder, "lockstep")
 
-    runs = {name: held_run(f"lockstep_{name}", direction, pin_masks, first, lag, corner)
+    runs = {name: held_run(f"lockstep_{name}", direction, pin_masks, start, first, lag, corner)
             for name, direction in DIRECTIONS.items()}
 
     for name, direction in DIRECTIONS.items():

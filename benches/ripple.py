@@ -60,7 +60,7 @@ def main():
     corner = spice.corner()
     folder = os.environ["SIGNOFF_DIR"]
 
-    ring, pin_masks, first, lag = lockstep.lock_codes(corner, folder, "ripple")
+    ring, pin_masks, start, first, lag = lockstep.lock_codes(corner, folder, "ripple", STEP)
     delay = (first - lag) % PERIOD
 
     # in lock from the first comparison, and the ripple from there on
@@ -71,7 +71,7 @@ def main():
         stream.write(deck)
     stop = first + RIPPLE_PERIODS / RIPPLE_HZ + 0.3e-9
     spice.run("ripple", lockstep.body(delay, delay + lockstep.RELEASE, stop, SAVED, pin_masks,
-                                      first - lockstep.WINDOW_LEAD, STEP, rippled))
+                                      first - lockstep.WINDOW_LEAD, start, STEP, rippled))
     data = waves.read(os.path.join(folder, "waves.txt"))
 
     supply = data["v(vdd)"][data["time"] > first]

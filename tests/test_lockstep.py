@@ -185,12 +185,41 @@ def test_logic_starts_in_tracking_at_the_lock_codes():
     assert "RESET_RATIO=15" in settings and "CODES_FROM_RESET=1" in settings
 
 
-def test_body_places_window_and_step():
-    text = lockstep.body(1.2e-9, 0.5e-9, 120e-9, ["v(x)"], {"mask_p0": 1}, 11.76e-9)
+def test_body_places_window_step_and_start():
+    text = lockstep.body(1.2e-9, 0.5e-9, 120e-9, ["v(x)"], {"mask_p0": 1}, 11.76e-9, ".ic v(a)=1")
     assert "window=1.760000e-09" in text
     assert f"{lockstep.STEP:.3e}" in text
+    assert text.index(".ic v(a)=1") > text.index(f".include {lockstep.DECK}")
     with pytest.raises(spice.SimulationError):
-        lockstep.body(1.2e-9, 0.5e-9, 120e-9, ["v(x)"], {"mask_p0": 1}, 10.02e-9)
+        lockstep.body(1.2e-9, 0.5e-9, 120e-9, ["v(x)"], {"mask_p0": 1}, 10.02e-9, "")
+
+
+def operating_point_log(bias="1.0625957577e+00"):
+    return f"""Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+No. of Data Rows : 1
+band0 = 0.0000000000e+00
+xpll.nb_dco = {bias}
+xpll.xbias.b1 = 7.2702045881e-01
+vvdd#branch = -1.1e-02
+n.xpll.xbias.xm3.nsg13_hv_nmos#bi = 3.8e-13
+"""
+
+
+def test_initial_conditions_of_every_plain_node():
+    lines = lockstep.initial_conditions(operating_point_log()).splitlines()
+    assert lines == [".ic v(band0)=0.0000000000e+00", ".ic v(xpll.nb_dco)=1.0625957577e+00",
+                     ".ic v(xpll.xbias.b1)=7.2702045881e-01"]
+
+
+def test_initial_conditions_refuse_a_garbled_or_missing_point():
+    with pytest.raises(MeasureError):
+        lockstep.initial_conditions(operating_point_log(bias="nan"))
+    with pytest.raises(MeasureError):
+        lockstep.initial_conditions(operating_point_log(bias="1.06e+00x"))
+    with pytest.raises(MeasureError):
+        lockstep.initial_conditions("band0 = 0.0\n")
+    with pytest.raises(MeasureError):
+        lockstep.initial_conditions("")
 
 
 def fitted_ring(lsb=100e-6, fine=125):

@@ -54,21 +54,33 @@ needs its own start. (Loop bench at tt, schematic; operating points by hand.)
 ## One start at every corner
 
 At -40 C (ff) the deck above still failed. Dynamic and true gmin stepping, source stepping and
-the transient fallback all left the bias core's nodes at NaN. Without `gmin=1e-10` the same deck
-converged at ff by dynamic gmin stepping, and so did the deck with the bias core's inner nodes
-seeded by nodesets from the bias cell's own operating point at that corner, through the
-transient fallback. The inner nodes differ little between corners (b1 and b3 0.62 to 0.81 V,
-c3 1.54 to 1.79 V, pg_ptat 1.0 to 1.48 V, pg_vbe 1.02 to 1.26 V, bias cell alone), so the deck
-now seeds them at fixed values near typical, the same at every corner, with every rail up from
-the start and the clock hold, bias line nodeset, `rshunt=1e9` and `gmin=1e-10` kept.
+the transient fallback all left the bias core's nodes at NaN. Seeding the bias core's inner nodes
+at fixed values near typical (b1 and b3 0.72 V, c3 1.7 V, e2 0.055 V, pg_ptat 1.25 V, pg_vbe
+1.1 V, against 0.62 to 1.79 V over the corners for the bias cell alone) let the transient
+fallback converge at ff with the loop bench's codes (band 8, fine 129), and changed nothing at
+tt, where the bias lines and clock levels matched the old start to ten digits. The deck keeps
+these nodesets. Going to the transient method directly (`optran 0 0 0 100n 10u 0`) failed at
+both tt and ff.
 
-| Corner | Route to the operating point | Result |
-|---|---|---|
-| tt | dynamic gmin stepping | same bias lines and clock levels as without the new nodesets, to ten digits |
-| ss | dynamic gmin stepping | converged |
-| ff | gmin and source stepping fail, transient fallback succeeds | converged |
+With ff's own lock codes (band 17, fine 170) every method failed again, also after a converged
+operating point at the default gmin was taken as the starting guess. The deck's `gmin=1e-10` is
+the cause: with the default gmin of 1e-12 S the same deck converged at once by dynamic gmin
+stepping. The gmin is kept for the transient (see the note on the loop's time step), so the
+lockstep and ripple benches start the same way at every corner:
 
-The route differs at ff because ngspice falls back in its own order. Going to the transient
-method directly (`optran 0 0 0 100n 10u 0`) failed at both tt and ff, so the fallback order stays.
-(Hand runs of the loop deck's operating point with the loop bench's typical codes, schematic. The
-same start then served the lockstep bench's runs at every corner with that corner's codes.)
+1. An operating point of the deck with `gmin=1e-12` at the run's codes, every rail up.
+2. An `.ic` line for every node it prints, in the runs that follow with the deck's own options.
+
+With every node given, the operating point at `gmin=1e-10` converged at once, and a 26 ns phase
+run at ff went through with its ring and divider running (first divided edge at 4.37 ns, 31 ring
+periods in the divided period).
+
+| Corner | Codes | Deck alone | Seeded from the default gmin |
+|---|---|---|---|
+| tt | band 8, fine 129 | converges (dynamic gmin) | converges |
+| ss | band 8, fine 129 | converges (dynamic gmin) | |
+| ff | band 8, fine 129 | converges (transient fallback) | |
+| ff | band 17, fine 170 | fails | converges |
+
+(Hand runs of the loop deck's operating point and of the lockstep bench's phase run, schematic.
+The lockstep bench's runs at every corner give the rest, and its notes name them.)
