@@ -202,17 +202,17 @@ def initial_conditions(log):
 
 
 def seeded_start(name, pin_masks):
-    """Every node of the loop deck at these codes, solved with the default gmin.
+    """Every node of the loop deck at these codes, solved with a gmin of 1e-11 S.
 
     The deck's gmin of 1e-10 S keeps its transient going, but at ff it leaves the operating point
-    unsolved at the corner's own codes, under every method. At the default gmin the operating
-    point converges at every corner, and the runs start from it with the deck's options.
+    unsolved at the corner's own codes, while the default 1e-12 S fails at ss. A gmin of 1e-11 S
+    converged at tt, ss and ff, and the runs start from that solution with the deck's options.
     """
     log = spice.run(name, f"""
 .param {" ".join(f"{pin}={value}" for pin, value in sorted(pin_masks.items()))}
 .param ref_delay=0 release={2 * PHASE_STOP:.6e} window={PERIOD / 2:.6e}
 .include {DECK}
-.option klu gmin=1e-12
+.option klu gmin=1e-11
 
 .control
 op

@@ -2,49 +2,61 @@
 
 The lockstep bench starts the whole transistor loop in lock. The logic is built with the corner's
 lock codes for N = 31 as its reset values, in the tracking gear, and holds them in reset until the
-first comparison. The reference is placed 35 ps ahead of the divided edge (late run) or 35 ps
-behind it (early run) at the detector's inputs, and the ten comparisons that follow are judged.
+first comparison, the third divided edge. The reference is placed 35 ps ahead of the divided edge
+(late run) or 35 ps behind it (early run) at the detector's inputs, and the ten comparisons that
+follow are judged. Every run starts from the operating point described in the note on the loop's
+operating point (every node seeded from a solution at the default gmin).
 
 ## Ring alone against the loop's ring
 
 ### Seen
 
 The codes fitted on the settling bench's ring deck (ring, banks, bias and follower loads) ran the
-whole loop 523 ppm fast at tt (band 8, fine 125) and 648 ppm fast at ss (band 0, fine 165), so the
-phase moved 4 to 5 ps a cycle. In the first runs, held at 35 ps, the late run's decisions turned
-after eight cycles at tt and after seven at ss (lockstep bench, tt and ss, schematic).
+whole loop 523 ppm fast at tt (band 8, fine 125), 648 ppm fast at ss (band 0, fine 165) and
+417 ppm fast at ff (band 17, fine 170). The phase moved 4 to 5 ps a cycle, and in the first runs,
+held at 35 ps, the late run's decisions turned after eight cycles at tt and after seven at ss
+(lockstep bench, schematic).
 
 ### Cause
 
 The two decks load the ring differently. The ring deck hangs one follower on each tap, while the
 loop has the divider, the output buffer and their wires. The loop's ring also starts 1,800 ppm
 fast after its kick and comes within about 50 ppm of its final frequency only after some 10 ns.
-The loop bench's preset error is taken over the first divided period, so it does not show this
+The loop bench's preset error is taken over the first divided period, so it does not show the
 offset either.
 
 ### Fix
 
 The bench runs one phase run of the whole deck in reset at the fitted codes, measures the ring's
 frequency after 11 ns, and moves the fine code by that error over the fit's fine step. The
-divided edges of the new code are predicted from the change of period and are not run again. At
-tt the fine code moved from 125 to 127 and the preset error fell to 15 ppm. The first comparison
-is the third divided edge, after the start's drift.
+divided edges of the new code are predicted from the change of period and are not run again. The
+first comparison is the third divided edge, after the start's drift.
 
 ## Frequency correction of a cycle
 
-The ring's frequency keeps drifting by about 17 ppm over the ten cycles in both runs alike, and the
-divided edges pull it for a short time at each edge. A cycle's correction is therefore taken
-against the mean of both runs' frequency in that cycle. Each frequency is the divided period's
-(31 ring periods); edges inside a period miss the pull at its ends. The proportional step is the
-difference of both runs' ring frequency from the second divided edge to the first code move, when
-only the proportional capacitor differs.
+The ring's frequency keeps drifting by about 17 ppm over the ten cycles at tt in both runs alike,
+and the divided edges pull it for a short time at each edge. A cycle's correction is therefore
+taken against the mean of both runs' frequency in that cycle. Each frequency is the divided
+period's (31 ring periods), since edges inside a period miss the pull at its ends. The
+proportional step is the difference of both runs' ring frequency from the second divided edge to
+the first code move, when only the proportional capacitor differs.
 
-| Figure at tt (lockstep bench, schematic) | Value |
-|---|---|
-| late minus early, per cycle (ppm) | 17 to 26, and 215 in the cycle where the late run's fine code dithered down |
-| proportional step, one segment (ppm) | 19.1 |
-| ring bench's step at the fitted codes, one unit (ppm) | 24.3 |
+## Figures
 
-The loop's step is 21 % below the ring bench's. The ring bench drives the proportional input
-from an ideal 1.2 V source through 1 kohm, while the loop drives it from the detector's converter,
-and the difference has not been traced yet.
+| Lockstep bench, schematic | tt | ss | ff |
+|---|---|---|---|
+| codes fitted on the ring deck (band, fine) | 8, 125 | 0, 165 | 17, 170 |
+| lock codes after the phase run (band, fine) | 8, 127 | | 17, 172 |
+| preset error at the lock codes (ppm) | 14.8 | | 31.8 |
+| divided periods not 31 ring periods | 0 | | 0 |
+| corrections against the decision | 0 | | 0 |
+| proportional step, one segment (ppm) | 19.2 | | 8.8 |
+| ring deck's step at the fitted codes, one unit (ppm) | 24.3 | | 22.4 |
+| phase at the first and last comparison, late run (ps) | 34.7, 32.5 | | 34.6, 27.6 |
+| phase at the first and last comparison, early run (ps) | -34.5, -33.0 | | -35.1, -39.2 |
+| CPU minutes | 10.0 | | 12.6 |
+
+The ring deck's step is the settling bench's three-unit step over three. It stands in for the
+phase-domain model's step in model_error_pct until the model is fitted in the same job, so that
+figure (21.0 % at tt, 60.8 % at ff) is not yet the model's agreement. The low step at ff has a note
+of its own.

@@ -64,23 +64,30 @@ both tt and ff.
 
 With ff's own lock codes (band 17, fine 170) every method failed again, also after a converged
 operating point at the default gmin was taken as the starting guess. The deck's `gmin=1e-10` is
-the cause: with the default gmin of 1e-12 S the same deck converged at once by dynamic gmin
-stepping. The gmin is kept for the transient (see the note on the loop's time step), so the
-lockstep and ripple benches start the same way at every corner:
+the cause there: with the default gmin of 1e-12 S the same deck converged at once by dynamic gmin
+stepping. At ss with ss's lock codes (band 0, fine 165) it is the other way round: 1e-10 S
+converged and 1e-12 S failed, also with the bias core seeded from the bias cell's own operating
+point. A gmin of 1e-11 S converged at all three corners with their codes. The gmin of 1e-10 S is
+kept for the transient (see the note on the loop's time step), so the lockstep and ripple benches
+start the same way at every corner:
 
-1. An operating point of the deck with `gmin=1e-12` at the run's codes, every rail up.
+1. An operating point of the deck with `gmin=1e-11` at the run's codes, every rail up.
 2. An `.ic` line for every node it prints, in the runs that follow with the deck's own options.
 
-With every node given, the operating point at `gmin=1e-10` converged at once, and a 26 ns phase
-run at ff went through with its ring and divider running (first divided edge at 4.37 ns, 31 ring
-periods in the divided period).
+| Corner | Codes (band, fine) | gmin 1e-10 (deck) | 1e-11 | 1e-12 |
+|---|---|---|---|---|
+| tt | 8, 129 | converges | | converges |
+| tt | 8, 127 | | converges | converges |
+| ss | 8, 129 | converges | | |
+| ss | 0, 165 | converges | converges | fails |
+| ff | 8, 129 | converges (transient fallback) | | converges |
+| ff | 17, 170 | fails | | converges |
+| ff | 17, 172 | | converges (source stepping) | |
 
-| Corner | Codes | Deck alone | Seeded from the default gmin |
-|---|---|---|---|
-| tt | band 8, fine 129 | converges (dynamic gmin) | converges |
-| ss | band 8, fine 129 | converges (dynamic gmin) | |
-| ff | band 8, fine 129 | converges (transient fallback) | |
-| ff | band 17, fine 170 | fails | converges |
+With every node given, the runs that followed converged with the deck's gmin at every corner,
+and their rings and dividers ran (see the lockstep bench's notes). The window between 1e-12 and
+1e-10 S is narrow, so the start stays fragile: a code or corner that fails at 1e-11 S needs the
+bias core's convergence looked at rather than another gmin.
 
-(Hand runs of the loop deck's operating point and of the lockstep bench's phase run, schematic.
-The lockstep bench's runs at every corner give the rest, and its notes name them.)
+(Hand runs of the loop deck's operating point at the codes shown, and the lockstep bench's
+operating points and runs at tt, ss and ff, schematic.)
