@@ -46,17 +46,21 @@ the first code move, when only the proportional capacitor differs.
 | Lockstep bench, schematic | tt | ss | ff |
 |---|---|---|---|
 | codes fitted on the ring deck (band, fine) | 8, 125 | 0, 165 | 17, 170 |
-| lock codes after the phase run (band, fine) | 8, 127 | | 17, 172 |
-| preset error at the lock codes (ppm) | 14.8 | | 31.8 |
-| divided periods not 31 ring periods | 0 | | 0 |
-| corrections against the decision | 0 | | 0 |
-| proportional step, one segment (ppm) | 19.2 | | 8.8 |
-| ring deck's step at the fitted codes, one unit (ppm) | 24.3 | | 22.4 |
-| phase at the first and last comparison, late run (ps) | 34.7, 32.5 | | 34.6, 27.6 |
-| phase at the first and last comparison, early run (ps) | -34.5, -33.0 | | -35.1, -39.2 |
-| CPU minutes | 10.0 | | 12.6 |
+| whole deck's error at those codes (ppm) | 523 | 648 | 441 |
+| lock codes after the phase run (band, fine) | 8, 127 | 0, 168 | 17, 173 |
+| preset error at the lock codes (ppm) | 14.8 | -96.0 | -141.9 |
+| divided periods not 31 ring periods (count_errors) | 0 | 0 | 0 |
+| corrections against the decision (wrong_corrections) | 0 | 0 | 8 |
+| decisions against the phase error | 0 | 0 | 0 |
+| proportional step, one segment (step_ppm) | 19.26 | 26.12 | 8.80 |
+| ring deck's step at the fitted codes, one unit (ppm) | 24.34 | 24.14 | 22.44 |
+| model_error_pct against that stand-in (%) | 20.9 | 8.2 | 60.8 |
+| phase at the first and last comparison, late run (ps) | 34.7, 32.4 | 34.5, 44.2 | 34.9, 44.4 |
+| phase at the first and last comparison, early run (ps) | -34.5, -33.0 | -34.9, -20.3 | -34.6, -23.7 |
+| CPU minutes (budget 8) | 8.9 | 8.7 | 11.1 |
 
 The ring deck's step is the settling bench's three-unit step over three. It stands in for the
 phase-domain model's step in model_error_pct until the model is fitted in the same job, so that
-figure (21.0 % at tt, 60.8 % at ff) is not yet the model's agreement. The low step at ff has a note
-of its own.
+figure is not yet the model's agreement. The weak step and the wrong corrections at ff have a
+note of their own. The fitted codes' phase run and two operating points add about 1.5 CPU
+minutes to the two held runs, which cost 3 to 4.5 minutes each.

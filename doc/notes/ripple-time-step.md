@@ -32,9 +32,12 @@ the codes found at 200 steps (band 8, fine 134), the loop held lock through the 
 | ripple on vdd (mVpp) | 10 |
 | largest phase error at the detector (ps) | 3.5 |
 | mean frequency error over the window (ppm) | -18.8 |
-| CPU minutes | 13.9 |
+| CPU minutes (budget 20) | 12.0 |
 
-The 20 MHz component was fitted by hand to the bench's output edges together with a line. It
+The figures are those of the final revision, whose seeding operating point is solved at a gmin
+of 1e-11 S (the run before it, at 1e-12 S, gave the same figures within 0.01 ps and took 13.9
+CPU minutes). The 20 MHz component was fitted by hand to the bench's output edges together with
+a line, and the rest of the error is 0.57 ps peak to peak. It
 includes the output buffer's delay modulation as well as the ring's, since both pins carry the
 ripple, and the bias cell with them.
 
