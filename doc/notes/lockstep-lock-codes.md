@@ -62,5 +62,6 @@ the first code move, when only the proportional capacitor differs.
 The ring deck's step is the settling bench's three-unit step over three. It stands in for the
 phase-domain model's step in model_error_pct until the model is fitted in the same job, so that
 figure is not yet the model's agreement. The weak step and the wrong corrections at ff have a
-note of their own. The fitted codes' phase run and two operating points add about 1.5 CPU
-minutes to the two held runs, which cost 3 to 4.5 minutes each.
+note of their own. Every corner is over the architecture's 8 CPU minutes. Most of the time
+goes to the two held runs of about 120 ns each; the ring deck's fit took about 1.7 minutes of
+wall time at tt, and the phase run of 26 ns about one.

@@ -37,9 +37,9 @@ the codes found at 200 steps (band 8, fine 134), the loop held lock through the 
 The figures are those of the final revision, whose seeding operating point is solved at a gmin
 of 1e-11 S (the run before it, at 1e-12 S, gave the same figures within 0.01 ps and took 13.9
 CPU minutes). The 20 MHz component was fitted by hand to the bench's output edges together with
-a line, and the rest of the error is 0.57 ps peak to peak. It
-includes the output buffer's delay modulation as well as the ring's, since both pins carry the
-ripple, and the bias cell with them.
+a line, and the rest of the error is 0.57 ps peak to peak. The 20 MHz component includes the
+output buffer's delay modulation as well as the ring's, since both pins carry the ripple, and the
+bias cell's pin with them.
 
 The shift matters beyond this bench. Frequencies from runs at 50 steps a ring cycle read about
 0.13 % low, and codes found at one step do not carry over to runs at another.
