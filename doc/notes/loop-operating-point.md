@@ -50,3 +50,44 @@ same instant. With a gmin of 1e-10 S as well (at most 0.25 nA a junction), the r
 all 60 cycles, and the loop deck keeps both. With both options, the operating point converges at
 tt but fails at ss and ff, so a deck of the whole loop at those corners (the lockstep bench) still
 needs its own start. (Loop bench at tt, schematic; operating points by hand.)
+
+## One start at every corner
+
+At -40 C (ff) the deck above still failed. Dynamic and true gmin stepping, source stepping and
+the transient fallback all left the bias core's nodes at NaN. Seeding the bias core's inner nodes
+at fixed values near typical (b1 and b3 0.72 V, c3 1.7 V, e2 0.055 V, pg_ptat 1.25 V, pg_vbe
+1.1 V, against 0.62 to 1.79 V over the corners for the bias cell alone) let the transient
+fallback converge at ff with the loop bench's codes (band 8, fine 129), and changed nothing at
+tt, where the bias lines and clock levels matched the old start to ten digits. The deck keeps
+these nodesets. Going to the transient method directly (`optran 0 0 0 100n 10u 0`) failed at
+both tt and ff.
+
+With ff's own lock codes (band 17, fine 170) every method failed again, also after a converged
+operating point at the default gmin was taken as the starting guess. The deck's `gmin=1e-10` is
+the cause there: with the default gmin of 1e-12 S the same deck converged at once by dynamic gmin
+stepping. At ss with ss's lock codes (band 0, fine 165) it is the other way round: 1e-10 S
+converged and 1e-12 S failed, also with the bias core seeded from the bias cell's own operating
+point. A gmin of 1e-11 S converged at all three corners with their codes. The gmin of 1e-10 S is
+kept for the transient (see the note on the loop's time step), so the lockstep and ripple benches
+start the same way at every corner:
+
+1. An operating point of the deck with `gmin=1e-11` at the run's codes, every rail up.
+2. An `.ic` line for every node it prints, in the runs that follow with the deck's own options.
+
+| Corner | Codes (band, fine) | gmin 1e-10 (deck) | 1e-11 | 1e-12 |
+|---|---|---|---|---|
+| tt | 8, 129 | converges | | converges |
+| tt | 8, 127 | | converges | converges |
+| ss | 8, 129 | converges | | |
+| ss | 0, 165 | converges | converges | fails |
+| ff | 8, 129 | converges (transient fallback) | | converges |
+| ff | 17, 170 | fails | | converges |
+| ff | 17, 172 | | converges (source stepping) | |
+
+With every node given, the runs that followed converged with the deck's gmin at every corner,
+and their rings and dividers ran (see the lockstep bench's notes). The window between 1e-12 and
+1e-10 S is narrow, so the start stays fragile: a code or corner that fails at 1e-11 S needs the
+bias core's convergence looked at rather than another gmin.
+
+(Hand runs of the loop deck's operating point at the codes shown, and the lockstep bench's
+operating points and runs at tt, ss and ff, schematic.)
