@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from benches import settle  # noqa: E402
 from benches.loop import breakpoint_window, masks  # noqa: E402
+from model import measure, ring as model_ring, runs as model_runs  # noqa: E402
 from sentry import fit, spice, waves  # noqa: E402
 
 ROOT = os.getcwd()
@@ -48,31 +49,24 @@ SAVED = ["v(xpll.refp)", "v(xpll.refn)", "v(xpll.divp)", "v(xpll.divn)", "v(xpll
          "v(decision)", "v(prop_seg0)", "v(prop_seg1)"]
 
 
-# block measurements of the phase-domain model
+# the phase-domain model's ring
 
-def model_measurements():
-    """Runs the model's block measurements at this corner; None while model.measure is not in the tree."""
-    try:
-        from model import measure
-    except ImportError:
-        print("lockstep: model.measure is not in this tree, so the model's block measurements did not run",
-              file=sys.stderr)
-        return None
-    return measure.measure()
+def fitted_codes(fitted, ratio=RATIO, offset=settle.FIT_OFFSET):
+    """Lock codes of the model's fitted ring, with the local period polynomial the fine correction uses."""
+    band, fine = model_runs.preset(fitted, ratio)
+    codes = [max(fine - offset, 0), fine, min(fine + offset, 255)]
+    polynomial = fit.period_polynomial(codes, [fitted.frequency(band, code, 0) for code in codes], fine)
+    return {"band": band, "fine": fine, "origin": fine, "polynomial": polynomial,
+            "prop_unit": fitted.prop_step_ppm(band, 1, fine) * 1e-6}
 
 
 def report_model_error(measured_ppm, predicted_ppm):
-    """Prints model_error_pct of the measured proportional step against a predicted one."""
+    """Prints model_error_pct of the measured proportional step against the model's."""
     if not np.isfinite(predicted_ppm) or predicted_ppm == 0:
         raise waves.MeasureError(f"predicted step {predicted_ppm} ppm can't be compared")
     error = abs(measured_ppm - predicted_ppm) / abs(predicted_ppm) * 100
     spice.figure("model_error_pct", error)
     return error
-
-
-def ring_bench_step_ppm(ring, segments):
-    """Stand-in for the model's step: the ring bench's proportional unit at the fitted codes, times the segments."""
-    return ring["prop_unit"] * segments * 1e6
 
 
 # measurements
@@ -320,7 +314,7 @@ def phase_run(name, pin_masks, start, step):
     return first, lag, preset_frequency(divided, ring)
 
 
-def lock_codes(corner, folder, name, step=STEP):
+def lock_codes(corner, folder, name, step=STEP, fitted=None):
     """The corner's lock codes for N = 31, the logic built with them, and the first comparison.
 
     Short runs of the ring alone give the codes, and one phase run of the whole deck in reset
@@ -328,7 +322,7 @@ def lock_codes(corner, folder, name, step=STEP):
     phase run takes the time step of the runs that follow, because trap integration moves the
     ring's frequency with it (about 1,450 ppm from 50 to 200 steps a cycle).
     """
-    ring = settle.fit_ring(corner["process"])
+    ring = settle.fit_ring(corner["process"]) if fitted is None else fitted_codes(fitted)
     spice.figure("ring_fit_fine", ring["fine"])
     pin_masks = build_logic(ring, folder)
     start = seeded_start(f"{name}_fitted_op", pin_masks)
@@ -353,9 +347,11 @@ def main():
     corner = spice.corner()
     folder = os.environ["SIGNOFF_DIR"]
 
-    # fitted by the model at the merge; the stand-in below serves until then
-    measurements = model_measurements()  # noqa: F841
-    ring, pin_masks, start, first, lag = lock_codes(corner, folder, "lockstep")
+    # the model's block measurements, whose ring gives the start codes and the predicted step
+    measured = measure.loop_blocks(folder)
+    fitted = model_ring.fit(measured["ring_points"])
+    spice.figure("ring_fit_residual_ppm", fitted.residual_ppm)
+    ring, pin_masks, start, first, lag = lock_codes(corner, folder, "lockstep", fitted=fitted)
 
     runs = {name: held_run(f"lockstep_{name}", direction, pin_masks, start, first, lag, corner)
             for name, direction in DIRECTIONS.items()}
@@ -388,10 +384,9 @@ def main():
         spice.figure(f"{name}_last_phase_ps", run["phase"][-1] * 1e12)
     spice.figure("reference_lag_ps", lag * 1e12)
 
-    # the ring bench's step stands in for the model's until the model's fit is wired in here
-    standin = ring_bench_step_ppm(ring, segments)
-    spice.figure("standin_step_ppm", standin)
-    report_model_error(measured, standin)
+    predicted = fitted.prop_step_ppm(ring["band"], segments, ring["fine"])
+    spice.figure("model_step_ppm", predicted)
+    report_model_error(measured, predicted)
 
     times = os.times()
     spice.figure("cpu_minutes", (times.user + times.system + times.children_user + times.children_system) / 60)
@@ -400,6 +395,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, waves.MeasureError) as error:
+    except (spice.SimulationError, waves.MeasureError, model_ring.FitError) as error:
         print(f"lockstep bench failed: {error}", file=sys.stderr)
         sys.exit(1)

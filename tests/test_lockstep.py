@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import lockstep
-from sentry import spice
+from sentry import fit, spice
 from sentry.waves import MeasureError
 
 RING_PERIOD = 1 / lockstep.TARGET_HZ
@@ -144,10 +144,14 @@ def test_model_error_needs_a_prediction():
         lockstep.report_model_error(28.0, float("nan"))
 
 
-def test_stand_in_scales_with_segments():
-    ring = {"prop_unit": 28e-6}
-    assert lockstep.ring_bench_step_ppm(ring, 1) == pytest.approx(28)
-    assert lockstep.ring_bench_step_ppm(ring, 3) == pytest.approx(84)
+def test_fitted_codes_land_on_the_target():
+    # a ring of 0.5 % a fine code step and 40 ppm a proportional unit
+    from model import ring
+    fitted = ring.Ring(1 / 4.0e9, "polynomial", [1 / 4.0e9 * 0.02], [1 / 4.0e9 * 0.0005], [1 / 4.0e9 * 40e-6])
+    codes = lockstep.fitted_codes(fitted)
+    assert fitted.frequency(codes["band"], codes["fine"]) == pytest.approx(3.1e9, rel=0.003)
+    assert 1 / fit.period(codes["polynomial"], 0) == pytest.approx(fitted.frequency(codes["band"], codes["fine"]))
+    assert codes["prop_unit"] == pytest.approx(40e-6 / (1 + 0.02 * codes["band"] + 0.0005 * codes["fine"]), rel=0.01)
 
 
 def test_segments_read_from_the_enables():
