@@ -20,7 +20,10 @@ STEP = 1 / (RATIO * REFERENCE_HZ) / 50
 # The first divided period after the ring starts is already whole, so the second divided
 # edge is the first comparison.
 FIRST_AFTER = 8e-9
-PHASE_STOP = 13e-9
+PHASE_STOP = 25e-9
+# the ring runs up to 1,800 ppm fast for about 10 ns after its kick, so the preset's own
+# frequency is taken from the output after that
+PRESET_AFTER = 11e-9
 RELEASE = 0.5e-9
 
 DECK = "benches/loop/pll_loop.sp"
@@ -143,11 +146,12 @@ def main():
 
     # The logic holds the preset codes in reset, so a short run finds the divided clock's
     # phase and the reference buffer's delay, both at the detector's inputs.
-    spice.run("loop_phase", body(0.0, 2 * PHASE_STOP, PHASE_STOP, SAVED[:4], pin_masks, PHASE_ARRIVAL))
+    spice.run("loop_phase", body(0.0, 2 * PHASE_STOP, PHASE_STOP, SAVED[:6], pin_masks, PHASE_ARRIVAL))
     data = waves.read(os.path.join(folder, "waves.txt"))
     phase_divided = edges(data, "v(xpll.divp)", "v(xpll.divn)")
     delay, first, lag = placement(phase_divided, edges(data, "v(xpll.refp)", "v(xpll.refn)"), 0.0)
-    preset_hz = RATIO / np.diff(phase_divided[-2:])[0] if len(phase_divided) >= 2 else float("nan")
+    ring = edges(data, "v(clk_outp)", "v(clk_outn)")
+    preset_hz = waves.frequency(ring[ring > PRESET_AFTER])
 
     # The synchroniser lets the logic out of reset at the second reference edge after the
     # release, which is the first comparison.
