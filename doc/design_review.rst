@@ -25,7 +25,9 @@ nothing covers a case yet, the table says so, and the part stands on the pending
        complementary output switches the proportional capacitance, so a late divided clock removes
        it, and the integral subtracts on a high decision.
      - The ``loop`` bench (rows lock_typical and lock_frequency) settles only with the right sign.
-       The lockstep_sign row and the logic bench's polarity case are not built yet.
+       The ``lockstep`` bench (row lockstep_sign) holds the divided clock 35 ps late and early for
+       ten cycles on transistors at every corner and counts corrections against the decision. The
+       ``logic`` bench checks the sign of every correction around the model.
    * - R2
      - Fine and proportional units lie far below one cap_cmim. A node of about 230 fF at band 0
        needs a fine LSB near 50 aF and a proportional step near 7 aF, against about 1.9 fF for the
@@ -34,17 +36,17 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - The fine and proportional units are switched on an attenuating node, and the fixed load
        they add is counted in the range.
      - ``dco`` bench (rows fine_span and band_overlap, figures fine_lsb_ppm and prop_step_ppm).
-       The fine LSB lies at 83 to 249 ppm at typical. The proportional unit is too coarse at the
-       low bands to hold 30 ppm within 25 %, which stands on the pending list. The
-       lockstep_model and tracking_bandwidth rows are not built yet.
+       The fine LSB lies at 85 to 254 ppm at typical. ``lockstep`` (row lockstep_model) compares
+       the transistor loop's step for one decision with the model's. The proportional step's
+       spread over the bands stands on the pending list (V4).
    * - R3
      - The bandwidth lay far above 3 MHz. With 1 to 1.4 ps of jitter at the detector, a 1 ps
        proportional step gives 8 to 12 MHz.
      - breaks tracking_bandwidth
      - The proportional step is about 0.3 ps (30 ppm). The model solves detector jitter and
        bandwidth together.
-     - ``dco`` bench figure prop_step_ppm, 11.5 to 23.9 ppm a unit at typical. The model rows
-       are not built yet.
+     - ``model`` bench (row tracking_bandwidth). With the ring's measured noise the joint solution
+       lies far below 3 MHz, and the step must grow (see V4 and the pending list).
    * - R4
      - Acquisition overshot and was slow. Kp of 4 and Ki of 1 LSB against a residual of half a
        coarse step swung the code past 255 and hopped bands back and forth.
@@ -53,22 +55,24 @@ nothing covers a case yet, the table says so, and the part stands on the pending
        residual, and the gains are halved in steps down to tracking. A band hops only after 64
        one-sided decisions on a rail. The last two search steps count over 256 cycles.
      - Gears are built in the loop filter and run in the ``loop`` bench (last acquisition step).
-       The cold_start row and the band search are not built yet.
+       ``model`` bench (row cold_start, N = 16 and 31 at every corner, every other N as well) and
+       the ``logic`` bench's cold starts at N = 16, 23 and 31.
    * - R5
      - A gear change tripped loss of lock. Acquisition hands over an integer code up to one LSB off,
        which gives 58 to 113 equal decisions against a limit of 32.
      - breaks cold_start and the logic bench
      - At a gear change the integral is loaded with the mean fine code of the last 64 cycles,
        fraction included. The run limit is 256, held off for 256 cycles after a gear change.
-     - The mean load is built in the loop filter. The logic bench's gear-change case and the lock
-       detector are not built yet.
+     - The mean load is built in the loop filter. The ``logic`` bench's cold starts pass through
+       every gear change with lock held, and ``tests/test_rtl.py`` covers the lock detector.
    * - R6
      - The frequency alarm was blind after an automatic relock and false after the first lock.
      - breaks monitor_off_frequency and monitor_quiet
      - The alarm is armed at the first lock by starting a new window. Only a register calibration
        disarms it. The alarm is raised as soon as a running count passes 521.
      - ``tests/test_rtl.py`` (alarm at a window end after arming, quiet before arming, alarm as
-       the running count passes 521), Icarus. The logic bench is not built yet.
+       the running count passes 521), Icarus. ``logic`` bench rows monitor_off_frequency and
+       monitor_quiet, and its relock cases.
    * - R7
      - The range had no margin at its ends. 1.25 GHz times 1.28 is exactly 1.600 GHz at the fast
        corner, which puts N = 16 on a rail.
@@ -103,8 +107,8 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - While locked, divided edges are counted over 1,024 reference cycles and lock drops when the
        count is two or more off. Lock is asserted only if no run of equal decisions exceeds 16.
      - ``tests/test_rtl.py`` (lock detector cases: balanced window, runs of 16 and 17, locked
-       edge count two off, missing divided clock), Icarus. The logic bench's slipping case at
-       0.5 % is not built yet.
+       edge count two off, missing divided clock), Icarus. The ``logic`` bench's outputs 1.5 % and
+       0.5 % off drop lock 724 cycles after the step.
    * - S2
      - A supply step of 1 to 2 mV makes the tracking gear lose lock. At 16 %/V the ring moves
        320 ppm, the proportional path removes 30 ppm and the integral 120 ppm in 256 cycles.
@@ -113,15 +117,17 @@ nothing covers a case yet, the table says so, and the part stands on the pending
        again once decisions alternate. Loss of lock is declared only if this fails. The model
        gets supply steps and 100 kHz ripple among its cases.
      - Built as L2 gives it. ``tests/test_rtl.py`` (return after a run of 16, the returned gear's
-       steps). The model's supply-step and ripple cases are not built yet.
+       steps). The ``model`` bench's own rows model_supply_step and model_supply_ripple (2 mV held,
+       10 mVpp at 100 kHz) at every corner, and the ``logic`` bench's supply steps in tracking.
    * - S3
      - Reading the monitor count in two bytes can return 256 or 767 instead of 512, because the
        count may change between the two reads.
      - breaks monitor_read
      - Each finished count crosses into the reference domain as one word with a handshake, and a
        read of register 8 captures the high byte that register 9 then returns.
-     - ``tests/test_rtl.py`` (snapshot read in both byte orders), Icarus. The logic bench's reads
-       across window ends are not built yet.
+     - ``tests/test_rtl.py`` (snapshot read in both byte orders), Icarus. ``logic`` bench row
+       monitor_read, with reads across window ends in both byte orders. The planted fault
+       ``logic_live_count_high_byte`` is caught there.
    * - S4
      - The frequency alarm stays disarmed after a failed calibration, so the output can stay 5 %
        off indefinitely with alarm_freq low.
@@ -129,29 +135,33 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - The alarm is also armed, with a new window, when calibration ends in cal_fail or has not
        locked within a fixed time. The failed-calibration test checks alarm_freq too.
      - ``tests/test_rtl.py`` (alarm armed at a failed calibration and when lock is late), Icarus.
-       The logic bench's failed-calibration case is not built yet.
+       ``logic`` bench row calibration_failure, which checks cal_fail and alarm_freq.
    * - L1
      - A 64-cycle count of the band search resolves 1.56 %, so a count equal to the target could
        end the search a band off, beyond the fine span and the acquisition's capture.
      - breaks cold_start
      - The first four steps count over 128 cycles and the last two over 256, and a count equal to
        the target keeps the tested band. Each step waits 4 cycles after its band change.
-     - ``tests/test_rtl.py`` (search cases, a band edge among them), Icarus. The cold_start row
-       needs the model, which is not built yet.
+     - ``tests/test_rtl.py`` (search cases, a band edge among them), Icarus, and the ``logic``
+       bench's search ending at a band edge. The model showed that a search at fine 128 leaves a
+       quarter of targets out of the fine code's reach, so the search and the loop's start now use
+       fine 24 and acquisition detects slips. One case at the least fine span (1.2 bands) still
+       locks late, which stands on the pending list.
    * - L2
      - Raising only the integral gain in tracking made a poorly damped loop after a 2 mV step.
      - breaks monitor_quiet
      - A run of 16 equal decisions returns the loop to the last acquisition gear, and tracking
        resumes after 64 quiet cycles with the integral loaded.
-     - ``tests/test_rtl.py``, Icarus. Around a ring model the loop returned 14 times in 1,200
-       cycles after lock, which stands on the pending list (tracking_return). The model's cases
-       are not built yet.
+     - ``tests/test_rtl.py``, Icarus. The ``model`` bench's supply cases hold lock. The loop still
+       returns to the acquisition gear now and then, which stands on the pending list
+       (tracking_return).
    * - L3
      - A railed fine code dropped lock before the band hop that would cure it.
      - breaks monitor_quiet
      - In tracking a fine code within 16 codes of a rail hops one band and re-centres, keeping
        lock. A railed code drops lock only at band 0 or 63.
-     - ``tests/test_rtl.py`` (tracking hop, slow drift across a band in lock), Icarus.
+     - ``tests/test_rtl.py`` (tracking hop, slow drift across a band in lock), Icarus, and the
+       ``model`` bench's own rows model_drift and model_drift_hop at every corner.
    * - L4
      - The monitor count could be read torn across a window end.
      - breaks monitor_read
@@ -163,7 +173,8 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - breaks monitor_lost_reference
      - The timeout runs on the divided clock, 4 cycles without a reference count.
      - ``tests/test_rtl.py`` (lost reference at the slowest and fastest divided clocks), Icarus.
-       The logic bench's cases in every search step are not built yet.
+       ``logic`` bench row monitor_lost_reference, with the reference lost in lock and in each
+       search step at the slowest and fastest bands.
    * - V1
      - CI took 134 CPU minutes with fewer than half of its benches: the loop 42, the dco bench
        17 to 25 a corner, the divider about 10.

@@ -1,27 +1,37 @@
-# Model settles twice as fast as the transistor loop
+# Model settled twice as fast as the transistor loop
 
 ## Seen
 
-From the transistor loop run at tt (`loop` bench, schematic, phase errors of the final clean-clone
-CI run kept as `tests/cases/model_loop_phase_tt.csv`) the phase error takes 16 reference cycles to
-fall from 61.4 ps to a quarter of it. The model from the same start (same build parameters, first
-compared edge 61.4 ps late, ring scaled to the transistor ring's preset frequency, noiseless) takes
-8 cycles, so model_error_pct is 50 % against 20 %.
+From the transistor loop run at tt (`loop` bench, schematic, phase errors kept as
+`tests/cases/model_loop_phase_tt.csv`) the phase error takes 16 reference cycles to fall from
+61.4 ps to a quarter of it. The model from the same start (same build parameters, first compared
+edge 61.4 ps late, ring scaled to the transistor ring's preset frequency, noiseless) took 8 cycles,
+so model_error_pct was 50 % against 20 %.
 
 ## Cause
 
-Not found. The transistor loop's error rises for two cycles (61.4, 64.7, 66.4 ps) and then falls
-ever faster, from about 2 to about 6 ps a cycle over 15 cycles, as if each fine step reached the
-ring over several cycles. The model's falls at once at about 6.6 ps a cycle. The harness lets the
-bank settle after a band change only, while the bank's off drains recharge through about 100 kohm
-on every code change (75 ns for a band hop at tt, dco bench). A hand trial that gave fine changes
-the band's time constant was spoiled by the harness's first read of the codes at t = 0, and was
-not kept. The model's ring comes
-from the oscillator bench's README figures (fine LSB interpolated linearly in the band code, 215 ppm
-at band 8), not from a measurement at band 8. The delay from the logic's codes through the bridges
-and the bank drivers to the ring is not in the harness.
+The model's ring was scaled to the wrong frequency. The loop bench took the preset's frequency
+from the first divided period of its phase run, which starts with the ring's kick, and the ring
+runs up to 1,800 ppm fast for about 10 ns after it (found by the lockstep bench). That period read
+44.5 ppm fast, while the ring once settled runs 345 ppm slow at the preset codes. The transistor
+loop therefore first has to turn a slow ring round, which is why its error rises for two cycles
+(61.4, 64.7, 66.4 ps) before it falls.
+
+Hand runs of the model on the stored transistor errors showed it: with the ring 350 ppm slow the
+model's error follows the transistor loop's within a few picoseconds and reaches a quarter at
+cycle 14. Giving fine changes the bank's time constant (15 and 33 ns) made the model overshoot to
+-37 and -48 ps, against -18.5 ps on transistors, so the bank's settling is not the cause.
 
 ## Fix
 
-None yet. The fine LSB at the preset band and the code-to-ring delay must be measured and the
-comparison repeated.
+The loop bench's phase run lasts 25 ns, and the preset's frequency is taken from the output clock
+after 11 ns. The comparison's ring, detector offset and divider delay come from the model's own
+block measurements at the corner (`model.measure.loop_blocks`), not from other benches' figures.
+
+| Run (`signoff sim signoff/sentry.toml loop --corner tt`, schematic) | Preset error (ppm) | Model cycles | Transistor cycles | model_error_pct |
+|---|---|---|---|---|
+| before | 44.5 | 8 | 16 | 50 |
+| after | -345.2 | 13 | 16 | 18.75 |
+
+The lock rows did not move (61.44 ps, 10.90 ps, 5.02 ppm, 39.44 mW), and the bench took 17.5 CPU
+minutes against 17.2 before.
