@@ -47,12 +47,14 @@ xmv5 fine_ctl5 fine_gate fine_ctl5 vss sg13_lv_nmos w=4.8u l=0.13u ng=32
 xmv6 fine_ctl6 fine_gate fine_ctl6 vss sg13_lv_nmos w=9.6u l=0.13u ng=64
 xmv7 fine_ctl7 fine_gate fine_ctl7 vss sg13_lv_nmos w=19.2u l=0.13u ng=128
 
-* proportional capacitor on a second, deeper divider
+* proportional capacitor on a second divider
+* One 0.22 um finger is a unit, 1.25 times a 0.15 um one. The segments weigh two and
+* three units, so the logic can select 2, 3 or 5 as the unit falls from band 0 to band 63.
 xcp node prop_gate cap_cmim w=1.14u l=1.14u $ smallest cmim, about 2.1 fF
-xcps prop_gate vss cap_cmim w=1.9u l=1.9u $ one unit near 30 ppm at band 0
+xcps prop_gate vss cap_cmim w=1.14u l=1.14u $ smallest cmim, 2.3 times the unit of the former 1.9 um shunt
 xrp prop_gate bias_gate vss rhigh w=0.5u l=28u b=0
-xmv8 prop_ctl0 prop_gate prop_ctl0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ one unit
-xmv9 prop_ctl1 prop_gate prop_ctl1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 $ two units
+xmv8 prop_ctl0 prop_gate prop_ctl0 vss sg13_lv_nmos w=0.44u l=0.13u ng=2 $ two units, 160 ppm at band 0 and 72 at band 63 (tt)
+xmv9 prop_ctl1 prop_gate prop_ctl1 vss sg13_lv_nmos w=0.66u l=0.13u ng=3 $ three units
 
 * wire loads
 xcw1 node vss cparasitic c=6f $ 60 um plate bus

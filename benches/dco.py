@@ -35,7 +35,7 @@ WINDOW_CYCLES = 3.5
 # the supply step moves f by tens of ppm, so its two runs measure over more cycles
 KVDD_WINDOW_CYCLES = 12
 STEPS_A_CYCLE = 50
-PROP_BANDS = [0, 16, 32, 48, 63]
+PROP_BANDS = [*range(0, 64, 4), 63]
 LSB_BANDS = [0, 31, 63]
 SUPPLY_STEP = 0.05
 RAMP_NS = 500.0

@@ -146,10 +146,10 @@ def bandwidth(result, ring, window):
 
 
 def prop_segments(band):
-    """Proportional units that pll_ctrl enables at a band (its table by band)."""
-    if band <= 20:
+    """Segment code that pll_ctrl sets at a band: 1 enables two units, 2 three and 3 five."""
+    if band < 17:
         return 1
-    if band <= 41:
+    if band < 51:
         return 2
     return 3
 

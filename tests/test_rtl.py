@@ -6,11 +6,23 @@ import subprocess
 
 import pytest
 
+from model import runs
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in
        ("edge_counter", "band_search", "lock_detect", "freq_monitor", "loop_filter", "pll_ctrl")]
 REF_PS = 10000
+
+# first bands of three and of five proportional units
+THREE_UNITS_FROM = 17
+FIVE_UNITS_FROM = 51
+
+# first bands of three and of five proportional units
+
+# first bands of three and of five proportional units
+
+# first bands of three and of five proportional units
 
 
 def simulate(tmp_path, bench, plusargs=(), parameters=None, timeout=300):
@@ -343,6 +355,31 @@ def test_tracking_band_hop(tmp_path, band, fine, new_band, new_fine):
 def test_no_tracking_hop_in_acquisition(tmp_path):
     rows = run_filter(tmp_path, alternating(40), start_gear=3, band=30, fine=15)
     assert all(row["band"] == 30 for row in rows)
+
+
+# proportional segments
+
+def run_segments(tmp_path, gain=0x09):
+    lines = simulate(tmp_path, "rtl_prop_segments_tb.sv", parameters={"RESET_GAIN": gain})
+    rows = fields(lines, "band")
+    assert [row["band"] for row in rows] == list(range(64))
+    return [row["segments"] for row in rows]
+
+
+def test_prop_segments_follow_the_model(tmp_path):
+    assert run_segments(tmp_path) == [runs.prop_segments(band) for band in range(64)]
+
+
+def test_prop_segments_thresholds(tmp_path):
+    segments = run_segments(tmp_path)
+    assert segments[0] == 1 and segments[63] == 3
+    assert segments == sorted(segments)
+    assert [segments.index(code) for code in (1, 2, 3)] == [0, THREE_UNITS_FROM, FIVE_UNITS_FROM]
+
+
+@pytest.mark.parametrize("override", [1, 2, 3])
+def test_prop_segment_override(tmp_path, override):
+    assert run_segments(tmp_path, 0x49 | override << 4) == [override] * 64
 
 
 # frequency monitor

@@ -52,9 +52,18 @@ worst band, which is less than the fit's residual. Steps of 1/6 unit would leave
 of 1/5 unit 1.7 %.
 
 This needs four segment lines in place of two, through the bank, its drivers, the oscillator,
-the top level and the logic, and the step must then be measured at more than five bands. The
-bank has not been changed, and the logic keeps its present mapping because no mapping of the
-present segments holds.
+the top level and the logic, and the step must then be measured at more than five bands.
+
+## Fix
+
+The tracking bandwidth later needed a step near 150 ppm instead of 30 ppm. The unit was raised
+about three times, and the segments now weigh two and three units, so the logic selects 2, 3 or
+5 units (see the note on the proportional step for the tracking bandwidth, which gives the
+ranges and the measured steps). Levels 1.5 and 1.67 times apart still hold no window at every
+band and corner. The ranges are set from the bands that each corner can reach with N = 16 to 31,
+where the step holds 150 ppm within plus or minus 20 % at typical and slow, and within plus or
+minus 25 % at fast except near bands 17 to 19. The finer segments above remain the way to a
+window at every band and corner.
 
 ## Measurement spread
 
