@@ -147,7 +147,7 @@ def bandwidth(result, ring, window):
 
 def prop_segments(band):
     """Segment code that pll_ctrl sets at a band: 1 enables two units, 2 three and 3 five."""
-    if band < 17:
+    if band < 7:
         return 1
     if band < 51:
         return 2

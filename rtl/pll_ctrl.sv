@@ -269,7 +269,7 @@ module pll_ctrl #(
     // proportional segments by band, from the oscillator's measured steps
     always_comb begin
         if (prop_override_en) prop_seg = prop_override;
-        else if (band < 6'd17) prop_seg = 2'd1;
+        else if (band < 6'd7) prop_seg = 2'd1;
         else if (band < 6'd51) prop_seg = 2'd2;
         else prop_seg = 2'd3;
     end

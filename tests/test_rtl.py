@@ -15,8 +15,10 @@ RTL = [ROOT / "rtl" / f"{name}.sv" for name in
 REF_PS = 10000
 
 # first bands of three and of five proportional units
-THREE_UNITS_FROM = 17
+THREE_UNITS_FROM = 7
 FIVE_UNITS_FROM = 51
+
+# first bands of three and of five proportional units
 
 # first bands of three and of five proportional units
 

@@ -56,20 +56,10 @@ the top level and the logic, and the step must then be measured at more than fiv
 
 ## Fix
 
-The tracking bandwidth later needed a step near 150 ppm instead of 30 ppm. The unit was raised
-about three times, and the segments now weigh two and three units, so the logic selects 2, 3 or
-5 units (see the note on the proportional step for the tracking bandwidth, which gives the
-ranges and the measured steps). Levels 1.5 and 1.67 times apart still hold no window at every
-band and corner. The ranges are set from the bands that each corner can reach with N = 16 to 31,
-where the step holds 150 ppm within plus or minus 20 % at typical and slow, and within plus or
-minus 25 % at fast except near bands 17 to 19. The finer segments above remain the way to a
-window at every band and corner.
-
-## Measurement spread
-
-Each step is the difference of two short runs from their own operating points, and it carries
-about 1 ppm of spread from the start-up of each run. Earlier 40 ns hand runs at typical, made with
-an earlier bank whose unit gave 23.9 ppm at band 0, gave 10.6 to 10.8 ppm for one unit at band 63 over windows
-from 5 ns on, where the oscillator bench's 3.5-cycle window gave 12.1 ppm. They were not repeated
-with the present bank. A step is therefore known to about 1 ppm, finer than the plus or minus
-25 % it must hold but not finer than the margins above.
+The tracking bandwidth later needed a step near 150 ppm instead of 30 ppm, and more at the high
+ratios. The unit was raised about three times, and the segments now weigh two and three units,
+so the logic selects 2, 3 or 5 units (see the note on the proportional step for the tracking
+bandwidth, which gives the ranges and the measured steps). Levels 1.5 and 1.67 times apart still
+hold no window at every band and corner, so the ranges are set from the bands that each corner
+can reach with N = 16 to 31 and from the model's bandwidth at typical. The finer segments above
+remain the way to a window at every band and corner.

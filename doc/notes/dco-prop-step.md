@@ -11,8 +11,8 @@ band.
 
 | Bands | Segment code | Units |
 |---|---|---|
-| 0 to 16 | 1 | 2 |
-| 17 to 50 | 2 | 3 |
+| 0 to 6 | 1 | 2 |
+| 7 to 50 | 2 | 3 |
 | 51 to 63 | 3 | 5 |
 
 The register override of the GAIN register still replaces the band's code.
@@ -42,9 +42,9 @@ the logic selects.
 |---|---|---|---|---|
 | 0 | 161 / 237 / 377 | 159 / 234 / 374 | 188 / 274 / 432 | 161 / 159 / 188 |
 | 4 | 152 / 223 / 355 | 147 / 216 / 346 | 187 / 271 / 425 | 152 / 147 / 187 |
-| 8 | 161 / 235 / 372 | 138 / 203 / 325 | 164 / 239 / 375 | 161 / 138 / 164 |
-| 12 | 150 / 218 / 346 | 136 / 199 / 317 | 163 / 237 / 373 | 150 / 136 / 163 |
-| 16 | 127 / 186 / 295 | 121 / 177 / 284 | 141 / 208 / 336 | 127 / 121 / 141 |
+| 8 | 161 / 235 / 372 | 138 / 203 / 325 | 164 / 239 / 375 | 235 / 203 / 239 |
+| 12 | 150 / 218 / 346 | 136 / 199 / 317 | 163 / 237 / 373 | 218 / 199 / 237 |
+| 16 | 127 / 186 / 295 | 121 / 177 / 284 | 141 / 208 / 336 | 186 / 177 / 208 |
 | 20 | 118 / 173 / 275 | 107 / 156 / 246 | 126 / 184 / 292 | 173 / 156 / 184 |
 | 24 | 114 / 167 / 265 | 106 / 156 / 248 | 121 / 177 / 278 | 167 / 156 / 177 |
 | 28 | 112 / 163 / 258 | 97 / 142 / 226 | 121 / 176 / 276 | 163 / 142 / 176 |
@@ -61,21 +61,28 @@ the logic selects.
 ## Choice of the band ranges
 
 Three levels 1.5 and 1.67 times apart cannot hold 150 ppm within plus or minus 20 % (a window
-1.5 wide) at every band, and at one band the fast step is 1.14 to 1.29 times the slow one. No
-mapping holds any window at every band and corner, so the ranges were set from the bands that
-the loop can reach at each corner. With the 100 MHz reference, N = 16 to 31 puts the ring between
-1.6 and 3.1 GHz, which the band tables of the same runs place on bands 7 to 40 at typical, 0 to 28
-at slow and 17 to 57 at fast (a band counts when its fine span touches that range).
+1.5 wide) at every band, and at one band the fast step is 1.14 to 1.29 times the slow one, so no
+mapping holds any such window at every band and corner. The ranges were therefore set from the
+bands that the loop can reach and from the model's bandwidth. With the 100 MHz reference,
+N = 16 to 31 puts the ring between 1.6 and 3.1 GHz, which the band tables of the same runs place
+on bands 7 to 40 at typical, 0 to 28 at slow and 17 to 57 at fast (a band counts when its fine
+span touches that range).
 
-On those bands every measured step lies within 150 ppm plus or minus 20 % at typical (127 to
-173 ppm) and at slow (121 to 159 ppm). At fast it lies within plus or minus 25 % from band 20 on
-(128 to 184 ppm), while bands 17 to 19, between the measured bands 16 and 20, reach about 190 to
-200 ppm with three units. Two units there would give about 130 to 137 ppm at fast but 110 to
-117 ppm at slow, which by the square law above would put the slow loop near 1.5 MHz. Near the crossing of three and
-five units at fast the step is expected near 120 ppm at band 50 and 180 ppm at band 51.
+A first mapping (two units up to band 16, three up to band 50) held every reachable step at
+typical and slow within 150 ppm plus or minus 20 %. The model bench at typical then gave 2.2 to
+3.2 MHz for N = 16 to 25 but 1.56 to 1.80 MHz for N = 26 to 31, which sit on bands 8 to 15 where
+the fitted ring gave 111 to 126 ppm. The bandwidth needs more than 150 ppm at the high ratios,
+because the ring's timing error a reference period grows with N. Three units from band 7 on give
+165 to 187 ppm there in the fitted ring and put every N within the row (see the note on the
+tracking bandwidth).
 
-Outside the reachable bands the steps fall out of the window (for example 188 ppm at band 0 and
-fast, 105 ppm at band 48 and slow), which does not matter for a loop at 100 MHz.
+On the reachable bands the selected step is 132 to 235 ppm at typical and 142 to 203 ppm at
+slow. At fast the measured bands give 128 to 184 ppm, and bands 17 to 19, between the measured
+bands 16 and 20, about 190 to 200 ppm. The high ends lie on bands 7 to 16, where the model wants
+the larger step. Bands 0 to 6 are reached only at slow, by N = 27 to 31, and keep two units
+(147 to 159 ppm). Near the crossing of three and five units at fast the step is expected near
+120 ppm at band 50 and 180 ppm at band 51. The model was run at typical only, so the slow and
+fast bandwidths with these steps are not yet known.
 
 ## Measurement spread
 

@@ -46,3 +46,37 @@ decision and out by the other corrects by half of it about the mean.
 None yet. The figures must be redone with the measured ring noise once the block measurements
 replace the stand-in. If they confirm this, the proportional step must about double at a quiet
 ring, or grow further as the ring's noise rises, and the tracking return must be settled.
+
+## Larger proportional step
+
+With the block figures measured on the schematic, the ring's noise is about -86.5 dBc/Hz at
+1 MHz from 3.1 GHz, and the model bench at tt gave 0.20 to 0.44 MHz for N = 16 to 31 with the
+former step (22 ppm at N = 31). The bank's unit was then raised about three times and the segments changed to two and
+three units, giving 2, 3 or 5 units from the band (see the note on the proportional step for the
+tracking bandwidth). The model bench at tt (`signoff sim signoff/sentry.toml model --corner tt
+--schematic`, blocks measured on the schematic, 4.3 CPU minutes) then gave:
+
+| N | Band | Step in the fitted ring (ppm) | Bandwidth (MHz) | Detector (ps) | Jitter (ps) |
+|---|---|---|---|---|---|
+| 16 | 40 | 121 | 2.23 | 3.68 | 3.76 |
+| 17 | 37 | 125 | 2.34 | 3.60 | 3.70 |
+| 18 | 33 | 130 | 2.44 | 3.60 | 3.53 |
+| 19 | 30 | 134 | 2.60 | 3.52 | 3.52 |
+| 20 | 28 | 138 | 2.55 | 3.62 | 3.81 |
+| 21 | 25 | 143 | 2.67 | 3.62 | 3.55 |
+| 22 | 23 | 147 | 2.73 | 3.61 | 3.66 |
+| 23 | 21 | 151 | 2.79 | 3.59 | 3.49 |
+| 24 | 19 | 155 | 2.82 | 3.71 | 3.80 |
+| 25 | 17 | 160 | 3.22 | 3.39 | 3.36 |
+| 26 | 15 | 165 | 3.24 | 3.48 | 3.21 |
+| 27 | 14 | 168 | 3.01 | 3.70 | 3.87 |
+| 28 | 12 | 174 | 3.54 | 3.36 | 3.48 |
+| 29 | 11 | 177 | 3.85 | 3.19 | 3.18 |
+| 30 | 9 | 183 | 3.86 | 3.27 | 3.07 |
+| 31 | 8 | 187 | 4.09 | 3.19 | 2.94 |
+
+Every N lies within 2 to 4.5 MHz and the integrated jitter is 2.9 to 3.9 ps. An earlier mapping
+with two units on bands 8 to 15 gave 111 to 126 ppm there and 1.56 to 1.80 MHz for N = 26 to 31,
+with 4.2 to 5.0 ps, since the ring's timing error a reference period grows with N and the
+higher ratios need the larger step. The slow and fast corners have not been run with the new
+bank.
