@@ -99,3 +99,9 @@ smaller shunt the divider node carries more of the ring's swing, so all five uni
 switched in at fast (2.625 V, 1.26 V, -40 C) at bands 0, 32 and 63, fine 0 and 255, in a hand
 run of the bench's deck with its stress reading. The largest voltage across any lv device was
 1.269 V (limit 1.32 V) and no junction was forward-biased by more than 9 mV.
+
+## Whole loop
+
+The transistor loop at typical with this bank and mapping (`signoff sim signoff/sentry.toml loop
+--corner tt --schematic`, N = 31 from band 8, 17.9 CPU minutes) started 61.4 ps off and ended at
+11.8 ps, 9.8 ppm from the target, at 39.4 mW. The model agreement was 20 %, at its limit.
