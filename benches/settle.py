@@ -25,7 +25,9 @@ SEARCH_STOP = 5e-9
 RING_SETTLE = 3e-9
 SEARCH_BANDS = 4
 FIT_OFFSET = 16
-PROP_UNITS = 3
+# both proportional segments, of two and three units
+PROP_CODE = 3
+PROP_CODE_UNITS = 5
 ROUNDS = 3
 
 # first band guess from the architecture's ring: 4.3 GHz at band 0, period up 4.3 % a band,
@@ -132,7 +134,7 @@ def fit_ring(process):
         centre = int(np.clip(round(centre), FIT_OFFSET, 255 - FIT_OFFSET))
         codes = [centre - FIT_OFFSET, centre, centre + FIT_OFFSET]
         runs = [(f"r{attempt}_f{code}", band, code, 0) for code in codes]
-        runs.append((f"r{attempt}_f{centre}_prop", band, centre, PROP_UNITS))
+        runs.append((f"r{attempt}_f{centre}_prop", band, centre, PROP_CODE))
         local = ring_runs(f"ring_fit{attempt}", runs)
         count += len(runs)
         frequencies = [local[(band, code, 0)] for code in codes]
@@ -154,13 +156,13 @@ def fit_ring(process):
             centre = preset
             continue
 
-        prop_step = 1 - local[(band, centre, PROP_UNITS)] / local[(band, centre, 0)]
+        prop_step = 1 - local[(band, centre, PROP_CODE)] / local[(band, centre, 0)]
         return {
             "band": band,
             "fine": int(round(preset)),
             "origin": centre,
             "polynomial": polynomial,
-            "prop_unit": prop_step / PROP_UNITS,
+            "prop_unit": prop_step / PROP_CODE_UNITS,
             "runs": count,
         }
     raise waves.MeasureError(f"no preset found for {TARGET_HZ / 1e9:g} GHz in {ROUNDS} rounds")
