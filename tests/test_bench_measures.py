@@ -889,7 +889,9 @@ def test_ring_runs_dead_ring_raises(tmp_path, monkeypatch):
 
 def test_fit_ring_finds_target(monkeypatch):
     def ring_runs(name, runs, stop=settle.RING_STOP):
-        return {(band, fine, prop): model_ring_hz(band, fine) * (1 - 80e-6 * prop) for _, band, fine, prop in runs}
+        # segment codes 1, 2 and 3 switch two, three and five units
+        units = {0: 0, 1: 2, 2: 3, 3: 5}
+        return {(band, fine, prop): model_ring_hz(band, fine) * (1 - 80e-6 * units[prop]) for _, band, fine, prop in runs}
     monkeypatch.setattr(settle, "ring_runs", ring_runs)
     ring = settle.fit_ring("tt")
     lsb = model_ring_hz(ring["band"], ring["fine"]) - model_ring_hz(ring["band"], ring["fine"] + 1)

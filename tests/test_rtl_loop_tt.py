@@ -6,6 +6,8 @@ import subprocess
 
 import pytest
 
+from model import runs
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "cases" / "rtl_loop_tt_tb.sv"
 
@@ -96,6 +98,9 @@ def sequences():
     return {"balanced": balanced, "biased": biased, "runs": runs[:400], "late": [1] * 400, "early": [0] * 400}
 
 
+PROP_SEG = 0x3 << 14
+
+
 def codes(word):
     """p, prop_seg, band and fine of pll_cosim's output vector."""
     return word >> 8 & 0xfffff
@@ -114,8 +119,13 @@ def test_loop_tt_matches_reference(tmp_path, parameters, name, div_ps):
     decisions = sequences()[name]
     old = trace(tmp_path / "reference", reference_sources(tmp_path), parameters, decisions, div_ps)
     new = trace(tmp_path / "current", current_sources(), parameters, decisions, div_ps)
-    assert [codes(word) for word in new[:COMPARED]] == [codes(word) for word in old[:COMPARED]]
-    assert new[:COMPARED] == old[:COMPARED]
+    assert [codes(word) & ~PROP_SEG for word in new[:COMPARED]] == [codes(word) & ~PROP_SEG for word in old[:COMPARED]]
+    assert [word & ~(PROP_SEG << 8) for word in new[:COMPARED]] == [word & ~(PROP_SEG << 8) for word in old[:COMPARED]]
+
+    # the proportional segments follow today's band table, which the reference predates; the
+    # band leaves the build relative to its preset
+    preset = int(parameters["RESET_PRESET_BAND"])
+    assert all(codes(word) >> 14 & 3 == runs.prop_segments(codes(word) >> 8 & 0x3f ^ preset) for word in new[:COMPARED])
 
     # the codes do move, so the comparison sees the loop at work
     assert len({codes(word) for word in old[:COMPARED]}) >= 5
