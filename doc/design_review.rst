@@ -180,45 +180,59 @@ nothing covers a case yet, the table says so, and the part stands on the pending
        17 to 25 a corner, the divider about 10.
      - breaks CI on a 2-core machine
      - One set of code drivers serves the six bank copies. The dco and divider benches run from
-       plain decks with shorter windows, and every bench prints cpu_minutes.
-     - ``loop`` 16.8, ``dco`` 5.4 to 6.6, ``divider`` 3.0 to 3.8 CPU minutes (signoff sim runs).
-       The whole ``.ci/run`` is measured in the README. The benches still to come are not built.
+       plain decks with shorter windows, the model closes its loop around the RTL in Verilator
+       rather than in ngspice, and every bench prints cpu_minutes.
+     - The README gives every bench's CPU minutes and the whole ``.ci/run`` on a clean clone.
+       The lockstep bench is over its budget, which stands on the pending list (bench_time).
    * - V2
      - Operating points needed up to seven starts, and the loop started from a drifting bank and
        placed its reference 480 ps off at the detector.
      - breaks lock rows
      - Every bench finds its operating point one way with every rail up. The loop's logic sends
        its codes relative to their reset values, so the operating point holds the presets, and
-       the reference is placed from edges measured at the detector's inputs.
-     - ``loop`` bench: first comparison 61.4 ps against 62 set (start_offset_ps 0.57). ``dco``
-       prints band_settle_ns (62 to 88 ns). The whole loop deck's operating point fails at ss
-       and ff, which stands on the pending list.
+       the reference is placed from edges measured at the detector's inputs. The lockstep and
+       ripple benches solve the whole deck's operating point at gmin 1e-11 and start from it
+       with ``.ic``. The loop bench takes the preset's frequency after the ring's start-up drift.
+     - ``loop`` bench: first comparison 61.4 ps against 62 set (start_offset_ps 0.55). ``dco``
+       prints band_settle_ns (62 to 88 ns). ``lockstep`` starts in lock at tt, ss and ff. The
+       start's narrow gmin window stands on the pending list (loop_start_corners).
    * - V3
      - Runs stopped with a collapsed time step near a divided edge at the detector.
      - breaks lock rows at every corner
      - Self-heating is off on every HBT, with its static rise given through dtemp, and no HBT
        sits saturated (the bias cell's start-up sensors are NMOS).
-     - ``loop`` bench runs its 60 cycles with breakpoints about the detector's edges. The stall's cause
-       is not found (pending). The ``settle`` bench completes 100 cycles at tt, ss and ff with breakpoints about the divided edges. The table of bias and swings with self-heating on and off
-       at each corner is not made.
+     - ``loop``, ``lockstep`` and ``ripple`` run through with breakpoints about the detector's
+       edges, and ``settle`` completes 100 cycles at tt, ss and ff. The stall's cause is not
+       found (pending). ``doc/notes/hbt-self-heating.md`` holds the table of bias, swings and
+       delays with self-heating on and off at each corner (moves under 0.3 %).
    * - V4
-     - One proportional unit gave 23.9 ppm at band 0 and 11.5 ppm at band 63.
+     - One proportional unit gave 23.9 ppm at band 0 and 11.5 ppm at band 63, and no segment
+       mapping held 30 ppm within 25 %.
      - breaks tracking_bandwidth
-     - Not fixed. With the shared drivers one unit gives 28.1 and 12.1 ppm at typical.
-     - ``dco`` bench figures prop_step_ppm; the mapping check stands on the pending list.
+     - With the ring's measured noise the bandwidth needs about 150 ppm, not 30. The unit is
+       about three times larger, the segments weigh two and three units, and the logic selects
+       2, 3 or 5 units by band.
+     - ``dco`` bench figures prop_step_ppm at every fourth band, ``model`` bench row
+       tracking_bandwidth, ``lockstep`` row lockstep_model. The selected step spans 128 to
+       235 ppm over the reachable bands and corners, wider than 25 %, which stands on the
+       pending list (prop_step, tracking_bandwidth).
    * - V5
      - The logic's divided-clock input was tied low in both loop benches.
      - breaks band search, lock detector and monitor in simulation
      - The divided clock is bridged into the logic (``benches/common/logic.sp``).
-     - ``loop`` and ``settle`` benches.
+     - ``loop``, ``lockstep``, ``ripple`` and ``settle`` benches.
    * - V6
      - The detector locked about a 26 ps static offset, later 1.5 to 7.9 ps.
      - breaks lock_typical
      - A 500 ohm resistor in series with each base of the master's data pair balances the
        reference path against the clock followers.
-     - ``benches/periphery/bbpd.sp`` by hand: 0.5 ps at tt, 4.0 at ss, -0.4 at ff. ``settle`` bench detector_offset_ps: 3.0, 2.6 and 3.2 ps at tt, ss and ff, with its behavioural divided clock. The lockstep bench is not built.
+     - ``settle`` bench detector_offset_ps: 3.0, 2.6 and 3.2 ps at tt, ss and ff, with its
+       behavioural divided clock. The model's block measurements give -0.8, -3.3 and 0.4 ps from
+       a skew sweep of the reference buffer and detector. The lockstep bench does not print
+       detector_offset_ps yet, which stands on the pending list.
    * - V7
      - The dco, divider, loop and settle benches wrote their circuits as Python strings.
      - maintenance
      - Circuits are plain decks under ``benches/``, Python only sweeps, measures and prints.
-     - ``benches/dco/``, ``benches/divider/``, ``benches/loop/``, ``benches/common/``., ``benches/settle/``.
+     - ``benches/dco/``, ``benches/divider/``, ``benches/loop/``, ``benches/settle/``,
+       ``benches/model/``, ``benches/outbuf/`` and the shared ``benches/common/``.
