@@ -1,17 +1,15 @@
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from benches import settle  # noqa: E402
-from benches.loop import breakpoint_window, masks  # noqa: E402
+from benches.loop import breakpoint_window  # noqa: E402
 from model import measure, ring as model_ring, runs as model_runs  # noqa: E402
 from sentry import fit, spice, waves  # noqa: E402
 
-ROOT = os.getcwd()
 RATIO = 31
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
@@ -145,19 +143,7 @@ def cosim_parameters(ring):
 
 def build_logic(ring, folder):
     """Builds the logic with the corner's lock codes as reset values and links it into the run folder."""
-    build = os.path.join(folder, "cosim")
-    settings = cosim_parameters(ring)
-    library = os.path.join(build, "lockstep", "pll_cosim.so")
-    result = subprocess.run(["make", "--no-print-directory", "-f", "rtl/cosim.mk", f"COSIM_DIR={build}",
-                             f"COSIM_PARAMS={settings}", library],
-                            cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if result.returncode != 0 or not os.path.isfile(library):
-        raise spice.SimulationError(f"co-simulation build failed:\n{result.stdout[-2000:]}")
-    link = os.path.join(folder, "pll_cosim.so")
-    if os.path.lexists(link):
-        os.remove(link)
-    os.symlink(library, link)
-    return masks(settings)
+    return settle.link_logic(cosim_parameters(ring), "lockstep", folder)
 
 
 def body(reference_delay, release, stop, saved, pin_masks, window, start, step=STEP, deck=DECK):

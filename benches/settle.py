@@ -220,10 +220,13 @@ def cosim_parameters(ring):
 
 def build_logic(ring):
     """Builds the logic with the preset codes as reset values and links it into the run folder."""
-    folder = os.environ["SIGNOFF_DIR"]
+    return link_logic(cosim_parameters(ring), "settle", os.environ["SIGNOFF_DIR"])
+
+
+def link_logic(settings, name, folder):
+    """Builds the co-simulated logic with the given -G settings and links it into folder."""
     build = os.path.join(folder, "cosim")
-    settings = cosim_parameters(ring)
-    library = os.path.join(build, "settle", "pll_cosim.so")
+    library = os.path.join(build, name, "pll_cosim.so")
     result = subprocess.run(["make", "--no-print-directory", "-f", "rtl/cosim.mk", f"COSIM_DIR={build}",
                              f"COSIM_PARAMS={settings}", library],
                             cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
