@@ -2,6 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/sentry.toml
 BENCH ?= dco
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 
 .PHONY: all venv build test bench loop signoff check clean
 
@@ -28,7 +29,7 @@ loop: build
 	signoff sim $(CONFIG) loop --corner tt
 
 signoff: build
-	signoff run $(CONFIG)
+	signoff run -j $(JOBS) $(CONFIG)
 
 check: test signoff
 
