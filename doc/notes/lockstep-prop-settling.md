@@ -31,6 +31,10 @@ rise at fine 172. The node's voltage was not saved in these runs.
 
 ## Fix
 
-None yet. The proportional path must act within the cycle of its decision, so this stands against
-the architecture's direct path and fails the lockstep_sign row at ff. A step fitted from a ring run
-that holds the proportional input for many periods overstates the step of one decision at ff.
+The proportional divider's shunt capacitor was cut from 1.9 um to 1.14 um sides and the unit
+raised about three times, with segments of two and three units, for the tracking bandwidth (see
+the note on the proportional step). The smaller shunt also shortens the divider node's time
+constant. In the clean-clone CI run of the revision "README and pending: figures of the clean-clone
+CI run, the model fault listed until its row passes" (lockstep bench, schematic) the ff run made no
+correction against its decision, and the step of one decision was 179.5 ppm against the model's
+191.1 ppm (6.1 %). The cause of the former weak step was not traced further.
