@@ -4,7 +4,7 @@ BENCH ?= dco
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv build test bench loop signoff check clean
+.PHONY: all venv build test bench loop signoff check ring-table clean
 
 all: build
 
@@ -32,6 +32,11 @@ signoff: build
 	signoff run -j $(JOBS) $(CONFIG)
 
 check: test signoff
+
+# the logic bench's ring from a dco run at tt, about 7 CPU minutes
+ring-table: venv
+	signoff sim $(CONFIG) dco --corner tt --out build/ring_table/dco_tt
+	$(PYTHON) benches/logic/ring_table.py build/ring_table/dco_tt
 
 .PHONY: crossings
 

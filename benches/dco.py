@@ -8,6 +8,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from model import ring as model_ring  # noqa: E402
 from sentry import bands, spice, waves  # noqa: E402
 
 DCO = os.path.join(ROOT, "analog", "dco.sp")
@@ -35,10 +36,19 @@ WINDOW_CYCLES = 3.5
 # the supply step moves f by tens of ppm, so its two runs measure over more cycles
 KVDD_WINDOW_CYCLES = 12
 STEPS_A_CYCLE = 50
+
+# the step check at the N = 31 codes, at the sweep's step and at half of it
+STEP_CHECK_CYCLES = 30
 PROP_BANDS = [*range(0, 64, 4), 63]
 LSB_BANDS = [0, 31, 63]
 SUPPLY_STEP = 0.05
 RAMP_NS = 500.0
+
+# The fine code's frequency bows below the line between its rails by up to 0.3 % at mid-scale,
+# so a preset read off the rails alone starts the ring that far off. Each preset is measured
+# at its first guess and PRESET_SPAN codes either side, and read off those points.
+PRESET_TARGETS = (("n31", 3.1e9), ("n23", 2.3e9), ("n16", 1.6e9))
+PRESET_SPAN = 24
 
 # band hop that releases the largest coarse switch
 HOP = {"from": 32, "to": 31, "fine": 128, "at_ns": 4.0, "edge_ns": 0.08, "after_ns": 115.0}
@@ -184,17 +194,17 @@ def step_ps(band, fine, process):
     return 1000 / (STEPS_A_CYCLE * estimate_ghz(band, fine, process))
 
 
-def tran_line(band, fine, process, window=WINDOW_CYCLES):
+def tran_line(band, fine, process, window=WINDOW_CYCLES, share=1.0):
     frequency = estimate_ghz(band, fine, process)
-    step = step_ps(band, fine, process)
+    step = share * step_ps(band, fine, process)
     settle = SETTLE_CYCLES / frequency
     stop = settle + window / frequency
-    return f"tran {step:.3f}p {stop:.3f}n {settle:.3f}n {step:.3f}p"
+    return f"tran {step:.4f}p {stop:.3f}n {settle:.3f}n {step:.4f}p"
 
 
-def run_lines(tag, band, fine, codes, process, previous, nodes, window=WINDOW_CYCLES):
+def run_lines(tag, band, fine, codes, process, previous, nodes, window=WINDOW_CYCLES, share=1.0):
     lines = code_lines(codes, previous)
-    lines.append(tran_line(band, fine, process, window))
+    lines.append(tran_line(band, fine, process, window, share))
     lines.append(f"wrdata run_{tag}.txt v(clkp) v(clkn)")
     if nodes:
         lines.append(f"wrdata stress_{tag}.txt " + " ".join(f"v({node})" for node in nodes))
@@ -245,7 +255,7 @@ def sweep_body(runs, nodes, nodesets, process):
 
 
 def steps_body(band, fine, hop_frequency, nodesets, process):
-    """Supply sensitivity at the given codes, then the band hop."""
+    """Supply sensitivity at the given codes, the step check there, then the band hop."""
 
     # every 2.5 V source moves together
     lines = ["let vd = @vdd_dco[dc]"]
@@ -258,6 +268,8 @@ def steps_body(band, fine, hop_frequency, nodesets, process):
         lines += run_lines(f"kvdd_{tag}", band, fine, codes, process, previous, [], KVDD_WINDOW_CYCLES)
     for source in VDD_SOURCES:
         lines.append(f"alter {source} dc = $&vd")
+    for tag, share in (("step_full", 1.0), ("step_half", 0.5)):
+        lines += run_lines(tag, band, fine, codes_for(band, fine), process, previous, [], STEP_CHECK_CYCLES, share)
     lines += hop_lines(hop_frequency, previous)
     return "\n".join([f".include {TESTBENCH}", f".include {KICK}", *nodesets, ""]) + control(lines, ring_saved())
 
@@ -398,6 +410,45 @@ def preset(f0, f255, target):
     return best[0], int(round(255 * best[1]))
 
 
+def preset_points(fine):
+    """Fine codes measured about a first guess, inside the code range."""
+    return sorted({min(255, max(0, fine + offset)) for offset in (-PRESET_SPAN, 0, PRESET_SPAN)})
+
+
+def refined_fine(points, target):
+    """Fine code where the band's measured (fine, frequency) points, joined by straight lines, reach target.
+
+    The frequency must fall as the fine code rises. Returns None when target lies outside the points.
+    """
+    points = sorted(points)
+    codes = np.array([code for code, _ in points], dtype=float)
+    frequency = np.array([value for _, value in points], dtype=float)
+    if len(points) < 2 or len(set(codes)) != len(codes) or not np.all(np.diff(frequency) < 0):
+        raise waves.MeasureError("preset points are not falling in frequency with the fine code")
+    if not frequency[-1] <= target <= frequency[0]:
+        return None
+    return int(round(float(np.interp(target, frequency[::-1], codes[::-1]))))
+
+
+def preset_body(runs, nodesets, process):
+    """Ring runs at the given (tag, band, fine) codes, each from its own operating point.
+
+    They take the step rule (spice.max_step) at the bench's frequency estimate, which runs about
+    10 % high, so at 3.1 GHz the step is 6.04 ps against the loop's 6.45 ps.
+    """
+    lines = []
+    previous = {}
+    for tag, band, fine in runs:
+        frequency = 1e9 * estimate_ghz(band, fine, process)
+        step = 1e12 * spice.max_step(frequency)
+        settle = SETTLE_CYCLES / frequency
+        stop = settle + KVDD_WINDOW_CYCLES / frequency
+        lines += code_lines(codes_for(band, fine), previous)
+        lines += [f"tran {step:.4f}p {stop * 1e9:.3f}n {settle * 1e9:.3f}n {step:.4f}p",
+                  f"wrdata run_{tag}.txt v(clkp) v(clkn)", "destroy all"]
+    return "\n".join([f".include {TESTBENCH}", f".include {KICK}", *nodesets, ""]) + control(lines, ring_saved())
+
+
 def stress_file(folder, name, pairs, junction_list):
     path = os.path.join(folder, name)
     values = stress(waves.read(path), pairs, junction_list)
@@ -437,9 +488,20 @@ def main():
     for band in PROP_BANDS:
         for segments in (1, 2, 3):
             runs.append((f"b{band}_p{segments}", band, 0, codes_for(band, 0, 1, segments), False))
+
+    # the model's other table codes, for its fit
+    swept = {(band, fine, 0) for _, band, fine, *_ in runs}
+    swept |= {(band, 0, segments) for band in PROP_BANDS for segments in (1, 2, 3)}
+    for band, fine, units in model_ring.table_codes():
+        if (band, fine, units) not in swept:
+            runs.append((f"b{band}_f{fine}", band, fine, codes_for(band, fine, 1 if units else 0, units), False))
     log = spice.run("dco_sweep", sweep_body(runs, nodes, nodesets, process), folder)
 
     frequency = {tag: ring_frequency(folder, tag) for tag, *_ in runs}
+    by_code = {}
+    for tag, band, fine, codes, _ in runs:
+        units = codes["prop_seg0"] + 2 * codes["prop_seg1"] if codes["prop"] else 0
+        by_code[(band, fine, units)] = frequency[tag]
     f0 = np.array([frequency[f"b{band}_f0"] for band in range(64)])
     f255 = np.array([frequency[f"b{band}_f255"] for band in range(64)])
     result = bands.figures(f0, f255)
@@ -454,15 +516,36 @@ def main():
     lv_peak = max(peak for peak, _ in peaks)
     junction_min = min(low for _, low in peaks)
 
-    # preset codes, supply sensitivity and band hop
+    # preset codes from the rails, then from runs about that guess, then a run at the result
+    guesses = {}
+    for label, target in PRESET_TARGETS:
+        guesses[label] = preset(f0, f255, target)
+        if guesses[label] is None:
+            raise spice.SimulationError(f"no band reaches the {label} target")
+    around = [(f"{label}_b{band}_f{fine}", band, fine) for label, (band, guess) in guesses.items()
+              for fine in preset_points(guess)]
+    spice.run("dco_presets", preset_body(around, nodesets, process), folder)
     presets = {}
-    for label, target in (("n31", 3.1e9), ("n16", 1.6e9)):
-        presets[label] = preset(f0, f255, target)
-    kvdd_band, kvdd_fine = presets["n31"] if presets["n31"] else (0, 0)
+    for label, target in PRESET_TARGETS:
+        band, guess = guesses[label]
+        points = [(0, f0[band]), (255, f255[band])]
+        points += [(fine, ring_frequency(folder, f"{label}_b{band}_f{fine}")) for fine in preset_points(guess) if 0 < fine < 255]
+        fine = refined_fine(points, target)
+        if fine is None:
+            raise waves.MeasureError(f"the {label} target lies outside band {band}'s measured points")
+        presets[label] = band, fine
+    checks = [(f"check_{label}_b{band}_f{fine}", band, fine) for label, (band, fine) in presets.items()]
+    spice.run("dco_preset_check", preset_body(checks, nodesets, process), folder)
+    preset_error = {label: 1e6 * (ring_frequency(folder, tag) / target - 1)
+                    for (label, target), (tag, *_) in zip(PRESET_TARGETS, checks)}
+
+    # supply sensitivity and band hop
+    kvdd_band, kvdd_fine = presets["n31"]
     hop_frequency = f0[HOP["to"]] * (f255[HOP["to"]] / f0[HOP["to"]]) ** (HOP["fine"] / 255)
     spice.run("dco_steps", steps_body(kvdd_band, kvdd_fine, hop_frequency, nodesets, process), folder)
     f_low = ring_frequency(folder, "kvdd_low")
     f_high = ring_frequency(folder, "kvdd_high")
+    step_change = 1e6 * (ring_frequency(folder, "step_half") / ring_frequency(folder, "step_full") - 1)
     hop = waves.read(os.path.join(folder, "run_hop.txt"))
     hop_edges = waves.differential_edges(hop["time"], hop["v(clkp)"], hop["v(clkn)"], "rise")
     settle, _, _ = band_settle(hop_edges, HOP["at_ns"] * 1e-9)
@@ -496,21 +579,43 @@ def main():
             step = 1e6 * (reference - frequency[f"b{band}_p{segments}"]) / reference
             spice.figure(f"prop_step_ppm_b{band}_s{segments}", step)
 
+    model_error, bank_error = model_errors(by_code, f0, f255)
+    spice.figure("model_ring_error_ppm", model_error)
+    spice.figure("bank_binary_error_ppm", bank_error)
+    spice.figure("ring_step_ppm", step_change)
+
     spice.figure("band_settle_ns", 1e9 * settle)
     spice.figure("kvdd_mhz_per_v", (f_high - f_low) / (2 * SUPPLY_STEP) / 1e6)
     spice.figure("kvdd_f_ghz", (f_high + f_low) / 2e9)
     reference = f"b{kvdd_band}_f{0 if kvdd_fine < 128 else 255}"
     spice.figure("dco_current_ma", -1e3 * measured(log, f"idco_{reference}"))
     spice.figure("dco_vddl_current_ua", -1e6 * measured(log, f"ivddl_{reference}"))
-    for label in ("n31", "n16"):
-        if presets[label] is None:
-            raise spice.SimulationError(f"no band reaches the {label} target")
+    for label, _ in PRESET_TARGETS:
         spice.figure(f"preset_band_{label}", presets[label][0])
         spice.figure(f"preset_fine_{label}", presets[label][1])
+        spice.figure(f"preset_guess_fine_{label}", guesses[label][1])
+        spice.figure(f"preset_error_ppm_{label}", preset_error[label])
     cpu = time.process_time() - started + children_cpu()
     spice.figure("bench_cpu_s", cpu)
     spice.figure("cpu_minutes", cpu / 60)
     return 0
+
+
+def model_errors(by_code, f0, f255):
+    """Worst distance (ppm) over every band at both fine rails, of the model's fit to its own table
+    codes and of six binary weights fitted to the whole table."""
+    f0, f255 = np.asarray(f0, dtype=float), np.asarray(f255, dtype=float)
+    if f0.shape != (64,) or f255.shape != (64,):
+        raise waves.MeasureError("the band table needs 64 bands at fine 0 and 255")
+    missing = [code for code in model_ring.table_codes() if code not in by_code]
+    if missing:
+        raise waves.MeasureError(f"the sweep lacks the model's codes {missing}")
+    points = [{"band": band, "fine": fine, "prop_units": units, "freq_hz": by_code[(band, fine, units)]}
+              for band, fine, units in model_ring.table_codes()]
+    fitted = model_ring.fit(points, tolerance_ppm=math.inf)
+    model_error = max(1e6 * abs(fitted.frequency(band, fine) / table[band] - 1)
+                      for band in range(64) for fine, table in ((0, f0), (255, f255)))
+    return model_error, model_ring.binary_bank_error_ppm(f0, f255)
 
 
 def children_cpu():

@@ -1,6 +1,7 @@
 import os
 import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -14,7 +15,6 @@ DECK = "benches/divider/divider_tb.sp"
 SWEEP_HZ = 3.4e9
 DELAY_HZ = 3.1e9
 CHECKED = 2
-STEPS_PER_CYCLE = 50
 
 # p bits come from 1.2 V logic
 P_EDGE = 100e-12
@@ -51,12 +51,33 @@ def bits_pwl(changes, bit):
     return " ".join(points)
 
 
-def body(frequency, changes, stop, data):
-    step = 1 / frequency / STEPS_PER_CYCLE
+_bias = {}
+_bias_lock = threading.Lock()
+
+
+def bias_lines():
+    """The bias cell's operating point, solved alone once a run, as .ic lines."""
+    # imported here, since the settle bench imports the model through the loop bench
+    from benches import settle
+
+    with _bias_lock:
+        if "lines" not in _bias:
+            _bias["lines"] = "\n".join(settle.bias_state())
+        return _bias["lines"]
+
+
+def body(frequency, changes, stop, data, bias):
+    step = spice.max_step(frequency)
     bits = "\n".join(f"vp{bit} ps{bit} 0 pwl({bits_pwl(changes, bit)})" for bit in range(4))
     return f"""
 .param fclk={frequency:.6g}
 .include {DECK}
+{bias}
+
+* quiet reference, held at its cml levels
+xrhp vdd refp 0 rppd w=2u l=5.6u b=0
+xrhn vdd refn 0 rppd w=2u l=5.6u b=0
+xrhd refn 0 0 rppd w=0.5u l=10.6u b=0
 
 * ratio bits
 {bits}
@@ -73,7 +94,7 @@ wrdata {data} {" ".join(SAVED)}
 
 def simulate(name, frequency, changes, cycles):
     data = f"{name}.txt"
-    spice.run(name, body(frequency, changes, cycles / frequency, data))
+    spice.run(name, body(frequency, changes, cycles / frequency, data, bias_lines()))
     return waves.read(os.path.join(os.environ["SIGNOFF_DIR"], data))
 
 

@@ -6,7 +6,6 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from benches import settle  # noqa: E402
-from benches.loop import breakpoint_window  # noqa: E402
 from model import measure, ring as model_ring, runs as model_runs  # noqa: E402
 from sentry import fit, spice, waves  # noqa: E402
 
@@ -14,26 +13,28 @@ RATIO = 31
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
 TARGET_HZ = RATIO * REFERENCE_HZ
-STEP = 1 / TARGET_HZ / 50
+STEP = spice.max_step(TARGET_HZ)
 CYCLES = 10
 
 # The phase moves by at most about 1.5 ps a cycle in tracking (preset error and half a
-# proportional step), so 35 ps keeps all ten decisions on one side and every divided edge
-# inside the deck's breakpoint window.
+# proportional step), so 35 ps keeps every decision on one side.
 HELD_ERROR = 35e-12
 DIRECTIONS = {"late": 1, "early": -1}
 
-# The ring runs up to 1,800 ppm fast for about 10 ns after its kick, so the first
-# comparison is the third divided edge, and the preset's frequency is taken after the second.
-FIRST_AFTER = 18e-9
+# The first comparison is the second divided edge. Every divided edge meets the held
+# reference, so the decision holds from the first, and the ring's start-up after its kick
+# is common to both runs.
+FIRST_AFTER = 8e-9
 PHASE_STOP = 26e-9
 SETTLED_AFTER = 11e-9
+# runs that release the logic after the reference's first edge (ripple) compare first at the
+# third divided edge, after the ring's start-up
 RELEASE = 0.5e-9
+THIRD_EDGE_AFTER = 18e-9
+# the reset's release takes a 50 ps ramp
+MIN_RELEASE = 0.2e-9
 # the ring kick's time in the loop deck
 KICK = 0.1e-9
-# the deck's breakpoints run from 60 ps before to 140 ps after the window's start, which is
-# placed this far ahead of the divided edge
-WINDOW_LEAD = 20e-12
 
 # ring edges after the first divided edge, once the decision has switched the proportional capacitor
 PROPORTIONAL_SETTLE = 0.5e-9
@@ -56,6 +57,36 @@ def fitted_codes(fitted, ratio=RATIO, offset=settle.FIT_OFFSET):
     polynomial = fit.period_polynomial(codes, [fitted.frequency(band, code, 0) for code in codes], fine)
     return {"band": band, "fine": fine, "origin": fine, "polynomial": polynomial,
             "prop_unit": fitted.prop_step_ppm(band, 1, fine) * 1e-6}
+
+
+def proportional_states(t, decision, seg0, seg1, vddl):
+    """Segment code that switches the proportional capacitor in at each sample: the enabled
+    segments while the decision is early (decision_n high), else none."""
+    levels = [np.asarray(wave, dtype=float) for wave in (decision, seg0, seg1)]
+    if any(level.shape != np.shape(t) for level in levels):
+        raise waves.MeasureError("the decision and segment waves do not match the time axis")
+    early = levels[0] < vddl / 2
+    return np.where(early, (levels[1] > vddl / 2) + 2 * (levels[2] > vddl / 2), 0).astype(int)
+
+
+def model_frequency(fitted, band, fine, t, states, start, stop):
+    """The model ring's mean frequency from start to stop at these codes, with the proportional
+    states weighted by the time each holds."""
+    t = np.asarray(t, dtype=float)
+    inside = (t >= start) & (t <= stop)
+    if stop <= start or np.count_nonzero(inside) < 2:
+        raise waves.MeasureError("no samples in the window of the ring's frequency")
+    times = t[inside]
+    held = np.diff(times)
+    frequencies = np.array([fitted.frequency(band, fine, int(state)) for state in np.asarray(states)[inside][:-1]])
+    return float(np.sum(frequencies * held) / np.sum(held))
+
+
+def ring_offset_ppm(measured_hz, model_hz):
+    """The whole deck's ring against the model's ring at the same codes."""
+    if not (np.isfinite(measured_hz) and np.isfinite(model_hz)) or model_hz <= 0:
+        raise waves.MeasureError(f"ring frequencies {measured_hz} and {model_hz} Hz can't be compared")
+    return (measured_hz / model_hz - 1) * 1e6
 
 
 def report_model_error(measured_ppm, predicted_ppm):
@@ -146,10 +177,10 @@ def build_logic(ring, folder):
     return settle.link_logic(cosim_parameters(ring), "lockstep", folder)
 
 
-def body(reference_delay, release, stop, saved, pin_masks, window, start, step=STEP, deck=DECK):
+def body(reference_delay, release, stop, saved, pin_masks, start, step=STEP, deck=DECK):
     return f"""
 .param {" ".join(f"{name}={value}" for name, value in sorted(pin_masks.items()))}
-.param ref_delay={reference_delay:.6e} release={release:.6e} window={breakpoint_window(window):.6e}
+.param ref_delay={reference_delay:.6e} release={release:.6e}
 .include {deck}
 .option klu
 {start}
@@ -182,17 +213,14 @@ def initial_conditions(log):
 
 
 def seeded_start(name, pin_masks):
-    """Every node of the loop deck at these codes, solved with a gmin of 1e-11 S.
-
-    The deck's gmin of 1e-10 S keeps its transient going, but at ff it leaves the operating point
-    unsolved at the corner's own codes, while the default 1e-12 S fails at ss. A gmin of 1e-11 S
-    converged at tt, ss and ff, and the runs start from that solution with the deck's options.
-    """
+    """Every node of the loop deck at these codes, solved with the deck's own options, for the
+    runs to start from. A gmin of 1e-11 S on top of the deck's rshunt of 1e10 leaves the operating
+    point unsolved at ss at the model's start codes."""
     log = spice.run(name, f"""
 .param {" ".join(f"{pin}={value}" for pin, value in sorted(pin_masks.items()))}
-.param ref_delay=0 release={2 * PHASE_STOP:.6e} window={PERIOD / 2:.6e}
+.param ref_delay=0 release={2 * PHASE_STOP:.6e}
 .include {DECK}
-.option klu gmin=1e-11
+.option klu
 
 .control
 op
@@ -206,15 +234,15 @@ def differential(data, positive, negative):
     return waves.differential_edges(data["time"], data[positive], data[negative], "rise")
 
 
-def placement(divided, reference, reference_delay, error):
+def placement(divided, reference, reference_delay, error, first_after=FIRST_AFTER):
     """Source delay that puts the divided edge error after the reference at the first comparison.
 
     Both edge lists are taken at the detector's inputs in a run whose source had reference_delay.
     """
     divided = np.asarray(divided, dtype=float)
-    first = divided[divided > FIRST_AFTER]
+    first = divided[divided > first_after]
     if len(first) == 0:
-        raise waves.MeasureError(f"no divided edge after {FIRST_AFTER * 1e9:g} ns")
+        raise waves.MeasureError(f"no divided edge after {first_after * 1e9:g} ns")
     reference = np.asarray(reference, dtype=float)
     if len(reference) == 0:
         raise waves.MeasureError("no reference edge at the detector")
@@ -222,14 +250,29 @@ def placement(divided, reference, reference_delay, error):
     return (first[0] - error - lag) % PERIOD, first[0], lag
 
 
+def held_timing(first, direction, lag):
+    """Reference source delay and reset release that make the divided edge at first the first
+    comparison, direction * HELD_ERROR after the reference.
+
+    The synchroniser lets the logic out of reset at the second reference edge after the release,
+    so the release comes before the first edge of the source, which must compare the first
+    divided edge.
+    """
+    launch = first - direction * HELD_ERROR - lag
+    if not PERIOD < launch < 2 * PERIOD:
+        raise waves.MeasureError(f"the first comparison at {first * 1e9:.3f} ns is not the second divided edge "
+                                 "after the reference's first")
+    delay = launch - PERIOD
+    if delay < MIN_RELEASE:
+        raise waves.MeasureError(f"the reference's first edge at {delay * 1e9:.3f} ns leaves no time for the release")
+    return delay, delay / 2
+
+
 def held_run(name, direction, pin_masks, start, first, lag, corner):
     folder = os.environ["SIGNOFF_DIR"]
-    delay = (first - direction * HELD_ERROR - lag) % PERIOD
-
-    # the synchroniser lets the logic out of reset at the second reference edge after the
-    # release, so a release just after the first edge makes that the first comparison
-    stop = first + (CYCLES + 0.3) * PERIOD
-    spice.run(name, body(delay, delay + RELEASE, stop, SAVED, pin_masks, first - WINDOW_LEAD, start))
+    delay, release = held_timing(first, direction, lag)
+    stop = first + (CYCLES + 0.05) * PERIOD
+    spice.run(name, body(delay, release, stop, SAVED, pin_masks, start))
     data = waves.read(os.path.join(folder, "waves.txt"))
     os.replace(os.path.join(folder, "waves.txt"), os.path.join(folder, f"{name}.txt"))
 
@@ -238,14 +281,14 @@ def held_run(name, direction, pin_masks, start, first, lag, corner):
     reference = differential(data, "v(xpll.refp)", "v(xpll.refn)")
     ring = differential(data, "v(xpll.ckp)", "v(xpll.ckn)")
 
-    # the ten comparisons and the period after the last
+    # the comparisons and the period after the last
     start = divided[divided > first - PERIOD / 2]
     if len(start) < CYCLES + 1:
         raise waves.MeasureError(f"{name}: {len(start)} divided edges from the first comparison, expected {CYCLES + 1}")
     compared = start[:CYCLES + 1]
     before = divided[divided < first - PERIOD / 2]
-    if len(before) < 2:
-        raise waves.MeasureError(f"{name}: {len(before)} divided edges before the first comparison, expected 2")
+    if len(before) != 1:
+        raise waves.MeasureError(f"{name}: {len(before)} divided edges before the first comparison, expected 1")
     periods = np.concatenate((before, compared))
 
     # codes first move at the reference edge of the second comparison, which reaches the
@@ -263,13 +306,18 @@ def held_run(name, direction, pin_masks, start, first, lag, corner):
     }
 
 
-def preset_frequency(divided, ring):
-    """Ring frequency after the start-up, up to the last divided edge of a phase run."""
+def settled_ring(divided, ring):
+    """Ring edges after the start-up, up to the last divided edge of a phase run."""
     divided = np.asarray(divided, dtype=float)
     ring = np.asarray(ring, dtype=float)
     if len(divided) == 0:
         raise waves.MeasureError("no divided edge in the phase run")
-    return waves.frequency(ring[(ring > SETTLED_AFTER) & (ring < divided[-1])])
+    return ring[(ring > SETTLED_AFTER) & (ring < divided[-1])]
+
+
+def preset_frequency(divided, ring):
+    """Ring frequency after the start-up, up to the last divided edge of a phase run."""
+    return waves.frequency(settled_ring(divided, ring))
 
 
 def relative_period(ring, fine):
@@ -289,32 +337,48 @@ def corrected_fine(ring, error):
     return fine
 
 
-def phase_run(name, pin_masks, start, step):
+PHASE_SAVED = SAVED[:6] + ["v(decision)", "v(prop_seg0)", "v(prop_seg1)"]
+
+
+def phase_run(name, pin_masks, start, step, first_after):
     folder = os.environ["SIGNOFF_DIR"]
-    spice.run(name, body(0.0, 2 * PHASE_STOP, PHASE_STOP, SAVED[:6], pin_masks, PERIOD / 2, start, step))
+    spice.run(name, body(0.0, 2 * PHASE_STOP, PHASE_STOP, PHASE_SAVED, pin_masks, start, step))
     data = waves.read(os.path.join(folder, "waves.txt"))
+    os.replace(os.path.join(folder, "waves.txt"), os.path.join(folder, f"{name}.txt"))
     divided = differential(data, "v(xpll.divp)", "v(xpll.divn)")
     reference = differential(data, "v(xpll.refp)", "v(xpll.refn)")
     ring = differential(data, "v(xpll.ckp)", "v(xpll.ckn)")
-    _, first, lag = placement(divided, reference, 0.0, 0.0)
-    return first, lag, preset_frequency(divided, ring)
+    _, first, lag = placement(divided, reference, 0.0, 0.0, first_after)
+    return first, lag, preset_frequency(divided, ring), (data, settled_ring(divided, ring))
 
 
-def lock_codes(corner, folder, name, step=STEP, fitted=None):
+def phase_ring_offset(fitted, ring, phase, vddl):
+    """ring_offset_ppm of a phase run at the ring's codes."""
+    data, edges = phase
+    states = proportional_states(data["time"], data["v(decision)"], data["v(prop_seg0)"],
+                                 data["v(prop_seg1)"], vddl)
+    model_hz = model_frequency(fitted, ring["band"], ring["fine"], data["time"], states, edges[0], edges[-1])
+    return ring_offset_ppm(waves.frequency(edges), model_hz)
+
+
+def lock_codes(corner, folder, name, step=STEP, fitted=None, first_after=THIRD_EDGE_AFTER):
     """The corner's lock codes for N = 31, the logic built with them, and the first comparison.
 
     Short runs of the ring alone give the codes, and one phase run of the whole deck in reset
     corrects the fine code, since the ring alone runs some 500 ppm off the loop's ring. The
     phase run takes the time step of the runs that follow, because trap integration moves the
-    ring's frequency with it (about 1,450 ppm from 50 to 200 steps a cycle).
+    ring's frequency with it (about 1,450 ppm from 50 to 200 steps a cycle). With the model's
+    fitted ring, the phase run also gives ring_offset_ppm.
     """
     ring = settle.fit_ring(corner["process"]) if fitted is None else fitted_codes(fitted)
     spice.figure("ring_fit_fine", ring["fine"])
     pin_masks = build_logic(ring, folder)
     start = seeded_start(f"{name}_fitted_op", pin_masks)
-    first, lag, preset_hz = phase_run(f"{name}_phase", pin_masks, start, step)
+    first, lag, preset_hz, phase = phase_run(f"{name}_phase", pin_masks, start, step, first_after)
     fitted_error = preset_hz / TARGET_HZ - 1
     spice.figure("ring_fit_error_ppm", fitted_error * 1e6)
+    if fitted is not None:
+        spice.figure("ring_offset_ppm", phase_ring_offset(fitted, ring, phase, corner["vddl"]))
 
     # The divided edges of the corrected codes are predicted from the change of period rather
     # than run again. They start with the ring's kick.
@@ -337,7 +401,9 @@ def main():
     measured = measure.loop_blocks(folder)
     fitted = model_ring.fit(measured["ring_points"])
     spice.figure("ring_fit_residual_ppm", fitted.residual_ppm)
-    ring, pin_masks, start, first, lag = lock_codes(corner, folder, "lockstep", fitted=fitted)
+    spice.figure("detector_offset_ps", measured["detector_offset_s"] * 1e12)
+    spice.figure("detector_window_ps", measured["detector_window_s"] * 1e12)
+    ring, pin_masks, start, first, lag = lock_codes(corner, folder, "lockstep", fitted=fitted, first_after=FIRST_AFTER)
 
     runs = {name: held_run(f"lockstep_{name}", direction, pin_masks, start, first, lag, corner)
             for name, direction in DIRECTIONS.items()}

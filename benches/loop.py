@@ -12,27 +12,24 @@ from sentry import spice, waves  # noqa: E402
 RATIO = 31
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
-CYCLES = 60
+# The last SETTLED comparisons are judged. The phase error first crosses zero 19 to 21 cycles
+# after the start and overshoots by up to 16 ps, which the judged window leaves out.
+CYCLES = 42
 SETTLED = 20
 START_ERROR = 62e-12
-STEP = 1 / (RATIO * REFERENCE_HZ) / 50
+STEP = spice.max_step(RATIO * REFERENCE_HZ)
 
 # The first divided period after the ring starts is already whole, so the second divided
 # edge is the first comparison.
 FIRST_AFTER = 8e-9
-PHASE_STOP = 25e-9
+PHASE_STOP = 16e-9
 # the ring runs up to 1,800 ppm fast for about 10 ns after its kick, so the preset's own
 # frequency is taken from the output after that
 PRESET_AFTER = 11e-9
 RELEASE = 0.5e-9
 
 DECK = "benches/loop/pll_loop.sp"
-
-# the deck's breakpoints run from 60 ps before the reference's arrival to 800 ps after it
-WINDOW_BEFORE = 60e-12
-WINDOW_AFTER = 800e-12
-# before the phase run the arrival is unknown, and a window mid-period does no harm
-PHASE_ARRIVAL = PERIOD / 2
+MODEL_CORNERS = ("tt",)
 
 # presets and the last acquisition gear are the reset values of this build (rtl/cosim.mk)
 LIBRARY = "build/cosim/loop_{corner}/pll_cosim.so"
@@ -41,14 +38,9 @@ SAVED = ["v(xpll.refp)", "v(xpll.refn)", "v(xpll.divp)", "v(xpll.divn)", "v(clk_
          "i(vvdd)", "i(vvddosc)", "i(vvddl)", "v(decision)"]
 
 
-def masks(parameters):
+def masks(text):
     """Reset value of each ratio and code pin, from the cosim build's parameter line."""
-    values = {}
-    for word in parameters.split():
-        name, _, value = word.partition("=")
-        if not value:
-            raise spice.SimulationError(f"cosim parameter {word!r} has no value")
-        values[name] = int(value, 0)
+    values = {name: int(value, 0) for name, value in build_parameters(text).items()}
     if values.get("CODES_FROM_RESET") != 1:
         raise spice.SimulationError("the cosim build does not send its codes from their reset values")
     fields = [("p", 4, "RESET_RATIO"), ("band", 6, "RESET_PRESET_BAND"), ("fine", 8, "RESET_PRESET_FINE")]
@@ -61,18 +53,10 @@ def masks(parameters):
     return found
 
 
-def breakpoint_window(arrival):
-    """Breakpoint window of the deck: the reference's arrival at the detector modulo a period."""
-    start = arrival % PERIOD
-    if start < WINDOW_BEFORE or start + WINDOW_AFTER > PERIOD:
-        raise spice.SimulationError(f"reference arrival {start * 1e9:.3f} ns leaves the breakpoint window outside the period")
-    return start
-
-
-def body(reference_delay, release, stop, saved, pin_masks, arrival):
+def body(reference_delay, release, stop, saved, pin_masks):
     return f"""
 .param {" ".join(f"{name}={value}" for name, value in sorted(pin_masks.items()))}
-.param ref_delay={reference_delay:.6e} release={release:.6e} window={breakpoint_window(arrival):.6e}
+.param ref_delay={reference_delay:.6e} release={release:.6e}
 .include {DECK}
 .option klu
 
@@ -127,7 +111,18 @@ def figures(divided, reference, output, first):
     return found, divided, error, window
 
 
+def build_parameters(text):
+    found = {}
+    for word in text.split():
+        name, _, value = word.partition("=")
+        if not value:
+            raise spice.SimulationError(f"cosim parameter {word!r} has no value")
+        found[name] = value
+    return found
+
+
 def link_library(folder, corner):
+    """Links the corner's cosim build into folder; returns its pin masks and parameters."""
     library = os.path.abspath(LIBRARY.format(corner=corner))
     if not os.path.isfile(library):
         raise spice.SimulationError(f"{library} is missing; run make cosim")
@@ -136,17 +131,18 @@ def link_library(folder, corner):
         os.remove(target)
     os.symlink(library, target)
     with open(os.path.join(os.path.dirname(library), "params")) as stream:
-        return masks(stream.read())
+        text = stream.read()
+    return masks(text), build_parameters(text)
 
 
 def main():
     corner = spice.corner()
     folder = os.environ["SIGNOFF_DIR"]
-    pin_masks = link_library(folder, corner["name"])
+    pin_masks, build = link_library(folder, corner["name"])
 
     # The logic holds the preset codes in reset, so a short run finds the divided clock's
     # phase and the reference buffer's delay, both at the detector's inputs.
-    spice.run("loop_phase", body(0.0, 2 * PHASE_STOP, PHASE_STOP, SAVED[:6], pin_masks, PHASE_ARRIVAL))
+    spice.run("loop_phase", body(0.0, 2 * PHASE_STOP, PHASE_STOP, SAVED[:6], pin_masks))
     data = waves.read(os.path.join(folder, "waves.txt"))
     phase_divided = edges(data, "v(xpll.divp)", "v(xpll.divn)")
     delay, first, lag = placement(phase_divided, edges(data, "v(xpll.refp)", "v(xpll.refn)"), 0.0)
@@ -156,7 +152,7 @@ def main():
     # The synchroniser lets the logic out of reset at the second reference edge after the
     # release, which is the first comparison.
     stop = first + (CYCLES - 0.5) * PERIOD
-    spice.run("loop", body(delay, min(RELEASE, delay / 2), stop, SAVED, pin_masks, first - START_ERROR))
+    spice.run("loop", body(delay, min(RELEASE, delay / 2), stop, SAVED, pin_masks))
     data = waves.read(os.path.join(folder, "waves.txt"))
 
     divided = edges(data, "v(xpll.divp)", "v(xpll.divn)")
@@ -180,15 +176,17 @@ def main():
     spice.figure("preset_error_ppm", (preset_hz / (RATIO * REFERENCE_HZ) - 1) * 1e6)
     spice.figure("power_mw", power * 1e3)
 
-    # the model from the same start, noiseless, with the ring of the oscillator bench's figures
-    try:
-        model_error, model_cycles, transistor_cycles = agreement.model_error_pct(error, preset_hz, folder)
-    except (agreement.AgreementError, rtl.SimulationError) as failure:
-        print(f"model comparison failed: {failure}", file=sys.stderr)
-    else:
-        spice.figure("model_error_pct", model_error)
-        spice.figure("model_quarter_cycles", model_cycles)
-        spice.figure("quarter_cycles", transistor_cycles)
+    # the model from the same start, noiseless, with its own ring table at the build's presets;
+    # it is judged at typical alone
+    if corner["name"] in MODEL_CORNERS:
+        try:
+            model_error, model_cycles, transistor_cycles = agreement.model_error_pct(error, build, folder)
+        except (agreement.AgreementError, rtl.SimulationError) as failure:
+            print(f"model comparison failed: {failure}", file=sys.stderr)
+        else:
+            spice.figure("model_error_pct", model_error)
+            spice.figure("model_quarter_cycles", model_cycles)
+            spice.figure("quarter_cycles", transistor_cycles)
     spice.figure("cpu_minutes", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
 
 

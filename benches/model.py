@@ -5,6 +5,8 @@ import resource
 import sys
 import time
 
+import numpy as np
+
 sys.path.insert(0, os.getcwd())
 from model import blocks, linear, noise, ring, rtl, runs  # noqa: E402
 from model.measure import measure_blocks as measure  # noqa: E402
@@ -38,6 +40,16 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def root_sum_square(sources):
+    return math.sqrt(sum(value ** 2 for value in sources.values()))
+
+
+def dbc_hz(density, ratio):
+    """Single-sideband phase noise (dBc/Hz) of a timing density (s^2/Hz) at N times the reference."""
+    carrier = ratio / runs.REFERENCE_PERIOD
+    return 10 * np.log10(np.maximum(density, 1e-300) * (2 * math.pi * carrier) ** 2 / 2)
+
+
 def drift_sign(fitted, ratio):
     """Drift toward the middle of the bank, so that the hop always has a band to go to."""
     target = ratio * 1e8
@@ -60,10 +72,18 @@ def main():
                   indent=1)
     spice.figure("ring_fit_residual_ppm", fitted.residual_ppm)
     spice.figure("divider_headroom_pct", runs.divider_headroom_pct(fitted, measured))
+    for name, value in measured["phase_path_noise"].items():
+        if name.endswith("_s"):
+            spice.figure(f"{name[:-2]}_noise_ps", value * 1e12)
+    spice.figure("tail_sensitivity_mhz_per_v", measured["tail_sensitivity"]["tail_hz_per_v"] / 1e6)
+    for name, (level, flicker_corner) in measured["ring_noise"]["parts"].items():
+        spice.figure(f"{name}_phase_noise_dbc_hz", level)
+        spice.figure(f"{name}_flicker_corner_khz", flicker_corner / 1e3)
 
     build = rtl.build(os.path.join(folder, "rtl_build"))
     unlocked = set()
     summary = {}
+    spectra = None
 
     # cold start through the band search at every ratio
     for ratio in RATIOS:
@@ -79,9 +99,9 @@ def main():
         spice.figure("cold_lock_us", lock * 1e6)
 
     # tracking bandwidth and jitter at every ratio, from the preset codes
-    print("jitter_rms_ps and detector_jitter_ps are estimates from simulated sensitivities and device noise; "
-          "jitter_rms_ps is integrated from 10 kHz to 50 MHz, and the reference is taken as -150 dBc/Hz flat "
-          "at 100 MHz", flush=True)
+    print("jitter_rms_ps, detector_jitter_ps and the jitter of each source (jitter_<source>_ps) are estimates from "
+          "simulated sensitivities and device noise; jitter is integrated from 10 kHz to 50 MHz, and the reference "
+          "is taken as -150 dBc/Hz flat at 100 MHz", flush=True)
     for ratio in RATIOS:
         result = rtl.run(build, runs.case(fitted, measured, ratio, CYCLES, seed=ratio, from_preset=True),
                          os.path.join(folder, f"track{ratio}"))
@@ -92,13 +112,30 @@ def main():
         loop = runs.bandwidth(result, fitted, WINDOW)
         _, response, _ = runs.timing(result, measured, WINDOW)
         jitter = runs.jitter(response)
-        summary[ratio] = dict(loop, jitter_s=jitter)
+        sources, grid, densities = runs.jitter_by_source(result, measured, loop, ratio / runs.REFERENCE_PERIOD, WINDOW)
+        summary[ratio] = dict(loop, jitter_s=jitter, sources_s=sources)
+        spice.figure(f"jitter_sources_rss_ps_n{ratio}", root_sum_square(sources) * 1e12)
+        if ratio == CASE_RATIO:
+            spectra = {"ratio": ratio, "frequency_hz": grid.tolist(),
+                       "dbc_hz": {name: dbc_hz(density, ratio).tolist() for name, density in densities.items()}}
         spice.figure(f"tracking_bw_mhz_n{ratio}", loop["bandwidth_hz"] / 1e6)
         spice.figure("tracking_bw_mhz", loop["bandwidth_hz"] / 1e6)
         spice.figure(f"detector_jitter_ps_n{ratio}", loop["sigma_s"] * 1e12)
         spice.figure(f"jitter_rms_ps_n{ratio}", jitter * 1e12)
         spice.figure("jitter_rms_ps", jitter * 1e12)
     spice.figure("unlocked_ratios", len(unlocked))
+
+    # jitter by source at the ratio of the largest jitter, each an estimate from simulated sensitivities
+    # and device noise through the loop linearised at the run's own detector gain
+    if summary:
+        worst = max(summary, key=lambda ratio: summary[ratio]["jitter_s"])
+        spice.figure("jitter_sources_ratio", worst)
+        for name, value in summary[worst]["sources_s"].items():
+            spice.figure(f"jitter_{name}_ps", value * 1e12)
+        spice.figure("jitter_sources_rss_ps", root_sum_square(summary[worst]["sources_s"]) * 1e12)
+    if spectra is not None:
+        with open(os.path.join(folder, "model_phase_noise.json"), "w") as stream:
+            json.dump(dict(spectra, corner=corner, folder=folder), stream, indent=1)
 
     # the linearised loop solved for its own detector jitter, beside the runs
     if CASE_RATIO in summary:

@@ -70,8 +70,7 @@ def main():
     with open(rippled, "w") as stream:
         stream.write(deck)
     stop = first + RIPPLE_PERIODS / RIPPLE_HZ + 0.3e-9
-    spice.run("ripple", lockstep.body(delay, delay + lockstep.RELEASE, stop, SAVED, pin_masks,
-                                      first - lockstep.WINDOW_LEAD, start, STEP, rippled))
+    spice.run("ripple", lockstep.body(delay, delay + lockstep.RELEASE, stop, SAVED, pin_masks, start, STEP, rippled))
     data = waves.read(os.path.join(folder, "waves.txt"))
 
     supply = data["v(vdd)"][data["time"] > first]

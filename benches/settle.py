@@ -14,7 +14,7 @@ REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
 RATIO = 31
 TARGET_HZ = RATIO * REFERENCE_HZ
-STEP = 1 / TARGET_HZ / 50
+STEP = spice.max_step(TARGET_HZ)
 CYCLES = 100
 SETTLED = 20
 START_ERROR = 75e-12
@@ -40,9 +40,6 @@ SPEED = {"ss": 0.78, "tt": 1.0, "ff": 1.28}
 DIVIDED_PERIODS = 4
 
 # loop run
-# the ring is a phase integral here, so the step only has to resolve the detector's edges;
-# half the ring's 50 steps a cycle moved no phase error by more than 0.2 ps in 10 cycles
-LOOP_STEP = 2 * STEP
 REFERENCE_START = 2e-9
 RELEASE = 1e-9
 LAG_GUESS = 0.6e-9
@@ -241,12 +238,11 @@ def link_logic(settings, name, folder):
 
 # loop
 
-def loop_deck(bias, pin_masks, ring, divider_delay, start_phase, comparison, release, stop, saved):
+def loop_deck(bias, pin_masks, ring, divider_delay, start_phase, release, stop, saved):
     c0, c1, c2 = (c * 1e12 for c in ring["polynomial"])
     values = dict(sorted(pin_masks.items()))
     values.update({
         "ref_delay": REFERENCE_START,
-        "comparison": comparison,
         "release": release,
         "period_c0": c0,
         "period_c1": c1,
@@ -265,7 +261,7 @@ def loop_deck(bias, pin_masks, ring, divider_delay, start_phase, comparison, rel
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(saved + BAND_PORTS)}",
-        f"tran {LOOP_STEP:.4e} {stop:.6e} 0 {LOOP_STEP:.4e}",
+        f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
         f"let band_code = ({weighted(BAND_PORTS)})/@vvddl[dc]",
         f"wrdata loop.txt {' '.join(saved)} band_code",
         ".endc",
@@ -306,16 +302,15 @@ def run_loop(bias, pin_masks, ring, divider_delay):
     # the logic stays in reset through a short run that finds where both edges reach the detector
     phase = START_ERROR + LAG_GUESS + REFERENCE_START
     start_phase = RATIO - TARGET_HZ * (phase - divider_delay)
-    spice.run("settle_phase", loop_deck(bias, pin_masks, ring, divider_delay, start_phase, phase - START_ERROR,
-                                        2 * PHASE_STOP, PHASE_STOP, LOOP_SAVED[:4]))
+    spice.run("settle_phase", loop_deck(bias, pin_masks, ring, divider_delay, start_phase, 2 * PHASE_STOP,
+                                        PHASE_STOP, LOOP_SAVED[:4]))
     divided, reference = comparisons(waves.read(os.path.join(folder, "loop.txt")))
     lag, shift = placement(divided, reference)
     start_phase += TARGET_HZ * shift
     comparison = REFERENCE_START + lag
 
     stop = comparison + (CYCLES - 0.5) * PERIOD
-    spice.run("settle", loop_deck(bias, pin_masks, ring, divider_delay, start_phase, comparison, RELEASE, stop,
-                                  LOOP_SAVED))
+    spice.run("settle", loop_deck(bias, pin_masks, ring, divider_delay, start_phase, RELEASE, stop, LOOP_SAVED))
     data = waves.read(os.path.join(folder, "loop.txt"))
     divided, reference = comparisons(data)
     if len(divided) < CYCLES:

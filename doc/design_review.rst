@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. Each worked concrete cases through it by hand and reported only faults
 with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S4, a review of the
-revised logic added L1 to L5, and a review of the first landing added V1 to V7.
+revised logic added L1 to L5, a review of the first landing added V1 to V7, and a review of
+the built design added A5, D1, D3, D5 and D6 among others that are not repaired yet.
 The table gives each case, its severity, the fix, and the test or run that covers it now. Where
 nothing covers a case yet, the table says so, and the part stands on the pending list.
 
@@ -95,10 +96,12 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - The transistor loop could neither settle nor fit in CI. A settling run of 100 cycles would
        take 50 to 65 minutes a corner.
      - breaks lock rows and CI time
-     - The whole transistor loop runs at typical only, from the last acquisition step with at
-       least 50 ps of error, for at most 60 cycles. Lock at every corner is shown in two runs.
-     - ``loop`` bench (rows lock_start, lock_typical, lock_frequency, power), 60 cycles at
-       typical in 16.8 CPU minutes. The ``settle`` bench holds lock at tt, ss and ff (12.3, 14.1 and 10.0 ps). The lockstep bench is not built yet.
+     - The whole transistor loop runs from the last acquisition step with at least 50 ps of
+       error, for at most 60 cycles. With shared bank drivers one run costs under 30 CPU minutes,
+       so it runs at every corner, and the two-run form (settle and lockstep) keeps its rows.
+     - ``loop`` bench (rows lock_start, lock_typical, lock_frequency, power and the three rows of
+       lock at every corner), 42 cycles at tt, ss and ff in 10.9 to 18.3 CPU minutes. The
+       ``settle`` and ``lockstep`` benches hold their rows at tt, ss and ff.
    * - S1
      - Lock stays high while the loop slips cycles with the output 0.2 to 1.7 % off. A 30 mV supply
        step moves the ring 0.48 %, the tracking integral is too slow to follow, the decisions look
@@ -201,9 +204,10 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - breaks lock rows at every corner
      - Self-heating is off on every HBT, with its static rise given through dtemp, and no HBT
        sits saturated (the bias cell's start-up sensors are NMOS).
-     - ``loop``, ``lockstep`` and ``ripple`` run through with breakpoints about the detector's
-       edges, and ``settle`` completes 100 cycles at tt, ss and ff. The stall's cause is not
-       found (pending). ``doc/notes/hbt-self-heating.md`` holds the table of bias, swings and
+     - ``loop``, ``lockstep`` and ``ripple`` run through at every corner with no breakpoints,
+       at a step held to a quarter of the fastest CML edge and a chgtol that lets truncation
+       control bind. ``settle`` completes 100 cycles at tt, ss and ff, without breakpoints only
+       with trtol 1, whose cause is not found (pending). ``doc/notes/hbt-self-heating.md`` holds the table of bias, swings and
        delays with self-heating on and off at each corner (moves under 0.3 %).
    * - V4
      - One proportional unit gave 23.9 ppm at band 0 and 11.5 ppm at band 63, and no segment
@@ -236,3 +240,55 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - Circuits are plain decks under ``benches/``, Python only sweeps, measures and prints.
      - ``benches/dco/``, ``benches/divider/``, ``benches/loop/``, ``benches/settle/``,
        ``benches/model/``, ``benches/outbuf/`` and the shared ``benches/common/``.
+   * - A5
+     - The tracking bandwidth at tt was likely above 4.5 MHz on transistors. The model gave
+       4.09 MHz at N = 31 with a 186.5 ppm step while the transistors stepped 210.5 ppm.
+     - breaks tracking_bandwidth
+     - The model's proportional step is measured at the step rule of every transistor bench, and
+       lockstep compares it with the whole deck's step at every corner. The segments are still
+       chosen by band alone from weights of two and three units, which cannot hold every ratio
+       and corner in the window.
+     - ``lockstep`` row lockstep_model (model_error_pct at tt, ss and ff). ``model`` row
+       tracking_bandwidth at every ratio and corner, which stands on the pending list with its
+       figures, together with the finer segments that the row needs.
+   * - D1
+     - The detector's offset was sized against a stand-in divided clock of 1.56 kohm and 50 %
+       duty, while the retimer drives it from 795 ohm with a 0.6 ns pulse.
+     - breaks lock at the crossings
+     - The detector deck of the model's block measurements includes the divider testbench, so the
+       whole divider at N = 16 clocks the detector from its own retimer. The bbpd netlist is
+       unchanged, since the offset stays under 5 ps at every corner.
+     - ``lockstep`` prints detector_offset_ps at tt, ss and ff. The settling run at the slow-cold
+       crossing still misses 15 ps with its behavioural divided clock (``corner_crossings`` on
+       the pending list).
+   * - D3
+     - The logic bench's ring table carried a proportional unit of 28.1 and 12.1 ppm, a third of
+       the bank's, from figures typed in by hand.
+     - every logic row is judged on another loop
+     - ``benches/logic/ring_table.py`` generates the table from a dco run at tt (its printed
+       figures and band table, kept in ``tests/cases/dco_figures_tt.json`` with the run) and says
+       so in the table. ``make ring-table`` makes it again.
+     - ``tests/test_ring_table.py``, which also checks that the committed table is what the
+       committed figures generate. ``logic`` rows rerun on it.
+   * - D5
+     - The jitter estimate took its divider noise from cml2cmos, which feeds only the logic, and
+       left out the retimer, the detector's clock followers, the reference buffer's level shifter
+       and the bias line into the ring's tails.
+     - the jitter figure was not of this loop
+     - ``.noise`` of each phase-path stage at its crossing, turned into timing noise by its slew,
+       the bias line's noise through the ring's measured tail sensitivity, and the ring's own
+       noise from charge kicks and ``.noise``.
+     - ``model`` bench prints the jitter of each source at every corner (estimates from simulated
+       sensitivities and device noise). ``doc/plots/phase_noise.png`` shows phase noise by
+       source at tt.
+   * - D6
+     - Benches loaded blocks unlike the loop. The divider bench left out the detector's and
+       converter's followers on divp and divn, and the ring alone sat 440 to 1,600 ppm from the
+       whole loop's ring at the same codes.
+     - model and presets off by up to 0.16 %
+     - The divider bench drives the real bbpd and cml2cmos with the top level's wire loads. Ring
+       decks with the real divider and output buffer were built and tripled the oscillator
+       bench's CPU, so the ring decks keep their stand-in followers. Every bench shares the step
+       rule, and the loop's presets come from runs about the oscillator table's first guess.
+     - ``divider`` bench row divider_ratios. ``lockstep`` prints ring_offset_ppm at every corner,
+       which stands on the pending list (ring_fit_offset) while over 150 ppm.

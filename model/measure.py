@@ -13,6 +13,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 from benches import dco, divider  # noqa: E402
+from model import noise  # noqa: E402
+from model import ring as ring_model  # noqa: E402
 from sentry import spice, waves  # noqa: E402
 from sentry.waves import MeasureError  # noqa: E402
 
@@ -20,15 +22,11 @@ from sentry.waves import MeasureError  # noqa: E402
 RING = "benches/model/ring.sp"
 DETECTOR = "benches/model/detector.sp"
 STAGES = "benches/model/stages.sp"
-CONVERTER = "benches/model/converter.sp"
+RETIMER = "benches/model/retimer.sp"
 
 STEPS_A_CYCLE = 50
 
 # ring table
-TABLE_BANDS = [0, 16, 32, 48, 63]
-MID_BANDS = [0, 63]
-PROP_BANDS = [0, 32, 63]
-PROP_UNITS = [1, 2, 3]
 
 # supply step and band hop
 TOP_HZ = 3.1e9
@@ -75,14 +73,25 @@ CHECKED_PERIODS = 2
 SHORT_TAIL = 2
 FIRST_EDGE_SLACK = 2
 
-# detector skew sweep
-REF_PERIOD = 10e-9
+# detector skew sweep, clocked by the divider from a 3.1 GHz tap
+# The divider runs at N = 16 and the reference at the divided rate, which halves the sweep
+# against N = 31. The divided pulse stays two input periods (0.65 ns) at every ratio.
+DETECTOR_RATIO = 16
+DETECTOR_TAP_HZ = 3.1e9
+REF_PERIOD = DETECTOR_RATIO / DETECTOR_TAP_HZ
 SKEW_STEP = 1e-12
-SKEW_SPAN = 6e-12
+SKEW_SPAN = 5e-12
 SETTLED_SHARE = 0.1
-SWEEP_STEP = 25e-12
+FIRST_REFERENCE = 2.8e-9
+FIRST_TAIL = 1.5e-9
 
 NOISE_BAND = (1e3, 2e11)
+
+# current step into the tails' bias line, about 20 mV at tt
+BIAS_STEP_A = 20e-6
+BIAS_WINDOW_CYCLES = 8
+BIAS_WAIT_CYCLES = 20
+BIAS_MIN_STEP_V = 2e-3
 
 
 # ring table
@@ -96,10 +105,7 @@ def ring_tag(band, fine, units):
 
 
 def table_runs():
-    runs = [(band, fine, 0) for band in TABLE_BANDS for fine in (0, 255)]
-    runs += [(band, 128, 0) for band in MID_BANDS]
-    runs += [(band, 0, units) for band in PROP_BANDS for units in PROP_UNITS]
-    return runs
+    return ring_model.table_codes()
 
 
 def control(lines, saved):
@@ -177,7 +183,7 @@ def top_codes(points, target):
 # supply step, band hop, kicks
 
 def step_ps(frequency, steps=STEPS_A_CYCLE):
-    return 1e12 / (steps * frequency)
+    return 1e12 * min(1 / (steps * frequency), spice.EDGE_STEP)
 
 
 def supply_lines(band, fine, frequency, previous):
@@ -618,10 +624,13 @@ def offset_and_window(skews, levels, settled=SETTLED_SHARE):
     if turns != 1 or decided[0] or not decided[-1]:
         raise MeasureError(f"the settled decisions turn {turns} times, or not from early to late")
     offset = float((skews[early].max() + skews[late].min()) / 2)
+    step = float(np.median(np.diff(skews)))
+    if np.max(np.diff(skews)) > 2.5 * step:
+        raise MeasureError(f"the skews jump by {np.max(np.diff(skews)) * 1e12:.3g} ps in a sweep of "
+                           f"{step * 1e12:.3g} ps steps")
     if not np.any(unsettled):
         return offset, 0.0
     spots = skews[unsettled]
-    step = float(np.median(np.diff(skews)))
     return offset, float(spots.max() - spots.min() + step)
 
 
@@ -641,140 +650,238 @@ def slew(t, v, level, edge):
 
 
 DETECTOR_SAVED = ["v(refp)", "v(refn)", "v(divp)", "v(divn)", "v(decision)", "v(vddl)", "v(xref.sa)",
-                  "v(xpd.mp)", "v(xpd.mn)"]
-CONVERTER_SAVED = ["v(xc2c.c1)", "v(xc2c.c2)"]
+                  "v(xpd.mp)", "v(xpd.mn)", "v(xc2c.c1)", "v(xc2c.c2)", "v(ckp)", "v(ckn)"]
 
 
-def divided_sources(edges, period, stop):
-    """The stand-in's differential sources, rising at each of edges, 40 ps edges, high for half a period."""
-    high, low = "{vdd}", "{vdd-0.4}"
-    points = {"p": [f"0 {low}"], "n": [f"0 {high}"]}
-    for edge in edges:
-        for side, (first, second) in (("p", (low, high)), ("n", (high, low))):
-            points[side].append(f"{edge:.6e} {first} {edge + 40e-12:.6e} {second}")
-            fall = edge + period / 2
-            if fall + 40e-12 < stop:
-                points[side].append(f"{fall:.6e} {second} {fall + 40e-12:.6e} {first}")
-    return (f"vdp sdp 0 pwl({' '.join(points['p'])})\n"
-            f"vdn sdn 0 pwl({' '.join(points['n'])})\n")
+def detector_tap_hz():
+    """Divider input at which each divided period is SKEW_STEP longer than the reference period."""
+    return DETECTOR_RATIO / (REF_PERIOD + SKEW_STEP)
 
 
-def detector_body(edges, stop, step, name, arrival):
-    # Newton fails now and then where the reference and divided edges meet in the sampler, so
-    # the shared fragment restarts the integration every 5 ps about each divided edge.
+def detector_body(bias, reference_delay, stop, name):
+    tap = detector_tap_hz()
     return f"""
-.param tref={REF_PERIOD:.6e}
-.param bp_rise={arrival % REF_PERIOD:.6e} bp_fall={(arrival + REF_PERIOD / 2) % REF_PERIOD:.6e}
+.param fclk={tap:.9e} tref={REF_PERIOD:.6e} ref_delay={reference_delay:.6e}
 .include {DETECTOR}
-.include benches/common/breakpoints.sp
-{divided_sources(edges, REF_PERIOD, stop)}
+{bias}
 .control
 set wr_singlescale
 set wr_vecnames
 save {" ".join(DETECTOR_SAVED)}
-tran {step:.3e} {stop:.6e} 0 {step:.3e}
+tran 1p {stop:.6e} 0 {spice.max_step(tap):.3e}
 wrdata {name}.txt {" ".join(DETECTOR_SAVED)}
 .endc
 .end
 """
 
 
-def converter_body():
-    return f"""
-.include {CONVERTER}
-{divided_sources([1e-9], REF_PERIOD, 2e-9)}
-.control
-set wr_singlescale
-set wr_vecnames
-save {" ".join(CONVERTER_SAVED)}
-tran 2e-12 2e-9 0 2e-12
-wrdata converter.txt {" ".join(CONVERTER_SAVED)}
-.endc
-.end
-"""
-
-
 def detector_figures(folder):
-    # one comparison with the divided clock 1.2 ns after the reference, for the paths' delays and slews
-    spice.run("model_pd_first", detector_body([3.2e-9], 5e-9, 5e-12, "pd_first", 3.24e-9), folder)
+    bias = divider.bias_lines()
+
+    # one comparison with the reference well ahead of the first divided edge, for the paths'
+    # delays and slews; the divider's power-up state puts that edge after input edge FIRST_EDGE.
+    # The reference buffer's first edge from its operating point arrives up to 47 ps late (ss),
+    # so the lag is taken from its second edge, and the sweep's first comparison is dropped.
+    stop = FIRST_REFERENCE + REF_PERIOD + FIRST_TAIL
+    spice.run("model_pd_first", detector_body(bias, FIRST_REFERENCE, stop, "pd_first"), folder)
     first = waves.read(os.path.join(folder, "pd_first.txt"))
     t = first["time"]
     ref = waves.differential_edges(t, first["v(refp)"], first["v(refn)"], "rise")
     div = waves.differential_edges(t, first["v(divp)"], first["v(divn)"], "rise")
-    if len(ref) != 1 or len(div) != 1:
-        raise MeasureError(f"first run: {len(ref)} reference and {len(div)} divided edges, expected one each")
+    if len(ref) != 2 or len(div) < 1 or not ref[0] < div[0] < ref[1]:
+        raise MeasureError(f"first run: {len(ref)} reference and {len(div)} divided edges, expected a "
+                           "reference edge, a divided edge and a second reference edge")
     rail = float(np.median(first["v(vddl)"]))
     slews = {
         "sa": slew(t, first["v(xref.sa)"], rail / 2, "fall"),
         "master": slew(t, first["v(xpd.mp)"] - first["v(xpd.mn)"], 0.0, "both"),
+        "converter": slew(t, first["v(xc2c.c1)"] - first["v(xc2c.c2)"], 0.0, "both"),
     }
 
-    # cml2cmos runs in a deck of its own, since with it the detector deck's operating point fails at ss
-    spice.run("model_converter", converter_body(), folder)
-    edge = waves.read(os.path.join(folder, "converter.txt"))
-    slews["converter"] = slew(edge["time"], edge["v(xc2c.c1)"] - edge["v(xc2c.c2)"], 0.0, "both")
-
-    # sweep: the divided clock slides SKEW_STEP a period past the reference
+    # sweep: every divided period is SKEW_STEP longer than the reference's, so the divided edge
+    # slides past the reference, from -SKEW_SPAN at the second divided edge
     count = int(round(2 * SKEW_SPAN / SKEW_STEP)) + 1
-    stand_in = div[0] - 3.2e-9
-    first = ref[0] - stand_in - SKEW_SPAN
-    edges = first + np.arange(count) * (REF_PERIOD + SKEW_STEP)
+    lag = ref[1] - FIRST_REFERENCE - REF_PERIOD
     name = "pd_sweep"
-    stop = edges[-1] + REF_PERIOD * 0.75
-    spice.run("model_pd_sweep", detector_body(edges, stop, SWEEP_STEP, name, ref[0] - SKEW_SPAN), folder)
-    skews, levels = comparisons(waves.read(os.path.join(folder, f"{name}.txt")), REF_PERIOD)
+    stop = div[0] + count * (REF_PERIOD + SKEW_STEP) + REF_PERIOD / 2
+    reference = div[0] + SKEW_SPAN + SKEW_STEP - lag
+    spice.run("model_pd_sweep", detector_body(bias, reference, stop, name), folder)
+    sweep = waves.read(os.path.join(folder, f"{name}.txt"))
+    skews, levels = comparisons(sweep, REF_PERIOD)
+    if len(skews) != count + 1:
+        raise MeasureError(f"{len(skews)} comparisons in the sweep, expected {count + 1}")
+    skews, levels = skews[1:], levels[1:]
     offset, window = offset_and_window(skews, levels)
-    return {"detector_offset_s": offset, "detector_window_s": window}, slews
+    found = {"detector_offset_s": offset, "detector_window_s": window,
+             "divider_delay_s": loaded_delay(sweep, DETECTOR_RATIO)}
+    return found, slews
 
 
-def stages_body(level):
-    return f"""
-.param ref_level={level:.6f}
-.include {STAGES}
+def loaded_delay(data, ratio):
+    """Mean delay from the input edge before each divided edge to that edge, after the first
+    divided edge, in a run whose divider is loaded as in the loop. Every period must hold ratio
+    input cycles."""
+    t = data["time"]
+    clock = waves.differential_edges(t, data["v(ckp)"], data["v(ckn)"], "rise")
+    divided = waves.differential_edges(t, data["v(divp)"], data["v(divn)"], "rise")
+    if len(divided) < 2 or len(clock) == 0 or clock[0] > divided[0]:
+        raise MeasureError(f"{len(divided)} divided edges, need two after an input edge for the divider's delay")
+    counts = divider.counts(clock, divided)
+    if np.any(counts != ratio):
+        raise MeasureError(f"the divider counts {counts.tolist()}, not {ratio}")
+    later = divided[1:]
+    return float(np.mean(later - clock[np.searchsorted(clock, later) - 1]))
 
-.control
-set filetype=ascii
-noise v(xref.sa) vref dec 10 {NOISE_BAND[0]:.3e} {NOISE_BAND[1]:.3e}
-setplot noise1
-write stage_ref.raw onoise_spectrum
-noise v(xpd.mp, xpd.mn) vrefd dec 10 {NOISE_BAND[0]:.3e} {NOISE_BAND[1]:.3e}
-setplot noise3
-write stage_master.raw onoise_spectrum
-noise v(xc2c.c1, xc2c.c2) vdin dec 10 {NOISE_BAND[0]:.3e} {NOISE_BAND[1]:.3e}
-setplot noise5
-write stage_converter.raw onoise_spectrum
-.endc
-.end
-"""
+
+def stages_body(level, shift_drive, shift_y, band=NOISE_BAND):
+    analyses = [("ref", "v(xref.sa)", "vref"), ("shift", "v(xshift.x)", "vshift_sb"),
+                ("master", "v(xpd.mp, xpd.mn)", "vrefd"), ("clock", "v(xpdc.ckp, xpdc.ckn)", "vclkd"),
+                ("bias", "v(nb_dco)", "vref")]
+    lines = [f".param ref_level={level:.6f} shift_drive={shift_drive:.6f} shift_y={shift_y:.6f}",
+             f".include {STAGES}", "", ".control", "set filetype=ascii"]
+    for k, (stage, output, source) in enumerate(analyses):
+        lines += [f"noise {output} {source} dec 10 {band[0]:.3e} {band[1]:.3e}", f"setplot noise{2 * k + 1}",
+                  f"write stage_{stage}.raw onoise_spectrum"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+STAGE_EDGE_SAVED = ["v(xedge.sa)", "v(xedge.x)", "v(xedge.y)", "v(vddl)"]
 
 
 def threshold_body(vddl):
     return f"""
-.param ref_level=0
+.param ref_level=0 shift_drive=0 shift_y=0
 .include {STAGES}
 
 .control
+set wr_singlescale
+set wr_vecnames
 dc vref 0 {vddl:.4f} 2m
 meas dc ref_threshold when v(xref.sa)={vddl / 2:.4f} fall=1
+tran 1p 2n 0 1p
+wrdata stage_edge.txt {" ".join(STAGE_EDGE_SAVED)}
 .endc
 .end
 """
 
 
-def stage_noise(folder, slews, vddl):
+def shift_body(level, shift_y, vdd, vddl):
+    return f"""
+.param ref_level={level:.6f} shift_drive=0 shift_y={shift_y:.6f}
+.include {STAGES}
+
+.control
+dc vshift_sb 0 {vddl:.4f} 1m
+meas dc shift_drive when v(xshift.x)={vdd / 2:.4f} fall=1
+.endc
+.end
+"""
+
+
+def retimer_body(band=NOISE_BAND):
+    lines = [f".include {RETIMER}", "", ".control", "set filetype=ascii"]
+    for k, (stage, output) in enumerate((("output", "v(divp, divn)"), ("followers", "v(xdiv.rckh, xdiv.rckl)"))):
+        lines += [f"noise {output} vr dec 10 {band[0]:.3e} {band[1]:.3e}", f"setplot noise{2 * k + 1}",
+                  f"write retimer_{stage}.raw onoise_spectrum"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def spectrum(path):
+    vectors = read_raw(path)
+    if "onoise_spectrum" not in vectors or "frequency" not in vectors:
+        raise MeasureError(f"{os.path.basename(path)} has no noise spectrum")
+    return vectors["frequency"], vectors["onoise_spectrum"]
+
+
+def crossing_state(data, vdd):
+    """Slew of the level shifter's x through mid-rail as it falls, and y at that instant."""
+    t = data["time"]
+    times = waves.crossings(t, data["v(xedge.x)"], vdd / 2, "fall")
+    if len(times) == 0:
+        raise MeasureError("the level shifter's x never falls through mid-rail")
+    return slew(t, data["v(xedge.x)"], vdd / 2, "fall"), float(np.interp(times[0], t, data["v(xedge.y)"]))
+
+
+def divided_slews(folder, name="model_div16_anchor"):
+    """Slews of the divided clock and of the ring clock at their rising crossings, from a divider run."""
+    data = waves.read(os.path.join(folder, f"{name}.txt"))
+    t = data["time"]
+    return {"divided": slew(t, data["v(divp)"] - data["v(divn)"], 0.0, "rise"),
+            "ring_clock": slew(t, data["v(ckp)"] - data["v(ckn)"], 0.0, "rise")}
+
+
+def stage_noise(folder, slews, corner):
+    """Timing noise of each stage in the phase path, and the bias line's noise into the ring's tails."""
+    vdd, vddl = corner["vdd"], corner["vddl"]
     log = spice.run("model_stage_threshold", threshold_body(vddl), folder)
     level = float(dco.measured(log, "ref_threshold"))
-    spice.run("model_stages", stages_body(level), folder)
-    timing = {}
-    for stage in ("ref", "master", "converter"):
-        vectors = read_raw(os.path.join(folder, f"stage_{stage}.raw"))
-        if "onoise_spectrum" not in vectors:
-            raise MeasureError(f"stage_{stage}.raw has no onoise_spectrum")
-        timing[stage] = integrated_rms(vectors["frequency"], vectors["onoise_spectrum"])
-    return {
-        "detector_noise_s": math.hypot(timing["ref"] / slews["sa"], timing["master"] / slews["master"]),
-        "divider_noise_s": timing["converter"] / slews["converter"],
+    shift_slew, shift_y = crossing_state(waves.read(os.path.join(folder, "stage_edge.txt")), vdd)
+    log = spice.run("model_stage_shift", shift_body(level, shift_y, vdd, vddl), folder)
+    drive = float(dco.measured(log, "shift_drive"))
+    spice.run("model_stages", stages_body(level, drive, shift_y), folder)
+    spice.run("model_retimer", retimer_body(), folder)
+
+    rms = {}
+    for stage in ("ref", "shift", "master", "clock"):
+        rms[stage] = integrated_rms(*spectrum(os.path.join(folder, f"stage_{stage}.raw")))
+    for stage in ("output", "followers"):
+        rms[stage] = integrated_rms(*spectrum(os.path.join(folder, f"retimer_{stage}.raw")))
+    clocks = divided_slews(folder)
+    timing = {
+        "detector_s": math.hypot(noise.timing_jitter(rms["master"], slews["master"]),
+                                 noise.timing_jitter(rms["clock"], clocks["divided"])),
+        "reference_buffer_s": math.hypot(noise.timing_jitter(rms["ref"], slews["sa"]),
+                                         noise.timing_jitter(rms["shift"], shift_slew)),
+        "divider_s": math.hypot(noise.timing_jitter(rms["output"], clocks["divided"]),
+                                noise.timing_jitter(rms["followers"], clocks["ring_clock"])),
     }
+
+    # the bias line's density fitted as white plus flicker over the jitter band
+    frequency, density = spectrum(os.path.join(folder, "stage_bias.raw"))
+    inside = (frequency >= noise.BAND[0]) & (frequency <= noise.BAND[1])
+    white, flicker = white_and_flicker(frequency[inside], density[inside] ** 2)
+    return {
+        "detector_noise_s": math.hypot(timing["detector_s"], timing["reference_buffer_s"]),
+        "divider_noise_s": timing["divider_s"],
+        "phase_path_noise": dict(timing, **{f"{stage}_v": value for stage, value in rms.items()}),
+        "bias_line_noise": {"white_v2_hz": white, "flicker_v2": flicker},
+    }
+
+
+# tail current sensitivity
+
+def bias_step_body(nodesets, top, frequency):
+    period = 1 / frequency
+    step_at = (dco.SETTLE_CYCLES + BIAS_WINDOW_CYCLES) * period
+    stop = step_at + SUPPLY_EDGE + (BIAS_WAIT_CYCLES + BIAS_WINDOW_CYCLES + 0.5) * period
+    source = f"ibias_step 0 nbias pwl(0 0 {step_at:.6e} 0 {step_at + SUPPLY_EDGE:.6e} {BIAS_STEP_A:.3e})"
+    step = spice.max_step(frequency)
+    lines = dco.code_lines(codes(*top), {})
+    lines.append(f"tran {step:.4e} {stop:.6e} 0 {step:.4e}")
+    lines.append("wrdata run_bias.txt v(clkp) v(clkn) v(nbias)")
+    saved = ["v(clkp)", "v(clkn)", "v(nbias)"]
+    return "\n".join([f".include {RING}", source, *nodesets, ""]) + control(lines, saved), step_at
+
+
+def tail_sensitivity(data, frequency, step_at):
+    """Ring frequency against the tails' bias line (Hz/V), from windows before and after a current step."""
+    period = 1 / frequency
+    t = data["time"]
+    before = (step_at - BIAS_WINDOW_CYCLES * period, step_at)
+    start = step_at + SUPPLY_EDGE + BIAS_WAIT_CYCLES * period
+    after = (start, start + BIAS_WINDOW_CYCLES * period)
+    shift = [wave_frequency(data, *window) for window in (before, after)]
+    level = [float(np.mean(data["v(nbias)"][(t >= low) & (t <= high)])) for low, high in (before, after)]
+    if not abs(level[1] - level[0]) > BIAS_MIN_STEP_V:
+        raise MeasureError(f"the bias step moved nbias by {1e3 * (level[1] - level[0]):.3g} mV")
+    return (shift[1] - shift[0]) / (level[1] - level[0]), level[1] - level[0]
+
+
+def bias_figures(folder, nodesets, top, frequency):
+    body, step_at = bias_step_body(nodesets, top, frequency)
+    spice.run("model_ring_bias", body, folder)
+    hz_per_v, step_v = tail_sensitivity(waves.read(os.path.join(folder, "run_bias.txt")), frequency, step_at)
+    return {"tail_hz_per_v": hz_per_v, "tail_step_v": step_v, "carrier_hz": frequency}
 
 
 # ring
@@ -833,6 +940,7 @@ def ring_figures(folder, process):
         raise MeasureError(f"ring node capacitance {capacitance} is not positive")
     qmax = capacitance * amplitude
 
+    figures["tail_sensitivity"] = bias_figures(folder, nodesets, top, top_hz)
     spice.run("model_cell_noise", cell_noise_body(bias, 1 / period), folder)
     noise_points = []
     for k in range(len(bias)):
@@ -865,32 +973,34 @@ def measure_blocks(workdir):
 
         def periphery():
             found, slews = detector_figures(workdir)
-            found.update(stage_noise(workdir, slews, corner["vddl"]))
             found.update(divider_figures())
+            found.update(stage_noise(workdir, slews, corner))
             return found
 
         rest = pool.submit(periphery)
         result = {"corner": corner["name"]}
         result.update(ring.result())
         result.update(rest.result())
+    level, flicker_corner = noise.bias_phase_noise(result["bias_line_noise"]["white_v2_hz"],
+                                                   result["bias_line_noise"]["flicker_v2"],
+                                                   result["tail_sensitivity"]["tail_hz_per_v"])
+    result["ring_noise"] = noise.with_source(result["ring_noise"], "bias", level, flicker_corner)
     result["cpu_minutes"] = cpu_seconds(started) / 60
     return result
 
 
-def loop_blocks(workdir, ratio=31, frequency=3.1e9):
+def loop_blocks(workdir):
     """The ring table, the detector's offset and the divider's delay, which the whole loop's
     comparison with the model needs; the noise and supply runs are left out."""
     started = time.process_time()
     corner = spice.corner()
     if not os.path.isdir(workdir):
         raise spice.SimulationError(f"{workdir} does not exist")
+    # the detector's sweep runs the divider near 3.1 GHz, loaded as in the loop, and gives its delay
     with ThreadPoolExecutor(max_workers=2) as pool:
         table = pool.submit(lambda: ring_table(workdir, corner["process"], ring_nodesets(workdir)))
         detector = pool.submit(detector_figures, workdir)
-        good, delay = short_run(ratio, frequency, f"model_div{ratio}_loop")
-        if not good:
-            raise MeasureError(f"ratio {ratio} miscounts at {frequency / 1e9:g} GHz")
-        result = {"corner": corner["name"], "ring_points": table.result(), "divider_delay_s": delay}
+        result = {"corner": corner["name"], "ring_points": table.result()}
         result.update(detector.result()[0])
     result["cpu_minutes"] = cpu_seconds(started) / 60
     return result

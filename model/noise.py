@@ -115,3 +115,110 @@ def jitter_from_dbc(offset_hz, level_dbc_hz, carrier_hz, band=BAND):
     """Rms timing jitter of a phase noise given in dBc/Hz (single sideband)."""
     phase = integrate(offset_hz, 2 * 10 ** (np.asarray(level_dbc_hz) / 10), band)
     return phase / (2 * math.pi * carrier_hz)
+
+
+def _positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value) \
+            or value < 0:
+        raise NoiseError(f"{name} = {value!r} is not a finite non-negative number")
+    return float(value)
+
+
+def timing_jitter(noise_v, slew_v_s):
+    """Rms timing error of a crossing: the node's rms noise voltage over its slew there."""
+    noise_v = _positive("noise voltage", noise_v)
+    if isinstance(slew_v_s, bool) or not isinstance(slew_v_s, (int, float, np.floating)) \
+            or not math.isfinite(slew_v_s) or slew_v_s == 0:
+        raise NoiseError(f"slew {slew_v_s!r} is no crossing")
+    return noise_v / abs(float(slew_v_s))
+
+
+def bias_phase_noise(white_v2_hz, flicker_v2, hz_per_v, offset=OFFSET_HZ):
+    """Phase noise at offset (dBc/Hz) and 1/f^3 corner of a ring whose frequency moves by hz_per_v
+    with a bias line of density white + flicker / f (V^2/Hz): L(f) = K^2 S_v(f) / (2 f^2)."""
+    white_v2_hz = _positive("bias line white noise", white_v2_hz)
+    flicker_v2 = _positive("bias line flicker noise", flicker_v2)
+    if isinstance(hz_per_v, bool) or not isinstance(hz_per_v, (int, float)) or not math.isfinite(hz_per_v):
+        raise NoiseError(f"tail sensitivity {hz_per_v!r} is not a number")
+    level = hz_per_v ** 2 * (white_v2_hz + flicker_v2 / offset) / (2 * offset ** 2)
+    if not level > 0 or not white_v2_hz > 0:
+        raise NoiseError("the bias line gives no phase noise")
+    return 10 * math.log10(level), flicker_v2 / white_v2_hz
+
+
+def with_source(ring_noise, name, level, corner):
+    """The ring's noise with one more source of its own flicker corner, the corner of the sum
+    weighted by each part's white level."""
+    own = ring_level(ring_noise)
+    if name in ring_noise["sources"]:
+        raise NoiseError(f"the ring's noise has a source {name!r} already")
+    if not math.isfinite(level) or level > 0 or not math.isfinite(corner) or corner < 0:
+        raise NoiseError(f"source {name!r} has no level in dBc/Hz or no flicker corner")
+    own_corner = ring_noise.get("flicker_corner_hz", 0.0)
+    parts = {"ring": (own, own_corner), name: (level, corner)}
+    whites = {key: 10 ** (value / 10) / (1 + bend / OFFSET_HZ) for key, (value, bend) in parts.items()}
+    combined = dict(ring_noise)
+    combined["sources"] = dict(ring_noise["sources"], **{name: level})
+    combined["flicker_corner_hz"] = sum(whites[key] * parts[key][1] for key in parts) / sum(whites.values())
+    combined["parts"] = {key: list(value) for key, value in parts.items()}
+    return combined
+
+
+def closed_loop(frequency, gain, period=REFERENCE_PERIOD):
+    """H(z) = g / (z - (1 - g)) of the first-order loop from the detector's input to the divided edge."""
+    if not 0 < gain < 2:
+        raise NoiseError(f"loop gain {gain!r} is not stable")
+    z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) * period)
+    return gain / (z - (1 - gain))
+
+
+def white_timing_density(sigma_s, period=REFERENCE_PERIOD):
+    """One-sided density (s^2/Hz) of a white timing error of sigma_s drawn once a period."""
+    return 2 * _positive("timing noise", sigma_s) ** 2 * period
+
+
+def ring_timing_density(frequency, level_1mhz, flicker_corner_hz, carrier_hz):
+    """One-sided timing density (s^2/Hz) of a free ring's phase noise, S_phi = 2 L."""
+    if not math.isfinite(level_1mhz) or level_1mhz > 0:
+        raise NoiseError(f"ring level {level_1mhz!r} is not in dBc/Hz")
+    _positive("flicker corner", flicker_corner_hz)
+    return 2 * 10 ** (ring_dbc_hz(frequency, level_1mhz, flicker_corner_hz) / 10) / (2 * math.pi * carrier_hz) ** 2
+
+
+def band_grid(band=BAND, points=600):
+    return np.logspace(math.log10(band[0]), math.log10(band[1]), points)
+
+
+def band_rms(frequency, density):
+    """Rms of a one-sided density by the trapezoid rule; a negative or non-finite bin fails."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or len(frequency) < 2:
+        raise NoiseError("spectrum missing or of unequal lengths")
+    if not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0):
+        raise NoiseError("spectrum frequencies do not rise")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise NoiseError("spectrum density negative or not finite")
+    return math.sqrt(np.trapezoid(density, frequency))
+
+
+def source_densities(frequency, gain, carrier_hz, inputs, rings, period=REFERENCE_PERIOD):
+    """Timing density at the output of each source (s^2/Hz) through the loop of gain g.
+
+    inputs: {name: rms timing error a comparison} at the detector's input, which the loop follows;
+    rings: {name: (level at 1 MHz, flicker corner)} of noise in the ring, which the loop removes.
+    """
+    follow = np.abs(closed_loop(frequency, gain, period)) ** 2
+    remain = np.abs(1 - closed_loop(frequency, gain, period)) ** 2
+    densities = {name: follow * white_timing_density(sigma, period) for name, sigma in inputs.items()}
+    for name, (level, corner) in rings.items():
+        densities[name] = remain * ring_timing_density(frequency, level, corner, carrier_hz)
+    return densities
+
+
+def residual_density(residual, step_s, gain, period=REFERENCE_PERIOD):
+    """Output timing density of the detector's quantisation, the part of each +-1 decision that
+    its linear gain does not explain, which moves the edge by step_s / 2 through 1 / (z - (1 - g))."""
+    frequency, density = timing_spectrum(residual, period)
+    shaped = (step_s / 2) ** 2 * np.abs(closed_loop(frequency, gain, period) / gain) ** 2 * density
+    return frequency, shaped

@@ -8,6 +8,11 @@ BANDS = 64
 FINE_CODES = 256
 PROP_UNITS = 3
 
+# measured table: five bands at both fine rails, mid-scale and the proportional units
+TABLE_BANDS = (0, 16, 32, 48, 63)
+MID_BANDS = (0, 63)
+PROP_BANDS = (0, 32, 63)
+
 
 class FitError(ValueError):
     pass
@@ -15,6 +20,14 @@ class FitError(ValueError):
 
 def band_bits(band):
     return [band >> bit & 1 for bit in range(BAND_BITS)]
+
+
+def table_codes():
+    """(band, fine, proportional units) of every point the ring is fitted to."""
+    codes = [(band, fine, 0) for band in TABLE_BANDS for fine in (0, FINE_CODES - 1)]
+    codes += [(band, FINE_CODES // 2, 0) for band in MID_BANDS]
+    codes += [(band, 0, units) for band in PROP_BANDS for units in range(1, PROP_UNITS + 1)]
+    return codes
 
 
 class Ring:
@@ -164,13 +177,16 @@ def segments(steps):
     raise FitError("the proportional points do not identify the segments")
 
 
-def fit(ring_points, tolerance_ppm=500.0):
+def fit(ring_points, tolerance_ppm=500.0, band_form=None):
     """Fit of the node's capacitance model to the measured periods, in three steps.
 
     The proportional and fine capacitances come from period differences at one band, which the
     bank's own error cancels from; the bank is fitted last to what they leave. A fit whose worst
-    point misses by more than tolerance_ppm fails.
+    point misses by more than tolerance_ppm fails. The bank takes six binary weights where the
+    bands identify them, else a polynomial; band_form="binary" makes the weights a must.
     """
+    if band_form not in (None, "binary"):
+        raise FitError(f"unknown band form {band_form!r}")
     rows = check_points(ring_points)
     periods = {(band, fine, prop): 1.0 / frequency for band, fine, prop, frequency in rows}
     bands = sorted({row[0] for row in rows})
@@ -220,9 +236,11 @@ def fit(ring_points, tolerance_ppm=500.0):
     codes = sorted(left)
     base = np.array([np.mean(left[band]) for band in codes])
     binary = np.array([[1.0] + band_bits(band) for band in codes])
-    if len(codes) > BAND_BITS + 1 and np.linalg.matrix_rank(binary) == BAND_BITS + 1:
+    if len(codes) >= BAND_BITS + 1 and np.linalg.matrix_rank(binary) == BAND_BITS + 1:
         weights, *_ = np.linalg.lstsq(binary, base, rcond=None)
         ring = Ring(weights[0], "binary", weights[1:], fine_terms, prop_terms, bow_terms, pair_terms)
+    elif band_form == "binary":
+        raise FitError(f"bands {codes} do not identify the six weights of the bank")
     else:
         terms = polynomial(codes, base, 4)
         ring = Ring(terms[0], "polynomial", terms[1:], fine_terms, prop_terms, bow_terms, pair_terms)
@@ -233,3 +251,27 @@ def fit(ring_points, tolerance_ppm=500.0):
     ring.residual_ppm = max(misses)
     ring.bands_measured = bands
     return ring
+
+
+def binary_bank_error_ppm(*rails):
+    """Worst distance (ppm) of six binary weights and a base, fitted to each rail's periods over every band.
+
+    Each rail is the frequency of every band, 0 to 63, at one fine code.
+    """
+    bits = np.array([[1.0] + band_bits(band) for band in range(BANDS)])
+    worst = 0.0
+    for rail in rails:
+        try:
+            frequency = np.asarray(rail, dtype=float)
+        except (TypeError, ValueError) as error:
+            raise FitError(f"garbled rail {rail!r}") from error
+        if frequency.shape != (BANDS,) or not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+            raise FitError("a rail needs a positive frequency at each of the 64 bands")
+        period = 1 / frequency
+
+        # relative weighting, so that the fast bands count as much as the slow ones
+        weights, *_ = np.linalg.lstsq(bits / period[:, None], np.ones(BANDS), rcond=None)
+        worst = max(worst, float(np.max(np.abs(bits @ weights / period - 1))) * 1e6)
+    if not rails:
+        raise FitError("no rail to fit")
+    return worst

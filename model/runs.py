@@ -170,3 +170,42 @@ def divider_headroom_pct(ring, measured):
     if not math.isfinite(top) or top <= 0:
         raise RunError("the fitted ring has no top frequency")
     return (measured["divider_fmax_hz"] / top - 1) * 100
+
+
+SOURCES = ("ring", "bias", "divider", "detector", "reference_buffer", "reference", "limit_cycle")
+
+
+def jitter_by_source(result, measured, loop, carrier_hz, window):
+    """Rms output jitter of each source over the jitter band (s), from the loop linearised at the run's
+    own detector gain, and the output density of each (s^2/Hz) on a grid across the band."""
+    phase_path = measured.get("phase_path_noise")
+    parts = measured["ring_noise"].get("parts")
+    if not isinstance(phase_path, dict) or not isinstance(parts, dict) or set(parts) != {"ring", "bias"}:
+        raise RunError("the block measurements have no noise of the phase path or of the bias line")
+    gain = min(loop["loop_gain"], 1.999)
+    shift = blocks.ring_level_at(measured, carrier_hz) - noise.ring_level(measured["ring_noise"])
+    inputs = {
+        "divider": phase_path["divider_s"],
+        "detector": phase_path["detector_s"],
+        "reference_buffer": phase_path["reference_buffer_s"],
+        "reference": noise.reference_edge_jitter(),
+    }
+    rings = {name: (level + shift, corner) for name, (level, corner) in parts.items()}
+    frequency = noise.band_grid()
+    densities = noise.source_densities(frequency, gain, carrier_hz, inputs, rings, REFERENCE_PERIOD)
+    rms = {name: noise.band_rms(frequency, density) for name, density in densities.items()}
+
+    # quantisation of the decisions, from the run's own errors and decisions
+    comparisons = np.asarray(result["comparisons"], dtype=float)[-window:]
+    detector = np.asarray(result["detector_noise"], dtype=float)[-window:]
+    if len(comparisons) < window or len(detector) < window:
+        raise RunError(f"{min(len(comparisons), len(detector))} comparisons, {window} needed")
+    detector_gain, _ = operating_gain(result, window)
+    sampled = comparisons[:, 1] + detector
+    decisions = 2 * comparisons[:, 2] - 1
+    residual = decisions - decisions.mean() - detector_gain * (sampled - sampled.mean())
+    step = 2 * loop["loop_gain"] / detector_gain
+    lf, ld = noise.residual_density(residual, step, gain, REFERENCE_PERIOD)
+    rms["limit_cycle"] = noise.integrate(lf, ld, noise.BAND)
+    densities["limit_cycle"] = np.interp(frequency, lf, ld)
+    return {name: rms[name] for name in SOURCES}, frequency, {name: densities[name] for name in SOURCES}

@@ -8,6 +8,20 @@ class SimulationError(Exception):
     pass
 
 
+# The divider's and detector's cml edges take 23 to 26 ps whatever the ring's frequency, so
+# no transient step may exceed a quarter of one. chgtol=1e-17 (sentry.toml) lets truncation
+# control bind on their femtofarad nodes below that.
+EDGE_STEP = 6.45e-12
+STEPS_A_CYCLE = 50
+
+
+def max_step(frequency):
+    """Largest transient step for a run whose ring runs at frequency (Hz)."""
+    if not frequency > 0:
+        raise SimulationError(f"ring frequency {frequency!r} is not positive")
+    return min(1 / (STEPS_A_CYCLE * frequency), EDGE_STEP)
+
+
 INCLUDES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
 
 # ngspice exits 0 after most of these, so the log decides

@@ -333,6 +333,56 @@ def test_preset_out_of_reach_or_swapped_is_none():
     assert dco.preset(f255, f0, 2.75e9) is None
 
 
+def test_preset_points_about_the_guess():
+    assert dco.preset_points(148) == [124, 148, 172]
+    assert dco.preset_points(240) == [216, 240, 255]
+    assert dco.preset_points(10) == [0, 10, 34]
+
+
+def test_refined_fine_follows_the_bow():
+    # rails at 3.2 and 3.0 GHz put 3.1 GHz at fine 128 on the line; the bowed curve is 0.3 % low there
+    points = [(0, 3.2e9), (104, 3.1e9), (128, 3.1e9 * 0.997), (152, 3.07e9), (255, 3.0e9)]
+    assert dco.refined_fine(points, 3.1e9) == 104
+    # a quarter of the way from fine 104 to 128
+    assert dco.refined_fine(points, 3.1e9 - 0.25 * 0.003 * 3.1e9) == 110
+    # between 128 and 152, the measured points count over the rails' line
+    assert dco.refined_fine(points, (3.1e9 * 0.997 + 3.07e9) / 2) == 140
+
+
+def test_refined_fine_order_of_points_does_not_matter():
+    points = [(255, 3.0e9), (128, 3.09e9), (0, 3.2e9)]
+    assert dco.refined_fine(points, 3.09e9) == 128
+    assert dco.refined_fine(points[::-1], 3.145e9) == 64
+
+
+def test_refined_fine_outside_the_points_is_none():
+    points = [(0, 3.2e9), (128, 3.09e9), (255, 3.0e9)]
+    assert dco.refined_fine(points, 3.3e9) is None
+    assert dco.refined_fine(points, 2.9e9) is None
+
+
+def test_preset_runs_take_the_step_rule_at_the_estimate():
+    body = dco.preset_body([("n31_b8_f148", 8, 148), ("n16_b40_f154", 40, 154)], [".nodeset v(a)=1"], "tt")
+    steps = re.findall(r"^tran (\S+)p (\S+)n (\S+)n (\S+)p$", body, re.MULTILINE)
+    assert len(steps) == 2
+    for (step, stop, settle, limit), (band, fine) in zip(steps, [(8, 148), (40, 154)]):
+        frequency = 1e9 * dco.estimate_ghz(band, fine, "tt")
+        assert float(step) == pytest.approx(1e12 * spice.max_step(frequency), abs=1e-3) and float(limit) == float(step)
+        assert float(settle) == pytest.approx(3e9 / frequency, abs=1e-3)
+        assert float(stop) == pytest.approx(15e9 / frequency, abs=1e-3)
+    assert float(steps[0][0]) == pytest.approx(6.04, abs=0.01)
+    assert float(steps[1][0]) == pytest.approx(6.45, abs=1e-3)
+    assert "wrdata run_n31_b8_f148.txt" in body and "wrdata run_n16_b40_f154.txt" in body
+    assert body.index(".nodeset v(a)=1") < body.index(".control")
+
+
+@pytest.mark.parametrize("points", [[(0, 3.2e9)], [(0, 3.0e9), (255, 3.2e9)], [(0, 3.2e9), (128, 3.25e9), (255, 3.0e9)],
+                                    [(0, 3.2e9), (0, 3.1e9), (255, 3.0e9)]])
+def test_refined_fine_of_bad_points_fails(points):
+    with pytest.raises(MeasureError):
+        dco.refined_fine(points, 3.1e9)
+
+
 # dco: ring frequency
 
 def ring_file(folder, tag, frequency, start=1e-9, stop=None, swap=False):
@@ -502,6 +552,14 @@ def test_steps_body_moves_every_vdd_source_then_hops():
         assert lines.index("wrdata run_kvdd_high.txt v(clkp) v(clkn)") < lines.index(
             f"alter {source} dc = $&vd") < lines.index("wrdata run_hop.txt v(clkp) v(clkn)")
 
+    # the step check at the nominal supply, at the sweep's step and at half of it, before the hop
+    full, half = trans[2:4]
+    assert full == dco.tran_line(8, 173, "tt", dco.STEP_CHECK_CYCLES)
+    assert float(half.split()[1][:-1]) == pytest.approx(float(full.split()[1][:-1]) / 2, rel=1e-3)
+    assert half.split()[2:4] == full.split()[2:4]
+    assert lines.index("alter vdd_dco dc = $&vd") < lines.index("wrdata run_step_full.txt v(clkp) v(clkn)") < \
+        lines.index("wrdata run_step_half.txt v(clkp) v(clkn)") < lines.index("wrdata run_hop.txt v(clkp) v(clkn)")
+
 
 def test_ramp_body_orders():
     body = dco.ramp_body(["a"], 21, 128)
@@ -592,8 +650,10 @@ def fake_dco_run(worst_band, ramp_worse):
                 continue
             if tag.startswith("kvdd"):
                 frequency = 3.1e9 + (0.5e6 if tag == "kvdd_high" else -0.5e6)
+            elif tag.startswith("step"):
+                frequency = 3.1e9 * (1 + (300e-6 if tag == "step_half" else 0))
             else:
-                band, rest = re.fullmatch(r"b(\d+)_(\w+)", tag).groups()
+                band, rest = re.fullmatch(r"(?:check_)?(?:n\d+_)?b(\d+)_(\w+)", tag).groups()
                 kind, value = rest[0], int(rest[1:])
                 frequency = model_ring_hz(int(band), value if kind == "f" else 0, value if kind == "p" else 0)
             ring_file(folder, tag, frequency)
@@ -632,13 +692,26 @@ def test_dco_main_figures(tmp_path, monkeypatch, capsys, worst_band, ramp_worse)
         for segments in (1, 2, 3):
             assert figures[f"prop_step_ppm_b{band}_s{segments}"] == pytest.approx(50 * segments, rel=1e-3)
 
+    assert figures["ring_step_ppm"] == pytest.approx(300, rel=1e-6)
+
+    # the period is linear in band and fine code, which both the model's fit and binary weights follow
+    assert figures["model_ring_error_ppm"] < 1
+    assert figures["bank_binary_error_ppm"] < 1
+
     assert figures["band_settle_ns"] == pytest.approx(1e9 * expected_settle(12e-9, -0.01), abs=1.5)
     assert figures["kvdd_mhz_per_v"] == pytest.approx(10.0, rel=1e-4)
     assert figures["kvdd_f_ghz"] == pytest.approx(3.1, rel=1e-6)
     assert figures["dco_current_ma"] == pytest.approx(12.0)
     assert figures["dco_vddl_current_ua"] == pytest.approx(40.0)
-    assert (figures["preset_band_n31"], figures["preset_fine_n31"]) == (8, 173)
-    assert (figures["preset_band_n16"], figures["preset_fine_n16"]) == (38, 212)
+    # the rails' line puts 3.1 GHz at fine 173 and the ring's own curve at 170.4
+    assert (figures["preset_band_n31"], figures["preset_guess_fine_n31"]) == (8, 173)
+    assert figures["preset_fine_n31"] == 170
+    assert figures["preset_error_ppm_n31"] == pytest.approx(1e6 * (model_ring_hz(8, 170) / 3.1e9 - 1), abs=0.5)
+    assert abs(figures["preset_error_ppm_n31"]) < 100
+    assert (figures["preset_band_n16"], figures["preset_guess_fine_n16"]) == (38, 212)
+    for label, target in dco.PRESET_TARGETS:
+        band, fine = figures[f"preset_band_{label}"], figures[f"preset_fine_{label}"]
+        assert figures[f"preset_error_ppm_{label}"] == pytest.approx(1e6 * (model_ring_hz(band, fine) / target - 1), abs=0.5)
     assert figures["cpu_minutes"] == pytest.approx(figures["bench_cpu_s"] / 60, rel=1e-3)
     assert not list(tmp_path.glob("stress_*.txt"))
 

@@ -78,8 +78,10 @@ def test_plan_never_checks_a_period_that_holds_a_change():
 
 def test_body_has_one_start_and_the_step():
     changes = [(0.0, 28), (2e-8, 29)]
-    text = divider.body(3.4e9, changes, 1e-7, "out.txt")
+    text = divider.body(3.4e9, changes, 1e-7, "out.txt", ".ic v(nb_div)=1.06")
     assert f".include {divider.DECK}" in text
+    assert ".ic v(nb_div)=1.06" in text
+    assert re.search(r"^xrhd refn 0 0 rppd ", text, re.M)
     assert ".param fclk=3.4e+09" in text
     tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", text, re.M)
     assert tran is not None
@@ -87,6 +89,7 @@ def test_body_has_one_start_and_the_step():
     assert float(tran.group(3)) == pytest.approx(1 / 3.4e9 / 50, rel=1e-3)
     assert "uic" not in text.lower()
     assert "nodeset" not in text.lower() and "rshunt" not in text.lower()
+    assert float(tran.group(3)) == pytest.approx(divider.spice.max_step(3.4e9))
     for bit in range(4):
         line = re.search(rf"^vp{bit} ps{bit} 0 pwl\((.*)\)$", text, re.M)
         assert line is not None and line.group(1) == divider.bits_pwl(changes, bit)
@@ -95,6 +98,7 @@ def test_body_has_one_start_and_the_step():
 
 def test_simulate_runs_once_and_raises(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(divider, "bias_lines", lambda: "")
     calls = []
 
     def failing(name, body):
@@ -108,6 +112,7 @@ def test_simulate_runs_once_and_raises(monkeypatch, tmp_path):
 
 def test_simulate_missing_data_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(divider, "bias_lines", lambda: "")
     monkeypatch.setattr(divider.spice, "run", lambda name, body: "")
     with pytest.raises(divider.waves.MeasureError):
         divider.simulate("divider_delay", 3.1e9, [(0.0, 31)], 82)
@@ -232,7 +237,7 @@ def latch_problems(lines):
     expected = {"divn", "xdiv.rb"}
     for cell in range(1, 5):
         expected |= {f"xdiv.xcell{cell}.a", f"xdiv.ck{cell + 1}p", f"xdiv.mod{cell}n", f"xdiv.xcell{cell}.sb"}
-    nodes = ic_nodes(lines)
+    nodes = {node: values for node, values in ic_nodes(lines).items() if not node.startswith("xpd.")}
     problems = [f"missing {node}" for node in sorted(expected - set(nodes))]
     problems += [f"extra {node}" for node in sorted(set(nodes) - expected)]
     problems += [f"{node} at {values}" for node, values in sorted(nodes.items()) if values != ["{vdd}"]]
@@ -241,8 +246,9 @@ def latch_problems(lines):
 
 def test_bench_deck_keeps_self_heating_off_and_sets_every_latch():
     lines = deck_lines()
-    assert any("npn13g2" in line.lower() for line in lines)
-    assert hbt_problems(lines) == []
+    loads = deck_lines(ROOT / "analog" / "bbpd.sp") + deck_lines(ROOT / "analog" / "cml2cmos.sp")
+    assert any("npn13g2" in line.lower() for line in loads)
+    assert hbt_problems(lines + loads) == []
     assert latch_problems(lines) == []
 
 
@@ -271,6 +277,8 @@ def test_power_up_nodes_exist():
         path = node.split(".")
         if len(path) == 1:
             assert node in top
+        elif path[0] == "xpd":
+            assert path[1] in subcircuits(ROOT / "analog" / "bbpd.sp")["bbpd"]
         elif len(path) == 2:
             assert path[0] == "xdiv" and path[1] in nets["divider"]
         else:
@@ -301,3 +309,24 @@ def test_main_prints_every_figure(monkeypatch, capsys):
     figures = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
     assert figures == {"ratios_correct": "15", "div_delay_ps": "26", "div_current_ma": "5.9", "cpu_minutes": "2.5"}
     assert "ratio 21: wrong" in out and "ratio 20: correct" in out
+
+
+def test_bias_lines_run_once(monkeypatch):
+    calls = []
+    monkeypatch.setattr(divider, "_bias", {})
+    from benches import settle
+    monkeypatch.setattr(settle, "bias_state", lambda: calls.append(1) or [".ic v(nb_pd)=1", ".ic v(nb_div)=1"])
+    assert divider.bias_lines() == ".ic v(nb_pd)=1\n.ic v(nb_div)=1"
+    assert divider.bias_lines() == ".ic v(nb_pd)=1\n.ic v(nb_div)=1"
+    assert calls == [1]
+
+
+def test_deck_loads_the_divider_as_the_loop_does():
+    deck = DECK.read_text()
+    for line in ("xpd vdd vddl 0 refp refn divp divn decision decision_n nb_pd bbpd",
+                 "xc2c vdd vddl 0 divp divn div_clk nb_pd cml2cmos",
+                 "xw3 divp 0 cparasitic c=12f", "xw4 divn 0 cparasitic c=12f"):
+        assert line in deck
+    assert "xqlp" not in deck
+    assert ic_nodes(deck_lines())["xpd.sp"] == ["{vdd}"]
+    assert "sp" in subcircuits(ROOT / "analog" / "bbpd.sp")["bbpd"]

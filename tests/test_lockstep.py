@@ -169,15 +169,20 @@ def test_placement_late_and_early():
     reference = np.array([0.563e-9, 10.563e-9, 20.563e-9])
     for direction in (1, -1):
         error = direction * lockstep.HELD_ERROR
-        delay, first, lag = lockstep.placement(divided, reference, 0.0, error)
+        delay, first, lag = lockstep.placement(divided, reference, 0.0, error, lockstep.THIRD_EDGE_AFTER)
         arrival = delay + lag + 2 * lockstep.PERIOD
         assert first == pytest.approx(21.8e-9)
         assert first - arrival == pytest.approx(error, abs=1e-15)
+        _, first, _ = lockstep.placement(divided, reference, 0.0, error)
+        assert first == pytest.approx(11.8e-9)
 
 
 def test_placement_needs_edges():
     with pytest.raises(MeasureError):
-        lockstep.placement(np.array([1.8e-9, 11.8e-9]), np.array([0.5e-9, 10.5e-9]), 0.0, 35e-12)
+        lockstep.placement(np.array([1.8e-9, 11.8e-9]), np.array([0.5e-9, 10.5e-9]), 0.0, 35e-12,
+                           lockstep.THIRD_EDGE_AFTER)
+    with pytest.raises(MeasureError):
+        lockstep.placement(np.array([1.8e-9, 5.8e-9]), np.array([0.5e-9, 10.5e-9]), 0.0, 35e-12)
     with pytest.raises(MeasureError):
         lockstep.placement(np.array([1.8e-9, 11.8e-9, 21.8e-9]), np.array([]), 0.0, 35e-12)
 
@@ -189,13 +194,11 @@ def test_logic_starts_in_tracking_at_the_lock_codes():
     assert "RESET_RATIO=15" in settings and "CODES_FROM_RESET=1" in settings
 
 
-def test_body_places_window_step_and_start():
-    text = lockstep.body(1.2e-9, 0.5e-9, 120e-9, ["v(x)"], {"mask_p0": 1}, 11.76e-9, ".ic v(a)=1")
-    assert "window=1.760000e-09" in text
+def test_body_places_step_and_start():
+    text = lockstep.body(1.2e-9, 0.5e-9, 120e-9, ["v(x)"], {"mask_p0": 1}, ".ic v(a)=1")
+    assert "window" not in text
     assert f"{lockstep.STEP:.3e}" in text
     assert text.index(".ic v(a)=1") > text.index(f".include {lockstep.DECK}")
-    with pytest.raises(spice.SimulationError):
-        lockstep.body(1.2e-9, 0.5e-9, 120e-9, ["v(x)"], {"mask_p0": 1}, 10.02e-9, "")
 
 
 def operating_point_log(bias="1.0625957577e+00"):
@@ -260,3 +263,73 @@ def test_preset_frequency_after_the_start_up():
     assert found == pytest.approx(steady, rel=1e-9)
     with pytest.raises(MeasureError):
         lockstep.preset_frequency(np.array([]), ring)
+
+
+# held runs
+
+def test_held_timing_makes_the_second_divided_edge_the_first_comparison():
+    lag = 0.563e-9
+    for direction in (1, -1):
+        delay, release = lockstep.held_timing(11.8e-9, direction, lag)
+        arrival = delay + lag + lockstep.PERIOD
+        assert 11.8e-9 - arrival == pytest.approx(direction * lockstep.HELD_ERROR, abs=1e-15)
+        assert 0 < release < delay
+
+
+def test_held_timing_refuses_another_edge():
+    with pytest.raises(MeasureError):
+        lockstep.held_timing(21.8e-9, 1, 0.563e-9)
+    with pytest.raises(MeasureError):
+        lockstep.held_timing(10.6e-9, 1, 0.563e-9)
+
+
+# ring against the model
+
+class LinearRing:
+    """A model ring whose frequency falls 100 ppm a proportional code step."""
+    def frequency(self, band, fine, units=0):
+        return 3.1e9 * (1 - 1e-4 * units) * (1 - 1e-3 * (fine - 128)) * (1 - 0.04 * band)
+
+
+def test_proportional_states_follow_the_decision():
+    t = np.arange(4) * 1e-9
+    decision = np.array([0.0, 1.2, 0.0, 1.2])
+    states = lockstep.proportional_states(t, decision, np.full(4, 1.2), np.zeros(4), 1.2)
+    assert states.tolist() == [1, 0, 1, 0]
+    states = lockstep.proportional_states(t, decision, np.zeros(4), np.full(4, 1.2), 1.2)
+    assert states.tolist() == [2, 0, 2, 0]
+    with pytest.raises(MeasureError):
+        lockstep.proportional_states(t, decision[:3], np.zeros(4), np.zeros(4), 1.2)
+
+
+def test_model_frequency_weights_the_states_by_time():
+    t = np.linspace(0, 10e-9, 1001)
+    states = np.where(t < 2.5e-9, 3, 0)
+    found = lockstep.model_frequency(LinearRing(), 0, 128, t, states, 0.0, 10e-9)
+    assert found == pytest.approx(3.1e9 * (1 - 0.25 * 3e-4), rel=1e-7)
+    assert lockstep.model_frequency(LinearRing(), 0, 129, t, np.zeros(1001), 0.0, 10e-9) == \
+        pytest.approx(3.1e9 * (1 - 1e-3), rel=1e-9)
+    with pytest.raises(MeasureError):
+        lockstep.model_frequency(LinearRing(), 0, 128, t, states, 11e-9, 12e-9)
+
+
+def test_ring_offset_sign_and_size():
+    assert lockstep.ring_offset_ppm(3.1e9 * (1 + 800e-6), 3.1e9) == pytest.approx(800, rel=1e-6)
+    assert lockstep.ring_offset_ppm(3.1e9, 3.1e9 * (1 + 800e-6)) == pytest.approx(-799.36, rel=1e-4)
+    with pytest.raises(MeasureError):
+        lockstep.ring_offset_ppm(3.1e9, 0.0)
+    with pytest.raises(MeasureError):
+        lockstep.ring_offset_ppm(float("nan"), 3.1e9)
+
+
+def test_phase_ring_offset_of_a_known_run():
+    t = np.linspace(0, 26e-9, 2601)
+    data = {"time": t, "v(decision)": np.full_like(t, 1.2), "v(prop_seg0)": np.zeros_like(t),
+            "v(prop_seg1)": np.full_like(t, 1.2)}
+    model_hz = LinearRing().frequency(8, 140)
+    edges = 11e-9 + np.arange(30) / (model_hz * (1 - 500e-6))
+    found = lockstep.phase_ring_offset(LinearRing(), {"band": 8, "fine": 140}, (data, edges), 1.2)
+    assert found == pytest.approx(-500, abs=0.01)
+    data["v(decision)"] = np.zeros_like(t)
+    found = lockstep.phase_ring_offset(LinearRing(), {"band": 8, "fine": 140}, (data, edges), 1.2)
+    assert found == pytest.approx(-300, abs=0.1)

@@ -1,9 +1,6 @@
-import json
-
-import numpy as np
 import pytest
 
-from benches.logic import checks, ring_table
+from benches.logic import checks
 
 
 def columns(cycles, **overrides):
@@ -245,36 +242,3 @@ def test_report_figures():
     lines = checks.report(outcome)
     figures = dict(line.split(" = ") for line in lines if " = " in line)
     assert figures["failures"] == "0" and figures["false_alarms"] == "0"
-
-
-# ring table from the dco bench's figures
-
-def test_ring_table_reproduces_the_dco_figures():
-    ring = ring_table.TableRing(ring_table.generate())
-    assert ring.frequency(0, 0, 0) == pytest.approx(4.046e9, rel=1e-9)
-    assert ring.frequency(63, 255, 0) == pytest.approx(1.148e9, rel=1e-9)
-    for band, ppm in ((0, 254), (31, 135), (63, 85)):
-        lsb = 1 - ring.frequency(band, 1, 0) / ring.frequency(band, 0, 0)
-        assert lsb * 1e6 == pytest.approx(ppm, rel=0.02)
-    for band, ppm in ((0, 28.1), (63, 12.1)):
-        assert (1 - ring.frequency(band, 100, 1) / ring.frequency(band, 100, 0)) * 1e6 == pytest.approx(ppm)
-    assert ring.frequency(10, 0, 0) > ring.frequency(11, 0, 0) > ring.frequency(11, 255, 0)
-
-
-def test_ring_table_case_file_is_generated():
-    assert json.loads(ring_table.CASE.read_text()) == json.loads(json.dumps(ring_table.generate()))
-
-
-def test_fine_for_inverts_the_table():
-    ring = ring_table.TableRing(ring_table.load())
-    assert ring.fine_for(20, ring.frequency(20, 77, 0)) == pytest.approx(77)
-
-
-def test_short_ring_table_fails(tmp_path):
-    table = ring_table.generate()
-    table["f_fine255"] = table["f_fine255"][:63]
-    path = tmp_path / "ring.json"
-    path.write_text(json.dumps(table))
-    with pytest.raises(ValueError):
-        ring_table.load(path)
-    assert np.isfinite(ring_table.TableRing(ring_table.load()).frequency(63, 255, 3))

@@ -31,7 +31,8 @@ def settled(initial, late_values):
 
 
 def test_known_settling():
-    errors = settled(80e-12, {45: -7e-12, 59: 5e-12})
+    last = loop.CYCLES - 1
+    errors = settled(80e-12, {last - 14: -7e-12, last: 5e-12})
     found, compared, error, window = loop.figures(divided_edges(errors), reference_edges(), output_edges(100), 20e-9)
     assert found["initial_phase_ps"] == pytest.approx(80, abs=1e-3)
     assert found["final_phase_ps"] == pytest.approx(7, abs=1e-3)
@@ -41,8 +42,9 @@ def test_known_settling():
 
 
 def test_worst_in_both_orders():
-    first = loop.figures(divided_edges(settled(60e-12, {41: 9e-12, 58: 3e-12})), reference_edges(), output_edges(0), 20e-9)
-    second = loop.figures(divided_edges(settled(60e-12, {41: 3e-12, 58: 9e-12})), reference_edges(), output_edges(0), 20e-9)
+    early, late = loop.CYCLES - loop.SETTLED + 1, loop.CYCLES - 2
+    first = loop.figures(divided_edges(settled(60e-12, {early: 9e-12, late: 3e-12})), reference_edges(), output_edges(0), 20e-9)
+    second = loop.figures(divided_edges(settled(60e-12, {early: 3e-12, late: 9e-12})), reference_edges(), output_edges(0), 20e-9)
     assert first[0]["final_phase_ps"] == pytest.approx(9, abs=1e-3)
     assert second[0]["final_phase_ps"] == pytest.approx(9, abs=1e-3)
 
@@ -53,7 +55,9 @@ def test_early_start_counts_as_magnitude():
 
 
 def test_error_outside_window_is_not_final():
-    found = loop.figures(divided_edges(settled(80e-12, {30: 40e-12})), reference_edges(), output_edges(0), 20e-9)[0]
+    # the cycle just ahead of the judged window
+    before = loop.CYCLES - loop.SETTLED - 1
+    found = loop.figures(divided_edges(settled(80e-12, {before: 40e-12})), reference_edges(), output_edges(0), 20e-9)[0]
     assert found["final_phase_ps"] == pytest.approx(1, abs=1e-3)
 
 
@@ -124,19 +128,33 @@ def test_masks_need_the_offset_build():
         loop.masks("RESET_RATIO=15 RESET_PRESET_BAND CODES_FROM_RESET=1")
 
 
-def test_breakpoint_window_is_the_arrival_within_a_period():
-    assert loop.breakpoint_window(11.7e-9) == pytest.approx(1.7e-9)
-    assert loop.breakpoint_window(1.7e-9) == pytest.approx(1.7e-9)
+def test_body_steps_at_the_edge_limit():
+    text = loop.body(1.2e-9, 0.5e-9, 600e-9, ["v(x)"], {"mask_p0": 1})
+    assert "tran 1p 6.000000e-07 0 6.450e-12" in text
+    assert "window" not in text
 
 
-def test_breakpoint_window_must_fit_the_period():
+def test_deck_has_no_breakpoints():
+    with open(loop.DECK) as stream:
+        deck = stream.read().lower()
+    assert "breakpoints.sp" not in deck
+    assert "bp_rise" not in deck
+
+
+def test_build_parameters_keep_every_word():
+    found = loop.build_parameters("RESET_CTRL=53 RESET_RATIO=15 RESET_PRESET_BAND=7 RESET_PRESET_FINE=200 BIAS_WAIT=0")
+    assert found == {"RESET_CTRL": "53", "RESET_RATIO": "15", "RESET_PRESET_BAND": "7", "RESET_PRESET_FINE": "200",
+                     "BIAS_WAIT": "0"}
     with pytest.raises(spice.SimulationError):
-        loop.breakpoint_window(10.03e-9)
-    with pytest.raises(spice.SimulationError):
-        loop.breakpoint_window(9.5e-9)
-    assert loop.breakpoint_window(9.1e-9) == pytest.approx(9.1e-9)
+        loop.build_parameters("RESET_CTRL=53 RESET_RATIO")
 
 
-def test_body_places_the_window():
-    text = loop.body(1.2e-9, 0.5e-9, 600e-9, ["v(x)"], {"mask_p0": 1}, 11.76e-9)
-    assert "window=1.760000e-09" in text
+def test_first_judged_cycle_counts():
+    found = loop.figures(divided_edges(settled(80e-12, {loop.CYCLES - loop.SETTLED: 40e-12})), reference_edges(),
+                         output_edges(0), 20e-9)[0]
+    assert found["final_phase_ps"] == pytest.approx(40, abs=1e-3)
+
+
+def test_enough_cycles_before_the_judged_window():
+    # the phase error reached a quarter of its start in about 16 cycles at typical
+    assert loop.CYCLES - loop.SETTLED >= 20

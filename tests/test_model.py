@@ -115,6 +115,71 @@ def test_a_table_the_model_cannot_follow_fails():
         ring.fit(points)
 
 
+def non_binary_msb_ring(share=0.006):
+    # the MSB's capacitance misses 32 LSBs by share of the period at band 31, as the bank's step across 31 and 32 does
+    truth = binary_ring()
+    weights = list(truth.band_terms)
+    weights[5] -= share * truth.period(31, 0, 0)
+    return ring.Ring(truth.base_s, "binary", weights, truth.fine_terms, truth.prop_terms)
+
+
+def test_binary_fit_follows_a_non_binary_msb():
+    truth = non_binary_msb_ring()
+    fitted = ring.fit(table(truth, [0, 1, 2, 4, 8, 16, 32, 63]), band_form="binary")
+    assert fitted.band_form == "binary"
+    for band in range(64):
+        for fine in (0, 255):
+            assert fitted.frequency(band, fine) == pytest.approx(truth.frequency(band, fine), rel=3e-6)
+
+    # a polynomial through five bands cannot follow it
+    smooth = ring.fit(table(truth, [0, 16, 32, 48, 63]), tolerance_ppm=math.inf)
+    assert smooth.band_form == "polynomial"
+    assert abs(smooth.frequency(31, 0) / truth.frequency(31, 0) - 1) > 1e-3
+
+
+def test_binary_fit_needs_every_bit():
+    truth = non_binary_msb_ring()
+    with pytest.raises(ring.FitError, match="six weights"):
+        ring.fit(table(truth, [0, 16, 32, 48, 63]), band_form="binary")
+    with pytest.raises(ring.FitError, match="band form"):
+        ring.fit(table(truth, [0, 1, 2, 4, 8, 16, 32, 63]), band_form="thermometer")
+
+
+@pytest.mark.parametrize("index", [0, 7, 20])
+def test_binary_fit_of_a_garbled_table_fails(index):
+    points = table(non_binary_msb_ring(), [0, 1, 2, 4, 8, 16, 32, 63])
+    points[index]["freq_hz"] *= 1.01
+    with pytest.raises(ring.FitError, match="misses"):
+        ring.fit(points, band_form="binary")
+
+
+def rails(model):
+    return [[model.frequency(band, fine) for band in range(64)] for fine in (0, 255)]
+
+
+def test_binary_bank_error_of_a_binary_bank_is_nil():
+    assert ring.binary_bank_error_ppm(*rails(non_binary_msb_ring())) < 1e-3
+
+
+def test_binary_bank_error_finds_a_band_off_its_bits_in_either_rail():
+    low, high = rails(non_binary_msb_ring())
+    moved = list(high)
+    moved[37] *= 1 - 2e-3
+    error = ring.binary_bank_error_ppm(low, moved)
+    # the weights take up part of a lone band's miss, never all of it
+    assert 1000 < error < 2000
+    assert ring.binary_bank_error_ppm(moved, low) == pytest.approx(error)
+    assert ring.binary_bank_error_ppm(low) < 1e-3
+
+
+@pytest.mark.parametrize("rail", [[4e9] * 63, [4e9] * 63 + [float("nan")], [4e9] * 63 + [-1e9], "fast"])
+def test_binary_bank_error_of_a_garbled_rail_fails(rail):
+    with pytest.raises(ring.FitError):
+        ring.binary_bank_error_ppm(rail)
+    with pytest.raises(ring.FitError):
+        ring.binary_bank_error_ppm()
+
+
 # block measurements
 
 def standin(corner="tt"):

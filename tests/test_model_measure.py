@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -423,9 +424,10 @@ def included(body):
 
 
 def test_decks_include_existing_files():
-    bodies = [measure.table_body([], "tt"), measure.detector_body([3.2e-9], 5e-9, 5e-12, "x", 3.24e-9),
-              measure.stages_body(0.6), measure.threshold_body(1.2), measure.cell_noise_body([], 3e9),
-              measure.converter_body()]
+    bodies = [measure.table_body([], "tt"), measure.detector_body("", 2.8e-9, 5e-9, "x"),
+              measure.stages_body(0.6, 0.8, 0.05), measure.threshold_body(1.2), measure.shift_body(0.6, 0.05, 2.5, 1.2),
+              measure.retimer_body(), measure.cell_noise_body([], 3e9),
+              measure.bias_step_body([], (8, 100), 3.1e9)[0]]
     for body in bodies:
         for path in included(body):
             assert (ROOT / path).is_file(), path
@@ -442,12 +444,24 @@ def test_table_runs_cover_the_plan():
         {(band, units) for band in (0, 32, 63) for units in (1, 2, 3)}
 
 
-def test_divided_sources_edges():
-    text = measure.divided_sources([2e-9, 12e-9], 10e-9, 16e-9)
-    positive = text.splitlines()[0]
-    assert positive.startswith("vdp sdp 0 pwl(0 {vdd-0.4} 2.000000e-09 {vdd-0.4} 2.040000e-09 {vdd}")
-    assert "7.000000e-09 {vdd} 7.040000e-09 {vdd-0.4}" in positive
-    assert "1.700000e-08" not in positive
+def test_detector_tap_slides_the_divided_edge():
+    tap = measure.detector_tap_hz()
+    assert measure.DETECTOR_RATIO / tap - measure.REF_PERIOD == pytest.approx(measure.SKEW_STEP, rel=1e-6)
+
+
+def test_detector_body_is_clocked_by_the_divider():
+    body = measure.detector_body(".ic v(nb_pd)=1.06", 4.3e-9, 1.3e-7, "pd_sweep")
+    tap = measure.detector_tap_hz()
+    assert f".param fclk={tap:.9e} tref={measure.REF_PERIOD:.6e} ref_delay=4.300000e-09" in body
+    assert tap == pytest.approx(3.1e9, rel=1e-3)
+    assert ".ic v(nb_pd)=1.06" in body
+    tran = re.search(r"^tran \S+ (\S+) 0 (\S+)$", body, re.M)
+    assert float(tran.group(1)) == pytest.approx(1.3e-7)
+    assert float(tran.group(2)) == pytest.approx(min(1 / tap / 50, 6.45e-12), rel=1e-3)
+    assert "breakpoints" not in body
+    deck = (ROOT / measure.DETECTOR).read_text()
+    assert ".include benches/divider/divider_tb.sp" in deck
+    assert "xqdp" not in deck
 
 
 def test_kick_times_step_through_the_cycle():
@@ -521,3 +535,40 @@ def test_short_run_counts_whole_periods(monkeypatch, first):
 def test_short_run_wrong_or_missing_period_fails(monkeypatch, periods):
     fake_edges(monkeypatch, 14, periods)
     assert not measure.short_run(16, 10e9, "x")[0]
+
+
+def loaded_wave(counts, delay, period=1 / 3.1e9):
+    """Input clock and divided clock whose edges close each count of input cycles delay late."""
+    t = np.arange(0, (sum(counts) + 20) * period, period / 50)
+    clock = np.sin(2 * np.pi * t / period)
+    positions = 14 + np.concatenate(([0], np.cumsum(counts)))
+    divided = np.full_like(t, -0.15)
+    for edge in positions * period + delay:
+        divided += 0.3 * (np.clip((t - edge) / 20e-12 + 0.5, 0, 1) - np.clip((t - edge - 2 * period) / 20e-12 + 0.5, 0, 1))
+    return {"time": t, "v(ckp)": 2.35 + clock / 2, "v(ckn)": 2.35 - clock / 2,
+            "v(divp)": 2.35 + divided / 2, "v(divn)": 2.35 - divided / 2}
+
+
+def test_loaded_delay_reads_the_divider_delay():
+    assert measure.loaded_delay(loaded_wave([31, 31, 31], 27e-12), 31) == pytest.approx(27e-12, abs=0.3e-12)
+    assert measure.loaded_delay(loaded_wave([31, 31], 60e-12), 31) == pytest.approx(60e-12, abs=0.3e-12)
+
+
+def test_loaded_delay_needs_whole_periods():
+    with pytest.raises(MeasureError):
+        measure.loaded_delay(loaded_wave([31, 30, 31], 27e-12), 31)
+    with pytest.raises(MeasureError):
+        measure.loaded_delay(loaded_wave([31], 27e-12), 16)
+    wave = loaded_wave([31], 27e-12)
+    wave["v(divp)"] = wave["v(divn)"]
+    with pytest.raises(MeasureError):
+        measure.loaded_delay(wave, 31)
+
+
+def test_offset_needs_the_turn_resolved():
+    skews = np.concatenate(([-6.2e-12], 41.4e-12 + np.arange(12) * 1e-12))
+    levels = np.concatenate(([0.0], np.ones(12)))
+    with pytest.raises(MeasureError, match="jump"):
+        measure.offset_and_window(skews, levels)
+    skews[0] = 40.4e-12
+    assert measure.offset_and_window(skews, levels)[0] == pytest.approx(40.9e-12)

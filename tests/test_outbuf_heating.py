@@ -143,7 +143,8 @@ def test_divider_files_take_the_testbench_with_its_followers_heating():
     assert ".include divider_tb.sp" in files["divider.sp"]
     assert ".include analog/divider.sp" in files["divider_tb.sp"]
     assert "selft=0" not in files["divider_tb.sp"]
-    assert files["divider_tb.sp"].count("selft=1 dtemp=0") == 2
+    assert "selft=1" not in files["divider_tb.sp"]
+    assert ".include analog/bbpd.sp" in files["divider.sp"]
 
 
 def test_divider_files_fail_when_the_testbench_moves(monkeypatch, tmp_path):

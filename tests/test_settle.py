@@ -147,7 +147,7 @@ def bench_parameters(body):
 
 def loop_body(tmp_path):
     masks = settle.masks(settle.cosim_parameters(RING))
-    body = settle.loop_deck([".ic v(nb_pd)=1"], masks, RING, 26e-12, 22.9, 2.56e-9, 1e-9, 1e-6,
+    body = settle.loop_deck([".ic v(nb_pd)=1"], masks, RING, 26e-12, 22.9, 1e-9, 1e-6,
                             settle.LOOP_SAVED)
     deck = tmp_path / "settle.sp"
     deck.write_text(body)
@@ -182,7 +182,10 @@ def test_loop_deck_values(tmp_path):
                                                        if line.startswith(".param"))))
     assert float(values["period_c0"]) == pytest.approx(322.55)
     assert float(values["period_c1"]) == pytest.approx(0.0686)
-    assert float(values["comparison"]) == pytest.approx(2.56e-9)
+    assert "comparison" not in values
+    tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", body, re.M)
+    assert float(tran.group(3)) == pytest.approx(settle.spice.max_step(settle.TARGET_HZ))
+    assert "breakpoints.sp" not in (ROOT / "benches" / "settle" / "loop.sp").read_text()
     assert float(values["start_phase"]) == pytest.approx(22.9)
     assert float(values["divider_delay"]) == pytest.approx(26e-12)
     assert values["mask_band3"] == "1" and values["mask_band2"] == "0"

@@ -210,3 +210,19 @@ def test_figure_rejects(capsys, value):
     with pytest.raises(spice.SimulationError):
         spice.figure("bad", value)
     assert capsys.readouterr().out == ""
+
+
+def test_max_step_follows_ring_below_edge_limit():
+    assert spice.max_step(4e9) == pytest.approx(5e-12)
+    assert spice.max_step(3.1e9) == pytest.approx(6.4516e-12, rel=1e-3)
+
+
+def test_max_step_held_at_edge_limit_for_slow_ring():
+    assert spice.max_step(1.6e9) == pytest.approx(6.45e-12)
+    assert spice.max_step(1e9) == spice.max_step(2e9)
+
+
+@pytest.mark.parametrize("frequency", [0, -1e9, float("nan")])
+def test_max_step_rejects_bad_frequency(frequency):
+    with pytest.raises(spice.SimulationError):
+        spice.max_step(frequency)

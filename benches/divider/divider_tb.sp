@@ -1,9 +1,15 @@
-* divider with the real bias cell, a thevenin tap and the detector's input load
-* from the bench: fclk (input clock) and the ratio-bit sources vp0 to vp3 on ps0 to ps3
+* divider with the real bias cell, a thevenin tap, and the detector and converter as loads
+* from the bench: fclk (input clock), the ratio-bit sources vp0 to vp3 on ps0 to ps3, the
+* detector's reference on refp and refn, and the bias cell's operating point
 .include analog/divider.sp
 
 .param swing=0.3 flat=0.84
 .option klu
+
+* The converter's operating point goes to nan unless the bias cell starts from its own
+* solution, which the bench gives as .ic lines. Gmin leaks under 1 na, and 100 mohm holds
+* every node to ground.
+.option gmin=1e-10 rshunt=1e8
 
 vvdd vdd 0 {vdd}
 vdiv vdd_div 0 {vdd}
@@ -36,13 +42,18 @@ rp3 ps3 p3 2k
 
 xdiv vdd_div vddl 0 ckp ckn p0 p1 p2 p3 divp divn nb_div divider
 
-* detector input, as the sampler's clock followers, and the wire to it
-xqlp vdd divp dlp 0 npn13G2 Nx=1 selft=0 dtemp=1
-xqln vdd divn dln 0 npn13G2 Nx=1 selft=0 dtemp=1
-xmlp dlp nb_pd 0 0 sg13_hv_nmos w=10u l=1u ng=1
-xmln dln nb_pd 0 0 sg13_hv_nmos w=10u l=1u ng=1
-xwp divp 0 cparasitic c=12f
-xwn divn 0 cparasitic c=12f
+* the loop's loads on divp and divn: the detector, and the converter
+xpd vdd vddl 0 refp refn divp divn decision decision_n nb_pd bbpd
+xc2c vdd vddl 0 divp divn div_clk nb_pd cml2cmos
+
+* wire loads as at the top level
+xw1 refp 0 cparasitic c=8f
+xw2 refn 0 cparasitic c=8f
+xw3 divp 0 cparasitic c=12f
+xw4 divn 0 cparasitic c=12f
+xw9 decision_n 0 cparasitic c=15f
+xw10 decision 0 cparasitic c=10f
+xw11 div_clk 0 cparasitic c=10f
 xwckp ckp 0 cparasitic c=10f
 xwckn ckn 0 cparasitic c=10f
 
@@ -59,3 +70,6 @@ xwckn ckn 0 cparasitic c=10f
 .ic v(xdiv.xcell3.a)={vdd} v(xdiv.ck4p)={vdd} v(xdiv.mod3n)={vdd} v(xdiv.xcell3.sb)={vdd}
 .ic v(xdiv.xcell4.a)={vdd} v(xdiv.ck5p)={vdd} v(xdiv.mod4n)={vdd} v(xdiv.xcell4.sb)={vdd}
 .ic v(xdiv.rb)={vdd} v(divn)={vdd}
+* The detector's slave is held on the side of a high refp too. Its metastable point, with the
+* converters behind it, left the operating point unsolved at ss.
+.ic v(xpd.sp)={vdd}

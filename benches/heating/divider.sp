@@ -2,6 +2,8 @@ divider: N = 31 at 3.1 GHz from the divider testbench, self-heating table
 .include analog/bias.sp
 .include analog/div23_first.sp
 .include analog/div23.sp
+.include analog/bbpd.sp
+.include analog/cml2cmos.sp
 .param fclk=3.1g
 .include divider_tb.sp
 
@@ -10,6 +12,11 @@ vp0 ps0 0 {vddl}
 vp1 ps1 0 {vddl}
 vp2 ps2 0 {vddl}
 vp3 ps3 0 {vddl}
+
+* quiet reference at the detector, held at its cml levels
+xrhp vdd refp 0 rppd w=2u l=5.6u b=0
+xrhn vdd refn 0 rppd w=2u l=5.6u b=0
+xrhd refn 0 0 rppd w=0.5u l=10.6u b=0
 
 .control
 set num_threads=1

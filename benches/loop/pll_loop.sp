@@ -1,5 +1,5 @@
 * whole transistor loop at n = 31 with the co-simulated logic
-* from the bench: ref_delay (reference source), release (rst_n), window (breakpoints)
+* from the bench: ref_delay (reference source), release (rst_n)
 .include analog/pll.sp
 
 vvdd vdd 0 {vdd}
@@ -31,14 +31,11 @@ ikickn 0 xpll.xdco.ring1n pulse(0 0.4m 0.1n 10p 10p 40p 1)
 * Its inner nodes are seeded near their typical values, which ngspice reached at every corner.
 .nodeset v(xpll.xbias.b1)=0.72 v(xpll.xbias.b3)=0.72 v(xpll.xbias.c3)=1.7 v(xpll.xbias.e2)=0.055
 + v(xpll.xbias.pg_ptat)=1.25 v(xpll.xbias.pg_vbe)=1.1
-* a 1 gohm shunt on every node (2.5 na at most) keeps the psp noise and rhigh inner
-* nodes from a singular matrix while gmin steps
-.option rshunt=1e9 gmin=1e-10
-
-* window is the reference's arrival modulo 10 ns, where the divided clock rises once the loop
-* runs, and the divider's output falls about 0.6 ns later
-.param bp_rise={window} bp_fall={window+0.6n}
-.include benches/common/breakpoints.sp
+* A 10 gohm shunt on every node (0.25 na at most) keeps the psp noise and rhigh inner nodes
+* from a singular matrix while gmin steps. With gmin raised to 1e-10 or the shunt at 1 gohm,
+* gmin and source stepping failed at ff or ss and only ngspice's transient fallback, or nothing,
+* found the operating point.
+.option rshunt=1e10
 
 vrst rst_n 0 pwl(0 0 {release} 0 {release + 50p} {vddl})
 .include benches/common/logic.sp

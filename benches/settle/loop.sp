@@ -1,12 +1,13 @@
 * settling loop, behavioural ring and divider fitted at the corner
 * from the bench: ref_delay, release (rst_n), the ring's period polynomial period_c0, period_c1,
-* period_c2 (ps) about fine_origin, prop_unit, target_hz, ratio, divider_delay, start_phase,
-* comparison (first reference edge at the detector)
+* period_c2 (ps) about fine_origin, prop_unit, target_hz, ratio, divider_delay, start_phase
 .include benches/settle/detector.sp
 
-.param bp_rise={comparison} bp_fall={comparison+5n}
-.include benches/common/breakpoints.sp
 .option klu
+
+* Newton fails now and then at a divided edge against the behavioural divided clock, whatever the
+* tolerances, unless trtol 1 has the truncation control cut the step before the edge.
+.option trtol=1
 
 vrst rst_n 0 pwl(0 0 {release} 0 {release + 50p} {vddl})
 .include benches/common/logic.sp

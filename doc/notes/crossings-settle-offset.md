@@ -32,3 +32,13 @@ Two things are open. The settling run's divided edge should take the shape of th
 (its rise time and swing at the detector's inputs), so that the offset it sees is the one the
 loop would see. If the offset stays above 5 ps at ss_cold, the 500 ohm resistors in front of the
 master's data pair, sized at tt, need sizing over temperature as well. Neither is done here.
+
+## Without breakpoints
+
+Rerun with the loop deck at trtol 1 and no breakpoints, its loop at the 6.45 ps maximum step
+(`signoff sim signoff/crossings.toml settle --corner ss_cold`, schematic), the run still misses:
+18.97 ps over the last 20 cycles, 74.2 ppm, a detector offset of 5.50 ps and a limit cycle of
+12.25 ps either side. The model's detector deck, now clocked by the whole divider, gives 1.45 ps
+at the same crossing (its runs by hand with the crossing's header and netlist), so the miss
+follows the settling run's behavioural divided clock rather than the detector. The settling
+run's divided edge still has to take the divider's shape before the bbpd is changed for it.

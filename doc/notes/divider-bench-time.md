@@ -65,3 +65,18 @@ bench's own functions at ss and ff before the planned edges, and at ff again wit
 9.44 GHz, and the divider's limit lies above it. The 10 GHz bound itself is never simulated. The
 ten runs took 1.50 CPU minutes at ss, and 2.50 and 2.65 at ff, which would bring the testbench
 to about 4.5 and 6 minutes, so the search stays out of the sign-off command.
+
+## With the loop's loads
+
+The testbench now carries the real bbpd and cml2cmos on divp and divn (see the note on the
+detector's clock). Every step now also solves the detector's latches, its decision converter and
+the divided-clock converter, and the bench is over its budget at every corner (divider,
+schematic, on a machine shared with other jobs at a load average of 6 to 8):
+
+| Corner | Ratios correct | Delay (ps) | CPU minutes (budget 4) |
+|---|---|---|---|
+| tt | 16 | 26.94 | 4.85, 5.73 |
+| ss | 16 | 36.61 | 4.45 |
+| ff | 16 | 20.25 | 6.79 |
+
+The two tt figures are two runs of the same deck, apart from the hold on the detector's slave.

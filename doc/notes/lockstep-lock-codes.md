@@ -65,3 +65,49 @@ figure is not yet the model's agreement. The weak step and the wrong corrections
 note of their own. Every corner is over the architecture's 8 CPU minutes. Most of the time
 goes to the two held runs of about 120 ns each; the ring deck's fit took about 1.7 minutes of
 wall time at tt, and the phase run of 26 ns about one.
+
+## Shorter held runs
+
+Measured on the bench with ten cycles each way from the third divided edge, the two held runs
+of about 120 ns took 270 s of the run's wall time at tt (134 s each) and the bench took 10.4 to
+12.5 CPU minutes a corner. The operating points cost 3 to 11 s each and the two logic builds
+about 9 s each, so neither is worth sharing. Two changes bring the held runs to about half:
+
+- The first comparison is the second divided edge. The reference is held on its side from the
+  first divided edge on, since the source is periodic, so the proportional state holds from
+  there and the ring's start-up after its kick is the same in both runs. The logic is released
+  before the source's first edge, so the synchroniser lets it out at the second. The bench fails
+  when the second divided edge is not the one after the reference's second edge.
+- Each run was cut to four cycles for a while. The rows judge the ten-cycle transistor runs, so
+  each run holds ten cycles again, counts eleven divided periods, and the bench stays over its
+  budget (bench_time on the pending list).
+
+The proportional step is still the difference of the two runs' ring frequency up to the first
+code move, so step_ppm and model_error_pct keep their definition. With five cycles each way,
+tt took 8.20 CPU minutes, ss 7.57 and ff 11.76, and with four, tt took 8.87, ss 8.13 and ff 11.22
+(lockstep, schematic, on a machine shared with other jobs at a load average of 6 to 8). The
+same held run took 123 to 152 s from one run to the next at tt, so the load moves these figures
+by a quarter. At ff the held runs alone took 192 s each and the detector's sweep 106 s.
+
+## Ring against the model
+
+The phase run in reset at the model's start codes also gives `ring_offset_ppm`, the whole deck's
+ring frequency after 11 ns against the model's ring at the same band and fine codes. The model's
+frequency is weighted by the time that each proportional state holds in that window, taken from
+the decision and the segment enables of the run.
+
+| Lockstep bench, schematic, runs of four cycles each way | tt | ss | ff |
+|---|---|---|---|
+| model's start codes (band, fine) | 8, 140 | 0, 183 | 18, 88 |
+| whole deck against 3.1 GHz at those codes (ppm) | -1,434.8 | -1,914.5 | -5,841.9 |
+| whole deck against the model's ring at those codes (ring_offset_ppm) | 788.3 | -80.5 | -3,840.5 |
+| lock codes after the phase run (band, fine) | 8, 133 | 0, 174 | 18, 59 |
+| count_errors, wrong_corrections | 0, 0 | 0, 0 | 0, 0 |
+| step_ppm, model_step_ppm | 191.5, 198.2 | 146.9, 146.3 | 178.9, 197.2 |
+| model_error_pct | 3.37 | 0.43 | 9.27 |
+| detector_offset_ps | 0.42 | -1.65 | 1.49 |
+| CPU minutes (budget 8) | 8.87 | 8.13 | 11.22 |
+
+The model's own preset sits below 3.1 GHz at its start codes (2,221 ppm at tt, from the ring
+table of that run), because the preset interpolates the fine code linearly between fine 0 and
+255 while the fitted period bows with the fine code.

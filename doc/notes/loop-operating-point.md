@@ -91,3 +91,36 @@ bias core's convergence looked at rather than another gmin.
 
 (Hand runs of the loop deck's operating point at the codes shown, and the lockstep bench's
 operating points and runs at tt, ss and ff, schematic.)
+
+## The loop bench's own start
+
+With the loop bench's presets from the oscillator's table at each corner (band 8 fine 148, band
+0 fine 186, band 18 fine 73), rshunt 1e9 and gmin 1e-10 converged by dynamic gmin stepping at tt
+and ss, and at ff every method failed, the transient fallback included. Plain Newton failed at
+every corner and with every option below, even from a nodeset on every named node at the
+solution's own values at tt. A nodeset on every divider latch, with or without the clock hold,
+also failed at ff. Dynamic gmin stepping converged at all three corners with the default gmin
+and rshunt 1e10, so the loop deck takes these.
+
+| Options (operating point of the loop deck's phase run) | tt | ss | ff |
+|---|---|---|---|
+| rshunt 1e9, gmin 1e-10 (deck before) | gmin stepping | gmin stepping | fails |
+| rshunt 1e9, default gmin | gmin stepping | fails | gmin stepping |
+| rshunt 1e9, gmin 1e-11 | gmin stepping | gmin stepping | fails |
+| rshunt 1e8, default gmin | | | fails |
+| rshunt 1e10, default gmin (deck) | gmin stepping | gmin stepping | gmin stepping |
+
+The codes then moved to band 8 fine 134, band 0 fine 174 and band 18 fine 60 (see the note on the
+presets' bow), and the deck's operating point again converged by dynamic gmin stepping at every
+corner, with the clock hold and the bias nodesets as before.
+(Hand runs of the phase run's operating point at each corner, and loop bench at tt, ss and ff,
+schematic, revision 8315303.)
+
+## Lockstep's start at the deck's options
+
+The lockstep bench solves the whole deck's operating point at the model's start codes before its
+runs. After the deck moved to rshunt 1e10, its own gmin override of 1e-11 S stopped the
+operating point at ss at band 0, fine 183 ("Timestep too small" in xpll.xbias.xq1). With the
+deck's own options the same operating point solved at tt, ss and ff, so the override was dropped
+(hand runs of the bench's `lockstep_fitted_op` deck at each corner, then the `lockstep` bench at
+tt, ss and ff, schematic).

@@ -29,18 +29,53 @@ Each row below is one run of the loop bench at tt on the schematic.
 
 ## Cause
 
-Not found. The stops move with any change to the circuit or the solver, which points to a
-numerical failure of Newton at the master's switching rather than to a circuit fault, but the
-device or model term behind it is not identified.
+The reported step of about 1e-23 s is ngspice's delmin after eight cuts of a full-size step that
+Newton could not cross at a CML edge. With ngspice's default chgtol (1e-14 C) the truncation error
+control never binds on the femtofarad CML nodes, so the time grid was the maximum step and the
+breakpoints alone, and the stops moved with any change to the circuit or the solver.
 
 ## Fix
 
-The settling run met the same stops and went through with a breakpoint every 5 ps about each
-divided edge (see the note on its time step). The loop deck now does the same: breakpoints every
-5 ps from 60 ps before to 140 ps after each reference edge at the detector, where the divided
-edge falls once the loop runs, and from 540 to 800 ps after it, about the divided clock's
-falling edge. It keeps rshunt 1e9 and gmin 1e-10 and drops the other options. Three runs went
-through their 60 cycles, with the preset at fine 129 (10.9 ps, 5.0 ppm), 128 (10.9 ps, 13.0 ppm)
-and 130 (10.7 ps, 34.4 ppm), at 16.8 to 16.9 CPU minutes against 13.9 without breakpoints (loop
-bench at tt, schematic). Gear integration is not used, since it damps the ring and moves its
-frequency. The cause stays open on the pending list.
+The first fix followed the settling run: breakpoints every 5 ps from 60 ps before to 140 ps after
+each reference edge at the detector, and from 540 to 800 ps after it, with rshunt 1e9 and gmin
+1e-10. Three runs went through their 60 cycles at 16.8 to 16.9 CPU minutes against 13.9 without
+breakpoints (loop bench at tt, schematic).
+
+The header's `chgtol=1e-17` lets the truncation control bind, and the loop deck now runs
+without breakpoints (`benches/common/breakpoints.sp` is no longer included by it). Its maximum
+step comes from `sentry.spice.max_step`, 6.45 ps at 3.1 GHz, which is a quarter of the fastest
+CML edge. The deck also drops gmin 1e-10 for ngspice's default and takes a 10 Gohm shunt (see
+the note on the loop's operating point).
+
+The step also sets the ring's frequency, since trap slows a ring at a longer step. The loop's
+25 ns phase run at tt (band 8 fine 129, schematic) read the ring above 3.1 GHz by:
+
+| Options | Maximum step (ps) | Ring above 3.1 GHz (ppm) |
+|---|---|---|
+| default chgtol, breakpoints | 6.45 | 605 |
+| default chgtol, breakpoints | 3.23 | 1,798 |
+| default chgtol, breakpoints | 1.61 | 2,100 |
+| default chgtol, breakpoints | 0.8 | 2,176 |
+| chgtol 1e-17, breakpoints | 6.45 | 864 |
+| chgtol 1e-17, no breakpoints | 6.45 | 783 |
+
+That is about 38 ppm/ps² of step, so a bench whose frequency figure feeds the loop must take the
+loop's step.
+
+| Run (loop bench, schematic) | Revision | Cycles | final_phase_ps | freq_error_ppm | CPU minutes |
+|---|---|---|---|---|---|
+| tt, band 8 fine 134 | 8315303 | 45 | 13.2 | 34.9 | 18.2 with the model comparison |
+| ss, band 0 fine 174 | 8315303 | 45 | 11.5 | 49.4 | 13.4 |
+| ff, band 18 fine 60 | 8315303 | 45 | 9.1 | 43.5 | 23.4 |
+| tt, band 8 fine 134 | 66f9521 | 42 | 13.3 | 96.4 | 18.5 with the model comparison |
+| ss, band 0 fine 174 | 66f9521 | 42 | 11.4 | 43.9 | 13.3 |
+| ff, band 18 fine 60 | 66f9521 | 42 | 9.8 | 70.6 | 24.7 |
+
+Every run went through without a time-step stop and locked. Two earlier runs of 60 cycles from
+the uncorrected presets (band 8 fine 148 at tt, band 0 fine 186 at ss, with rshunt 1e9 and gmin
+1e-10) also went through without a stop, at 18.4 and 15.5 CPU minutes, but did not lock (see the
+note on the presets' bow). The transient takes 2.2 to 2.4 CPU seconds a nanosecond at tt and 3.3 at ff on a
+shared machine, so the bench runs 42 reference cycles and a 16 ns phase run. The phase error
+first crosses zero after 19 to 21 cycles and overshoots by up to 16 ps at tt, so the 20 judged
+cycles cannot start earlier than cycle 22. At ff the bench stays above its budget of 20 CPU
+minutes.

@@ -35,3 +35,19 @@ block measurements at the corner (`model.measure.loop_blocks`), not from other b
 
 The lock rows did not move (61.44 ps, 10.90 ps, 5.02 ppm, 39.44 mW), and the bench took 17.5 CPU
 minutes against 17.2 before.
+
+## The model's own ring
+
+Scaling the model's ring to the preset frequency of the transistor loop took a model parameter
+from the run that the model is compared with, so the comparison now runs the ring fitted to the
+model's own block measurements at the build's preset codes, unscaled. The quarter crossing is
+interpolated linearly between the two comparisons about it, so the counts are fractional and one
+cycle no longer moves the figure by a whole step of 1/16.
+
+At band 8 fine 134 the model's ring runs 962 ppm slow, against 437 ppm for the whole loop's ring.
+The model therefore slews further before it turns (95 ps against 70 ps at its peak) and reaches
+a quarter of the start error after 27.9 cycles, against 17.5 on transistors, so model_error_pct
+is 59.7 % against the row's 20 %. The 525 ppm between the two rings is the ring-alone offset on
+the pending list.
+(Loop bench at tt, schematic, revisions 8315303 and 66f9521, 18.2 and 18.5 CPU minutes with the
+comparison.)

@@ -85,37 +85,67 @@ above them.
 ## Detector
 
 The detector testbench (`benches/model/detector.sp`) drives ref_buf with a 1.2 V reference of
-150 ps edges through 50 ohm, and the detector's clock from a CML stage standing in for the
-divider's retimer, with the top level's wire loads. A first run places one divided edge 1.2 ns
-after the reference and gives the slew rates for the timing noise. The sweep then places 13
-divided edges from 6 ps before to 6 ps after the reference at the detector's inputs, 1 ps apart,
-one every 10 ns. The shared breakpoint fragment restarts the integration about each divided edge,
-since Newton fails where the two edges meet in the sampler. With a largest step of 40 ps or 100 ps
-the sweep still stopped at tt (time step too small, once at the stand-in's input 0.33 ns after
-the start and once in the decision converter), so it runs at 25 ps.
+150 ps edges through 50 ohm, and clocks the detector from the whole divider at N = 16 (the
+divider testbench, with cml2cmos and the top level's wire loads on divp and divn), fed from the
+tap's Thevenin source near 3.1 GHz. A first run places the reference's first edge ahead of the
+first divided edge and gives the slew rates for the timing noise, and the reference's lag from
+its second edge. In the sweep every divided period is 1 ps longer than the reference's, so the
+divided edges slide from 5 ps before to 5 ps after the reference at the detector's inputs, 1 ps
+apart, in one run of 12 reference periods. Its first comparison, against the buffer's first
+edge, is dropped. The sweep takes its maximum step from `sentry.spice.max_step` and has no
+breakpoints. The note on the detector's clock gives the reasons and the figures.
 
 The offset is the skew (divided minus reference crossing at the detector's inputs) midway between
 the last early and the first late decision, read half a reference period after the divided edge
 as the logic reads it. It is positive when the divided clock must be late for balanced decisions,
 and it is good to half the sweep's step. The window is the skew range whose decisions are not
 within 10 % of a rail at that time. Zero means every comparison settled, so the window lies under
-the 1 ps step.
-
-cml2cmos has a deck of its own (`benches/model/converter.sp`) behind the same stand-in. With
-cml2cmos in the detector deck, the operating point failed at ss by every gmin and source stepping,
-with or without `.ic` on the bias cell, while the deck without any one of ref_buf, bbpd and
-cml2cmos converged.
+the 1 ps step. The sweep also gives the divider's delay with its loop loads, which the lockstep
+bench takes, and the converter's slew rate.
 
 ## Timing noise
 
-`benches/model/stages.sp` holds each input stage at its switching point for `.noise`: ref_buf
-with its input at the first inverter's threshold (from a DC sweep), the detector's master
-transparent with the reference balanced, and cml2cmos with its inputs balanced. The output noise
-of the stage (inverter output, master output pair, converter pair) is integrated from 1 kHz to
-200 GHz and divided by that node's slew rate at its crossing in a transient run.
-`detector_noise_s` is the root sum of squares of ref_buf's input stage and the master.
-`divider_noise_s` holds cml2cmos only, since the divider's retimer was not measured. Both are
-estimates from simulated sensitivities and device noise.
+Every stage that times an edge on its way to the sampler is held at its crossing for `.noise`, and
+its output noise, integrated from 1 kHz to 200 GHz, is divided by that node's slew at its crossing
+in a transient run.
+
+| Source | Deck | Stage and bias point | Noise at | Slew from |
+|---|---|---|---|---|
+| reference buffer | `stages.sp` | input inverter, input at its threshold (DC sweep) | sa | detector deck's first run |
+| reference buffer | `stages.sp` | level shifter, x at mid-rail (sa held low, y held at its value as x falls, sb from a DC sweep) | x | an edge through a third ref_buf in the same deck |
+| detector | `stages.sp` | master transparent, reference balanced | mp - mn | detector deck's first run |
+| detector | `stages.sp` | clock followers, divided clock balanced | ckp - ckn | divider run at ratio 16 (divp - divn) |
+| divider | `retimer.sp` | retiming slave transparent, the master's outputs held balanced, into bbpd and cml2cmos | divp - divn | divider run at ratio 16 |
+| divider | `retimer.sp` | retiming clock followers, ring clock high | rckh - rckl | divider run at ratio 16 (ckp - ckn) |
+
+The level shifter's cross-coupled pair has no stable point with both sides at mid-rail, so y is
+held and sb drives x alone. The retimer's hold pair has a loop gain near 3, so the clock-driven
+crossing, with half the tail in the hold pair, is no DC point either, and the slave is held
+transparent instead. Held nodes take their own stage's noise, so no stage is counted twice. cml2cmos
+feeds only the logic and is no source of the loop's jitter.
+
+`detector_noise_s` is the root sum of squares of the detector's and the reference buffer's
+stages, and `divider_noise_s` that of the retimer's two stages. `phase_path_noise` keeps each of
+the three sources apart.
+
+The retimer deck's operating point at tt converged in one of seven hand trials with the divider
+bench's latch seeds as nodesets, which one depending on the order of the deck's lines, and in none
+of three without them. With the detector deck's shunts (gmin of 1e-10, 100 Mohm to ground) it
+converges at tt, ss and ff.
+
+### Bias line
+
+The bias cell's output into the ring's tails (nb_dco) is integrated by `.noise` in `stages.sp`, and
+its density is fitted as A + B/f from 10 kHz to 50 MHz. The ring's frequency against that line
+comes from a run of the ring testbench at the codes nearest 3.1 GHz, with a 20 uA step into nbias
+11 cycles after the start and two 8-cycle windows 20 cycles apart. The phase noise is then
+
+L(f) = K^2 (A + B/f) / (2 f^2)
+
+with K in Hz/V. It joins the ring's sources as `bias`, and the flicker corner of the sum weights
+each part's corner by its white level. The ring's own `.noise` holds nbias with an ideal source,
+so the two do not overlap. Every noise figure is an estimate from simulated sensitivities and
+device noise.
 
 ## Figures
 

@@ -83,3 +83,22 @@ edges against the time grid) completed at every corner: 11.8 ps and 4.0 ppm at t
 Because the stop depends on where the edges fall, these passes show that the stop has become
 rare, not that it is gone. A lasting fix needs either a divided clock that the solver takes as an
 independent source or the cause inside the detector's HBT solution found, and it is open.
+
+## Without breakpoints
+
+Since `chgtol=1e-17` lets truncation control bind on the CML nodes, the breakpoints were dropped
+from the settling loop. At tt the run then stopped at 312.6 ns (trouble at refn), at 572.6 ns with
+vntol 1e-4, at 732.6 ns with xmu 0.4, and at 392.6 ns with a CML stage (the retimer's output
+devices) between the behavioural divided clock and the detector. With trtol 1 it ran its 100
+cycles and read 9.66 ps, 17.2 ppm and an offset of 2.83 ps against 9.70 ps, 43.3 ppm and 2.75 ps
+with breakpoints (settle bench, tt, schematic, 6.45 ps maximum step). The loop deck keeps
+trtol 1. The bench took 6.44 CPU minutes against its budget of 6, since the loop run now takes
+its maximum step from `sentry.spice.max_step` (6.45 ps) in place of 12.9 ps, and trtol 1 adds
+time points at the edges.
+
+| Settle bench without breakpoints, trtol 1, schematic | tt | ss | ff |
+|---|---|---|---|
+| largest phase error, last 20 cycles (ps) | 9.66 | 12.89 | 11.99 |
+| mean frequency error, last 20 cycles (ppm) | 17.2 | 41.2 | 3.06 |
+| detector offset (ps) | 2.83 | 1.63 | 3.95 |
+| CPU minutes (budget 6) | 6.44 | 6.08 | 7.45 |

@@ -1,0 +1,21 @@
+# Lockstep's proportional step at ff
+
+## Seen
+
+The lockstep bench's step of one decision on transistors read 179.5 ppm at ff in the previous
+landing and 178.9 ppm on a deck that still placed breakpoints, but 156.3 ppm once the deck ran
+without breakpoints at chgtol 1e-17, against the model's 197.0 ppm (model_error_pct 20.6 %
+against the row's 20). At tt and ss the two agree within 2.3 % (`lockstep` bench, ten held
+cycles each way, schematic, in the clean-clone CI run named in the README).
+
+## Cause
+
+The step is the difference of the two held runs' ring frequency over about 9 ns, from the first
+divided edge to the second comparison, before the logic moves a code. With truncation control
+binding, the grid differs from run to run, and a 9 ns window carries about 20 ppm of that
+difference, an eighth of the step.
+
+## Fix
+
+None yet; the row stands on the pending list. A fit of each held period's frequency against the
+fine code that the logic sets in it would use all ten cycles of each run.
