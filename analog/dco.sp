@@ -1,5 +1,5 @@
 .subckt dco vdd vddl vss nbias band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop prop_seg0 prop_seg1
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop prop_seg0 prop_seg1 prop_seg2 prop_seg3
 + clkp clkn divp divn
 
 * ring, inverted once at the first cell
@@ -9,23 +9,23 @@ xcell3 vdd vss ring2p ring2n ring3p ring3n nbias dco_cell
 
 * code drivers, one set for the six banks
 xdrv vddl vss band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop prop_seg0 prop_seg1
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop prop_seg0 prop_seg1 prop_seg2 prop_seg3
 + coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5
-+ fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1 dco_drivers
++ fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1 prop_ctl2 prop_ctl3 dco_drivers
 
 * banks
 xbank1p vddl vss ring1p coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5
-+ fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1 dco_bank
++ fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1 prop_ctl2 prop_ctl3 dco_bank
 xbank1n vddl vss ring1n coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5
-+ fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1 dco_bank
++ fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1 prop_ctl2 prop_ctl3 dco_bank
 xbank2p vddl vss ring2p coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5
-+ fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1 dco_bank
++ fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1 prop_ctl2 prop_ctl3 dco_bank
 xbank2n vddl vss ring2n coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5
-+ fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1 dco_bank
++ fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1 prop_ctl2 prop_ctl3 dco_bank
 xbank3p vddl vss ring3p coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5
-+ fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1 dco_bank
++ fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1 prop_ctl2 prop_ctl3 dco_bank
 xbank3n vddl vss ring3n coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5
-+ fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1 dco_bank
++ fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1 prop_ctl2 prop_ctl3 dco_bank
 
 * fixed load
 xcf1 ring1p vss cap_cmim w=8.19u l=8.19u $ 102 fF puts band 0 near 4.3 GHz with 400 ohm loads

@@ -1,5 +1,6 @@
 .subckt dco_bank vddl vss node coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5
 + fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1
++ prop_ctl2 prop_ctl3
 * the code drivers are shared by the six banks (dco_drivers)
 
 * bias for off drains and varactor gates
@@ -48,13 +49,15 @@ xmv6 fine_ctl6 fine_gate fine_ctl6 vss sg13_lv_nmos w=9.6u l=0.13u ng=64
 xmv7 fine_ctl7 fine_gate fine_ctl7 vss sg13_lv_nmos w=19.2u l=0.13u ng=128
 
 * proportional capacitor on a second divider
-* One 0.22 um finger is a unit, 1.25 times a 0.15 um one. The segments weigh two and
-* three units, so the logic can select 2, 3 or 5 as the unit falls from band 0 to band 63.
+* One 0.15 um finger is a unit. Four binary segments of 1, 2, 4 and 8 units let the
+* logic set the step within 1.25 times of its aim from 4 units up at every band.
 xcp node prop_gate cap_cmim w=1.14u l=1.14u $ smallest cmim, about 2.1 fF
-xcps prop_gate vss cap_cmim w=1.14u l=1.14u $ smallest cmim, 2.3 times the unit of the former 1.9 um shunt
+xcps prop_gate vss cap_cmim w=1.27u l=1.27u $ 2.6 fF, about half the former unit at the node
 xrp prop_gate bias_gate vss rhigh w=0.5u l=28u b=0
-xmv8 prop_ctl0 prop_gate prop_ctl0 vss sg13_lv_nmos w=0.44u l=0.13u ng=2 $ two units, 160 ppm at band 0 and 72 at band 63 (tt)
-xmv9 prop_ctl1 prop_gate prop_ctl1 vss sg13_lv_nmos w=0.66u l=0.13u ng=3 $ three units
+xmv8 prop_ctl0 prop_gate prop_ctl0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ one unit, smallest finger
+xmv9 prop_ctl1 prop_gate prop_ctl1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 $ two units
+xmv10 prop_ctl2 prop_gate prop_ctl2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 $ four units
+xmv11 prop_ctl3 prop_gate prop_ctl3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 $ eight units
 
 * wire loads
 xcw1 node vss cparasitic c=6f $ 60 um plate bus

@@ -1,7 +1,8 @@
 .subckt dco_drivers vddl vss band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop prop_seg0 prop_seg1
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop prop_seg0 prop_seg1 prop_seg2 prop_seg3
 + coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5
 + fine_ctl0 fine_ctl1 fine_ctl2 fine_ctl3 fine_ctl4 fine_ctl5 fine_ctl6 fine_ctl7 prop_ctl0 prop_ctl1
++ prop_ctl2 prop_ctl3
 
 * One set of drivers serves the six banks. Each line reaches the same bit on all six
 * ring nodes, whose ring currents sum to nearly zero, so it carries only the residue.
@@ -60,6 +61,14 @@ xmgn1a prop_ctl1 prop prop_stack1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xmgn1b prop_stack1 prop_seg1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xmgp1a prop_ctl1 prop vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmgp1b prop_ctl1 prop_seg1 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmgn2a prop_ctl2 prop prop_stack2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmgn2b prop_stack2 prop_seg2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmgp2a prop_ctl2 prop vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmgp2b prop_ctl2 prop_seg2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmgn3a prop_ctl3 prop prop_stack3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmgn3b prop_stack3 prop_seg3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmgp3a prop_ctl3 prop vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmgp3b prop_ctl3 prop_seg3 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * wire loads
 * each line runs past the six banks, about 300 um at 0.1 fF/um
@@ -79,4 +88,6 @@ xcw13 fine_ctl6 vss cparasitic c=30f
 xcw14 fine_ctl7 vss cparasitic c=30f
 xcw15 prop_ctl0 vss cparasitic c=30f
 xcw16 prop_ctl1 vss cparasitic c=30f
+xcw17 prop_ctl2 vss cparasitic c=30f
+xcw18 prop_ctl3 vss cparasitic c=30f
 .ends dco_drivers

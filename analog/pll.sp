@@ -3,7 +3,7 @@
 .include divider.sp
 
 .subckt pll vdd vdd_osc vddl vss ref_in en band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_seg0 prop_seg1 p0 p1 p2 p3
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_seg0 prop_seg1 prop_seg2 prop_seg3 p0 p1 p2 p3
 + decision div_clk clk_outp clk_outn
 
 * bias
@@ -15,7 +15,7 @@ xpd vdd vddl vss refp refn divp divn decision decision_n nb_pd bbpd
 
 * oscillator and divider, on their own 2.5 v pin
 xdco vdd_osc vddl vss nb_dco band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 decision_n prop_seg0 prop_seg1
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 decision_n prop_seg0 prop_seg1 prop_seg2 prop_seg3
 + clkp clkn ckp ckn dco
 xdiv vdd_osc vddl vss ckp ckn p0 p1 p2 p3 divp divn nb_div divider
 xc2c vdd vddl vss divp divn div_clk nb_pd cml2cmos

@@ -22,7 +22,8 @@ KICK = "benches/dco/kick.sp"
 
 BAND_BITS = [f"band{k}" for k in range(6)]
 FINE_BITS = [f"fine{k}" for k in range(8)]
-CODE_PORTS = BAND_BITS + FINE_BITS + ["prop", "prop_seg0", "prop_seg1"]
+PROP_BITS = [f"prop_seg{k}" for k in range(4)]
+CODE_PORTS = BAND_BITS + FINE_BITS + ["prop"] + PROP_BITS
 VDD_SOURCES = ["vdd_dco", "vdd_bias", "vdd_load"]
 
 # Every sweep run restarts from its own operating point. A code change inside a run
@@ -40,6 +41,8 @@ STEPS_A_CYCLE = 50
 # the step check at the N = 31 codes, at the sweep's step and at half of it
 STEP_CHECK_CYCLES = 30
 PROP_BANDS = [*range(0, 64, 4), 63]
+# segment codes of the proportional runs; the eight-unit segment alone gives the unit
+PROP_CODES = (4, 8, 15)
 LSB_BANDS = [0, 31, 63]
 SUPPLY_STEP = 0.05
 RAMP_NS = 500.0
@@ -185,8 +188,8 @@ def codes_for(band, fine, prop=0, segments=0):
     for k in range(8):
         codes[f"fine{k}"] = (fine >> k) & 1
     codes["prop"] = prop
-    codes["prop_seg0"] = segments & 1
-    codes["prop_seg1"] = (segments >> 1) & 1
+    for k in range(4):
+        codes[f"prop_seg{k}"] = (segments >> k) & 1
     return codes
 
 
@@ -486,12 +489,12 @@ def main():
     # the proportional runs repeat the fine 0 run's time grid, so its numerical error
     # cancels in a step of a few tens of ppm
     for band in PROP_BANDS:
-        for segments in (1, 2, 3):
+        for segments in PROP_CODES:
             runs.append((f"b{band}_p{segments}", band, 0, codes_for(band, 0, 1, segments), False))
 
     # the model's other table codes, for its fit
     swept = {(band, fine, 0) for _, band, fine, *_ in runs}
-    swept |= {(band, 0, segments) for band in PROP_BANDS for segments in (1, 2, 3)}
+    swept |= {(band, 0, segments) for band in PROP_BANDS for segments in PROP_CODES}
     for band, fine, units in model_ring.table_codes():
         if (band, fine, units) not in swept:
             runs.append((f"b{band}_f{fine}", band, fine, codes_for(band, fine, 1 if units else 0, units), False))
@@ -500,7 +503,7 @@ def main():
     frequency = {tag: ring_frequency(folder, tag) for tag, *_ in runs}
     by_code = {}
     for tag, band, fine, codes, _ in runs:
-        units = codes["prop_seg0"] + 2 * codes["prop_seg1"] if codes["prop"] else 0
+        units = sum(codes[port] << k for k, port in enumerate(PROP_BITS)) if codes["prop"] else 0
         by_code[(band, fine, units)] = frequency[tag]
     f0 = np.array([frequency[f"b{band}_f0"] for band in range(64)])
     f255 = np.array([frequency[f"b{band}_f255"] for band in range(64)])
@@ -574,10 +577,11 @@ def main():
     spice.figure("fine_lsb_ppm_max", max(lsb))
 
     for band in PROP_BANDS:
-        for segments in (1, 2, 3):
-            reference = frequency[f"b{band}_f0"]
+        reference = frequency[f"b{band}_f0"]
+        for segments in PROP_CODES:
             step = 1e6 * (reference - frequency[f"b{band}_p{segments}"]) / reference
-            spice.figure(f"prop_step_ppm_b{band}_s{segments}", step)
+            spice.figure(f"prop_step_ppm_b{band}_c{segments}", step)
+        spice.figure(f"prop_unit_ppm_b{band}", 1e6 * (reference - frequency[f"b{band}_p8"]) / reference / 8)
 
     model_error, bank_error = model_errors(by_code, f0, f255)
     spice.figure("model_ring_error_ppm", model_error)

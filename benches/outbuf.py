@@ -36,7 +36,7 @@ PRESET = {
 def code_lines(band, fine):
     levels = {f"band{k}": (band >> k) & 1 for k in range(6)}
     levels.update({f"fine{k}": (fine >> k) & 1 for k in range(8)})
-    levels.update({"prop": 0, "prop_seg0": 0, "prop_seg1": 0})
+    levels.update({"prop": 0, "prop_seg0": 0, "prop_seg1": 0, "prop_seg2": 0, "prop_seg3": 0})
     return [f"vc_{port} {port} 0 {'{vddl}' if level else '0'}" for port, level in levels.items()]
 
 

@@ -46,11 +46,15 @@ rc_prop prop_drive prop 1k
 vc_prop_seg0 prop_seg0_drive 0 dc 0
 rc_prop_seg0 prop_seg0_drive prop_seg0 1k
 vc_prop_seg1 prop_seg1_drive 0 dc 0
+vc_prop_seg2 prop_seg2_drive 0 dc 0
+vc_prop_seg3 prop_seg3_drive 0 dc 0
 rc_prop_seg1 prop_seg1_drive prop_seg1 1k
+rc_prop_seg2 prop_seg2_drive prop_seg2 1k
+rc_prop_seg3 prop_seg3_drive prop_seg3 1k
 
 .include analog/dco.sp
 xdco vdd_dco vddl 0 nbias band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop prop_seg0 prop_seg1
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop prop_seg0 prop_seg1 prop_seg2 prop_seg3
 + clkp clkn divp divn dco
 
 * loads of the taps at the top level

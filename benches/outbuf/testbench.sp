@@ -19,7 +19,7 @@ vvddl vddl 0 {vddl}
 xbias vdd_bias 0 vddl nb_dco nb_div nb_pd nb_buf bias
 
 xdco vdd_dco vddl 0 nb_dco band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop prop_seg0 prop_seg1
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop prop_seg0 prop_seg1 prop_seg2 prop_seg3
 + clkp clkn divp divn dco
 
 * buffer, with the top level's wires on its inputs

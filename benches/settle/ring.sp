@@ -20,6 +20,8 @@ vc_fine7 fine7_drive 0 0
 vc_prop prop_drive 0 0
 vc_prop_seg0 prop_seg0_drive 0 0
 vc_prop_seg1 prop_seg1_drive 0 0
+vc_prop_seg2 prop_seg2_drive 0 0
+vc_prop_seg3 prop_seg3_drive 0 0
 rc_band0 band0_drive band0 1k
 rc_band1 band1_drive band1 1k
 rc_band2 band2_drive band2 1k
@@ -37,9 +39,11 @@ rc_fine7 fine7_drive fine7 1k
 rc_prop prop_drive prop 1k
 rc_prop_seg0 prop_seg0_drive prop_seg0 1k
 rc_prop_seg1 prop_seg1_drive prop_seg1 1k
+rc_prop_seg2 prop_seg2_drive prop_seg2 1k
+rc_prop_seg3 prop_seg3_drive prop_seg3 1k
 
 xdco vdd vddl 0 nb_dco band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop prop_seg0 prop_seg1
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop prop_seg0 prop_seg1 prop_seg2 prop_seg3
 + clkp clkn divp divn dco
 
 * next stages, the followers of the output buffer and of the first divider cell
