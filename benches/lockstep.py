@@ -44,8 +44,9 @@ CODE_MARGIN = 0.1e-9
 CONTROL = 69
 DECK = "benches/loop/pll_loop.sp"
 
+SEGMENTS = 4
 SAVED = ["v(xpll.refp)", "v(xpll.refn)", "v(xpll.divp)", "v(xpll.divn)", "v(xpll.ckp)", "v(xpll.ckn)",
-         "v(decision)", "v(prop_seg0)", "v(prop_seg1)"]
+         "v(decision)", "v(prop_seg0)", "v(prop_seg1)", "v(prop_seg2)", "v(prop_seg3)"]
 
 
 # the phase-domain model's ring
@@ -59,14 +60,15 @@ def fitted_codes(fitted, ratio=RATIO, offset=settle.FIT_OFFSET):
             "prop_unit": fitted.prop_step_ppm(band, 1, fine) * 1e-6}
 
 
-def proportional_states(t, decision, seg0, seg1, vddl):
+def proportional_states(t, decision, segments, vddl):
     """Segment code that switches the proportional capacitor in at each sample: the enabled
     segments while the decision is early (decision_n high), else none."""
-    levels = [np.asarray(wave, dtype=float) for wave in (decision, seg0, seg1)]
-    if any(level.shape != np.shape(t) for level in levels):
+    levels = [np.asarray(wave, dtype=float) for wave in (decision, *segments)]
+    if len(segments) != SEGMENTS or any(level.shape != np.shape(t) for level in levels):
         raise waves.MeasureError("the decision and segment waves do not match the time axis")
     early = levels[0] < vddl / 2
-    return np.where(early, (levels[1] > vddl / 2) + 2 * (levels[2] > vddl / 2), 0).astype(int)
+    code = sum((level > vddl / 2).astype(int) << bit for bit, level in enumerate(levels[1:]))
+    return np.where(early, code, 0).astype(int)
 
 
 def model_frequency(fitted, band, fine, t, states, start, stop):
@@ -158,11 +160,17 @@ def step_ppm(late_hz, early_hz, target_hz=TARGET_HZ):
     return (late_hz - early_hz) / target_hz * 1e6
 
 
-def segments_at(time, t, seg0, seg1, vddl):
-    levels = [np.interp(time, t, seg) for seg in (seg0, seg1)]
+def segment_waves(data):
+    return [data[f"v(prop_seg{bit})"] for bit in range(SEGMENTS)]
+
+
+def segments_at(time, t, segments, vddl):
+    if len(segments) != SEGMENTS:
+        raise waves.MeasureError(f"{len(segments)} segment waves, {SEGMENTS} expected")
+    levels = [np.interp(time, t, seg) for seg in segments]
     if any(abs(level - vddl / 2) < 0.25 * vddl for level in levels):
         raise waves.MeasureError("a proportional segment enable sits between its levels")
-    return int(levels[0] > vddl / 2) + 2 * int(levels[1] > vddl / 2)
+    return sum(int(level > vddl / 2) << bit for bit, level in enumerate(levels))
 
 
 # runs
@@ -301,7 +309,7 @@ def held_run(name, direction, pin_masks, start, first, lag, corner):
         "frequencies": period_frequencies(compared),
         "decisions": decisions_at(compared[:CYCLES] + PERIOD / 4, t, data["v(decision)"], corner["vddl"]),
         "phase": waves.phase_errors(compared[:CYCLES], reference),
-        "segments": segments_at(compared[0], t, data["v(prop_seg0)"], data["v(prop_seg1)"], corner["vddl"]),
+        "segments": segments_at(compared[0], t, segment_waves(data), corner["vddl"]),
         "lag": lag,
     }
 
@@ -337,7 +345,7 @@ def corrected_fine(ring, error):
     return fine
 
 
-PHASE_SAVED = SAVED[:6] + ["v(decision)", "v(prop_seg0)", "v(prop_seg1)"]
+PHASE_SAVED = SAVED[:6] + ["v(decision)"] + [f"v(prop_seg{bit})" for bit in range(SEGMENTS)]
 
 
 def phase_run(name, pin_masks, start, step, first_after):
@@ -355,8 +363,7 @@ def phase_run(name, pin_masks, start, step, first_after):
 def phase_ring_offset(fitted, ring, phase, vddl):
     """ring_offset_ppm of a phase run at the ring's codes."""
     data, edges = phase
-    states = proportional_states(data["time"], data["v(decision)"], data["v(prop_seg0)"],
-                                 data["v(prop_seg1)"], vddl)
+    states = proportional_states(data["time"], data["v(decision)"], segment_waves(data), vddl)
     model_hz = model_frequency(fitted, ring["band"], ring["fine"], data["time"], states, edges[0], edges[-1])
     return ring_offset_ppm(waves.frequency(edges), model_hz)
 

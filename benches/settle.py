@@ -25,9 +25,9 @@ SEARCH_STOP = 5e-9
 RING_SETTLE = 3e-9
 SEARCH_BANDS = 4
 FIT_OFFSET = 16
-# both proportional segments, of two and three units
-PROP_CODE = 3
-PROP_CODE_UNITS = 5
+# the eight-unit segment alone
+PROP_CODE = 8
+PROP_CODE_UNITS = 8
 ROUNDS = 3
 
 # first band guess from the architecture's ring: 4.3 GHz at band 0, period up 4.3 % a band,
@@ -47,7 +47,8 @@ PHASE_STOP = REFERENCE_START + 2e-9
 
 BAND_PORTS = [f"band{bit}" for bit in range(6)]
 FINE_PORTS = [f"fine{bit}" for bit in range(8)]
-CODE_PORTS = BAND_PORTS + FINE_PORTS + ["prop", "prop_seg0", "prop_seg1"]
+PROP_PORTS = [f"prop_seg{bit}" for bit in range(4)]
+CODE_PORTS = BAND_PORTS + FINE_PORTS + ["prop"] + PROP_PORTS
 
 LOOP_SAVED = ["v(refp)", "v(refn)", "v(divp)", "v(divn)", "v(ring)", "v(decision)", "v(fine_code)"]
 
@@ -56,8 +57,7 @@ def code_levels(band, fine, prop):
     levels = {f"band{bit}": band >> bit & 1 for bit in range(6)}
     levels.update({f"fine{bit}": fine >> bit & 1 for bit in range(8)})
     levels["prop"] = int(prop > 0)
-    levels["prop_seg0"] = prop & 1
-    levels["prop_seg1"] = prop >> 1 & 1
+    levels.update({port: prop >> bit & 1 for bit, port in enumerate(PROP_PORTS)})
     return levels
 
 

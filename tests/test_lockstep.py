@@ -157,11 +157,15 @@ def test_fitted_codes_land_on_the_target():
 def test_segments_read_from_the_enables():
     t = np.array([0.0, 1e-9, 2e-9])
     high, low = np.full(3, 1.2), np.zeros(3)
-    assert lockstep.segments_at(1e-9, t, high, low, 1.2) == 1
-    assert lockstep.segments_at(1e-9, t, low, high, 1.2) == 2
-    assert lockstep.segments_at(1e-9, t, high, high, 1.2) == 3
+    assert lockstep.segments_at(1e-9, t, [high, low, low, low], 1.2) == 1
+    assert lockstep.segments_at(1e-9, t, [low, high, low, low], 1.2) == 2
+    assert lockstep.segments_at(1e-9, t, [low, low, low, high], 1.2) == 8
+    assert lockstep.segments_at(1e-9, t, [high, low, high, low], 1.2) == 5
+    assert lockstep.segments_at(1e-9, t, [low, high, low, high], 1.2) == 10
     with pytest.raises(MeasureError):
-        lockstep.segments_at(1e-9, t, np.full(3, 0.6), low, 1.2)
+        lockstep.segments_at(1e-9, t, [np.full(3, 0.6), low, low, low], 1.2)
+    with pytest.raises(MeasureError):
+        lockstep.segments_at(1e-9, t, [high, low], 1.2)
 
 
 def test_placement_late_and_early():
@@ -294,12 +298,17 @@ class LinearRing:
 def test_proportional_states_follow_the_decision():
     t = np.arange(4) * 1e-9
     decision = np.array([0.0, 1.2, 0.0, 1.2])
-    states = lockstep.proportional_states(t, decision, np.full(4, 1.2), np.zeros(4), 1.2)
+    high, low = np.full(4, 1.2), np.zeros(4)
+    states = lockstep.proportional_states(t, decision, [high, low, low, low], 1.2)
     assert states.tolist() == [1, 0, 1, 0]
-    states = lockstep.proportional_states(t, decision, np.zeros(4), np.full(4, 1.2), 1.2)
-    assert states.tolist() == [2, 0, 2, 0]
+    states = lockstep.proportional_states(t, decision, [low, high, high, low], 1.2)
+    assert states.tolist() == [6, 0, 6, 0]
+    states = lockstep.proportional_states(t, decision, [low, low, low, high], 1.2)
+    assert states.tolist() == [8, 0, 8, 0]
     with pytest.raises(MeasureError):
-        lockstep.proportional_states(t, decision[:3], np.zeros(4), np.zeros(4), 1.2)
+        lockstep.proportional_states(t, decision[:3], [low, low, low, low], 1.2)
+    with pytest.raises(MeasureError):
+        lockstep.proportional_states(t, decision, [low, low], 1.2)
 
 
 def test_model_frequency_weights_the_states_by_time():
@@ -325,7 +334,8 @@ def test_ring_offset_sign_and_size():
 def test_phase_ring_offset_of_a_known_run():
     t = np.linspace(0, 26e-9, 2601)
     data = {"time": t, "v(decision)": np.full_like(t, 1.2), "v(prop_seg0)": np.zeros_like(t),
-            "v(prop_seg1)": np.full_like(t, 1.2)}
+            "v(prop_seg1)": np.full_like(t, 1.2), "v(prop_seg2)": np.zeros_like(t),
+            "v(prop_seg3)": np.zeros_like(t)}
     model_hz = LinearRing().frequency(8, 140)
     edges = 11e-9 + np.arange(30) / (model_hz * (1 - 500e-6))
     found = lockstep.phase_ring_offset(LinearRing(), {"band": 8, "fine": 140}, (data, edges), 1.2)

@@ -29,5 +29,15 @@ xmgn1a prop_ctl1 decision_n prop_stack1 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
 xmgn1b prop_stack1 prop_seg1 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
 xmgp1a prop_ctl1 decision_n vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmgp1b prop_ctl1 prop_seg1 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmgn2a prop_ctl2 decision_n prop_stack2 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmgn2b prop_stack2 prop_seg2 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmgp2a prop_ctl2 decision_n vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmgp2b prop_ctl2 prop_seg2 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmgn3a prop_ctl3 decision_n prop_stack3 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmgn3b prop_stack3 prop_seg3 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmgp3a prop_ctl3 decision_n vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmgp3b prop_ctl3 prop_seg3 vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1
 xw15 prop_ctl0 0 cparasitic c=30f
 xw16 prop_ctl1 0 cparasitic c=30f
+xw17 prop_ctl2 0 cparasitic c=30f
+xw18 prop_ctl3 0 cparasitic c=30f

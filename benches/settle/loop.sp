@@ -15,7 +15,7 @@ vrst rst_n 0 pwl(0 0 {release} 0 {release + 50p} {vddl})
 * behavioural ring
 bfine fine_code 0 v=(v(fine0) + 2*v(fine1) + 4*v(fine2) + 8*v(fine3) + 16*v(fine4)
 + + 32*v(fine5) + 64*v(fine6) + 128*v(fine7))/{vddl}
-bunits prop_units 0 v=(5*{vddl} - 2*v(prop_ctl0) - 3*v(prop_ctl1))/{vddl}
+bunits prop_units 0 v=(15*{vddl} - v(prop_ctl0) - 2*v(prop_ctl1) - 4*v(prop_ctl2) - 8*v(prop_ctl3))/{vddl}
 bfineoffset fine_offset 0 v=v(fine_code) - {fine_origin}
 bfrequency ring_hz 0 v=1e12*(1 - {prop_unit}*v(prop_units))
 + /({period_c0} + {period_c1}*v(fine_offset) + {period_c2}*v(fine_offset)*v(fine_offset))
