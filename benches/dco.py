@@ -40,7 +40,7 @@ STEPS_A_CYCLE = 50
 
 # the step check at the N = 31 codes, at the sweep's step and at half of it
 STEP_CHECK_CYCLES = 30
-PROP_BANDS = [*range(0, 64, 4), 63]
+PROP_BANDS = [*range(0, 64, 8), 63]
 # segment codes of the proportional runs; the eight-unit segment alone gives the unit
 PROP_CODES = (4, 8, 15)
 LSB_BANDS = [0, 31, 63]

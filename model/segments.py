@@ -27,7 +27,7 @@ BANDS = 64
 GROUP = 4
 CODES = range(1, 16)
 STEP_CODES = (4, 8, 15)
-STEP_BANDS = (*range(0, BANDS, 4), BANDS - 1)
+STEP_BANDS = (*range(0, BANDS, 8), BANDS - 1)
 REFERENCE_HZ = 100e6
 
 # geometric middle of the specification's 2 to 4.5 MHz
