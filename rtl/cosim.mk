@@ -1,5 +1,5 @@
 RTL_SOURCES := rtl/edge_counter.sv rtl/band_search.sv rtl/lock_detect.sv rtl/freq_monitor.sv \
-	rtl/loop_filter.sv rtl/pll_ctrl.sv rtl/pll_cosim.sv
+	rtl/loop_filter.sv rtl/prop_table.sv rtl/pll_ctrl.sv rtl/pll_cosim.sv
 
 # register reset values per co-simulation build, as pll_cosim parameters
 # CTRL: bit 0 enable, bit 2 auto_relock, bit 3 manual, bits 6:4 start gear, bit 7 search

@@ -9,7 +9,7 @@ module pll_cosim #(
     parameter bit CODES_FROM_RESET = 1'b0
 ) (
     input  logic [16:0] in,
-    output logic [31:0] out
+    output logic [33:0] out
 );
 
     logic ref_clk, div_clk, decision, rst_n, reg_we;
@@ -21,7 +21,7 @@ module pll_cosim #(
     logic lock, alarm_freq, alarm_ref, bias_en;
     logic [5:0] band;
     logic [7:0] fine;
-    logic [1:0] prop_seg;
+    logic [3:0] prop_seg;
     logic [3:0] p;
 
     // d_cosim holds every output at zero through the operating point. With CODES_FROM_RESET

@@ -22,7 +22,7 @@ module pll_ctrl #(
     output logic       alarm_ref,
     output logic [5:0] band,
     output logic [7:0] fine,
-    output logic [1:0] prop_seg,
+    output logic [3:0] prop_seg,
     output logic [3:0] p,
     output logic       bias_en
 );
@@ -67,8 +67,7 @@ module pll_ctrl #(
     logic [5:0] preset_band;
     logic [7:0] preset_fine;
     logic [3:0] track_shift;
-    logic [1:0] prop_override;
-    logic prop_override_en;
+    logic [3:0] prop_override;
     logic cal_request;
     logic [4:1] status;
 
@@ -95,8 +94,7 @@ module pll_ctrl #(
             preset_band <= PRESET_BAND_INIT;
             preset_fine <= PRESET_FINE_INIT;
             track_shift <= GAIN_INIT[3:0];
-            prop_override <= GAIN_INIT[5:4];
-            prop_override_en <= GAIN_INIT[6];
+            prop_override <= GAIN_INIT[7:4];
             cal_request <= 1'b1;
         end else begin
             if (write_ctrl) begin
@@ -111,8 +109,7 @@ module pll_ctrl #(
             if (reg_we && reg_addr == ADDR_PRESET_FINE) preset_fine <= reg_wdata;
             if (reg_we && reg_addr == ADDR_GAIN) begin
                 track_shift <= reg_wdata[3:0];
-                prop_override <= reg_wdata[5:4];
-                prop_override_en <= reg_wdata[6];
+                prop_override <= reg_wdata[7:4];
             end
 
             // a calibration follows start_cal, a new ratio, enable going high or a loss of lock
@@ -266,13 +263,14 @@ module pll_ctrl #(
     assign p = ratio;
     assign bias_en = enable;
 
-    // proportional segments by band, from the oscillator's measured steps
-    always_comb begin
-        if (prop_override_en) prop_seg = prop_override;
-        else if (band < 6'd7) prop_seg = 2'd1;
-        else if (band < 6'd51) prop_seg = 2'd2;
-        else prop_seg = 2'd3;
-    end
+    // proportional segments, from the table unless overridden
+    logic [3:0] table_code;
+    prop_table segment_table (
+        .ratio(ratio),
+        .band_group(band[5:2]),
+        .code(table_code)
+    );
+    assign prop_seg = prop_override != 4'd0 ? prop_override : table_code;
 
     // the alarm is armed at the first lock, at a failed calibration or when lock is late, and
     // only a calibration from the register port disarms it, so a relock never hides an alarm
@@ -347,7 +345,7 @@ module pll_ctrl #(
             ADDR_RATIO: reg_rdata = {4'd0, ratio};
             ADDR_PRESET_BAND: reg_rdata = {2'd0, preset_band};
             ADDR_PRESET_FINE: reg_rdata = preset_fine;
-            ADDR_GAIN: reg_rdata = {1'b0, prop_override_en, prop_override, track_shift};
+            ADDR_GAIN: reg_rdata = {prop_override, track_shift};
             ADDR_STATUS: reg_rdata = {gear, status, lock};
             ADDR_BAND: reg_rdata = {2'd0, band};
             ADDR_FINE: reg_rdata = fine;
