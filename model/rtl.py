@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / name for name in (
     "edge_counter.sv", "band_search.sv", "lock_detect.sv", "freq_monitor.sv",
-    "loop_filter.sv", "pll_ctrl.sv")]
+    "loop_filter.sv", "prop_table.sv", "pll_ctrl.sv")]
 
 
 class SimulationError(RuntimeError):

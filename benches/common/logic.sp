@@ -8,14 +8,14 @@
 .model logic d_cosim simulation="./pll_cosim.so" delay=100p
 
 * pll_cosim takes {ref, div, decision, rst_n, reg_we, reg_addr[3:0], reg_wdata[7:0]}
-* and gives {lock, alarm_freq, alarm_ref, bias_en, p[3:0], prop_seg[1:0], band[5:0], fine[7:0], reg_rdata[7:0]}
+* and gives {lock, alarm_freq, alarm_ref, bias_en, p[3:0], prop_seg[3:0], band[5:0], fine[7:0], reg_rdata[7:0]}
 vlogic_zero logic_zero 0 0
 abridge_in [ref_in div_clk decision rst_n logic_zero] [d_ref d_div d_decision d_rst_n d_zero] to_logic
 alogic [d_ref d_div d_decision d_rst_n d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero d_zero]
-+ [d_lock d_alarm_freq d_alarm_ref d_bias_en d_p3 d_p2 d_p1 d_p0 d_prop_seg1 d_prop_seg0
++ [d_lock d_alarm_freq d_alarm_ref d_bias_en d_p3 d_p2 d_p1 d_p0 d_prop_seg3 d_prop_seg2 d_prop_seg1 d_prop_seg0
 + d_band5 d_band4 d_band3 d_band2 d_band1 d_band0 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0
 + d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0] logic
-abridge_out [d_lock d_prop_seg1 d_prop_seg0] [lock prop_seg1 prop_seg0] from_logic
+abridge_out [d_lock d_prop_seg3 d_prop_seg2 d_prop_seg1 d_prop_seg0] [lock prop_seg3 prop_seg2 prop_seg1 prop_seg0] from_logic
 
 * The build sends the ratio and codes as their difference from the reset values (pll_cosim's
 * CODES_FROM_RESET), since d_cosim holds its outputs at zero through the operating point. A bit

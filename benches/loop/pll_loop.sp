@@ -12,7 +12,7 @@ rref refsrc ref_in 50
 
 * bias enabled, as after the start-up sequence
 xpll vdd vdd_osc vddl 0 ref_in vddl band0 band1 band2 band3 band4 band5
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_seg0 prop_seg1 p0 p1 p2 p3
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 prop_seg0 prop_seg1 prop_seg2 prop_seg3 p0 p1 p2 p3
 + decision div_clk clk_outp clk_outn pll
 
 * 50 ff each side

@@ -13,7 +13,7 @@ module reset_tb;
     logic lock, alarm_freq, alarm_ref, bias_en;
     logic [5:0] band;
     logic [7:0] fine;
-    logic [1:0] prop_seg;
+    logic [3:0] prop_seg;
     logic [3:0] p;
 
     pll_ctrl dut (.*);
@@ -22,13 +22,13 @@ module reset_tb;
     // a divided clock near the reference, as in lock
     always #4900 div_clk = ~div_clk;
 
-    logic [31:0] outputs;
+    logic [33:0] outputs;
     assign outputs = {reg_rdata, lock, alarm_freq, alarm_ref, bias_en, band, fine, prop_seg, p};
 
     // a bit counts once, whenever it is first seen unknown
-    logic [31:0] seen_unknown = '0;
+    logic [33:0] seen_unknown = '0;
     task automatic look();
-        for (int bit_index = 0; bit_index < 32; bit_index++)
+        for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
             if ($isunknown(outputs[bit_index])) seen_unknown[bit_index] = 1'b1;
     endtask
 

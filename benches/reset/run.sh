@@ -1,7 +1,8 @@
 set -euo pipefail
 out="${SIGNOFF_DIR:?}"
 iverilog -g2012 -Wall -o "$out/reset.vvp" -s reset_tb rtl/edge_counter.sv rtl/band_search.sv \
-    rtl/lock_detect.sv rtl/freq_monitor.sv rtl/loop_filter.sv rtl/pll_ctrl.sv benches/reset/reset_tb.sv
+    rtl/lock_detect.sv rtl/freq_monitor.sv rtl/loop_filter.sv rtl/prop_table.sv \
+    rtl/pll_ctrl.sv benches/reset/reset_tb.sv
 vvp -n "$out/reset.vvp"
 times > "$out/times.txt"
 awk 'NR == 2 {
