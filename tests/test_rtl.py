@@ -6,28 +6,14 @@ import subprocess
 
 import pytest
 
-from model import runs
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in
-       ("edge_counter", "band_search", "lock_detect", "freq_monitor", "loop_filter", "pll_ctrl")]
+       ("edge_counter", "band_search", "lock_detect", "freq_monitor", "loop_filter", "prop_table", "pll_ctrl")]
+PROBED = [path for path in RTL if path.name != "prop_table.sv"] + [CASES / "rtl_prop_table_probe.sv"]
 REF_PS = 10000
 
-# first bands of three and of five proportional units
-THREE_UNITS_FROM = 7
-FIVE_UNITS_FROM = 51
-
-# first bands of three and of five proportional units
-
-# first bands of three and of five proportional units
-
-# first bands of three and of five proportional units
-
-# first bands of three and of five proportional units
-
-
-def simulate(tmp_path, bench, plusargs=(), parameters=None, timeout=300):
+def simulate(tmp_path, bench, plusargs=(), parameters=None, timeout=300, rtl=RTL):
     """Compiles a testbench from tests/cases with the RTL in Icarus and returns its printed lines."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -37,7 +23,7 @@ def simulate(tmp_path, bench, plusargs=(), parameters=None, timeout=300):
     command = ["iverilog", "-g2012", "-o", str(binary), "-s", top]
     for name, value in (parameters or {}).items():
         command.append(f"-P{top}.{name}={value}")
-    command += [str(path) for path in RTL] + [str(CASES / bench)]
+    command += [str(path) for path in rtl] + [str(CASES / bench)]
     built = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
     if built.returncode != 0:
         pytest.fail(f"iverilog failed:\n{built.stderr}")
@@ -361,27 +347,62 @@ def test_no_tracking_hop_in_acquisition(tmp_path):
 
 # proportional segments
 
-def run_segments(tmp_path, gain=0x09):
-    lines = simulate(tmp_path, "rtl_prop_segments_tb.sv", parameters={"RESET_GAIN": gain})
-    rows = fields(lines, "band")
-    assert [row["band"] for row in rows] == list(range(64))
-    return [row["segments"] for row in rows]
+SWEPT = [(ratio, band) for ratio in range(16) for band in range(64)]
+TABLES = {"generated": RTL, "probe": PROBED}
 
 
-def test_prop_segments_follow_the_model(tmp_path):
-    assert run_segments(tmp_path) == [runs.prop_segments(band) for band in range(64)]
+def run_segments(tmp_path, gain=0x09, rtl=RTL):
+    return simulate(tmp_path, "rtl_prop_segments_tb.sv", parameters={"RESET_GAIN": gain}, rtl=rtl)
 
 
-def test_prop_segments_thresholds(tmp_path):
-    segments = run_segments(tmp_path)
-    assert segments[0] == 1 and segments[63] == 3
-    assert segments == sorted(segments)
-    assert [segments.index(code) for code in (1, 2, 3)] == [0, THREE_UNITS_FROM, FIVE_UNITS_FROM]
+def probe_code(ratio, band):
+    return ratio ^ band >> 2
 
 
-@pytest.mark.parametrize("override", [1, 2, 3])
-def test_prop_segment_override(tmp_path, override):
-    assert run_segments(tmp_path, 0x49 | override << 4) == [override] * 64
+def test_prop_segments_follow_the_table(tmp_path):
+    lines = run_segments(tmp_path)
+    rows = fields(lines, "ratio_sweep")
+    assert [(row["ratio"], row["band"]) for row in rows] == SWEPT
+    assert all(row["segments"] == row["table"] for row in rows)
+    assert fields(lines, "reset")[0]["gain"] == 0x09
+
+
+def test_prop_table_takes_the_ratio_and_the_band_group(tmp_path):
+    rows = fields(run_segments(tmp_path, rtl=PROBED), "ratio_sweep")
+    assert [(row["ratio"], row["band"]) for row in rows] == SWEPT
+    segments = {(row["ratio"], row["band"]): row["segments"] for row in rows}
+
+    # the ratio alone at band 0, the band alone at ratio 0, then both
+    assert [segments[(ratio, 0)] for ratio in range(16)] == list(range(16))
+    assert [segments[(0, band)] for band in range(64)] == [band >> 2 for band in range(64)]
+    assert all(code == probe_code(ratio, band) for (ratio, band), code in segments.items())
+
+
+@pytest.mark.parametrize("table", sorted(TABLES))
+def test_prop_override_drives_the_segments(tmp_path, table):
+    # the sweep runs at ratio 9; override 0 leaves the table's code
+    lines = run_segments(tmp_path, rtl=TABLES[table])
+    rows = fields(lines, "gain_sweep")
+    assert [(row["gain_sweep"], row["band"]) for row in rows] == [(gain, band) for gain in range(256) for band in range(64)]
+    assert all(row["ratio"] == 9 for row in rows)
+    for row in rows:
+        override = row["gain_sweep"] >> 4
+        assert row["segments"] == (override or row["table"])
+        if table == "probe":
+            assert row["table"] == probe_code(9, row["band"])
+
+
+def test_gain_register_reads_back(tmp_path):
+    rows = fields(run_segments(tmp_path, rtl=PROBED), "written")
+    assert [(row["written"], row["gain"]) for row in rows] == [(value, value) for value in range(256)]
+
+
+@pytest.mark.parametrize("override", [1, 2, 4, 8, 15])
+def test_prop_override_from_reset(tmp_path, override):
+    gain = override << 4 | 0x09
+    lines = run_segments(tmp_path, gain, rtl=PROBED)
+    assert fields(lines, "reset")[0]["gain"] == gain
+    assert {row["segments"] for row in fields(lines, "ratio_sweep")} == {override}
 
 
 # frequency monitor

@@ -13,7 +13,7 @@ module rtl_pll_ctrl_tb #(parameter int LOCK_TIMEOUT = 4096);
     logic lock, alarm_freq, alarm_ref, bias_en;
     logic [5:0] band;
     logic [7:0] fine;
-    logic [1:0] prop_seg;
+    logic [3:0] prop_seg;
     logic [3:0] p;
 
     pll_ctrl #(.LOCK_TIMEOUT(LOCK_TIMEOUT)) dut (.*);
