@@ -21,12 +21,13 @@ CASE = ROOT / "tests" / "cases" / "logic_ring_tt.json"
 GENERATOR = "benches/logic/ring_table.py"
 
 BANDS = 64
-SEGMENT_CODES = (1, 2, 3)
+CODES = 16
+MEASURED_CODES = (4, 8, 15)
 PROP_BANDS = (*range(0, BANDS, 4), BANDS - 1)
 LSB_BANDS = (0, 31, 63)
 PRESET_TARGETS = {"n31": 3.1e9, "n16": 1.6e9}
 FIGURE_PATTERN = re.compile(
-    r"fmax_ghz|fmin_ghz|fine_lsb_ppm_(b\d+|min|max)|prop_step_ppm_b\d+_s[123]|preset_(band|fine)_n(31|16)")
+    r"fmax_ghz|fmin_ghz|fine_lsb_ppm_(b\d+|min|max)|prop_step_ppm_b\d+_c(4|8|15)|prop_unit_ppm_b\d+|preset_(band|fine)_n(31|16)")
 
 # the log prints 6 significant digits and the band table 7, so an LSB taken from the band
 # table's ends carries about 0.004 ppm of rounding
@@ -140,31 +141,37 @@ def band_arrays(record):
 
 
 def prop_steps(figures):
-    """Printed steps as {band: [s1, s2, s3]} in ppm."""
+    """Printed steps as {band: [one unit, codes 4, 8 and 15]} in ppm."""
     steps = {}
     for name in figures:
-        match = re.fullmatch(r"prop_step_ppm_b(\d+)_s([123])", name)
+        match = re.fullmatch(r"prop_step_ppm_b(\d+)_c(\d+)|prop_unit_ppm_b(\d+)", name)
         if match:
-            steps.setdefault(int(match.group(1)), {})[int(match.group(2))] = figure(figures, name)
+            band = int(match.group(1) or match.group(3))
+            code = int(match.group(2)) if match.group(2) else 1
+            steps.setdefault(band, {})[code] = figure(figures, name)
     if not steps:
         raise TableError("no proportional step figures")
     for band, by_code in sorted(steps.items()):
         if band >= BANDS:
             raise TableError(f"proportional step of band {band}, beyond the bank")
-        missing = [code for code in SEGMENT_CODES if code not in by_code]
+        if 1 not in by_code:
+            raise TableError(f"band {band} lacks the step of one proportional unit")
+        missing = [code for code in MEASURED_CODES if code not in by_code]
         if missing:
-            raise TableError(f"band {band} lacks proportional steps of segments {missing}")
-        values = [by_code[code] for code in SEGMENT_CODES]
+            raise TableError(f"band {band} lacks proportional steps of codes {missing}")
+        values = [by_code[code] for code in (1, *MEASURED_CODES)]
         if min(values) <= 0:
             raise TableError(f"band {band}: a proportional step is not a slowdown: {values}")
+        if values != sorted(values) or len(set(values)) != len(values):
+            raise TableError(f"band {band}: proportional steps do not rise with the code: {values}")
 
-        # both segments together must slow the ring more than either alone
-        if values[2] <= max(values[:2]):
-            raise TableError(f"band {band}: both segments step {values[2]} ppm, not above {values[:2]}")
+        # the unit is the eight-unit segment's step over eight
+        if not agrees(8 * by_code[1], by_code[8]):
+            raise TableError(f"band {band}: a unit of {by_code[1]} ppm against code 8 at {by_code[8]} ppm")
     missing = sorted(set(PROP_BANDS) - set(steps))
     if missing:
         raise TableError(f"no proportional steps at bands {missing}")
-    return {band: [steps[band][code] for code in SEGMENT_CODES] for band in sorted(steps)}
+    return {band: [steps[band][code] for code in (1, *MEASURED_CODES)] for band in sorted(steps)}
 
 
 def fine_lsbs(figures, top, bottom):
@@ -223,7 +230,8 @@ def generate(record, source=FIGURES):
     """Table of 64 bands: both fine ends, and the step of each segment code in ppm.
 
     The bands are the dco bench's own. Its steps are printed for every fourth band and band 63,
-    and the bands between take them by linear interpolation.
+    and the bands between take them by linear interpolation. Between the printed codes, and
+    below code 4 from the step of one unit, the step is linear in the units switched in.
     """
     top, bottom, steps, lsbs, preset_codes = check_figures(record)
     run = record.get("run")
@@ -236,8 +244,10 @@ def generate(record, source=FIGURES):
 
     printed = sorted(steps)
     every_band = np.arange(BANDS)
-    columns = [np.interp(every_band, printed, [steps[band][index] for band in printed])
-               for index in range(len(SEGMENT_CODES))]
+    columns = np.array([np.interp(every_band, printed, [steps[band][index] for band in printed])
+                        for index in range(1 + len(MEASURED_CODES))])
+    units = (0, 1, *MEASURED_CODES)
+    rows = [np.interp(np.arange(CODES), units, [0.0, *columns[:, band]]) for band in every_band]
     return {
         "made_by": f"{GENERATOR} from {source}, the {run['bench']} bench at {run['corner']} "
                    f"(out {run['out']}, commit {run['commit']})",
@@ -247,7 +257,7 @@ def generate(record, source=FIGURES):
         "presets": preset_codes,
         "f_fine0": [float(value) for value in top],
         "f_fine255": [float(value) for value in bottom],
-        "prop_ppm": [[0.0] + [float(column[band]) for column in columns] for band in every_band],
+        "prop_ppm": [[float(value) for value in row] for row in rows],
     }
 
 
@@ -258,8 +268,8 @@ def load(path=CASE):
     for key in ("f_fine0", "f_fine255", "prop_ppm"):
         if len(table.get(key, [])) != BANDS:
             raise TableError(f"{path}: {key} must hold {BANDS} bands")
-    if any(len(row) != 1 + len(SEGMENT_CODES) or row[0] != 0 for row in table["prop_ppm"]):
-        raise TableError(f"{path}: prop_ppm rows must hold segment codes 0 to 3, code 0 without a step")
+    if any(len(row) != CODES or row[0] != 0 for row in table["prop_ppm"]):
+        raise TableError(f"{path}: prop_ppm rows must hold segment codes 0 to {CODES - 1}, code 0 without a step")
     return table
 
 
@@ -267,7 +277,8 @@ class TableRing:
     """Ring from a table of 64 bands; the period is linear in the fine code within a band.
 
     A segment code adds a fixed period within a band, as a capacitive load does, so its step is
-    the printed one at fine 0 and a little smaller toward fine 255.
+    the table's at fine 0 and a little smaller toward fine 255. The code's bits weigh 1, 2, 4 and
+    8 units.
     """
 
     def __init__(self, table):
@@ -277,7 +288,7 @@ class TableRing:
         self.prop_period = self.period_fine0[:, None] * share / (1 - share)
 
     def frequency(self, band, fine, prop_units):
-        if not 0 <= prop_units < self.prop_period.shape[1]:
+        if not 0 <= prop_units < CODES:
             raise ValueError(f"no segment code {prop_units}")
         period = self.period_fine0[band] + (self.period_fine255[band] - self.period_fine0[band]) * fine / 255
         return 1 / (period + self.prop_period[band, prop_units])
