@@ -8,7 +8,7 @@ def columns(cycles, **overrides):
     base = {"cycle": list(range(1, cycles + 1)), "lock": [1] * cycles, "band": [18] * cycles,
             "fine": [128] * cycles, "tracking": [1] * cycles, "returned": [0] * cycles,
             "cal_fail": [0] * cycles, "alarm_freq": [0] * cycles, "alarm_ref": [0] * cycles,
-            "error": [2e-12] * cycles, "prop_seg": [1] * cycles}
+            "error": [2e-12] * cycles, "prop_seg": [5] * cycles}
     base.update(overrides)
     return base
 
@@ -212,12 +212,12 @@ def test_impossible_calibration_flags():
 
 # polarity
 
-def polarity_case(up_band=19, down_band=18, preset_end_band=19):
+def polarity_case(up_band=19, down_band=18, preset_end_band=19, codes=(5, 6)):
     cycles = 1000
     band = [18] * 200 + [up_band] * 300 + [down_band] * 300 + [20] * 50 + [preset_end_band] * 150
     fine = [200] * 199 + [245] + [74] * 299 + [10] + [181] * 300 + [0] * 200
     lock = [1] * 800 + [0] * 150 + [1] * 50
-    prop = [1 if value <= 20 else 2 for value in band]
+    prop = [codes[0] if value < 20 else codes[1] for value in band]
     marks = {"locked": 50, "up": 450, "down": 780, "preset": 801, "preset_band": 20, "end": 1000}
     return {"kind": "polarity", "ratio": 23, "first_lock": 10, "quiet_until": 801, "marks": marks,
             "columns": columns(cycles, band=band, fine=fine, lock=lock, prop_seg=prop)}
@@ -235,6 +235,19 @@ def test_polarity_catches_swapped_hops():
 def test_polarity_catches_a_preset_start_that_does_not_hop_down():
     outcome = checks.evaluate({"polarity": polarity_case(preset_end_band=20)}, complete=False)
     assert ("polarity", "preset start two bands slow hops down and locks") in failed(outcome)
+
+
+def test_polarity_catches_a_code_that_falls_with_the_band():
+    # codes 1 and 2 read in the wrong bit order
+    outcome = checks.evaluate({"polarity": polarity_case(codes=(8, 4))}, complete=False)
+    assert ("polarity", "proportional units rise with the band") in failed(outcome)
+
+
+def test_polarity_catches_a_code_that_changes_within_a_band_group():
+    case = polarity_case()
+    case["columns"]["prop_seg"][250] = 7
+    outcome = checks.evaluate({"polarity": case}, complete=False)
+    assert ("polarity", "one proportional code a band group") in failed(outcome)
 
 
 def test_report_figures():

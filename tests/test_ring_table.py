@@ -263,3 +263,14 @@ def test_short_table_fails(tmp_path):
         with pytest.raises(TableError):
             ring_table.load(path)
     assert np.isfinite(ring_table.TableRing(table).frequency(63, 255, 15))
+
+
+def test_case_figures_with_segment_codes():
+    path = ring_table.ROOT / "tests" / "cases" / "dco_figures_segments.json"
+    table = ring_table.generate(json.loads(path.read_text()), source=path)
+    assert table["made_by"].startswith("benches/logic/ring_table.py from tests/cases/dco_figures_segments.json")
+    assert table["prop_ppm"][16] == pytest.approx(row(92), rel=1e-5)
+    assert table["prop_ppm"][62] == pytest.approx(row(217 / 3), rel=1e-5)
+    ring = ring_table.TableRing(table)
+    steps = [(1 - ring.frequency(40, 0, code) / ring.frequency(40, 0, 0)) * 1e6 for code in range(16)]
+    assert steps == sorted(steps) and steps[8] == pytest.approx(8 * 80, rel=1e-5)

@@ -266,9 +266,11 @@ def polarity(outcome, case):
                   and case.lock[preset][-1] == 1,
                   f"bands {sorted(set(int(value) for value in bands))}, lock {int(case.lock[preset][-1])}")
 
-    # more proportional units on slower bands, never none
-    pairs = sorted(set(zip(case.band.astype(int), case.prop_seg.astype(int))))
-    units = [seg for _, seg in pairs]
+    # at one ratio the code follows band[5:2], with more units on slower bands and never none
+    pairs = sorted(set(zip(case.band.astype(int) >> 2, case.prop_seg.astype(int))))
+    groups = [group for group, _ in pairs]
+    units = [code for _, code in pairs]
+    outcome.check(case.name, "one proportional code a band group", len(groups) == len(set(groups)), f"{pairs}")
     outcome.check(case.name, "proportional units rise with the band",
                   min(units) >= 1 and units == sorted(units), f"{pairs}")
 
