@@ -6,15 +6,18 @@ import subprocess
 
 import pytest
 
-from model import runs
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "cases" / "rtl_loop_tt_tb.sv"
+PROBE = ROOT / "tests" / "cases" / "rtl_prop_table_probe.sv"
 
 # the RTL that the transistor loop bench was built from, before the band search, lock detector
 # and monitor were added
 REFERENCE = ROOT / "tests" / "cases" / "loop_tt_reference"
 REFERENCE_SOURCES = ["loop_filter.sv", "pll_ctrl.sv", "pll_cosim.sv"]
+
+# widths of the proportional segments in the output vector, then and now
+REFERENCE_SEGMENT_BITS = 2
+SEGMENT_BITS = 4
 TOP_PARAMETERS = {"RESET_CTRL", "RESET_RATIO", "RESET_PRESET_BAND", "RESET_PRESET_FINE", "BIAS_WAIT",
                   "CODES_FROM_RESET"}
 
@@ -36,12 +39,18 @@ def build_parameters(config="loop_tt", text=None):
     return parameters
 
 
-def current_sources():
+def current_sources(probe=False):
+    """The co-simulation build's sources, with the segment table replaced by the probe if asked."""
     text = (ROOT / "rtl" / "cosim.mk").read_text()
     found = re.search(r"^RTL_SOURCES\s*:=((?:.*\\\n)*.*)$", text, re.MULTILINE)
     if found is None:
         pytest.fail("rtl/cosim.mk has no RTL_SOURCES")
-    return [ROOT / name for name in found.group(1).replace("\\\n", " ").split()]
+    sources = [ROOT / name for name in found.group(1).replace("\\\n", " ").split()]
+    if probe:
+        if not any(path.name == "prop_table.sv" for path in sources):
+            pytest.fail("rtl/cosim.mk does not build rtl/prop_table.sv")
+        sources = [PROBE if path.name == "prop_table.sv" else path for path in sources]
+    return sources
 
 
 def reference_sources(folder):
@@ -52,7 +61,7 @@ def reference_sources(folder):
     return paths
 
 
-def trace(folder, sources, parameters, decisions, div_ps):
+def trace(folder, sources, parameters, decisions, div_ps, segment_bits=SEGMENT_BITS):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
@@ -62,6 +71,7 @@ def trace(folder, sources, parameters, decisions, div_ps):
     binary = folder / "loop_tt.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary), "-s", "rtl_loop_tt_tb"]
     command += [f"-Prtl_loop_tt_tb.{name}={value}" for name, value in parameters.items()]
+    command.append(f"-Prtl_loop_tt_tb.OUT_BITS={30 + segment_bits}")
     command += [str(path) for path in sources] + [str(BENCH)]
     built = subprocess.run(command, capture_output=True, text=True, timeout=300)
     if built.returncode != 0:
@@ -71,7 +81,17 @@ def trace(folder, sources, parameters, decisions, div_ps):
     lines = run.stdout.splitlines()
     if run.returncode != 0 or "done" not in lines:
         pytest.fail(f"simulation failed:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}")
-    return parse_trace(lines, len(decisions))
+    return [split(word, segment_bits) for word in parse_trace(lines, len(decisions))]
+
+
+def split(word, segment_bits):
+    """pll_cosim's output vector as its fields, flags to reg_rdata."""
+    fields = {}
+    for name, bits in (("reg_rdata", 8), ("fine", 8), ("band", 6), ("prop_seg", segment_bits), ("p", 4),
+                       ("flags", 4)):
+        fields[name] = word & (1 << bits) - 1
+        word >>= bits
+    return fields
 
 
 def parse_trace(lines, expected):
@@ -98,12 +118,8 @@ def sequences():
     return {"balanced": balanced, "biased": biased, "runs": runs[:400], "late": [1] * 400, "early": [0] * 400}
 
 
-PROP_SEG = 0x3 << 14
-
-
-def codes(word):
-    """p, prop_seg, band and fine of pll_cosim's output vector."""
-    return word >> 8 & 0xfffff
+def without_segments(fields):
+    return {name: value for name, value in fields.items() if name != "prop_seg"}
 
 
 @pytest.fixture(scope="module")
@@ -117,18 +133,19 @@ def parameters():
 @pytest.mark.parametrize("name", sorted(sequences()))
 def test_loop_tt_matches_reference(tmp_path, parameters, name, div_ps):
     decisions = sequences()[name]
-    old = trace(tmp_path / "reference", reference_sources(tmp_path), parameters, decisions, div_ps)
-    new = trace(tmp_path / "current", current_sources(), parameters, decisions, div_ps)
-    assert [codes(word) & ~PROP_SEG for word in new[:COMPARED]] == [codes(word) & ~PROP_SEG for word in old[:COMPARED]]
-    assert [word & ~(PROP_SEG << 8) for word in new[:COMPARED]] == [word & ~(PROP_SEG << 8) for word in old[:COMPARED]]
+    old = trace(tmp_path / "reference", reference_sources(tmp_path), parameters, decisions, div_ps,
+                REFERENCE_SEGMENT_BITS)
+    new = trace(tmp_path / "current", current_sources(probe=True), parameters, decisions, div_ps)
+    assert [without_segments(fields) for fields in new[:COMPARED]] == [without_segments(fields) for fields in old[:COMPARED]]
 
-    # the proportional segments follow today's band table, which the reference predates; the
-    # band leaves the build relative to its preset
+    # the segments come from the probe table, ratio xor band[5:2]; the ratio and band leave the
+    # build relative to their reset values
+    ratio = int(parameters["RESET_RATIO"])
     preset = int(parameters["RESET_PRESET_BAND"])
-    assert all(codes(word) >> 14 & 3 == runs.prop_segments(codes(word) >> 8 & 0x3f ^ preset) for word in new[:COMPARED])
+    assert all(fields["prop_seg"] == ratio ^ (fields["band"] ^ preset) >> 2 for fields in new[:COMPARED])
 
     # the codes do move, so the comparison sees the loop at work
-    assert len({codes(word) for word in old[:COMPARED]}) >= 5
+    assert len({(fields["band"], fields["fine"]) for fields in old[:COMPARED]}) >= 5
 
 
 def test_loop_tt_parameters(parameters):

@@ -6,13 +6,14 @@ module rtl_loop_tt_tb #(
     parameter int RESET_PRESET_BAND = 32,
     parameter int RESET_PRESET_FINE = 128,
     parameter int BIAS_WAIT = 100,
-    parameter int CODES_FROM_RESET = 0
+    parameter int CODES_FROM_RESET = 0,
+    parameter int OUT_BITS = 34
 );
     logic ref_clk = 1'b0;
     logic div_clk = 1'b0;
     logic decision = 1'b0;
     logic rst_n;
-    logic [31:0] out;
+    logic [OUT_BITS-1:0] out;
 
     pll_cosim #(
         .RESET_CTRL(RESET_CTRL),
