@@ -10,6 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in
        ("edge_counter", "band_search", "lock_detect", "freq_monitor", "loop_filter", "prop_table", "pll_ctrl")]
+BLOCKS = [path for path in RTL if path.name not in ("prop_table.sv", "pll_ctrl.sv")]
 PROBED = [path for path in RTL if path.name != "prop_table.sv"] + [CASES / "rtl_prop_table_probe.sv"]
 REF_PS = 10000
 
@@ -57,7 +58,7 @@ def run_search(tmp_path, ratios, no_clock=False):
     path = tmp_path / "periods.txt"
     path.write_text("".join(f"{REF_PS / ratio:.6f}\n" for ratio in ratios))
     plusargs = [f"+periods={path}"] + (["+no_clock"] if no_clock else [])
-    lines = simulate(tmp_path, "rtl_band_search_tb.sv", plusargs)
+    lines = simulate(tmp_path, "rtl_band_search_tb.sv", plusargs, rtl=BLOCKS)
     steps = fields(lines, "step")
     results = fields(lines, "result")
     assert len(results) == 1
@@ -168,7 +169,7 @@ def run_lock_detect(tmp_path, decisions, **columns):
         rows.append(" ".join(str(value) for value in [late] + values))
     path = tmp_path / "stimulus.txt"
     path.write_text("\n".join(rows) + "\n")
-    lines = simulate(tmp_path, "rtl_lock_detect_tb.sv", [f"+stimulus={path}"])
+    lines = simulate(tmp_path, "rtl_lock_detect_tb.sv", [f"+stimulus={path}"], rtl=BLOCKS)
     events = {}
     for line in lines:
         words = line.split()
@@ -281,7 +282,7 @@ def run_filter(tmp_path, decisions, start_gear, band, fine):
     path = tmp_path / "decisions.txt"
     path.write_text("".join(f"{late}\n" for late in decisions))
     lines = simulate(tmp_path, "rtl_loop_filter_tb.sv",
-                     [f"+stimulus={path}", f"+start_gear={start_gear}", f"+band={band}", f"+fine={fine}"])
+                     [f"+stimulus={path}", f"+start_gear={start_gear}", f"+band={band}", f"+fine={fine}"], rtl=BLOCKS)
     rows = fields(lines, "cycle")
     assert [row["cycle"] for row in rows] == list(range(len(decisions)))
     return rows
@@ -410,7 +411,7 @@ def test_prop_override_from_reset(tmp_path, override):
 def run_monitor(tmp_path, div_ps, stop_ns, **options):
     plusargs = [f"+ref_ps={REF_PS}", f"+div_ps={div_ps}", f"+stop_ns={stop_ns}"]
     plusargs += [f"+{name}={value}" for name, value in options.items()]
-    lines = simulate(tmp_path, "rtl_freq_monitor_tb.sv", plusargs)
+    lines = simulate(tmp_path, "rtl_freq_monitor_tb.sv", plusargs, rtl=BLOCKS)
     return {name: fields(lines, name) for name in ("arm", "window", "word", "alarm_freq", "alarm_ref")}
 
 
@@ -609,20 +610,20 @@ def test_short_periods_file_fails(tmp_path):
     path = tmp_path / "periods.txt"
     path.write_text("10000\n" * 63)
     with pytest.raises(pytest.fail.Exception):
-        simulate(tmp_path, "rtl_band_search_tb.sv", [f"+periods={path}"])
+        simulate(tmp_path, "rtl_band_search_tb.sv", [f"+periods={path}"], rtl=BLOCKS)
 
 
 def test_garbled_lock_stimulus_fails(tmp_path):
     path = tmp_path / "stimulus.txt"
     path.write_text("1 1 0 4 30 128 1\n0 1 0 4 30 twelve 1\n")
     with pytest.raises(pytest.fail.Exception):
-        simulate(tmp_path, "rtl_lock_detect_tb.sv", [f"+stimulus={path}"])
+        simulate(tmp_path, "rtl_lock_detect_tb.sv", [f"+stimulus={path}"], rtl=BLOCKS)
 
 
 def test_missing_stimulus_fails(tmp_path):
     with pytest.raises(pytest.fail.Exception):
         simulate(tmp_path, "rtl_loop_filter_tb.sv", [f"+stimulus={tmp_path / 'absent.txt'}",
-                                                      "+start_gear=4", "+band=30", "+fine=128"])
+                                                      "+start_gear=4", "+band=30", "+fine=128"], rtl=BLOCKS)
 
 
 def test_garbled_field_fails():
