@@ -689,8 +689,9 @@ def test_dco_main_figures(tmp_path, monkeypatch, capsys, worst_band, ramp_worse)
         assert figures[f"fine_lsb_ppm_b{band}"] == pytest.approx(1e6 * np.log(ratio) / 255, rel=2e-3)
     assert figures["fine_lsb_ppm_min"] < figures["fine_lsb_ppm_max"]
     for band in dco.PROP_BANDS:
-        for segments in (1, 2, 3):
-            assert figures[f"prop_step_ppm_b{band}_s{segments}"] == pytest.approx(50 * segments, rel=1e-3)
+        for segments in dco.PROP_CODES:
+            assert figures[f"prop_step_ppm_b{band}_c{segments}"] == pytest.approx(50 * segments, rel=1e-3)
+        assert figures[f"prop_unit_ppm_b{band}"] == pytest.approx(50, rel=1e-3)
 
     assert figures["ring_step_ppm"] == pytest.approx(300, rel=1e-6)
 
