@@ -8,10 +8,10 @@ cosim_params_product :=
 cosim_params_behavioural_acquire := RESET_CTRL=53 RESET_RATIO=15 RESET_PRESET_BAND=9 RESET_PRESET_FINE=160 BIAS_WAIT=0
 # transistor loop at each corner: N = 31 in the last acquisition gear, from the preset codes for
 # 3.1 GHz that the dco bench printed at that corner (preset_band_n31, preset_fine_n31; signoff sim,
-# schematic, revision ead4c5c)
-cosim_params_loop_tt := RESET_CTRL=53 RESET_RATIO=15 RESET_PRESET_BAND=8 RESET_PRESET_FINE=134 BIAS_WAIT=0 CODES_FROM_RESET=1
-cosim_params_loop_ss := RESET_CTRL=53 RESET_RATIO=15 RESET_PRESET_BAND=0 RESET_PRESET_FINE=174 BIAS_WAIT=0 CODES_FROM_RESET=1
-cosim_params_loop_ff := RESET_CTRL=53 RESET_RATIO=15 RESET_PRESET_BAND=18 RESET_PRESET_FINE=60 BIAS_WAIT=0 CODES_FROM_RESET=1
+# schematic, with the four-segment bank of revision fbf51df)
+cosim_params_loop_tt := RESET_CTRL=53 RESET_RATIO=15 RESET_PRESET_BAND=8 RESET_PRESET_FINE=131 BIAS_WAIT=0 CODES_FROM_RESET=1
+cosim_params_loop_ss := RESET_CTRL=53 RESET_RATIO=15 RESET_PRESET_BAND=0 RESET_PRESET_FINE=171 BIAS_WAIT=0 CODES_FROM_RESET=1
+cosim_params_loop_ff := RESET_CTRL=53 RESET_RATIO=15 RESET_PRESET_BAND=18 RESET_PRESET_FINE=58 BIAS_WAIT=0 CODES_FROM_RESET=1
 cosim_params_behavioural_track := RESET_CTRL=69 RESET_RATIO=15 RESET_PRESET_BAND=9 RESET_PRESET_FINE=160 BIAS_WAIT=0
 
 # a configuration not listed takes COSIM_PARAMS from the command line, and a bench
