@@ -58,25 +58,27 @@ def model_errors(build, parameters, measured, fitted, start_error, folder):
     settings = {"divider_delay_s": measured["divider_delay_s"],
                 "detector_offset_s": measured["detector_offset_s"]}
 
-    # until the first decision the proportional capacitor is in
-    frequency = fitted.frequency(band, fine, runs.prop_segments(band))
+    # Until the first decision the proportional capacitor is in at the logic's code, which only a
+    # run tells, so the first placement leaves it out.
+    code = 0
     reference = (np.ceil(FIRST_COMPARISON_S / runs.REFERENCE_PERIOD - 0.5) + 0.5) * runs.REFERENCE_PERIOD
     arrival = reference + measured["detector_offset_s"] + start_error - measured["divider_delay_s"]
-    start = RATIO - arrival * frequency
+    start = RATIO - arrival * fitted.frequency(band, fine, code)
     for attempt in range(PLACEMENT_ROUNDS):
         settings["start_cycles"] = start
         case = {"ratio": RATIO, "cycles": CYCLES, "ring": fitted.to_dict(), "plant": settings,
-                "fields": ["cycle", "gear"]}
+                "fields": ["cycle", "gear", "prop_seg"]}
         result = rtl.run(build, case, os.path.join(folder, f"agreement{attempt}"))
         comparisons = np.asarray(result["comparisons"], dtype=float)
         if len(comparisons) < 2:
             raise AgreementError("the model run has no comparisons")
+        code = runs.most_common(result["records"], "prop_seg")
         # the codes are unknown to the harness for the first few nanoseconds, so the placement is
         # corrected from the run itself
         miss = comparisons[0, 0] - (reference + measured["detector_offset_s"] + start_error)
         if abs(miss) < 0.1e-12:
             return comparisons[:, 1]
-        start += miss * frequency
+        start += miss * fitted.frequency(band, fine, code)
     raise AgreementError(f"the model's first comparison stays {miss * 1e12:.2f} ps off the transistor loop's")
 
 

@@ -6,12 +6,13 @@ KIND = "capacitance"
 BAND_BITS = 6
 BANDS = 64
 FINE_CODES = 256
-PROP_UNITS = 3
+PROP_UNITS = 15
 
-# measured table: five bands at both fine rails, mid-scale and the proportional units
+# measured table: five bands at both fine rails, mid-scale and three proportional codes
 TABLE_BANDS = (0, 16, 32, 48, 63)
 MID_BANDS = (0, 63)
 PROP_BANDS = (0, 32, 63)
+PROP_CODES = (4, 8, 15)
 
 
 class FitError(ValueError):
@@ -26,39 +27,38 @@ def table_codes():
     """(band, fine, proportional units) of every point the ring is fitted to."""
     codes = [(band, fine, 0) for band in TABLE_BANDS for fine in (0, FINE_CODES - 1)]
     codes += [(band, FINE_CODES // 2, 0) for band in MID_BANDS]
-    codes += [(band, 0, units) for band in PROP_BANDS for units in range(1, PROP_UNITS + 1)]
+    codes += [(band, 0, code) for band in PROP_BANDS for code in PROP_CODES]
     return codes
 
 
 class Ring:
     """Ring frequency from the capacitance of one node.
 
-    The period is proportional to the node's capacitance, so it is linear in the bank's bits,
-    the fine code and the proportional units:
+    The period is proportional to the node's capacitance. With p the proportional code in units,
 
-        1 / f = k (C0 + C_band(band) + C_fine(band) fine + C_one(band) s0 + C_two(band) s1)
+        1 / f = k (C0 + C_band(band) + C_fine(band) fine + C_bow(band) fine (fine - 255)
+                   + C_unit(band) p + C_curve(band) p^2)
 
     Everything is kept in units of k C, which is seconds. C_band is either the sum of six binary
     weights or a polynomial in the band code, whichever the points identify. The fine and
-    proportional units sit on an attenuating node that sees the bank, so their capacitance may
+    proportional units sit on attenuating nodes that see the bank, so their capacitance may
     change with the band, as a polynomial in the band code, and the fine DAC's may bow with its
-    code (a term in fine squared). The proportional code's bits s0 and s1 switch a one-unit and a
-    two-unit segment; without terms of its own the second is twice the first.
+    code. The proportional code's four binary segments of 1, 2, 4 and 8 units share one divider
+    node, whose capacitance grows with the units that are on, so each unit adds less than the one
+    before and C_curve is negative.
     """
 
-    def __init__(self, base_s, band_form, band_terms, fine_terms, prop_terms, bow_terms=(), pair_terms=None):
+    def __init__(self, base_s, band_form, band_terms, fine_terms, unit_terms, bow_terms=(), curve_terms=()):
         if band_form not in ("binary", "polynomial"):
             raise FitError(f"unknown band form {band_form!r}")
         self.base_s = float(base_s)
         self.band_form = band_form
         self.band_terms = [float(value) for value in band_terms]
         self.fine_terms = [float(value) for value in fine_terms]
-        self.prop_terms = [float(value) for value in prop_terms]
+        self.unit_terms = [float(value) for value in unit_terms]
         self.bow_terms = [float(value) for value in bow_terms]
-        if pair_terms is None:
-            pair_terms = [2 * term for term in self.prop_terms]
-        self.pair_terms = [float(value) for value in pair_terms]
-        if not self.fine_terms or not self.prop_terms:
+        self.curve_terms = [float(value) for value in curve_terms]
+        if not self.fine_terms or not self.unit_terms:
             raise FitError("a ring needs fine and proportional terms")
 
     def band_capacitance(self, band):
@@ -67,12 +67,12 @@ class Ring:
         return sum(term * band ** (power + 1) for power, term in enumerate(self.band_terms))
 
     def period(self, band, fine, prop_units):
-        fine_unit = sum(term * band ** power for power, term in enumerate(self.fine_terms))
-        one = sum(term * band ** power for power, term in enumerate(self.prop_terms))
-        two = sum(term * band ** power for power, term in enumerate(self.pair_terms))
-        bow = sum(term * band ** power for power, term in enumerate(self.bow_terms))
+        fine_unit = in_band(self.fine_terms, band)
+        bow = in_band(self.bow_terms, band)
+        unit = in_band(self.unit_terms, band)
+        curve = in_band(self.curve_terms, band)
         return (self.base_s + self.band_capacitance(band) + fine_unit * fine + bow * fine * (fine - 255)
-                + one * (prop_units & 1) + two * (prop_units >> 1 & 1))
+                + unit * prop_units + curve * prop_units ** 2)
 
     def frequency(self, band, fine, prop_units=0):
         period = self.period(band, fine, prop_units)
@@ -80,9 +80,9 @@ class Ring:
             raise FitError(f"the fitted period at band {band}, fine {fine} is not positive")
         return 1.0 / period
 
-    def prop_step_ppm(self, band, segments, fine=128):
-        """Frequency step, in ppm (positive), of the proportional units that the segments enable."""
-        return (1 - self.frequency(band, fine, segments) / self.frequency(band, fine, 0)) * 1e6
+    def prop_step_ppm(self, band, code, fine=128):
+        """Frequency step, in ppm (positive), of the proportional code's units."""
+        return (1 - self.frequency(band, fine, code) / self.frequency(band, fine, 0)) * 1e6
 
     def fine_lsb_ppm(self, band, fine=128):
         return (1 - self.frequency(band, fine + 1, 0) / self.frequency(band, fine, 0)) * 1e6
@@ -90,8 +90,8 @@ class Ring:
     def scaled(self, factor):
         """The same ring running factor times faster at every code."""
         return Ring(self.base_s / factor, self.band_form, [term / factor for term in self.band_terms],
-                    [term / factor for term in self.fine_terms], [term / factor for term in self.prop_terms],
-                    [term / factor for term in self.bow_terms], [term / factor for term in self.pair_terms])
+                    [term / factor for term in self.fine_terms], [term / factor for term in self.unit_terms],
+                    [term / factor for term in self.bow_terms], [term / factor for term in self.curve_terms])
 
     def to_dict(self):
         return {
@@ -100,20 +100,24 @@ class Ring:
             "band_form": self.band_form,
             "band_terms": list(self.band_terms),
             "fine_terms": list(self.fine_terms),
-            "prop_terms": list(self.prop_terms),
+            "unit_terms": list(self.unit_terms),
             "bow_terms": list(self.bow_terms),
-            "pair_terms": list(self.pair_terms),
+            "curve_terms": list(self.curve_terms),
         }
+
+
+def in_band(terms, band):
+    return sum(term * band ** power for power, term in enumerate(terms))
 
 
 def from_dict(spec):
     if not isinstance(spec, dict) or spec.get("kind") != KIND:
         raise FitError(f"unknown ring kind {spec.get('kind') if isinstance(spec, dict) else spec!r}")
-    keys = ("base_s", "band_form", "band_terms", "fine_terms", "prop_terms")
+    keys = ("base_s", "band_form", "band_terms", "fine_terms", "unit_terms")
     missing = [key for key in keys if key not in spec]
     if missing:
         raise FitError(f"ring description lacks {', '.join(missing)}")
-    return Ring(*(spec[key] for key in keys), spec.get("bow_terms", ()), spec.get("pair_terms"))
+    return Ring(*(spec[key] for key in keys), spec.get("bow_terms", ()), spec.get("curve_terms", ()))
 
 
 def to_dict(ring):
@@ -150,31 +154,22 @@ def polynomial(bands, values, order):
     raise FitError("no band to fit a polynomial to")
 
 
-def segments(steps):
-    """One-unit and two-unit segments, each a polynomial in the band code, from (band, code, step)."""
+def proportional(steps):
+    """Unit and curve of the proportional code, each a polynomial in the band code, from (band, code, step).
+
+    Each band's step is p unit + p^2 curve, so each band needs two codes to tell the unit from the curve.
+    """
     bands = sorted({band for band, _, _ in steps})
-    two_seen = any(code >> 1 & 1 for _, code, _ in steps)
-    one_seen = any(code & 1 for _, code, _ in steps)
-    for order in range(min(2, len(bands) - 1), -1, -1):
-        rows = []
-        for band, code, _ in steps:
-            powers = [band ** power for power in range(order + 1)]
-            if two_seen and one_seen:
-                rows.append([(code & 1) * value for value in powers] + [(code >> 1 & 1) * value for value in powers])
-            else:
-                # one segment alone seen: the other is taken as the binary weight says
-                rows.append([((code & 1) + 2 * (code >> 1 & 1)) * value for value in powers])
-        matrix = np.array(rows, dtype=float)
-        scale = np.abs(matrix).max(axis=0)
-        scale[scale == 0] = 1
-        if np.linalg.matrix_rank(matrix / scale) < matrix.shape[1]:
-            continue
-        solution, *_ = np.linalg.lstsq(matrix / scale, np.array([step for _, _, step in steps]), rcond=None)
-        solution = list(solution / scale)
-        if two_seen and one_seen:
-            return solution[:order + 1], solution[order + 1:]
-        return solution, [2 * term for term in solution]
-    raise FitError("the proportional points do not identify the segments")
+    units, curves = [], []
+    for band in bands:
+        codes = np.array([code for other, code, _ in steps if other == band], dtype=float)
+        values = np.array([step for other, _, step in steps if other == band])
+        if len(set(codes.tolist())) < 2:
+            raise FitError(f"band {band} has one proportional code, which does not tell the unit from the curve")
+        (unit, curve), *_ = np.linalg.lstsq(np.column_stack([codes, codes ** 2]), values, rcond=None)
+        units.append(unit)
+        curves.append(curve)
+    return polynomial(bands, units, 2), polynomial(bands, curves, 2)
 
 
 def fit(ring_points, tolerance_ppm=500.0, band_form=None):
@@ -193,12 +188,15 @@ def fit(ring_points, tolerance_ppm=500.0, band_form=None):
     if len(bands) < 2:
         raise FitError("the ring points hold one band, so the bank is unknown")
 
-    # proportional segments against the same codes without them
-    steps = [(band, prop, period - periods[(band, fine, 0)])
-             for (band, fine, prop), period in periods.items() if prop and (band, fine, 0) in periods]
+    # proportional code against the same codes without it
+    alone = sorted(key for key in periods if key[2] and (key[0], key[1], 0) not in periods)
+    if alone:
+        band, fine, code = alone[0]
+        raise FitError(f"the proportional point at band {band}, fine {fine}, code {code} has no point without the code")
+    steps = [(band, prop, period - periods[(band, fine, 0)]) for (band, fine, prop), period in periods.items() if prop]
     if not steps:
-        raise FitError("the ring points hold no proportional unit beside the same codes without it")
-    prop_terms, pair_terms = segments(steps)
+        raise FitError("the ring points hold no proportional code")
+    unit_terms, curve_terms = proportional(steps)
 
     # fine slope and bow from fine codes at one band
     fine_rows, fine_values = [], []
@@ -229,7 +227,7 @@ def fit(ring_points, tolerance_ppm=500.0, band_form=None):
     fine_terms, bow_terms = list(solution[:fine_order + 1]), list(solution[fine_order + 1:])
 
     # the bank and the fixed load from what is left, binary weights where the bands identify them
-    partial = Ring(0.0, "polynomial", [], fine_terms, prop_terms, bow_terms, pair_terms)
+    partial = Ring(0.0, "polynomial", [], fine_terms, unit_terms, bow_terms, curve_terms)
     left = {}
     for (band, fine, prop), period in periods.items():
         left.setdefault(band, []).append(period - partial.period(band, fine, prop))
@@ -238,12 +236,12 @@ def fit(ring_points, tolerance_ppm=500.0, band_form=None):
     binary = np.array([[1.0] + band_bits(band) for band in codes])
     if len(codes) >= BAND_BITS + 1 and np.linalg.matrix_rank(binary) == BAND_BITS + 1:
         weights, *_ = np.linalg.lstsq(binary, base, rcond=None)
-        ring = Ring(weights[0], "binary", weights[1:], fine_terms, prop_terms, bow_terms, pair_terms)
+        ring = Ring(weights[0], "binary", weights[1:], fine_terms, unit_terms, bow_terms, curve_terms)
     elif band_form == "binary":
         raise FitError(f"bands {codes} do not identify the six weights of the bank")
     else:
         terms = polynomial(codes, base, 4)
-        ring = Ring(terms[0], "polynomial", terms[1:], fine_terms, prop_terms, bow_terms, pair_terms)
+        ring = Ring(terms[0], "polynomial", terms[1:], fine_terms, unit_terms, bow_terms, curve_terms)
 
     misses = [abs(ring.period(band, fine, prop) * frequency - 1) * 1e6 for band, fine, prop, frequency in rows]
     if max(misses) > tolerance_ppm:

@@ -10,7 +10,8 @@ RESET_RATIO = 16
 WRITE_CYCLE = 10
 # the harness releases rst_n at the third falling reference edge
 RELEASE_S = 3 * REFERENCE_PERIOD
-FIELDS = ["cycle", "time", "lock", "band", "fine", "gear", "tracking", "alarm_freq", "alarm_ref", "cal_fail"]
+FIELDS = ["cycle", "time", "lock", "band", "fine", "prop_seg", "gear", "tracking", "alarm_freq", "alarm_ref",
+          "cal_fail"]
 
 
 class RunError(RuntimeError):
@@ -132,26 +133,24 @@ def operating_gain(result, window):
     return float(np.mean((decisions - decisions.mean()) * (sampled - sampled.mean())) / spread), math.sqrt(spread)
 
 
+def most_common(records, field):
+    """The value of a recorded field that the most records hold."""
+    if not records or any(field not in record for record in records):
+        raise RunError(f"the run does not record {field}")
+    values = [record[field] for record in records]
+    return max(set(values), key=values.count)
+
+
 def bandwidth(result, ring, window):
-    """Tracking bandwidth of the linearised loop at the run's own detector jitter."""
+    """Tracking bandwidth of the linearised loop at the run's own detector jitter and proportional code."""
     records = result["records"][-window:]
-    bands = [record["band"] for record in records]
-    band = max(set(bands), key=bands.count)
-    segments = {1: 1, 2: 2, 3: 3}.get(prop_segments(band), 0)
+    band = most_common(records, "band")
+    code = most_common(records, "prop_seg")
     gain, sigma = operating_gain(result, window)
-    shift = linear.prop_shift(ring.prop_step_ppm(band, segments), REFERENCE_PERIOD)
-    loop_gain = gain * shift / 2
+    step = ring.prop_step_ppm(band, code)
+    loop_gain = gain * linear.prop_shift(step, REFERENCE_PERIOD) / 2
     return {"bandwidth_hz": linear.first_order_bandwidth(min(loop_gain, 1.999), 1 / REFERENCE_PERIOD),
-            "loop_gain": loop_gain, "sigma_s": sigma, "band": band, "prop_step_ppm": ring.prop_step_ppm(band, segments)}
-
-
-def prop_segments(band):
-    """Segment code that pll_ctrl sets at a band: 1 enables two units, 2 three and 3 five."""
-    if band < 7:
-        return 1
-    if band < 51:
-        return 2
-    return 3
+            "loop_gain": loop_gain, "sigma_s": sigma, "band": band, "prop_seg": code, "prop_step_ppm": step}
 
 
 def jitter(response):

@@ -54,10 +54,11 @@ def divided_edges(clock, ratio_at, delay, start_index=0):
 # dco: codes
 
 def test_codes_for_bits():
-    codes = dco.codes_for(37, 200, 1, 2)
+    codes = dco.codes_for(37, 200, 1, 11)
     assert [codes[f"band{k}"] for k in range(6)] == [1, 0, 1, 0, 0, 1]
     assert [codes[f"fine{k}"] for k in range(8)] == [0, 0, 0, 1, 0, 0, 1, 1]
-    assert (codes["prop"], codes["prop_seg0"], codes["prop_seg1"]) == (1, 0, 1)
+    assert codes["prop"] == 1
+    assert [codes[f"prop_seg{k}"] for k in range(4)] == [1, 1, 0, 1]
     assert set(codes) == set(dco.CODE_PORTS)
 
 
@@ -689,8 +690,9 @@ def test_dco_main_figures(tmp_path, monkeypatch, capsys, worst_band, ramp_worse)
         assert figures[f"fine_lsb_ppm_b{band}"] == pytest.approx(1e6 * np.log(ratio) / 255, rel=2e-3)
     assert figures["fine_lsb_ppm_min"] < figures["fine_lsb_ppm_max"]
     for band in dco.PROP_BANDS:
-        for segments in (1, 2, 3):
-            assert figures[f"prop_step_ppm_b{band}_s{segments}"] == pytest.approx(50 * segments, rel=1e-3)
+        for code in dco.PROP_CODES:
+            assert figures[f"prop_step_ppm_b{band}_c{code}"] == pytest.approx(50 * code, rel=1e-3)
+        assert figures[f"prop_unit_ppm_b{band}"] == pytest.approx(50, rel=1e-3)
 
     assert figures["ring_step_ppm"] == pytest.approx(300, rel=1e-6)
 

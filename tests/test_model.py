@@ -15,15 +15,20 @@ def binary_ring():
     # node of 230 fF plus a binary bank of 9 fF a step, fine and proportional units that grow with the band
     return ring.Ring(base_s=230e-15, band_form="binary",
                      band_terms=[9e-15 * (1 << bit) * (1 + 0.02 * bit) for bit in range(6)],
-                     fine_terms=[50e-18, 0.2e-18], prop_terms=[7e-18, 0.05e-18])
+                     fine_terms=[50e-18, 0.2e-18], unit_terms=[7e-18, 0.05e-18], curve_terms=[-0.1e-18, -0.5e-21])
 
 
-def table(model, bands, fines=(0, 128, 255), props=(1, 2, 3)):
+def table(model, bands, fines=(0, 128, 255), props=ring.PROP_CODES):
     points = [{"band": band, "fine": fine, "prop_units": 0, "freq_hz": model.frequency(band, fine, 0)}
               for band in bands for fine in fines]
     points += [{"band": band, "fine": 128, "prop_units": units, "freq_hz": model.frequency(band, 128, units)}
                for band in bands for units in props]
     return points
+
+
+def points_of(model, codes):
+    return [{"band": band, "fine": fine, "prop_units": units, "freq_hz": model.frequency(band, fine, units)}
+            for band, fine, units in codes]
 
 
 # ring fit
@@ -32,32 +37,30 @@ def test_fit_recovers_binary_bank_between_points():
     truth = binary_ring()
     fitted = ring.fit(table(truth, [0, 1, 2, 4, 8, 16, 32, 63]))
     assert fitted.band_form == "binary"
-    for band, fine, units in [(5, 17, 0), (37, 200, 0), (50, 128, 2), (63, 255, 3)]:
+    for band, fine, units in [(5, 17, 0), (37, 200, 0), (50, 128, 6), (63, 255, 15)]:
         assert fitted.frequency(band, fine, units) == pytest.approx(truth.frequency(band, fine, units), rel=1e-9)
-    assert fitted.prop_step_ppm(40, 2) == pytest.approx(truth.prop_step_ppm(40, 2), rel=1e-6)
+    assert fitted.prop_step_ppm(40, 11) == pytest.approx(truth.prop_step_ppm(40, 11), rel=1e-6)
 
 
 def test_fit_falls_back_to_a_polynomial_on_few_bands():
-    smooth = ring.Ring(230e-15, "polynomial", [20e-15, 0.05e-15], [50e-18, 0.3e-18], [7e-18, 0.04e-18])
+    smooth = ring.Ring(230e-15, "polynomial", [20e-15, 0.05e-15], [50e-18, 0.3e-18], [7e-18, 0.04e-18],
+                       curve_terms=[-0.1e-18])
     fitted = ring.fit(table(smooth, [0, 16, 32, 48, 63]))
     assert fitted.band_form == "polynomial"
-    assert fitted.frequency(24, 64, 1) == pytest.approx(smooth.frequency(24, 64, 1), rel=1e-9)
+    assert fitted.frequency(24, 64, 9) == pytest.approx(smooth.frequency(24, 64, 9), rel=1e-9)
 
 
 def test_fit_of_a_short_table_with_a_bowed_fine_dac():
-    # five bands at both fine rails, three of them also mid-scale and with every proportional unit
+    # the bench's table: five bands at both fine rails, two also mid-scale, three with proportional codes
     truth = ring.Ring(300e-15, "polynomial", [9e-15, 0.06e-15, -0.2e-18], [70e-18, 0.4e-18, -4e-21],
-                      [1.5e-18, 0.2e-18], [0.02e-18, 0.3e-21])
-    points = [{"band": band, "fine": fine, "prop_units": units, "freq_hz": truth.frequency(band, fine, units)}
-              for band, fine, units in [(band, fine, 0) for band in (0, 16, 32, 48, 63) for fine in (0, 255)]
-              + [(band, 128, 0) for band in (0, 32, 63)]
-              + [(band, 0, units) for band in (0, 32, 63) for units in (1, 2, 3)]]
-    fitted = ring.fit(points)
+                      [1.5e-18, 0.2e-18], [0.02e-18, 0.3e-21], [-0.02e-18, -0.2e-21])
+    fitted = ring.fit(points_of(truth, ring.table_codes()))
     assert fitted.residual_ppm < 0.01
     for band in (0, 8, 24, 40, 56, 63):
         for fine in (0, 64, 200):
             assert fitted.frequency(band, fine, 0) == pytest.approx(truth.frequency(band, fine, 0), rel=2e-6)
-        assert fitted.prop_step_ppm(band, 1) == pytest.approx(truth.prop_step_ppm(band, 1), rel=1e-3)
+        for code in (1, 8, 15):
+            assert fitted.prop_step_ppm(band, code) == pytest.approx(truth.prop_step_ppm(band, code), rel=1e-3)
     # the bow bends the fine code's step: mid-scale differs from the straight line by the bow term
     assert fitted.fine_lsb_ppm(32, 10) != pytest.approx(fitted.fine_lsb_ppm(32, 240), rel=1e-3)
 
@@ -105,7 +108,7 @@ def test_points_that_do_not_identify_the_model_fail():
     with pytest.raises(ring.FitError, match="no proportional"):
         ring.fit(table(truth, [0, 32, 63], props=()))
     with pytest.raises(ring.FitError, match="one band"):
-        ring.fit(table(truth, [0], fines=(0, 255), props=(1,)))
+        ring.fit(table(truth, [0], fines=(0, 255), props=(4,)))
 
 
 def test_a_table_the_model_cannot_follow_fails():
@@ -120,7 +123,7 @@ def non_binary_msb_ring(share=0.006):
     truth = binary_ring()
     weights = list(truth.band_terms)
     weights[5] -= share * truth.period(31, 0, 0)
-    return ring.Ring(truth.base_s, "binary", weights, truth.fine_terms, truth.prop_terms)
+    return ring.Ring(truth.base_s, "binary", weights, truth.fine_terms, truth.unit_terms, curve_terms=truth.curve_terms)
 
 
 def test_binary_fit_follows_a_non_binary_msb():
@@ -382,6 +385,38 @@ def test_band_hops_counted_after_the_start():
     assert runs.band_hops(records([1] * 6, bands=[3, 4, 4, 5, 5, 4]), 3) == 2
 
 
+def tracking_result(codes, bands):
+    rng = np.random.default_rng(5)
+    errors = 2e-12 * rng.standard_normal(len(codes))
+    return {"records": [{"cycle": index + 1, "band": band, "prop_seg": code}
+                        for index, (code, band) in enumerate(zip(codes, bands))],
+            "comparisons": [[index * PERIOD, error, int(error > 0)] for index, error in enumerate(errors)],
+            "detector_noise": [0.0] * len(codes)}
+
+
+def test_bandwidth_takes_the_code_of_the_run():
+    fitted = compressive_ring()
+    # the window holds code 9 most, after a start at code 3
+    codes = [3] * 400 + [9] * 700 + [10] * 300
+    loop = runs.bandwidth(tracking_result(codes, [20] * 1400), fitted, 1000)
+    assert (loop["band"], loop["prop_seg"]) == (20, 9)
+    assert loop["prop_step_ppm"] == pytest.approx(fitted.prop_step_ppm(20, 9), rel=1e-12)
+    gain, _ = runs.operating_gain(tracking_result(codes, [20] * 1400), 1000)
+    assert loop["loop_gain"] == pytest.approx(gain * linear.prop_shift(fitted.prop_step_ppm(20, 9), PERIOD) / 2)
+
+
+def test_bandwidth_of_a_run_without_its_code_fails():
+    result = tracking_result([9] * 200, [20] * 200)
+    for record in result["records"]:
+        del record["prop_seg"]
+    with pytest.raises(runs.RunError, match="prop_seg"):
+        runs.bandwidth(result, compressive_ring(), 100)
+
+
+def test_cases_record_the_proportional_code():
+    assert "prop_seg" in runs.FIELDS
+
+
 def test_plant_from_blocks():
     measured = standin()
     settings = blocks.plant(measured, 3.1e9)
@@ -409,15 +444,65 @@ def test_cases_write_the_ratio_and_presets():
     assert ring.from_dict(preset["ring"]).frequency(band, fine) == fitted.frequency(band, fine)
 
 
-def test_segments_are_fitted_apart():
-    # a one-unit segment drawn as large as the two-unit one: codes 1 and 2 step alike, 3 twice that
-    truth = ring.Ring(300e-15, "polynomial", [9e-15], [70e-18], [3e-18, 0.02e-18], pair_terms=[3e-18, 0.02e-18])
-    fitted = ring.fit(table(truth, [0, 32, 63]))
+def compressive_ring():
+    # a unit of 9 aF at band 0 falling to 7 aF at band 63, whose fifteenth unit adds only 6 aF
+    return ring.Ring(300e-15, "polynomial", [9e-15, 0.05e-15], [70e-18, 0.3e-18],
+                     [9e-18, -0.04e-18, 0.1e-21], curve_terms=[-0.1e-18, 0.4e-21])
+
+
+def test_fit_recovers_the_unit_and_the_curve():
+    truth = compressive_ring()
+    fitted = ring.fit(points_of(truth, ring.table_codes()))
+    for band in (0, 10, 32, 50, 63):
+        assert ring.in_band(fitted.unit_terms, band) == pytest.approx(ring.in_band(truth.unit_terms, band), rel=1e-6)
+        assert ring.in_band(fitted.curve_terms, band) == pytest.approx(ring.in_band(truth.curve_terms, band), rel=1e-6)
+        for code in range(16):
+            assert fitted.prop_step_ppm(band, code) == pytest.approx(truth.prop_step_ppm(band, code), rel=1e-6, abs=1e-9)
+    # the step is compressive: fifteen units give less than fifteen times one
+    assert fitted.prop_step_ppm(32, 15) < 15 * fitted.prop_step_ppm(32, 1)
+
+
+def test_a_linear_step_fits_no_curve():
+    truth = ring.Ring(300e-15, "polynomial", [9e-15], [70e-18], [3e-18, 0.02e-18])
+    fitted = ring.fit(points_of(truth, ring.table_codes()))
     for band in (0, 20, 63):
-        one, two, three = (fitted.prop_step_ppm(band, code) for code in (1, 2, 3))
-        assert one == pytest.approx(two, rel=1e-6)
-        assert three == pytest.approx(2 * one, rel=1e-3)
-    plain = ring.fit(table(binary_ring(), [0, 1, 2, 4, 8, 16, 32, 63]))
-    assert plain.prop_step_ppm(10, 2) == pytest.approx(2 * plain.prop_step_ppm(10, 1), rel=1e-3)
-    only_one = ring.fit(table(binary_ring(), [0, 32, 63], props=(1,)))
-    assert only_one.prop_step_ppm(32, 2) == pytest.approx(2 * only_one.prop_step_ppm(32, 1), rel=1e-3)
+        unit = fitted.period(band, 0, 1) - fitted.period(band, 0, 0)
+        assert fitted.period(band, 0, 15) - fitted.period(band, 0, 0) == pytest.approx(15 * unit, rel=1e-6)
+        assert abs(ring.in_band(fitted.curve_terms, band)) < 1e-6 * unit
+
+
+def test_swapped_codes_do_not_give_the_unit():
+    truth = compressive_ring()
+    points = points_of(truth, ring.table_codes())
+    swap = {4: 15, 15: 4}
+    for point in points:
+        point["prop_units"] = swap.get(point["prop_units"], point["prop_units"])
+    fitted = ring.fit(points, tolerance_ppm=math.inf)
+    for band in ring.PROP_BANDS:
+        unit = ring.in_band(truth.unit_terms, band)
+        assert abs(ring.in_band(fitted.unit_terms, band) / unit - 1) > 0.5
+
+
+def test_a_missing_proportional_point_fails():
+    codes = ring.table_codes()
+    with pytest.raises(ring.FitError, match="band 32 has one proportional code"):
+        ring.fit(points_of(compressive_ring(), [code for code in codes if code not in ((32, 0, 4), (32, 0, 8))]))
+    with pytest.raises(ring.FitError, match="band 63, fine 0, code 4 has no point"):
+        ring.fit(points_of(compressive_ring(), [code for code in codes if code != (63, 0, 0)]))
+    # one code fewer at a band still tells the unit from the curve
+    fitted = ring.fit(points_of(compressive_ring(), [code for code in codes if code != (32, 0, 8)]))
+    assert fitted.prop_step_ppm(32, 8) == pytest.approx(compressive_ring().prop_step_ppm(32, 8), rel=1e-6)
+
+
+def test_codes_past_four_bits_fail():
+    points = points_of(compressive_ring(), ring.table_codes())
+    points[-1]["prop_units"] = 16
+    with pytest.raises(ring.FitError, match="outside the codes"):
+        ring.fit(points)
+
+
+def test_round_trip_keeps_the_curve():
+    truth = compressive_ring()
+    rebuilt = ring.from_dict(json.loads(json.dumps(truth.to_dict())))
+    assert rebuilt.prop_step_ppm(40, 13) == truth.prop_step_ppm(40, 13)
+    assert truth.scaled(2.0).prop_step_ppm(40, 13) == pytest.approx(truth.prop_step_ppm(40, 13), rel=1e-12)

@@ -55,7 +55,7 @@ def table(periods):
     for band, (first, last) in periods.items():
         points.append({"band": band, "fine": 0, "prop_units": 0, "freq_hz": 1 / first})
         points.append({"band": band, "fine": 255, "prop_units": 0, "freq_hz": 1 / last})
-    points.append({"band": 0, "fine": 0, "prop_units": 3, "freq_hz": 1.0})
+    points.append({"band": 0, "fine": 0, "prop_units": 8, "freq_hz": 1.0})
     return points
 
 
@@ -440,8 +440,26 @@ def test_table_runs_cover_the_plan():
     assert len(runs) == len(set(runs)) == 21
     assert {(band, fine) for band, fine, units in runs if units == 0 and fine in (0, 255)} == \
         {(band, fine) for band in (0, 16, 32, 48, 63) for fine in (0, 255)}
-    assert {(band, units) for band, fine, units in runs if units} == \
-        {(band, units) for band in (0, 32, 63) for units in (1, 2, 3)}
+    assert {(band, fine, units) for band, fine, units in runs if units} == \
+        {(band, 0, units) for band in (0, 32, 63) for units in (4, 8, 15)}
+
+
+def test_table_body_drives_every_segment_of_each_code():
+    # each run's levels, from the alters that the deck makes before it
+    levels, found = {}, {}
+    for line in measure.table_body([], "tt").splitlines():
+        alter = re.fullmatch(r"alter vc_(\w+) dc = \$&(vl|zero)", line)
+        if alter:
+            levels[alter.group(1)] = int(alter.group(2) == "vl")
+        run = re.fullmatch(r"wrdata run_b(\d+)_f(\d+)_p(\d+)\.txt .*", line)
+        if run:
+            found[tuple(int(value) for value in run.groups())] = dict(levels)
+    assert set(found) == set(measure.table_runs())
+    for (band, fine, units), level in found.items():
+        assert sum(level[f"prop_seg{bit}"] << bit for bit in range(4)) == units
+        assert level["prop"] == int(units > 0)
+        assert sum(level[f"band{bit}"] << bit for bit in range(6)) == band
+        assert sum(level[f"fine{bit}"] << bit for bit in range(8)) == fine
 
 
 def test_detector_tap_slides_the_divided_edge():

@@ -112,7 +112,7 @@ def test_code_lines_set_each_bit():
     lines = outbuf.code_lines(8, 144)
     high = sorted(line.split()[1] for line in lines if "{vddl}" in line)
     assert high == ["band3", "fine4", "fine7"]
-    assert len(lines) == 6 + 8 + 3
+    assert len(lines) == 6 + 8 + 5
     assert all(line.split()[2] == "0" for line in lines)
 
 

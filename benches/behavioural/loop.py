@@ -63,7 +63,7 @@ def deck_body(library, cycles, initial_error):
 
     outputs = ["lock", "alarm_freq", "alarm_ref", "bias_en"]
     outputs += [f"p{i}" for i in range(3, -1, -1)]
-    outputs += [f"prop_seg{i}" for i in range(1, -1, -1)]
+    outputs += [f"prop_seg{i}" for i in range(3, -1, -1)]
     outputs += [f"band{i}" for i in range(5, -1, -1)]
     outputs += [f"fine{i}" for i in range(7, -1, -1)]
     outputs += [f"rdata{i}" for i in range(7, -1, -1)]
@@ -96,7 +96,7 @@ def deck_body(library, cycles, initial_error):
     terms = [f"{NODE_F * 1e15:.6g}"]
     for name, bits, weight in BANK_BITS:
         terms.append(f"{weight * 1e15:.6g}*({code_sum(name, bits)})/{{vddl}}")
-    terms.append(f"{PROP_UNIT_F * 1e15:.6g}*(v(prop_seg0) + 2*v(prop_seg1))*v(prop)/({{vddl}}*{{vddl}})")
+    terms.append(f"{PROP_UNIT_F * 1e15:.6g}*({code_sum('prop_seg', 4)})*v(prop)/({{vddl}}*{{vddl}})")
     add(f"bnode node_ff 0 v={' + '.join(terms)}")
     add(f"bdeviation 0 deviation i=(time > {CODES_VALID:.6g}) * 1e-9 * ({RING_TOP_HZ * NODE_F * 1e15:.9g}/v(node_ff) - fnom)")
     add("cdeviation deviation 0 1n")
