@@ -964,14 +964,13 @@ def test_ring_runs_dead_ring_raises(tmp_path, monkeypatch):
 
 def test_fit_ring_finds_target(monkeypatch):
     def ring_runs(name, runs, stop=settle.RING_STOP):
-        # segment codes 1, 2 and 3 switch two, three and five units
-        units = {0: 0, 1: 2, 2: 3, 3: 5}
-        return {(band, fine, prop): model_ring_hz(band, fine) * (1 - 80e-6 * units[prop]) for _, band, fine, prop in runs}
+        # the code is the number of units switched in
+        return {(band, fine, prop): model_ring_hz(band, fine) * (1 - 20e-6 * prop) for _, band, fine, prop in runs}
     monkeypatch.setattr(settle, "ring_runs", ring_runs)
     ring = settle.fit_ring("tt")
     lsb = model_ring_hz(ring["band"], ring["fine"]) - model_ring_hz(ring["band"], ring["fine"] + 1)
     assert abs(model_ring_hz(ring["band"], ring["fine"]) - settle.TARGET_HZ) <= lsb / 2
-    assert ring["prop_unit"] == pytest.approx(80e-6, rel=1e-6)
+    assert ring["prop_unit"] == pytest.approx(20e-6, rel=1e-6)
     assert 0 <= ring["fine"] <= 255
 
 

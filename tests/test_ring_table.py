@@ -118,7 +118,7 @@ def test_missing_figure_fails(name):
         ring_table.generate(record)
 
 
-@pytest.mark.parametrize("band", [0, 28, 63])
+@pytest.mark.parametrize("band", [0, 24, 63])
 def test_band_without_printed_steps_fails(band):
     record = known_record()
     del record["figures"][f"prop_unit_ppm_b{band}"]

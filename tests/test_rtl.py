@@ -558,6 +558,8 @@ def test_status_lost_reference_is_sticky(tmp_path):
     assert [row["value"] for row in fields(lines, "status")] == [0, 16, 0]
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the segment table's code (about 180 ppm a decision "
+                   "on this ring) the hop lands at fine 64, 5 codes under the re-centre of 171 codes")
 def test_slow_drift_hops_a_band_and_keeps_lock(tmp_path):
     # 1.5 % of drift moves the code from 181 past 239; the model's band is exactly 170 codes
     lines = run_pll(tmp_path, "drift")

@@ -18,7 +18,7 @@ module rtl_pll_ctrl_tb #(parameter int LOCK_TIMEOUT = 4096);
 
     pll_ctrl #(.LOCK_TIMEOUT(LOCK_TIMEOUT)) dut (.*);
 
-    // ring model: 3 % a band, 1/170 of a band a fine code, 18 ppm a proportional unit switched in
+    // ring model: 3 % a band, 1/170 of a band a fine code, 30 ppm a proportional unit switched in
     // by the inverted decision; the divided clock runs at the reference at band 20.3 and fine 128
     real fixed_period, period;
     real speed_up = 0.0;
@@ -28,7 +28,7 @@ module rtl_pll_ctrl_tb #(parameter int LOCK_TIMEOUT = 4096);
 
     always_comb begin
         period = 10000.0 * (1.03 ** (band - 20.3)) * (1.03 ** ((fine - 128.0) / 170.0));
-        if (!decision) period = period * (1.0 + 18e-6 * prop_seg);
+        if (!decision) period = period * (1.0 + 30e-6 * prop_seg);
         period = period / (1.0 + speed_up);
         if (fixed_period > 0) period = fixed_period;
     end
