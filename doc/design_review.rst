@@ -213,13 +213,12 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - One proportional unit gave 23.9 ppm at band 0 and 11.5 ppm at band 63, and no segment
        mapping held 30 ppm within 25 %.
      - breaks tracking_bandwidth
-     - With the ring's measured noise the bandwidth needs about 150 ppm, not 30. The unit is
-       about three times larger, the segments weigh two and three units, and the logic selects
-       2, 3 or 5 units by band.
-     - ``dco`` bench figures prop_step_ppm at every fourth band, ``model`` bench row
-       tracking_bandwidth, ``lockstep`` row lockstep_model. The selected step spans 128 to
-       235 ppm over the reachable bands and corners, wider than 25 %, which stands on the
-       pending list (prop_step, tracking_bandwidth).
+     - With the ring's measured noise the bandwidth needs 138 to 186 ppm, not 30, and the step
+       is aimed at the bandwidth rather than held to one value. Four binary segments of 1, 2, 4
+       and 8 units of about 14 to 37 ppm are chosen by a table over the ratio and the searched
+       band (``doc/notes/prop-segment-table.md``).
+     - ``dco`` bench figures prop_step_ppm and prop_unit_ppm at every eighth band, ``model``
+       bench row tracking_bandwidth, ``lockstep`` row lockstep_model.
    * - V5
      - The logic's divided-clock input was tied low in both loop benches.
      - breaks band search, lock detector and monitor in simulation
@@ -245,12 +244,11 @@ nothing covers a case yet, the table says so, and the part stands on the pending
        4.09 MHz at N = 31 with a 186.5 ppm step while the transistors stepped 210.5 ppm.
      - breaks tracking_bandwidth
      - The model's proportional step is measured at the step rule of every transistor bench, and
-       lockstep compares it with the whole deck's step at every corner. The segments are still
-       chosen by band alone from weights of two and three units, which cannot hold every ratio
-       and corner in the window.
+       lockstep compares it with the whole deck's step at every corner. Four binary segments
+       are chosen by ratio and band from a generated table, so adjacent choices differ by at
+       most 1.25 times.
      - ``lockstep`` row lockstep_model (model_error_pct at tt, ss and ff). ``model`` row
-       tracking_bandwidth at every ratio and corner, which stands on the pending list with its
-       figures, together with the finer segments that the row needs.
+       tracking_bandwidth at every ratio and corner.
    * - D1
      - The detector's offset was sized against a stand-in divided clock of 1.56 kohm and 50 %
        duty, while the retimer drives it from 795 ohm with a 0.6 ns pulse.

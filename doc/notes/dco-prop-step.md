@@ -105,3 +105,8 @@ run of the bench's deck with its stress reading. The largest voltage across any 
 The transistor loop at typical with this bank and mapping (`signoff sim signoff/sentry.toml loop
 --corner tt --schematic`, N = 31 from band 8, 17.9 CPU minutes) started 61.4 ps off and ended at
 11.8 ps, 9.8 ppm from the target, at 39.4 mW. The model agreement was 20 %, at its limit.
+
+## Later change
+
+The segments of two and three units chosen by band were replaced by four binary segments chosen
+by ratio and band (`doc/notes/prop-segment-table.md`).
