@@ -26,18 +26,27 @@ the typical (tt, 2.5 V and 1.2 V, 27 C), slow (ss, 2.375 V and 1.14 V, 125 C) an
 to block measurements made in the same bench at that corner. Jitter figures are estimates from
 simulated sensitivities and device noise, with the reference taken as -150 dBc/Hz flat.
 
+The proportional bank changed to four binary segments chosen by a table after that run. The
+tables of the whole loop, the ten cycles on transistors and the settling run, and the tracking
+bandwidth, come from the clean-clone CI run of revision d3b9ed8 ("Logic ring table at every
+eighth band; RTL drift case kept as a listed miss under the segment table"), which ran the new
+bank on 8 cores with an empty HOME. That run ended in `SIGNOFF FAIL`, because three pending
+rows (tracking_bandwidth, lockstep_model and the planted fault of the proportional segment) had
+become met and lock_corners missed at tt; the pending list was brought up to date after it. The
+other rows still come from the earlier run.
+
 | Whole transistor loop (`loop`, N = 31) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| phase error at the first comparison (ps) | at least 50 | 61.7 | 62.1 | 62.1 |
-| largest phase error at the detector, last 20 cycles (ps) | at most 15 | 13.27 | 11.44 | 9.84 |
-| mean frequency error, last 20 cycles (ppm) | at most 150 | 96.4 | 43.9 | 70.6 |
+| phase error at the first comparison (ps) | at least 50 | 61.7 | 62.0 | 62.2 |
+| largest phase error at the detector, last 20 cycles (ps) | at most 15 | 9.41 | 11.06 | 8.41 |
+| mean frequency error, last 20 cycles (ppm) | at most 150 | 44.9 | 83.2 | 5.4 |
 | power from both rails at 3.1 GHz (mW) | at most 50 at tt | 39.4 | 34.5 | 45.3 |
-| model against transistors, cycles to a quarter of the start error (%) | at most 20 at tt | 58.8 | | |
-| cycles to a quarter of the start error, transistors / model | | 17.5 / 27.8 | | |
-| preset codes (band, fine), from the oscillator bench at the corner | | 8, 134 | 0, 174 | 18, 60 |
-| preset's frequency error after the ring's start-up (ppm) | | -384 | -99 | -303 |
+| model against transistors, cycles to a quarter of the start error (%) | at most 20 at tt | 67.6 | | |
+| cycles to a quarter of the start error, transistors / model | | 16.3 / 27.2 | | |
+| preset codes (band, fine), from the oscillator bench at the corner | | 8, 131 | 0, 171 | 18, 58 |
+| preset's frequency error after the ring's start-up (ppm) | | -359 | -153 | -441 |
 | reference buffer's delay to the detector (ps) | | 563 | 800 | 427 |
-| CPU minutes | 20 (architecture) | 14.2 | 10.2 | 17.4 |
+| CPU minutes | 20 (architecture) | 17.7 | 12.8 | 21.6 |
 
 Each corner starts from the preset codes that the oscillator bench prints for 3.1 GHz at that
 corner (`preset_band_n31`, `preset_fine_n31`), in the last acquisition gear, with the reference
@@ -52,10 +61,10 @@ at N = 16 and N = 23 at tt also locked (`doc/notes/loop-other-ratios.md`).
 |---|---|---|---|---|
 | divided periods that are not N ring periods | 0 | 0 | 0 | 0 |
 | corrections against the decision | 0 | 0 | 0 | 0 |
-| model against transistors, step of one decision (%) | at most 20 | 2.2 | 1.6 | 20.6 |
-| step of one decision, transistors / model (ppm) | | 202 / 198 | 144 / 146 | 156 / 197 |
+| model against transistors, step of one decision (%) | at most 20 | 1.7 | 4.8 | 11.3 |
+| step of one decision, transistors / model (ppm) | | 165 / 168 | 159 / 167 | 140 / 158 |
 | detector offset, detector clocked by the divider (ps) | under 5 (review) | 0.42 | -1.65 | 1.49 |
-| whole deck's ring against the model's ring, same codes (ppm) | under 150 (aim) | 569 | -268 | -4,077 |
+| whole deck's ring against the model's ring, same codes (ppm) | under 150 (aim) | 579 | -265 | -4,085 |
 | CPU minutes | 8 (architecture) | 9.6 | 8.2 | 12.2 |
 
 | Supply ripple on the whole loop (`ripple`, tt) | Limit | Figure |
@@ -99,17 +108,17 @@ line between its rails (`doc/notes/dco-preset-bow.md`).
 | Settling run (`settle`, behavioural ring and divider fitted at the corner) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | phase error at the first comparison (ps) | at least 50 | 75.0 | 74.3 | 75.0 |
-| largest phase error, last 20 cycles (ps) | at most 15 | 9.66 | 12.89 | 11.99 |
-| mean frequency error, last 20 cycles (ppm) | at most 150 | 17.2 | 41.2 | 3.1 |
-| detector offset (ps) | under 5 (review) | 2.83 | 1.63 | 3.95 |
-| CPU minutes | 6 (architecture) | 5.60 | 5.09 | 5.81 |
+| largest phase error, last 20 cycles (ps) | at most 15 | 16.29 | 8.58 | 13.46 |
+| mean frequency error, last 20 cycles (ppm) | at most 150 | 3.9 | 6.3 | 40.6 |
+| detector offset (ps) | under 5 (review) | 2.78 | 1.47 | 3.88 |
+| CPU minutes | 6 (architecture) | 6.70 | 6.17 | 7.04 |
 
 | Phase-domain model (`model`) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | cold start, reset to lock, worst of N = 16 to 31 (us) | at most 25 | 20.5 | 23.7 | 19.8 |
 | divider's top above the ring's top (%), a lower bound | at least 5 | 159 | 225 | 107 |
 | integrated jitter 10 kHz to 50 MHz, worst N (ps, estimate) | at most 10 (stretch 7) | 4.33 | 5.31 | 3.73 |
-| tracking bandwidth, N = 16 to 31 (MHz) | 2 to 4.5 | 2.28 to 3.76 | 1.67 to 3.40 | 2.31 to 4.83 |
+| tracking bandwidth, N = 16 to 31 (MHz) | 2 to 4.5 | 2.42 to 3.91 | 2.20 to 2.81 | 2.35 to 3.53 |
 | ratios that fail to lock or hold lock | 0 (own row) | 0 | 0 | 0 |
 | upsets after a 2 mV step, under 10 mVpp at 100 kHz, and over a drift across a band | 0 (own rows) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
 | CPU minutes | 8 (architecture) | 6.01 | 5.92 | 7.20 |
