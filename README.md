@@ -54,7 +54,8 @@ placed 62 ps ahead of the first compared divided edge at the detector's inputs, 
 reference cycles. The presets are built into the loop's co-simulation libraries (`rtl/cosim.mk`).
 The model starts from the same codes on its own fitted ring and takes nothing from the loop run,
 which is why it needs more cycles (`signoff/pending`, model_agreement). Hand runs of the same deck
-at N = 16 and N = 23 at tt also locked (`doc/notes/loop-other-ratios.md`).
+at N = 16 and N = 23 at tt, with the former two- and three-unit segments, also locked
+(`doc/notes/loop-other-ratios.md`).
 `doc/plots/lock_transient.png` shows an earlier run at tt.
 
 | Ten cycles each way on transistors, started in lock (`lockstep`, N = 31) | Limit | tt | ss | ff |
@@ -240,15 +241,18 @@ IHP SG13G2 PDK under `$PDK_ROOT`) and run the project:
 | tests: pytest, then the sign-off | `make check` |
 
 `.ci/run` installs what is missing, builds the co-simulation libraries and the Python environment
-from source, runs `make check` and prints `signoff/pending`. The figures above come from a clean
-clone of the revision "Notes: lockstep's start at the deck's options, the model's hop fit under
-the step rule, lockstep's step window at ff", run with an empty HOME on 8 cores, which ended in
-`SIGNOFF OPEN`. Its 781 tests passed, `signoff run` took 1,321 s for the benches and 578 s
-for the three faults, and `.ci/run` 2,001 s in all. The benches took 159.9 CPU minutes and the
-faults' reruns 35.5, 195.4 in all, within the 200 that the architecture allows
-for a 2-core machine (`signoff/pending`, bench_time). Earlier clean-clone runs of the two
-revisions before gave the same figures in every row. Main differs from the revision of the final
-run only in the text of the README and the pending list.
+from source, runs `make check` and prints `signoff/pending`. The last clean clone run, of the
+revision "README and pending: figures of the CI run with the four-segment bank; tracking
+bandwidth, lockstep step and the segment fault met; settling run at tt listed", with an empty HOME
+on 8 cores, ended in `SIGNOFF OPEN`. Its 811 tests passed and one listed miss failed as expected,
+`signoff run` took 1,433 s for the benches and 595 s for the three faults, and `.ci/run` 2,135 s
+in all. The benches' own figures add up to about 177 CPU minutes, and the faults' reruns were not
+summed, so the 200 CPU minutes that the architecture allows for a 2-core machine are likely
+exceeded (`signoff/pending`, bench_time). Its final phase errors of the whole loop and of the
+settling run, the figures compared, equal those of the run of revision d3b9ed8 at every corner. The figures of the other tables come from the earlier
+clean-clone run of the revision "Notes: lockstep's start at the deck's options, the model's hop
+fit under the step rule, lockstep's step window at ff". Main differs from the revision of the last
+run only in the text of the README and the notes.
 
 The project needs the command `signoff`, which is installed on the machine and is the project's
 sign-off. It runs every bench of `signoff/sentry.toml` at the typical, slow and fast corners and

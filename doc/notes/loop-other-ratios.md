@@ -46,3 +46,6 @@ collapsed time step. At 6.45 ps both ratios ran their 60 cycles but did not lock
 presets came from the model's ring fit and started the ring 2,347 ppm (N = 16) and 7,245 ppm
 (N = 23) slow. The presets above come from the dco bench, whose fine codes are read off runs
 about the first guess (see the note on the presets' bow).
+
+These runs used the former proportional segments of two and three units chosen by band. They
+were not rerun with the four binary segments and their table.
