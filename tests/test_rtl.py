@@ -21,7 +21,7 @@ def simulate(tmp_path, bench, plusargs=(), parameters=None, timeout=300, rtl=RTL
             pytest.fail(f"{tool} is not installed")
     top = bench.removesuffix(".sv")
     binary = tmp_path / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary), "-s", top]
+    command = ["iverilog", "-g2012", "-I", str(CASES), "-o", str(binary), "-s", top]
     for name, value in (parameters or {}).items():
         command.append(f"-P{top}.{name}={value}")
     command += [str(path) for path in rtl] + [str(CASES / bench)]

@@ -26,20 +26,7 @@ module rtl_prop_segments_tb #(parameter int RESET_GAIN = 'h09);
 
     always #5000 ref_clk = ~ref_clk;
 
-    task automatic write(input logic [3:0] address, input logic [7:0] data);
-        @(negedge ref_clk);
-        reg_addr = address;
-        reg_wdata = data;
-        reg_we = 1'b1;
-        @(negedge ref_clk);
-        reg_we = 1'b0;
-    endtask
-
-    task automatic read(input logic [3:0] address, output logic [7:0] data);
-        @(negedge ref_clk);
-        reg_addr = address;
-        #1 data = reg_rdata;
-    endtask
+    `include "rtl_register_tasks.svh"
 
     // the band is forced, so the segments are read without running a search
     task automatic sweep(input string label, input logic [7:0] gain);
