@@ -252,7 +252,10 @@ exceeded (`signoff/pending`, bench_time). Its final phase errors of the whole lo
 settling run, the figures compared, equal those of the run of revision d3b9ed8 at every corner. The figures of the other tables come from the earlier
 clean-clone run of the revision "Notes: lockstep's start at the deck's options, the model's hop
 fit under the step rule, lockstep's step window at ff". Main differs from the revision of the last
-run only in the text of the README and the notes.
+run in the text of the README, the notes and the pending list, and in two RTL testbenches that now
+share their register tasks from one include file. That last change was checked by `make build` and
+`make test` on a clean clone with an empty HOME (811 passed, one listed miss), not by a whole
+`.ci/run`.
 
 The project needs the command `signoff`, which is installed on the machine and is the project's
 sign-off. It runs every bench of `signoff/sentry.toml` at the typical, slow and fast corners and
