@@ -14,21 +14,24 @@ DECK = "benches/divider/divider_tb.sp"
 
 SWEEP_HZ = 3.4e9
 DELAY_HZ = 3.1e9
-CHECKED = 2
+DELAY_PERIODS = 1
+FMAX_PERIODS = 2
 
 # p bits come from 1.2 V logic
 P_EDGE = 100e-12
 
 # A cleared bit lifts rst through the converter's 60 kohm pull-up, so the first cell can still
-# swallow for a cycle or two after the change. Divided edges that close within this many input
-# cycles of a change are not taken as the start of a clean period.
+# swallow for a cycle or two after the change. A divided edge within this many input cycles
+# after a change does not open a judged period.
 P_SETTLE = 4
 
-# The bits change this many input cycles after the last checked divided edge of a ratio, after
-# every cell has decided that period's swallows, so the period holding the change keeps the old
-# ratio. The change still has at least 10 cycles to settle before the next divided edge. The
-# run ends as long after its last checked edge.
+# Each ratio is judged on the one divided period that follows its change. The bits move on to
+# the next ratio this many input cycles after that period opens, when every cell has taken its
+# bit for the period, and the next period still has at least 10 cycles to settle.
 LAG = 6
+
+# input cycles after the last planned divided edge, which hold that edge
+TAIL = 2
 
 # The power-up state of the testbench deck puts the first divided edge right after this input
 # edge, at every corner and code. The plan places every change from it.
@@ -110,35 +113,34 @@ def counts(clock, divided):
     return np.diff(np.searchsorted(clock, divided))
 
 
-def correct(clock, divided, ratio, start, stop):
-    """At least CHECKED consecutive periods in (start, stop), each exactly ratio input cycles.
-
-    The first divided edge after start closes a period that may mix two ratios, so it only opens the check.
-    """
-    inside = divided[(divided > start) & (divided < stop)]
-    periods = counts(clock, inside)
-    return len(periods) >= CHECKED and bool(np.all(periods == ratio))
+def judged(clock, divided, ratio, after, before):
+    """Whether the first divided period that opens after `after` opens by `before` and holds
+    exactly ratio input cycles. A missing opening or closing edge fails."""
+    opening = int(np.searchsorted(divided, after, side="right"))
+    if opening + 1 >= len(divided) or divided[opening] > before:
+        return False
+    return bool(counts(clock, divided[opening:opening + 2])[0] == ratio)
 
 
 def plan(codes):
-    """Ratio changes in input cycles, each ratio's check window, and the run's length.
+    """Ratio changes in input cycles, the opening bounds of each ratio's judged period, and the
+    run's length.
 
-    Divided edges are counted in input edges: the first comes at FIRST_EDGE, each ratio then
-    gives its opening edge and CHECKED periods, and the period that holds the next change keeps
-    the old ratio. A window runs from P_SETTLE after its change to the next change, or to the
-    end, so a period that holds a change is never checked. Edges up to about LAG / 2 cycles off
-    the plan, as after a ratio that miscounts by one, still leave every later window whole.
+    Divided edges are counted in input edges. The first comes at FIRST_EDGE, and every ratio
+    then takes one period. The bits of the next ratio change LAG cycles after a period opens,
+    so each period is decided between two changes, which flip different bits in a Gray code.
+    A period opens at most LAG / 2 cycles late, as after a ratio that miscounts by one or two,
+    and never within P_SETTLE cycles of its change.
     """
     changes, windows = [], []
     edge, change = FIRST_EDGE, 0
     for index, code in enumerate(codes):
         ratio = 16 + code
-        last = edge + CHECKED * ratio
-        following = last + LAG
-        windows.append((ratio, change + P_SETTLE if index else 0, following))
         changes.append((change, ratio))
-        edge, change = last + ratio, following
-    return changes, windows, change
+        windows.append((ratio, change + P_SETTLE if index else 0, edge + LAG // 2))
+        change = edge + LAG
+        edge += ratio
+    return changes, windows, edge + TAIL
 
 
 def first_edge(clock, divided):
@@ -157,44 +159,46 @@ def sweep(codes, name):
     if first_edge(clock, divided) != FIRST_EDGE:
         raise waves.MeasureError(f"{name}: first divided edge after input edge {first_edge(clock, divided)}, "
                                  f"the plan expects {FIRST_EDGE}")
-    return {ratio: correct(clock, divided, ratio, first / SWEEP_HZ, last / SWEEP_HZ)
-            for ratio, first, last in windows}
+    return {ratio: judged(clock, divided, ratio, after / SWEEP_HZ, before / SWEEP_HZ)
+            for ratio, after, before in windows}
 
 
-def fixed(ratio, frequency, name):
-    """One ratio at one frequency from the power-up state: the first divided edge, then CHECKED periods."""
-    _, _, cycles = plan([ratio - 16])
+def fixed(ratio, frequency, name, periods):
+    """One ratio at one frequency from the power-up state: the first divided edge in place, then
+    periods whole periods, and no other divided edge."""
+    cycles = FIRST_EDGE + periods * ratio + TAIL
     wave = simulate(name, frequency, [(0.0, ratio)], cycles)
     clock, divided = edges(wave)
-    good = first_edge(clock, divided) == FIRST_EDGE and correct(clock, divided, ratio, 0.0, cycles / frequency)
+    good = (first_edge(clock, divided) == FIRST_EDGE
+            and np.array_equal(counts(clock, divided), np.full(periods, ratio)))
     return wave, clock, divided, good
 
 
 def delay_and_current():
     ratio = 31
-    wave, clock, divided, good = fixed(ratio, DELAY_HZ, "divider_delay")
+    wave, clock, divided, good = fixed(ratio, DELAY_HZ, "divider_delay", DELAY_PERIODS)
     if not good:
         raise waves.MeasureError(f"ratio {ratio} miscounts at {DELAY_HZ / 1e9:g} GHz, or its first divided "
                                  f"edge is not after input edge {FIRST_EDGE}")
 
-    # each divided edge against the input edge just before it
-    last = divided[-CHECKED:]
-    launch = clock[np.searchsorted(clock, last) - 1]
-    delay = np.mean(last - launch)
+    # each divided edge after the first against the input edge just before it
+    later = divided[1:]
+    launch = clock[np.searchsorted(clock, later) - 1]
+    delay = np.mean(later - launch)
 
     t = wave["time"]
-    window = (t >= divided[-CHECKED - 1]) & (t <= divided[-1])
+    window = (t >= divided[0]) & (t <= divided[-1])
     current = -np.trapezoid(wave["i(vdiv)"][window], t[window]) / (t[window][-1] - t[window][0])
     return delay, current
 
 
 def fmax(ratio, low=4.0e9, high=10.0e9, trials=4):
     """Geometric bisection between a passing and a failing frequency; returns the last pass."""
-    if not fixed(ratio, low, f"divider_fmax{ratio}_low")[3]:
+    if not fixed(ratio, low, f"divider_fmax{ratio}_low", FMAX_PERIODS)[3]:
         raise waves.MeasureError(f"ratio {ratio} already fails at {low / 1e9:g} GHz")
     for trial in range(trials):
         middle = np.sqrt(low * high)
-        if fixed(ratio, middle, f"divider_fmax{ratio}_{trial}")[3]:
+        if fixed(ratio, middle, f"divider_fmax{ratio}_{trial}", FMAX_PERIODS)[3]:
             low = middle
         else:
             high = middle
@@ -212,6 +216,8 @@ def main():
 
     # two ngspice runs at a time: the two halves of the sweep, then the delay run
     with ThreadPoolExecutor(max_workers=2) as pool:
+        # Each half keeps p3 fixed, since the last cell's swallow latch holds until about 10
+        # input cycles after the divided edge, past LAG.
         halves = [pool.submit(sweep, gray[8:], "divider_sweep_high"),
                   pool.submit(sweep, gray[:8], "divider_sweep_low")]
         timing = pool.submit(delay_and_current)

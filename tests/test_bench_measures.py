@@ -749,40 +749,30 @@ def test_counts_exact():
 
 
 @pytest.mark.parametrize("extra", [0, 1, -1])
-def test_correct_exact_ratio_only(extra):
+def test_judged_exact_ratio_only(extra):
     clock = clock_edges(300)
-    indices = [5, 28, 51, 74 + extra, 97 + extra]
-    divided = clock[indices] + 0.35 * PERIOD
-    good = divider.correct(clock, divided, 23, 0, clock[-1])
-    assert good is (extra == 0)
+    divided = clock[[5, 28 + extra, 51 + extra]] + 0.35 * PERIOD
+    assert divider.judged(clock, divided, 23, 0, clock[8]) is (extra == 0)
 
 
-@pytest.mark.parametrize("faulty_period", [1, 2])
-def test_correct_each_checked_period(faulty_period):
+def test_judged_takes_the_first_period_after_its_start():
     clock = clock_edges(300)
-    indices = np.array([5, 28, 51, 74])
-    indices[faulty_period + 1:] += 1
-    divided = clock[indices] + 0.35 * PERIOD
-    assert divider.correct(clock, divided, 23, 0, clock[-1]) is False
+    divided = clock[[2, 30, 53, 77]] + 0.35 * PERIOD
+    assert divider.judged(clock, divided, 28, 0, clock[4]) is True
+    assert divider.judged(clock, divided, 23, clock[10], clock[32]) is True
+    assert divider.judged(clock, divided, 23, 0, clock[32]) is False
+    assert divider.judged(clock, divided, 24, clock[40], clock[56]) is True
 
 
-def test_correct_opening_edge_only_opens():
-    clock = clock_edges(300)
-    indices = [2, 30, 53, 76]
-    divided = clock[indices] + 0.35 * PERIOD
-    start = clock[10]
-    assert divider.correct(clock, divided, 23, start, clock[-1]) is True
-    assert divider.correct(clock, divided, 23, 0, clock[-1]) is False
-
-
-def test_correct_needs_checked_periods():
+def test_judged_fails_a_late_or_missing_edge():
     clock = clock_edges(300)
     divided = clock[[5, 28, 51]] + 0.35 * PERIOD
-    assert divider.correct(clock, divided, 23, 0, clock[-1]) is True
-    assert divider.correct(clock, divided[:2], 23, 0, clock[-1]) is False
-    assert divider.correct(clock, divided, 23, 0, divided[2] - PERIOD) is False
-    assert divider.correct(clock, np.array([]), 23, 0, clock[-1]) is False
-    assert divider.correct(np.array([]), divided, 23, 0, clock[-1]) is False
+    assert divider.judged(clock, divided, 23, 0, clock[8]) is True
+    assert divider.judged(clock, divided, 23, 0, clock[4]) is False
+    assert divider.judged(clock, divided[:1], 23, 0, clock[8]) is False
+    assert divider.judged(clock, divided, 23, clock[52], clock[80]) is False
+    assert divider.judged(clock, np.array([]), 23, 0, clock[8]) is False
+    assert divider.judged(np.array([]), divided, 23, 0, clock[8]) is False
 
 
 def divider_wave(frequency, cycles, ratio_at, delay, start_index=2, swap_divided=False):
@@ -845,14 +835,14 @@ def test_delay_and_current(monkeypatch):
     wave, clock, rises, _ = divider_wave(frequency, 5 * 31, lambda t: 31, delay)
     t = wave["time"]
     wave["i(vdiv)"] = -4e-3 + 1e-3 * np.sin(2 * np.pi * frequency * t)
-    monkeypatch.setattr(divider, "fixed", lambda ratio, f, name: (wave, clock, rises, True))
+    monkeypatch.setattr(divider, "fixed", lambda ratio, f, name, periods: (wave, clock, rises, True))
     found_delay, current = divider.delay_and_current()
     assert found_delay == pytest.approx(delay, abs=0.05e-12)
     assert current == pytest.approx(4e-3, rel=2e-3)
 
 
 def test_delay_and_current_miscount_raises(monkeypatch):
-    monkeypatch.setattr(divider, "fixed", lambda ratio, f, name: (None, None, None, False))
+    monkeypatch.setattr(divider, "fixed", lambda ratio, f, name, periods: (None, None, None, False))
     with pytest.raises(MeasureError):
         divider.delay_and_current()
 
@@ -860,14 +850,14 @@ def test_delay_and_current_miscount_raises(monkeypatch):
 def test_fmax_bisection(monkeypatch):
     calls = []
 
-    def fixed(ratio, frequency, name):
+    def fixed(ratio, frequency, name, periods):
         calls.append(frequency)
         return None, None, None, frequency < 7e9
     monkeypatch.setattr(divider, "fixed", fixed)
     found = divider.fmax(16)
     assert 7e9 / 2.5 ** (1 / 16) <= found < 7e9
     assert len(calls) == 5
-    monkeypatch.setattr(divider, "fixed", lambda ratio, frequency, name: (None, None, None, frequency < 3e9))
+    monkeypatch.setattr(divider, "fixed", lambda ratio, frequency, name, periods: (None, None, None, frequency < 3e9))
     with pytest.raises(MeasureError):
         divider.fmax(16)
 

@@ -41,37 +41,49 @@ def subcircuits(path):
 
 # plan of a run
 
+GRAY = [code ^ code >> 1 for code in range(16)]
+
+
 def test_plan_first_code_opens_at_first_edge():
     changes, windows, cycles = divider.plan([0])
     assert changes == [(0, 16)]
-    assert windows == [(16, 0, 52)]
-    assert cycles == 52
+    assert windows == [(16, 0, 17)]
+    assert cycles == 32
 
 
 def test_plan_follows_the_divided_edges():
-    # edges of a divider that counts right: 14, 42, 70, then 98 (the period holding the
-    # change is still 28), 127, 156, then 185, 216, 247
+    # edges of a divider that counts right: 14, 42, 71, 102; each change 6 cycles after an edge
     changes, windows, cycles = divider.plan([12, 13, 15])
-    assert changes == [(0, 28), (76, 29), (162, 31)]
-    assert windows == [(28, 0, 76), (29, 80, 162), (31, 166, 253)]
-    assert cycles == 253
+    assert changes == [(0, 28), (20, 29), (48, 31)]
+    assert windows == [(28, 0, 17), (29, 24, 45), (31, 52, 74)]
+    assert cycles == 104
 
 
-def test_plan_never_checks_a_period_that_holds_a_change():
-    gray = [code ^ code >> 1 for code in range(16)]
-    for codes in (gray[:8], gray[8:], gray):
-        changes, windows, cycles = divider.plan(codes)
-        times = [change for change, _ in changes]
-        for (ratio, start, stop), change in zip(windows, times):
-            assert start == (change + divider.P_SETTLE if change else 0)
-            assert not any(start < other < stop for other in times)
-        assert windows[-1][2] == cycles
-        # the opening edge of each later ratio comes after its change has settled
-        edge = divider.FIRST_EDGE
-        for (ratio, start, stop), (change, _) in zip(windows, changes):
-            assert edge >= start
-            assert edge + divider.CHECKED * ratio < stop
-            edge += (divider.CHECKED + 1) * ratio
+@pytest.mark.parametrize("codes", [GRAY[:8], GRAY[8:]])
+def test_plan_decides_each_period_between_two_changes(codes):
+    changes, windows, cycles = divider.plan(codes)
+    times = [change for change, _ in changes] + [None]
+    edge = divider.FIRST_EDGE
+    for index, (ratio, after, before) in enumerate(windows):
+        assert after < edge <= before
+        if index:
+            # the change that set this ratio comes at least 10 cycles before the period opens
+            assert edge - times[index] >= 10
+            assert after == times[index] + divider.P_SETTLE
+        if times[index + 1] is not None:
+            assert times[index + 1] == edge + divider.LAG
+            flipped = (ratio - 16) ^ (changes[index + 1][1] - 16)
+            assert flipped & (flipped - 1) == 0
+        edge += ratio
+    assert cycles == edge + divider.TAIL
+    assert len({ratio >> 3 for _, ratio in changes}) == 1
+
+
+def test_plan_takes_one_period_a_ratio():
+    for codes in (GRAY[:8], GRAY[8:]):
+        _, _, cycles = divider.plan(codes)
+        assert cycles == divider.FIRST_EDGE + sum(16 + code for code in codes) + divider.TAIL
+    assert divider.plan(GRAY[:8])[2] + divider.plan(GRAY[8:])[2] == 408
 
 
 # deck written by the bench
@@ -120,41 +132,84 @@ def test_simulate_missing_data_fails(monkeypatch, tmp_path):
 
 # sweep against ideal dividers
 
-def ideal_divider(first_edge=divider.FIRST_EDGE, late=True):
-    """A divider that counts right from its first divided edge. With late, the period in which
-    the bits change keeps the old ratio, otherwise it takes the new one."""
+def ideal_divider(first_edge=divider.FIRST_EDGE, decide=0, counted=lambda ratio: ratio, delay=0.1, current=5.9e-3):
+    """A divider whose period takes the ratio in force decide input cycles after its opening
+    edge, counted as counted(ratio), with divided edges delay input cycles after the input edge."""
     def simulate(name, frequency, changes, cycles):
         period = 1 / frequency
-        t = np.arange(0, cycles * period, period / 50)
+        t = np.arange(0, cycles * period, period / 100)
         phase = 2 * np.pi * frequency * t
         clock = (np.arange(cycles + 1) + 0.75) * period
         rises = []
         index = first_edge - 1
         while index < len(clock):
-            rises.append(clock[index] + 0.1 * period)
-            moment = rises[-1] if late else rises[-1] + 8 * period
-            index += [ratio for start, ratio in changes if start <= moment][-1]
-        level = np.full_like(t, -1.0)
+            rises.append(clock[index] + delay * period)
+            moment = max(clock[index] + decide * period, 0.0)
+            index += counted([ratio for start, ratio in changes if start <= moment][-1])
+        # ramps of two samples a side, so that each divided edge crosses exactly at its rise
+        ramp = 2 * (t[1] - t[0])
+        points = [(-ramp, -1.0)]
         for rise in rises:
-            level[(t >= rise) & (t < rise + 6 * period)] = 1.0
+            points += [(rise - ramp, -1.0), (rise + ramp, 1.0), (rise + 6 * period - ramp, 1.0),
+                       (rise + 6 * period + ramp, -1.0)]
+        level = np.interp(t, *zip(*points))
         return {"time": t, "v(ckp)": 2.35 + 0.15 * np.cos(phase), "v(ckn)": 2.35 - 0.15 * np.cos(phase),
-                "v(divp)": 2.35 + 0.15 * level, "v(divn)": 2.35 - 0.15 * level}
+                "v(divp)": 2.35 + 0.15 * level, "v(divn)": 2.35 - 0.15 * level,
+                "i(vdiv)": -current * (1 + 0.2 * np.sin(phase))}
     return simulate
 
 
-def test_sweep_passes_an_ideal_divider(monkeypatch):
-    monkeypatch.setattr(divider, "simulate", ideal_divider())
-    gray = [code ^ code >> 1 for code in range(16)]
-    results = divider.sweep(gray[8:], "sweep")
-    assert results == {16 + code: True for code in gray[8:]}
+@pytest.mark.parametrize("decide", [-8, -2, 0, 3])
+@pytest.mark.parametrize("half", [slice(0, 8), slice(8, 16)])
+def test_sweep_passes_an_ideal_divider(monkeypatch, decide, half):
+    monkeypatch.setattr(divider, "simulate", ideal_divider(decide=decide))
+    results = divider.sweep(GRAY[half], "sweep")
+    assert results == {16 + code: True for code in GRAY[half]}
 
 
-def test_sweep_fails_ratios_when_the_change_lands_in_its_own_period(monkeypatch):
-    monkeypatch.setattr(divider, "simulate", ideal_divider(late=False))
-    gray = [code ^ code >> 1 for code in range(16)]
-    results = divider.sweep(gray[:8], "sweep")
-    assert not all(results.values())
+def test_sweep_fails_ratios_that_take_the_next_change(monkeypatch):
+    monkeypatch.setattr(divider, "simulate", ideal_divider(decide=8))
+    results = divider.sweep(GRAY[:8], "sweep")
+    assert not any(results.values())
+
+
+def test_sweep_fails_ratios_decided_before_their_change(monkeypatch):
+    monkeypatch.setattr(divider, "simulate", ideal_divider(decide=-12))
+    results = divider.sweep(GRAY[:8], "sweep")
     assert results[16] is True
+    assert results[17] is False
+
+
+def test_sweep_catches_the_open_reset_of_the_first_cell(monkeypatch):
+    # p0 no longer reaches the first cell, which then swallows in every period
+    monkeypatch.setattr(divider, "simulate", ideal_divider(counted=lambda ratio: ratio | 1))
+    for half in (GRAY[:8], GRAY[8:]):
+        results = divider.sweep(half, "sweep")
+        assert results == {16 + code: code % 2 == 1 for code in half}
+
+
+@pytest.mark.parametrize("wrong, counted", [(21, 22), (21, 20), (29, 30), (24, 25), (24, 23)])
+def test_sweep_fails_a_wrong_ratio_alone(monkeypatch, wrong, counted):
+    monkeypatch.setattr(divider, "simulate",
+                        ideal_divider(counted=lambda ratio: counted if ratio == wrong else ratio))
+    half = GRAY[:8] if wrong < 24 else GRAY[8:]
+    results = divider.sweep(half, "sweep")
+    assert {ratio for ratio, good in results.items() if not good} == {wrong}
+
+
+def test_sweep_fails_swapped_bits(monkeypatch):
+    def swapped(ratio):
+        code = ratio - 16
+        return 16 + (code & ~3 | (code & 1) << 1 | (code & 2) >> 1)
+    monkeypatch.setattr(divider, "simulate", ideal_divider(counted=swapped))
+    results = divider.sweep(GRAY[8:], "sweep")
+    assert {ratio for ratio, good in results.items() if not good} == {25, 26, 29, 30}
+
+
+def test_sweep_fails_a_last_period_that_runs_past_the_end(monkeypatch):
+    monkeypatch.setattr(divider, "simulate", ideal_divider(counted=lambda ratio: ratio + 3 if ratio == 20 else ratio))
+    results = divider.sweep(GRAY[:8], "sweep")
+    assert {ratio for ratio, good in results.items() if not good} == {20}
 
 
 @pytest.mark.parametrize("first", [13, 15, 2])
@@ -167,7 +222,41 @@ def test_sweep_rejects_another_first_edge(monkeypatch, first):
 @pytest.mark.parametrize("first, good", [(14, True), (13, False), (16, False)])
 def test_fixed_needs_the_first_edge_in_place(monkeypatch, first, good):
     monkeypatch.setattr(divider, "simulate", ideal_divider(first_edge=first))
-    assert divider.fixed(31, 3.1e9, "divider_delay")[3] is good
+    assert divider.fixed(31, 3.1e9, "divider_delay", 2)[3] is good
+
+
+@pytest.mark.parametrize("counted, good", [(31, True), (30, False), (32, False)])
+def test_fixed_needs_every_period(monkeypatch, counted, good):
+    monkeypatch.setattr(divider, "simulate", ideal_divider(counted=lambda ratio: counted))
+    _, _, divided, found = divider.fixed(31, 3.1e9, "divider_delay", 2)
+    assert found is good
+
+
+def test_delay_and_current_of_an_ideal_divider(monkeypatch):
+    monkeypatch.setattr(divider, "simulate", ideal_divider(delay=0.08, current=5.9e-3))
+    delay, current = divider.delay_and_current()
+    assert delay == pytest.approx(0.08 / divider.DELAY_HZ, abs=0.2e-12)
+    assert current == pytest.approx(5.9e-3, rel=1e-3)
+
+
+def test_delay_and_current_needs_the_ratio(monkeypatch):
+    monkeypatch.setattr(divider, "simulate", ideal_divider(counted=lambda ratio: ratio + 1))
+    with pytest.raises(divider.waves.MeasureError, match="miscounts"):
+        divider.delay_and_current()
+
+
+def test_judged_opens_after_and_by_the_bounds():
+    period = 1 / 3.4e9
+    clock = (np.arange(200) + 0.75) * period
+    divided = clock[[13, 41, 70]] + 0.1 * period
+    assert divider.judged(clock, divided, 28, 0.0, 17 * period) is True
+    assert divider.judged(clock, divided, 28, 0.0, 13 * period) is False
+    assert divider.judged(clock, divided, 29, 24 * period, 45 * period) is True
+    assert divider.judged(clock, divided, 28, 24 * period, 45 * period) is False
+    assert divider.judged(clock, divided, 29, 43 * period, 75 * period) is False
+    assert divider.judged(clock, divided[:2], 28, 0.0, 17 * period) is True
+    assert divider.judged(clock, divided[:1], 28, 0.0, 17 * period) is False
+    assert divider.judged(clock, np.array([]), 28, 0.0, 17 * period) is False
 
 
 # testbench deck
@@ -300,7 +389,9 @@ def test_cpu_minutes_counts_children(monkeypatch):
 
 def test_main_prints_every_figure(monkeypatch, capsys):
     monkeypatch.setattr(divider.spice, "corner", lambda: {})
-    monkeypatch.setattr(divider, "sweep", lambda codes, name: {16 + code: code != 5 for code in codes})
+    swept = []
+    monkeypatch.setattr(divider, "sweep",
+                        lambda codes, name: swept.append(codes) or {16 + code: code != 5 for code in codes})
     monkeypatch.setattr(divider, "delay_and_current", lambda: (26e-12, 5.9e-3))
     monkeypatch.setattr(divider, "cpu_minutes", lambda: 2.5)
     monkeypatch.setattr(divider.sys, "argv", ["divider.py"])
@@ -309,6 +400,8 @@ def test_main_prints_every_figure(monkeypatch, capsys):
     figures = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
     assert figures == {"ratios_correct": "15", "div_delay_ps": "26", "div_current_ma": "5.9", "cpu_minutes": "2.5"}
     assert "ratio 21: wrong" in out and "ratio 20: correct" in out
+    assert sorted(code for codes in swept for code in codes) == list(range(16))
+    assert all(len({code >> 3 for code in codes}) == 1 for codes in swept)
 
 
 def test_bias_lines_run_once(monkeypatch):
