@@ -80,3 +80,61 @@ schematic, on a machine shared with other jobs at a load average of 6 to 8):
 | ff | 16 | 20.25 | 6.79 |
 
 The two tt figures are two runs of the same deck, apart from the hold on the detector's slave.
+
+## One period a ratio
+
+With the loop's loads the bench read 5.67 and 6.23 CPU minutes at tt, 4.78 at ss and 7.20 at ff
+(`signoff sim`, revision d9e987e, schematic, at load averages of 3 to 7 on the 8 cores). Every
+step still sits at the 50-steps-a-cycle limit or below it, so the cost follows the input cycles,
+about 0.39 s of CPU a cycle at ff with about 3.5 s for each run's operating point (hand runs of
+the bench's ff decks). The runs held 1,124 cycles at 3.4 GHz and 82 at 3.1 GHz.
+
+The swallow latch of each cell takes its bit only while it is set. At ss with every bit set, the
+latches of cells 1 to 3 are set from 1.6 input cycles before the divided edge to 5.5 cycles after
+it, and the latch of cell 4 from 5.3 cycles before to 9.7 after (hand run of the bench's sweep deck
+at ss, N = 31, schematic). A period is therefore decided by its own bits whenever they hold from
+the previous change to 6 cycles after the period opens. This is what the former plan already
+needed of the period that held a change, and in every run at tt, ss and ff that period kept the
+old ratio.
+
+Each ratio is now judged on the one divided period that follows its change, and the next ratio's
+bits change 6 cycles after that period opens, so the change falls inside the judged period but
+after cells 1 to 3 have taken their bits. The change that set the ratio comes at least
+10 cycles before the period opens. The period must open in place, at most 3 cycles late and not
+within 4 cycles of its change, and hold exactly N input cycles, and a missing edge fails. In the
+Gray order two successive changes flip different bits, so a period that took a bit from the ratio
+before or after its own would be off by a power of two and fail. The bit of cell 4 never changes
+within a run, because its latch holds past the next change. The first divided edge must still
+follow input edge 14. The sweep now holds 408 input cycles, and the delay run checks the first
+divided edge and one period of N = 31 at 3.1 GHz, 47 cycles in all.
+
+The delay is now taken at the edge that closes the one period, and the current over that period.
+Both drift slowly from the power-up state, as a run of five periods at ff showed (hand run of the
+delay deck, schematic).
+
+| Period after the first divided edge | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| delay at its closing edge (ps) | 20.27 | 20.23 | 20.22 | 20.25 | 20.25 |
+| divider current (mA) | 6.435 | 6.453 | 6.466 | 6.474 | 6.480 |
+
+| Corner | Before (CPU minutes) | After (CPU minutes) | Delay before, after (ps) | Current before, after (mA) |
+|---|---|---|---|---|
+| tt | 5.67, 6.23 | 2.12 | 26.94, 26.95 | 5.879, 5.873 |
+| ss | 4.78 | 1.76 | 36.61, 36.59 | 5.444, 5.441 |
+| ff | 7.20 | 2.73, 3.27 | 20.25, 20.27 | 6.444, 6.435 |
+
+The figures after the change come from `signoff sim`, revision c1f3497, schematic, with all 16
+ratios correct and every divided edge in place at every corner, at load averages of 1 to 4. The
+ff figure of 3.27 minutes is an earlier run of the same code at load averages of 4 to 6. At ff the three
+runs took 66.0, 91.7 and 22.2 s of CPU (low half, high half, delay). Two faults were run at tt
+on copies of the same revision (`signoff sim`, schematic). With the planted fault that leaves the
+first cell's reset device open, the bench found 8 ratios correct, every even ratio counting N + 1. With p0 and p1 swapped at the divider's inputs it found 8 correct, and
+the 8 ratios whose two low bits differ wrong.
+
+Other savings are small. One sweep run of all 16 ratios would save a start-up of 14 cycles and an
+operating point, about 9 s at ff, but take 1.7 times as long and change p3 within the run. The
+delay run cannot join a sweep run, since it runs at 3.1 GHz. The start-up takes 14 cycles a run,
+42 of 455, and comes from the power-up state that the model bench shares. Each run saves five
+vectors, which costs under a second. The maximum step is the shared rule's, 5.88 ps at 3.4 GHz
+and 6.45 ps at 3.1 GHz. About one time point in six is rejected, and the short steps sit at the
+input edges, where truncation control binds as intended.
