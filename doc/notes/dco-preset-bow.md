@@ -11,7 +11,7 @@ reference cycle, so the frequency error was gone only after about 55 cycles, wit
 at 895 ps (tt) and 612 ps (ss). Neither corner locked in 60 cycles. A run of the model around the
 RTL from a ring 3,190 ppm slow gave the same picture: 805 ps in the last acquisition gear, and
 38 ps and 62 ps after 60 cycles when started in gears 1 and 0.
-(dco and loop benches at tt, ss and ff, schematic, revision 36ed67f; model by hand.)
+(dco and loop benches at tt, ss and ff, schematic, revision 36ed67f, a working revision that is not in the history (its work was committed as 020387b); model by hand.)
 
 ## Cause
 
@@ -41,11 +41,11 @@ runs about 10 % high, so at 3.1 GHz their step is 6.04 ps against the loop's 6.4
 | ff | n23 | 33 | 107 | 96 | 17 |
 | ff | n16 | 57 | 126 | 122 | 3 |
 
-(dco bench at each corner, schematic, revision ead4c5c; 7.3, 9.0 and 9.0 CPU minutes at tt, ss
+(dco bench at each corner, schematic, revision ead4c5c, a working revision that is not in the history (its work was committed as 020387b); 7.3, 9.0 and 9.0 CPU minutes at tt, ss
 and ff.)
 
 The whole loop's ring then started 437, 178 and 330 ppm slow at tt, ss and ff, against the
 residuals of -137, 47 and 38 ppm. Trap reads a ring slower at a longer step, by about 38 ppm/ps²
 (see the note on the loop's time step), which accounts for about 195 ppm of the 225 to 368 ppm
 between them, and the loop's loads for the rest.
-(Loop bench at tt, ss and ff, schematic, revision 8315303.)
+(Loop bench at tt, ss and ff, schematic, revision 8315303, a working revision that is not in the history (its work was committed as 020387b).)

@@ -114,7 +114,7 @@ The codes then moved to band 8 fine 134, band 0 fine 174 and band 18 fine 60 (se
 presets' bow), and the deck's operating point again converged by dynamic gmin stepping at every
 corner, with the clock hold and the bias nodesets as before.
 (Hand runs of the phase run's operating point at each corner, and loop bench at tt, ss and ff,
-schematic, revision 8315303.)
+schematic, revision 8315303, a working revision that is not in the history (its work was committed as 020387b).)
 
 ## Lockstep's start at the deck's options
 

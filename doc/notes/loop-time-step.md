@@ -71,6 +71,9 @@ loop's step.
 | ss, band 0 fine 174 | 66f9521 | 42 | 11.4 | 43.9 | 13.3 |
 | ff, band 18 fine 60 | 66f9521 | 42 | 9.8 | 70.6 | 24.7 |
 
+Revisions 8315303 and 66f9521 were working revisions that are not in the history; their work
+was committed as 020387b.
+
 Every run went through without a time-step stop and locked. Two earlier runs of 60 cycles from
 the uncorrected presets (band 8 fine 148 at tt, band 0 fine 186 at ss, with rshunt 1e9 and gmin
 1e-10) also went through without a stop, at 18.4 and 15.5 CPU minutes, but did not lock (see the

@@ -49,5 +49,5 @@ The model therefore slews further before it turns (95 ps against 70 ps at its pe
 a quarter of the start error after 27.9 cycles, against 17.5 on transistors, so model_error_pct
 is 59.7 % against the row's 20 %. The 525 ppm between the two rings is the ring-alone offset on
 the pending list.
-(Loop bench at tt, schematic, revisions 8315303 and 66f9521, 18.2 and 18.5 CPU minutes with the
+(Loop bench at tt, schematic, working revisions 8315303 and 66f9521, which are not in the history (their work was committed as 020387b), 18.2 and 18.5 CPU minutes with the
 comparison.)
