@@ -10,6 +10,7 @@ module loop_filter #(
     parameter int HOP_GEAR = 1,
     parameter int SLIP_STEP = 16,
     parameter int SLIP_HOLD = 16,
+    parameter int RAIL_CYCLES = 256,
     parameter int EDGE_BITS = 5
 ) (
     input  logic       clk,
@@ -50,6 +51,8 @@ module loop_filter #(
     localparam logic signed [DRIFT_BITS-1:0] DRIFT_ONE = 1;
     localparam logic signed [DRIFT_BITS-1:0] SLIP_AHEAD = 2;
     localparam logic signed [DRIFT_BITS-1:0] SLIP_BEHIND = -2;
+    localparam int RAIL_BITS = $clog2(RAIL_CYCLES);
+    localparam logic [RAIL_BITS-1:0] RAIL_LAST = RAIL_BITS'(RAIL_CYCLES - 1);
 
     // the sampler settles well before the falling edge, so no synchroniser here
     always_ff @(negedge clk or negedge rst_n)
@@ -111,14 +114,23 @@ module loop_filter #(
     // Runs of one-sided decisions on a rail are no sign of a code out of reach: with the phase
     // near half a period they last well over 64 cycles while the ring already runs the other
     // way, and such hops went back and forth between two bands.
-    logic slip_hop, hop_due, hop_down, hop_blocked;
+    logic slip_hop, rail_hop, hop_due, hop_down, hop_blocked;
     // the bang-bang steps pull the code off its rail between slips, so the rail is remembered
-    logic low_seen, high_seen, touched_low, touched_high;
-    assign touched_low = low_seen || integral[WIDTH-1:FRACTION] == 8'd0;
-    assign touched_high = high_seen || integral[WIDTH-1:FRACTION] == 8'hff;
+    logic low_seen, high_seen, touched_low, touched_high, at_low, at_high;
+    assign at_low = integral[WIDTH-1:FRACTION] == 8'd0;
+    assign at_high = integral[WIDTH-1:FRACTION] == 8'hff;
+    assign touched_low = low_seen || at_low;
+    assign touched_high = high_seen || at_high;
     assign slip_hop = (slip_slow && touched_low) || (slip_fast && touched_high);
-    assign hop_due = acquiring && slip_hop;
-    assign hop_down = slip_slow;
+
+    // A residual of under 0.1 % beyond the rail takes thousands of cycles to slip two edges, so
+    // an integral held on its rail for RAIL_CYCLES also hops, and lands one band's worth of fine
+    // codes off the rail as a tracking hop does. From half a period, a target more than 23 codes
+    // inside the rail at 85 ppm a code brings the phase back within 256 cycles.
+    logic [RAIL_BITS-1:0] rail_count;
+    assign rail_hop = acquiring && !slip && (at_low || at_high) && rail_count == RAIL_LAST;
+    assign hop_due = acquiring && (slip_hop || rail_hop);
+    assign hop_down = rail_hop ? at_low : slip_slow;
     assign hop_blocked = hops == 3'(HOP_LIMIT) || (hop_down ? band == 6'd0 : band == 6'h3f);
 
     // gear change loads the mean code of the last 64 cycles, fraction kept
@@ -152,7 +164,8 @@ module loop_filter #(
 
     logic [WIDTH-1:0] integral_next;
     always_comb begin
-        if (hop_due && !hop_blocked) integral_next = MIDDLE;
+        if (rail_hop && !hop_blocked) integral_next = at_low ? HOP_STEP : TOP - HOP_STEP;
+        else if (hop_due && !hop_blocked) integral_next = MIDDLE;
         else if (gear_step || back_to_track) integral_next = {window_sum, 4'b0};
         else if (track_hop) integral_next = hopped;
         else integral_next = stepped;
@@ -188,6 +201,7 @@ module loop_filter #(
             idle <= '0;
             low_seen <= 1'b0;
             high_seen <= 1'b0;
+            rail_count <= '0;
             settled <= 1'b0;
         end else if (start) begin
             integral <= {preset_fine, FRACTION'(0)};
@@ -207,6 +221,7 @@ module loop_filter #(
             idle <= '0;
             low_seen <= 1'b0;
             high_seen <= 1'b0;
+            rail_count <= '0;
             settled <= 1'b0;
         end else if (run) begin
             integral <= integral_next;
@@ -237,6 +252,8 @@ module loop_filter #(
                 low_seen <= touched_low;
                 high_seen <= touched_high;
             end
+            if (!acquiring || slip || hop_due || !(at_low || at_high)) rail_count <= '0;
+            else if (rail_count != RAIL_LAST) rail_count <= rail_count + 1'b1;
             if (hop_due && !hop_blocked) begin
                 drift <= '0;
                 slip_hold <= SLIP_HOLD_BITS'(SLIP_HOLD);
