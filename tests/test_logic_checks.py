@@ -8,7 +8,7 @@ def columns(cycles, **overrides):
     base = {"cycle": list(range(1, cycles + 1)), "lock": [1] * cycles, "band": [18] * cycles,
             "fine": [128] * cycles, "tracking": [1] * cycles, "returned": [0] * cycles,
             "cal_fail": [0] * cycles, "alarm_freq": [0] * cycles, "alarm_ref": [0] * cycles,
-            "error": [2e-12] * cycles, "prop_seg": [5] * cycles}
+            "error": [2e-12] * cycles, "prop_seg": [5] * cycles, "ratio": [31] * cycles}
     base.update(overrides)
     return base
 
@@ -212,15 +212,26 @@ def test_impossible_calibration_flags():
 
 # polarity
 
-def polarity_case(up_band=19, down_band=18, preset_end_band=19, codes=(5, 6)):
+TABLE = checks.segment_table()
+
+
+def polarity_case(up_band=19, down_band=18, preset_end_band=19, codes=None):
+    """A polarity run at N = 23 whose first six cycles still run at the reset ratio, N = 16."""
     cycles = 1000
-    band = [18] * 200 + [up_band] * 300 + [down_band] * 300 + [20] * 50 + [preset_end_band] * 150
+    band = [32] * 6 + [18] * 194 + [up_band] * 300 + [down_band] * 300 + [20] * 50 + [preset_end_band] * 150
     fine = [200] * 199 + [245] + [74] * 299 + [10] + [181] * 300 + [0] * 200
     lock = [1] * 800 + [0] * 150 + [1] * 50
-    prop = [codes[0] if value < 20 else codes[1] for value in band]
+    ratio = [16] * 6 + [23] * (cycles - 6)
+    codes = codes or TABLE
+    prop = [codes[(each, value >> 2)] for each, value in zip(ratio, band)]
     marks = {"locked": 50, "up": 450, "down": 780, "preset": 801, "preset_band": 20, "end": 1000}
     return {"kind": "polarity", "ratio": 23, "first_lock": 10, "quiet_until": 801, "marks": marks,
-            "columns": columns(cycles, band=band, fine=fine, lock=lock, prop_seg=prop)}
+            "columns": columns(cycles, band=band, fine=fine, lock=lock, prop_seg=prop, ratio=ratio)}
+
+
+def test_table_gives_the_bench_two_codes_at_band_group_8():
+    # the codes that the polarity case saw at band 32 before and after its ratio was written
+    assert TABLE[(16, 8)] == 8 and TABLE[(23, 8)] == 7
 
 
 def test_polarity_passes_on_right_hops():
@@ -238,16 +249,61 @@ def test_polarity_catches_a_preset_start_that_does_not_hop_down():
 
 
 def test_polarity_catches_a_code_that_falls_with_the_band():
-    # codes 1 and 2 read in the wrong bit order
-    outcome = checks.evaluate({"polarity": polarity_case(codes=(8, 4))}, complete=False)
+    # the codes of band groups 4 and 5 swapped
+    falling = dict(TABLE)
+    falling[(23, 4)], falling[(23, 5)] = TABLE[(23, 5)], TABLE[(23, 4)]
+    outcome = checks.evaluate({"polarity": polarity_case(codes=falling)}, complete=False)
     assert ("polarity", "proportional units rise with the band") in failed(outcome)
+    assert ("polarity", "proportional code from the table") in failed(outcome)
 
 
-def test_polarity_catches_a_code_that_changes_within_a_band_group():
+def test_polarity_catches_two_codes_for_one_ratio_and_band_group():
     case = polarity_case()
-    case["columns"]["prop_seg"][250] = 7
+    case["columns"]["prop_seg"][250] = TABLE[(23, 4)] + 1
     outcome = checks.evaluate({"polarity": case}, complete=False)
-    assert ("polarity", "one proportional code a band group") in failed(outcome)
+    assert {("polarity", "one proportional code a ratio and band group"),
+            ("polarity", "proportional code from the table")} <= failed(outcome)
+
+
+def test_polarity_catches_a_code_not_from_the_table():
+    # one code for each ratio and band group, and rising with the band, but one unit too many
+    shifted = {key: code + 1 for key, code in TABLE.items()}
+    outcome = checks.evaluate({"polarity": polarity_case(codes=shifted)}, complete=False)
+    assert failed(outcome) == {("polarity", "proportional code from the table")}
+
+
+def test_polarity_catches_a_code_taken_a_cycle_after_the_band():
+    case = polarity_case()
+    column = case["columns"]["prop_seg"]
+    band = case["columns"]["band"]
+    hop = next(index for index in range(1, len(band)) if band[index] >> 2 != band[index - 1] >> 2)
+    column[hop] = column[hop - 1]
+    outcome = checks.evaluate({"polarity": case}, complete=False)
+    assert ("polarity", "proportional code from the table") in failed(outcome)
+
+
+def test_polarity_catches_a_code_that_ignores_the_ratio():
+    # every cycle takes the code of the reset ratio, N = 16
+    at_reset_ratio = {(ratio, group): TABLE[(16, group)] for ratio, group in TABLE}
+    outcome = checks.evaluate({"polarity": polarity_case(codes=at_reset_ratio)}, complete=False)
+    assert ("polarity", "proportional code from the table") in failed(outcome)
+
+
+def test_polarity_without_ratios_or_outside_the_table_fails():
+    case = polarity_case()
+    del case["columns"]["ratio"]
+    with pytest.raises(checks.MeasureError):
+        checks.evaluate({"polarity": case}, complete=False)
+    case = polarity_case()
+    case["columns"]["ratio"][300] = 40
+    with pytest.raises(checks.MeasureError):
+        checks.evaluate({"polarity": case}, complete=False)
+
+
+def test_missing_segment_figures_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(checks.segments, "FIGURES", tmp_path / "absent.json")
+    with pytest.raises(checks.MeasureError):
+        checks.evaluate({"polarity": polarity_case()}, complete=False)
 
 
 def test_report_figures():

@@ -1,6 +1,9 @@
+import json
 import math
 
 import numpy as np
+
+from model import segments
 
 REF_HZ = 100e6
 LOCK_LIMIT = 2500
@@ -21,7 +24,7 @@ EXPECTED = (
     + [f"stand_in_{f_band0}mhz" for f_band0 in (3950, 3975, 4000, 4025, 4050, 4075)])
 
 COLUMNS = ("cycle", "lock", "band", "fine", "tracking", "returned", "cal_fail", "alarm_freq",
-           "alarm_ref", "error", "prop_seg")
+           "alarm_ref", "error", "prop_seg", "ratio")
 
 
 class MeasureError(RuntimeError):
@@ -266,13 +269,48 @@ def polarity(outcome, case):
                   and case.lock[preset][-1] == 1,
                   f"bands {sorted(set(int(value) for value in bands))}, lock {int(case.lock[preset][-1])}")
 
-    # at one ratio the code follows band[5:2], with more units on slower bands and never none
-    pairs = sorted(set(zip(case.band.astype(int) >> 2, case.prop_seg.astype(int))))
-    groups = [group for group, _ in pairs]
-    units = [code for _, code in pairs]
-    outcome.check(case.name, "one proportional code a band group", len(groups) == len(set(groups)), f"{pairs}")
-    outcome.check(case.name, "proportional units rise with the band",
-                  min(units) >= 1 and units == sorted(units), f"{pairs}")
+    check_segments(outcome, case, segment_table())
+
+
+def segment_table():
+    """Segment code by ratio and band group, as model/segments.py makes it from its committed figures."""
+    try:
+        stored = json.loads(segments.FIGURES.read_text())
+        points = json.loads(segments.BANDWIDTH.read_text())["points"]
+        table, _ = segments.build({corner: stored[corner] for corner in segments.CORNERS}, points)
+    except (OSError, KeyError, ValueError) as error:
+        raise MeasureError(f"no segment table: {error}") from None
+    return {(ratio, group): int(table[i, group]) for i, ratio in enumerate(segments.RATIOS)
+            for group in range(table.shape[1])}
+
+
+def check_segments(outcome, case, table):
+    # code of the ratio and band[5:2] in every cycle, more units on slower bands
+    keys = [(int(ratio), int(band) >> 2) for ratio, band in zip(case.ratio, case.band)]
+    unknown = sorted(set(key for key in keys if key not in table))
+    if unknown:
+        raise MeasureError(f"{case.name}: ratio and band group outside the table: {unknown}")
+    codes = [int(code) for code in case.prop_seg]
+    wrong = [index for index, (key, code) in enumerate(zip(keys, codes)) if code != table[key]]
+    detail = ""
+    if wrong:
+        index = wrong[0]
+        detail = (f"{len(wrong)} cycles, first at cycle {int(case.cycle[index])}: code {codes[index]} at N = "
+                  f"{keys[index][0]}, band {int(case.band[index])}, against {table[keys[index]]}")
+    outcome.check(case.name, "proportional code from the table", not wrong, detail)
+
+    seen = {}
+    for key, code in zip(keys, codes):
+        seen.setdefault(key, set()).add(int(code))
+    pairs = {key: sorted(found) for key, found in sorted(seen.items())}
+    detail = "; ".join(f"N = {ratio}, group {group}: {found}" for (ratio, group), found in pairs.items())
+    outcome.check(case.name, "one proportional code a ratio and band group",
+                  all(len(found) == 1 for found in pairs.values()), detail)
+    rising = True
+    for ratio in sorted(set(ratio for ratio, _ in pairs)):
+        units = [code for (each, _), found in pairs.items() if each == ratio for code in found]
+        rising = rising and min(units) >= 1 and units == sorted(units)
+    outcome.check(case.name, "proportional units rise with the band", rising, detail)
 
 
 KINDS = {"cold_start": cold_start, "monitor_reads": monitor_reads, "band_edge": band_edge, "impossible": impossible,

@@ -9,7 +9,7 @@ from benches.logic import ring_table
 from model.harness import FS, REF_PERIOD, GeometricRing, Loop, Plant
 
 COLUMNS = ("cycle", "lock", "band", "fine", "gear", "tracking", "returned", "cal_fail",
-           "alarm_freq", "alarm_ref", "error", "prop_seg")
+           "alarm_freq", "alarm_ref", "error", "prop_seg", "ratio")
 
 # typical plant: bank settling, divider delay and detector from the block benches at tt
 PLANT_TT = {"band_tau_s": 75e-9, "divider_delay_s": 26e-12, "detector_offset_s": 3e-12,
@@ -35,6 +35,10 @@ class CaseLoop(Loop):
 
     def now(self):
         return get_sim_time("fs") * FS - self.origin
+
+    def _record(self, t):
+        super()._record(t)
+        self.records[-1]["ratio"] = int(self.dut.p.value) + 16
 
 
 def table_ring():
