@@ -346,6 +346,39 @@ def test_no_tracking_hop_in_acquisition(tmp_path):
     assert all(row["band"] == 30 for row in rows)
 
 
+# acquisition held on a rail
+
+RAIL_CYCLES = 256
+
+
+def first_hop(rows, band):
+    return next((index for index, row in enumerate(rows) if row["band"] != band), None)
+
+
+@pytest.mark.parametrize("late, fine, new_band, landing", [(1, 24, 29, 171 - 16), (0, 232, 31, 84 + 16)])
+def test_integral_held_on_a_rail_hops_the_band(tmp_path, late, fine, new_band, landing):
+    # gear 0 steps 2 codes a cycle, so the integral reaches its rail within 12 cycles
+    rows = run_filter(tmp_path, [late] * 330, start_gear=0, band=30, fine=fine)
+    hop = first_hop(rows, 30)
+    assert hop is not None and 10 + RAIL_CYCLES <= hop <= 13 + RAIL_CYCLES
+    assert all(row["band"] == new_band for row in rows[hop:])
+    assert abs(rows[hop]["fine"] - landing) <= 2
+    assert rows[hop]["hops"] == 1 and rows[hop]["gear"] == 0 and rows[hop]["cal_fail"] == 0
+
+
+def test_integral_that_leaves_its_rail_restarts_the_count(tmp_path):
+    decisions = ([1] * 199 + [0]) * 4
+    rows = run_filter(tmp_path, decisions, start_gear=0, band=30, fine=24)
+    assert all(row["band"] == 30 and row["hops"] == 0 for row in rows)
+    assert min(row["fine"] for row in rows[20:]) == 0
+
+
+def test_integral_on_the_rail_of_band_0_fails_calibration(tmp_path):
+    rows = run_filter(tmp_path, [1] * 300, start_gear=0, band=0, fine=24)
+    assert all(row["band"] == 0 for row in rows)
+    assert rows[-1]["cal_fail"] == 1 and rows[200]["cal_fail"] == 0
+
+
 # proportional segments
 
 SWEPT = [(ratio, band) for ratio in range(16) for band in range(64)]
