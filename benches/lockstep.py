@@ -14,7 +14,10 @@ REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
 TARGET_HZ = RATIO * REFERENCE_HZ
 STEP = spice.max_step(TARGET_HZ)
-CYCLES = 10
+# A held cycle of the whole deck costs about half a CPU minute at ff, so two cycles each way
+# keep the bench within its budget. The step is taken in the first cycle, before any code
+# moves, and the second holds the first code move.
+CYCLES = 2
 
 # The phase moves by at most about 1.5 ps a cycle in tracking (preset error and half a
 # proportional step), so 35 ps keeps every decision on one side.

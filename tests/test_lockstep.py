@@ -343,3 +343,75 @@ def test_phase_ring_offset_of_a_known_run():
     data["v(decision)"] = np.zeros_like(t)
     found = lockstep.phase_ring_offset(LinearRing(), {"band": 8, "fine": 140}, (data, edges), 1.2)
     assert found == pytest.approx(-300, abs=0.1)
+
+
+# a held run from its waves
+
+LAG = 0.43e-9
+HELD_SAVED_STEP = 2e-12
+
+
+def wave_through(t, edges):
+    """A sine that rises through zero at each edge, and already swings before the first."""
+    edges = np.concatenate(([2 * edges[0] - edges[1]], edges))
+    return np.sin(2 * np.pi * np.interp(t, edges, np.arange(len(edges))))
+
+
+def write_held_run(path, direction, counts, stop, ring_hz=3.1e9, segments=(0, 1, 0, 0), vddl=1.2):
+    ring = 0.3e-9 + np.arange(sum(counts) + 14) / ring_hz
+    divided = divided_from(ring, counts, first=11)
+    first = divided[1]
+    reference = first - direction * lockstep.HELD_ERROR + lockstep.PERIOD * np.arange(-1, len(counts) + 1)
+    t = np.arange(0, stop, HELD_SAVED_STEP)
+    columns = {"v(xpll.refp)": wave_through(t, reference) / 2, "v(xpll.refn)": -wave_through(t, reference) / 2,
+               "v(xpll.divp)": wave_through(t, divided) / 2, "v(xpll.divn)": -wave_through(t, divided) / 2,
+               "v(xpll.ckp)": wave_through(t, ring) / 2, "v(xpll.ckn)": -wave_through(t, ring) / 2,
+               "v(decision)": np.full_like(t, vddl if direction > 0 else 0.0)}
+    columns.update({f"v(prop_seg{bit})": np.full_like(t, vddl * level) for bit, level in enumerate(segments)})
+    table = np.column_stack([t] + [columns[name] for name in lockstep.SAVED])
+    np.savetxt(path, table, header=" ".join(["time"] + lockstep.SAVED), comments="")
+    return first
+
+
+@pytest.fixture
+def held(tmp_path, monkeypatch):
+    """Runs held_run on written waves, returning its result and the deck's body."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def run(direction, counts, cycles_written=lockstep.CYCLES):
+        decks = []
+        stop = 4e-9 + (cycles_written + 1.05) * lockstep.PERIOD
+        first = write_held_run(tmp_path / "written.txt", direction, counts, stop)
+
+        def simulate(name, body):
+            decks.append(body)
+            (tmp_path / "written.txt").replace(tmp_path / "waves.txt")
+        monkeypatch.setattr(lockstep.spice, "run", simulate)
+        found = lockstep.held_run("held", direction, {}, "", first, LAG, {"vddl": 1.2})
+        return found, decks[0], first
+    return run
+
+
+def test_held_run_of_known_waves(held):
+    for direction in (1, -1):
+        found, body, first = held(direction, [31] * (lockstep.CYCLES + 2))
+        assert f"tran 1p {first + (lockstep.CYCLES + 0.05) * lockstep.PERIOD:.6e}" in body
+        assert found["count_errors"] == 0
+        assert found["preset_hz"] == pytest.approx(3.1e9, rel=1e-6)
+        assert len(found["frequencies"]) == lockstep.CYCLES
+        assert found["frequencies"] == pytest.approx(np.full(lockstep.CYCLES, 3.1e9), rel=1e-6)
+        assert found["decisions"].tolist() == [direction] * lockstep.CYCLES
+        assert found["phase"] == pytest.approx(np.full(lockstep.CYCLES, direction * lockstep.HELD_ERROR), abs=0.1e-12)
+        assert found["segments"] == 2
+
+
+def test_held_run_counts_a_short_period(held):
+    counts = [31] * (lockstep.CYCLES + 2)
+    counts[2] = 30
+    found, _, _ = held(1, counts)
+    assert found["count_errors"] == 1
+
+
+def test_held_run_needs_every_comparison(held):
+    with pytest.raises(MeasureError):
+        held(1, [31] * (lockstep.CYCLES + 2), cycles_written=lockstep.CYCLES - 1)
