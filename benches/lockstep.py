@@ -14,10 +14,9 @@ REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
 TARGET_HZ = RATIO * REFERENCE_HZ
 STEP = spice.max_step(TARGET_HZ)
-# A held cycle of the whole deck costs about half a CPU minute at ff, so two cycles each way
-# keep the bench within its budget. The step is taken in the first cycle, before any code
-# moves, and the second holds the first code move.
-CYCLES = 2
+# five held cycles each way make the specification's ten reference cycles on transistors; the
+# step comes from the first cycle, before any code moves, so more cycles add only cost
+CYCLES = 5
 
 # The phase moves by at most about 1.5 ps a cycle in tracking (preset error and half a
 # proportional step), so 35 ps keeps every decision on one side.
