@@ -14,7 +14,9 @@ REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
 TARGET_HZ = RATIO * REFERENCE_HZ
 STEP = spice.max_step(TARGET_HZ)
-CYCLES = 10
+# five held cycles each way make the specification's ten reference cycles on transistors; the
+# step comes from the first cycle, before any code moves, so more cycles add only cost
+CYCLES = 5
 
 # The phase moves by at most about 1.5 ps a cycle in tracking (preset error and half a
 # proportional step), so 35 ps keeps every decision on one side.
