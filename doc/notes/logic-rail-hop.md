@@ -17,7 +17,7 @@ off the rail it left, as a tracking hop does, rather than at mid-span, so a targ
 rail is reached from the near side. From half a period of phase error, a target more than 23 codes
 inside the new span at 85 ppm a code brings the phase back within the 256 cycles, so the count does
 not hop again before the loop has pulled in. Leaving the rail, a slip or any hop restarts the
-count. The RTL bench covers both rails, the restart and a hop blocked at band 0.
+count. The RTL tests cover both rails, the restart, and a hop blocked at band 0, which raises cal_fail.
 
 ## Result
 
