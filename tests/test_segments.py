@@ -144,7 +144,7 @@ def test_run_figures_reads_a_run(tmp_path):
 
 def test_verilog_holds_every_entry():
     table = np.arange(256).reshape(16, 16) % 15 + 1
-    text = segments.verilog(table, {corner: {"out": corner} for corner in segments.CORNERS})
+    text = segments.verilog(table)
     assert text.count(": code = 4'd") == 257
     assert "8'h3a: code = 4'd" + str(table[3, 10]) + ";" in text
     assert "8'ha3: code = 4'd" + str(table[10, 3]) + ";" in text
@@ -157,4 +157,4 @@ def test_committed_table_matches_its_generator():
     figures = {corner: stored[corner] for corner in segments.CORNERS}
     points = json.loads(segments.BANDWIDTH.read_text())["points"]
     table, _ = segments.build(figures, points)
-    assert segments.TABLE.read_text() == segments.verilog(table, figures)
+    assert segments.TABLE.read_text() == segments.verilog(table)
