@@ -30,14 +30,15 @@ either way, and the peak depends on where the limit cycle stands when the window
 
 ## Attempts
 
-1. The code and decisions of the last 20 cycles were read from the run's records, which gave the
-   cause above (settle bench, tt, schematic, clean-clone CI run of revision 7eceba7).
+1. The run's phase record was read with the logic's gains in each gear and the bench's fine step,
+   which gave the cause above (settle bench, tt, schematic, clean-clone CI run of revision 7eceba7).
 2. The acquisition gears' fine-code step was halved (KP_FIRST 16 to 8, one code in the last
    gear). The settling run at tt then met the row at 12.21 ps with a spread of 7.5 ps, but its
    phase undershot to -23 ps and took about 40 cycles to settle, which the whole loop's 42 cycles,
    judged from cycle 22, would not survive; the logic bench's cold start at N = 16 on the fast ring
-   then locked at cycle 2,595, after the bench's 2,500 (settle and logic benches, tt, schematic,
-   revision 6da0482 with KP_FIRST 8 in rtl/loop_filter.sv, a change not kept).
+   then locked at cycle 2,595, after the bench's 2,500, and the model bench's worst cold start at tt
+   rose from 21.0 to 23.2 us (settle, logic and model
+   benches, tt, schematic, revision 6da0482 with KP_FIRST 8 in rtl/loop_filter.sv, a change not kept).
 
 ## Fix
 
