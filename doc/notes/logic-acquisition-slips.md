@@ -55,3 +55,18 @@ us, and at 3,123 to 3,407 cycles for fine 245 and 250 in four seeds. Fine 190 to
 to 2,350 cycles. The search's quantisation (1 band plus 0.78 %) does not fit 1.2 bands less the
 16-code guards, so either the span or the count length must grow, or the hop span must follow the
 ring. The bench keeps the case as a listed miss.
+
+The count that reads band 8 low is its settling. Band 8 at fine 24 runs 0.2 % fast, 128.26 edges
+over the window, but the step before tested band 16, and the bench's ring lags a band change with
+a time constant of 75 ns, so after the 4-cycle wait the ring is still 12 % slow and the window
+loses 0.93 edges. The search read 127, 144, 273 and 264 at bands 8, 4, 6 and 7, so no count was
+kept on a tie, and a start higher after a tie leaves this case as it was. The oscillator bench's
+tail time constant is 28 ns and the model bench fits 33 ns at tt, which would cost 0.21 edges
+here. The bank's settling biases the search's counts far more than the 10 ppm of a one-band hop
+after the large hops of its first steps, about 0.2 edges at 33 ns and up to 1.7 edges at 75 ns.
+
+With the hop of an integral held on its rail (`doc/notes/logic-rail-hop.md`) the loop leaves band
+7 from fine 255 at cycle 1,822 and locks on band 8 at cycle 2,590 (25.9 us), against 3,228
+before (`signoff sim signoff/sentry.toml logic --corner tt`, revisions d9e987e and e0c6a13,
+model). Waits that scale with the hop, four cycles for each doubling of it, would hold the bias
+under 0.2 edges in the bench's ring for 0.4 us more on every cold start; they are not built.
