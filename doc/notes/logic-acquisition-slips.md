@@ -63,7 +63,7 @@ loses 0.93 edges. The search read 127, 144, 273 and 264 at bands 8, 4, 6 and 7, 
 kept on a tie, and a start higher after a tie leaves this case as it was. The oscillator bench's
 tail time constant is 28 ns and the model bench fits 33 ns at tt, which would cost 0.21 edges
 here. The bank's settling biases the search's counts far more than the 10 ppm of a one-band hop
-after the large hops of its first steps, about 0.2 edges at 33 ns and up to 1.7 edges at 75 ns.
+after the large hops of its first steps, 0.2 to 0.4 edges at 33 ns and up to 1.7 edges at 75 ns.
 
 With the hop of an integral held on its rail (`doc/notes/logic-rail-hop.md`) the loop leaves band
 7 from fine 255 at cycle 1,822 and locks on band 8 at cycle 2,590 (25.9 us), against 3,228

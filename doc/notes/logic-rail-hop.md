@@ -37,9 +37,9 @@ can hop early, onto a band that also holds them.
 
 The case hopped from band 57 to 56 at cycle 1,503 and locked at cycle 2,271 (22.7 us) at fine
 157 (`signoff sim signoff/sentry.toml logic --corner tt`, revision e0c6a13, model). The wide
-least-span case locks at cycle 2,590 instead of 3,228 (`doc/notes/logic-acquisition-slips.md`). The model bench made
-no rail hop in any cold start at tt, ss or ff, and its cold start, tracking bandwidth, supply and
-drift rows were met at every corner (`signoff sim signoff/sentry.toml model --corner X`, revision
+least-span case locks at cycle 2,590 instead of 3,228 (`doc/notes/logic-acquisition-slips.md`).
+The model bench made no rail hop in any cold start at tt, ss or ff, and its cold start, tracking
+bandwidth, supply and drift rows were met at every corner (`signoff sim signoff/sentry.toml model --corner X`, revision
 5a25b71, model):
 
 | Figure | tt | ss | ff |

@@ -53,3 +53,12 @@ and corner. The GAIN register's upper four bits override the table when not zero
 
 See the README's model table for the tracking bandwidth that the model bench measured with the
 table in the loop.
+
+## Check in the logic bench
+
+The polarity case of the logic bench records the ratio in every cycle and holds the segment code
+to the table that `model/segments.py` makes from its committed figures, by the ratio and band[5:2]
+of the same cycle. It also holds one code to each ratio and band group, and codes that rise with
+the band at each ratio. The case's first six cycles run at the reset ratio, N = 16, where band 32
+takes code 8, and the rest at N = 23, where it takes code 7. A check that grouped the codes by band
+alone read these as two codes for band group 8.
