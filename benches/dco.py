@@ -38,18 +38,21 @@ WINDOW_CYCLES = 3.5
 KVDD_WINDOW_CYCLES = 12
 STEPS_A_CYCLE = 50
 
-# the step check at the N = 31 codes, at the sweep's step and at half of it
-STEP_CHECK_CYCLES = 30
 PROP_BANDS = [*range(0, 64, 8), 63]
 # segment codes of the proportional runs; the eight-unit segment alone gives the unit
 PROP_CODES = (4, 8, 15)
 LSB_BANDS = [0, 31, 63]
 SUPPLY_STEP = 0.05
 RAMP_NS = 500.0
+RAMP_STEP_NS = 1.0
+
+# the bias cell's outputs, whose nodes start gmin stepping
+BIAS_NETS = ("nbias", "nb_div", "nb_pd", "nb_buf")
 
 # The fine code's frequency bows below the line between its rails by up to 0.3 % at mid-scale,
 # so a preset read off the rails alone starts the ring that far off. Each preset is measured
-# at its first guess and PRESET_SPAN codes either side, and read off those points.
+# at its first guess and PRESET_SPAN codes below, and read off those points. The bow puts the
+# target below the guess, so the code PRESET_SPAN above is measured only when it lies past it.
 PRESET_TARGETS = (("n31", 3.1e9), ("n23", 2.3e9), ("n16", 1.6e9))
 PRESET_SPAN = 24
 
@@ -249,16 +252,18 @@ def ring_saved(nodes=()):
     return ["v(clkp)", "v(clkn)", "i(vdd_dco)", "i(vvddl)"] + [f"v({node})" for node in nodes]
 
 
-def sweep_body(runs, nodes, nodesets, process):
+def sweep_body(runs, nodes, start, process):
     lines = []
     previous = {}
     for tag, band, fine, codes, judged in runs:
         lines += run_lines(tag, band, fine, codes, process, previous, nodes if judged else [])
-    return "\n".join([f".include {TESTBENCH}", f".include {KICK}", *nodesets, ""]) + control(lines, ring_saved(nodes))
+    return "\n".join([f".include {TESTBENCH}", f".include {KICK}", *start, ""]) + control(lines, ring_saved(nodes))
 
 
-def steps_body(band, fine, hop_frequency, nodesets, process):
-    """Supply sensitivity at the given codes, the step check there, then the band hop."""
+def steps_body(kvdd_codes, checks, hop_frequency, start, process):
+    """Supply sensitivity at kvdd_codes, the presets' check runs, the first of them again at
+    half its step, then the band hop."""
+    band, fine = kvdd_codes
 
     # every 2.5 V source moves together
     lines = ["let vd = @vdd_dco[dc]"]
@@ -271,10 +276,18 @@ def steps_body(band, fine, hop_frequency, nodesets, process):
         lines += run_lines(f"kvdd_{tag}", band, fine, codes, process, previous, [], KVDD_WINDOW_CYCLES)
     for source in VDD_SOURCES:
         lines.append(f"alter {source} dc = $&vd")
-    for tag, share in (("step_full", 1.0), ("step_half", 0.5)):
-        lines += run_lines(tag, band, fine, codes_for(band, fine), process, previous, [], STEP_CHECK_CYCLES, share)
+    if not checks:
+        raise spice.SimulationError("no check run for the step check")
+    for tag, band, fine in checks:
+        lines += preset_lines(tag, band, fine, process, previous)
+    tag, band, fine = checks[0]
+    lines += preset_lines(half_tag(tag), band, fine, process, previous, 0.5)
     lines += hop_lines(hop_frequency, previous)
-    return "\n".join([f".include {TESTBENCH}", f".include {KICK}", *nodesets, ""]) + control(lines, ring_saved())
+    return "\n".join([f".include {TESTBENCH}", f".include {KICK}", *start, ""]) + control(lines, ring_saved())
+
+
+def half_tag(tag):
+    return f"half_{tag}"
 
 
 def ramp_body(nodes, band, fine):
@@ -294,8 +307,9 @@ def ramp_body(nodes, band, fine):
             if codes[port]:
                 lines.append(f"alter @vc_{port}[pwl] = {ramps['vl']}")
 
-        # the time step is left to the truncation control here, since only peak voltages are read
-        lines.append(f"tran 50p {2 * RAMP_NS + 5:.0f}n 0 200p uic")
+        # The ring is not kicked here and only follows the rails, so the step is left to the
+        # truncation control under a bound of a five-hundredth of a ramp.
+        lines.append(f"tran 50p {2 * RAMP_NS + 5:.0f}n 0 {RAMP_STEP_NS:g}n uic")
         lines.append(f"wrdata ramp_{order}.txt " + " ".join(f"v({node})" for node in nodes))
         lines.append("destroy all")
     return f".include {TESTBENCH}\n\n" + control(lines, [f"v({node})" for node in nodes])
@@ -320,6 +334,33 @@ def operating_nodesets(folder):
     if not nodesets:
         raise spice.SimulationError("the operating point printed no node")
     return nodesets
+
+
+def bias_node(name):
+    return name.startswith("xbias.") or name in BIAS_NETS
+
+
+def operating_start(folder, nodesets):
+    """Lines that start the operating point of the runs at the nominal supply, and of the runs
+    that move the supply.
+
+    Where direct Newton converges from the nodesets, every run takes it, with ngspice's gmin
+    stepping behind it. Where it does not, as at the slow corner, the runs go straight to gmin
+    stepping, which starts from zero and takes nodesets only in its first step. The bias cell's
+    operating point does not depend on the codes, so at the nominal supply an .ic holds it at the
+    operating point deck's values, which halves the iterations, and a run that moves the supply
+    takes the same values as nodesets. Each nodeset or .ic costs ngspice a pass over the matrix at
+    every iteration, so only the bias cell's nodes are given.
+    """
+    body = "\n".join([f".include {TESTBENCH}", *nodesets, ".control", "op", ".endc", ".end"]) + "\n"
+    log = spice.run("dco_op_direct", body, folder)
+    if not re.search(r"gmin stepping|source stepping", log):
+        return list(nodesets), list(nodesets)
+    bias = [line for line in nodesets if bias_node(line.split("(", 1)[1].split(")", 1)[0])]
+    if not bias:
+        raise spice.SimulationError("no nodeset on the bias cell")
+    held = [".options noopiter", *(line.replace(".nodeset ", ".ic ", 1) for line in bias)]
+    return held, [".options noopiter", *bias]
 
 
 def ring_frequency(folder, tag):
@@ -414,8 +455,52 @@ def preset(f0, f255, target):
 
 
 def preset_points(fine):
-    """Fine codes measured about a first guess, inside the code range."""
-    return sorted({min(255, max(0, fine + offset)) for offset in (-PRESET_SPAN, 0, PRESET_SPAN)})
+    """Fine codes measured first about a guess, inside the code range."""
+    return sorted({max(0, fine - PRESET_SPAN), fine})
+
+
+def preset_point_above(fine, target, points):
+    """The code PRESET_SPAN above the guess when target lies past the guess, else None.
+
+    points are the (fine, frequency) points measured so far, rails included.
+    """
+    above = min(255, fine + PRESET_SPAN)
+    at_guess = [value for code, value in points if code == fine]
+    if len(at_guess) != 1:
+        raise waves.MeasureError(f"no single point at the guess {fine}")
+    if target >= at_guess[0] or above in {code for code, _ in points}:
+        return None
+    return above
+
+
+def read_presets(folder, f0, f255, guesses, start, process):
+    """Band and fine code for each target, read off runs about its guess."""
+    points = {label: [(0, f0[band]), (255, f255[band])] for label, (band, _) in guesses.items()}
+
+    def measure(name, codes):
+        runs = [(f"{label}_b{band}_f{fine}", band, fine) for label, band, fine in codes]
+        if runs:
+            spice.run(name, preset_body(runs, start, process), folder)
+        for (label, _, fine), (tag, *_) in zip(codes, runs):
+            points[label].append((fine, ring_frequency(folder, tag)))
+
+    measure("dco_presets", [(label, band, fine) for label, (band, guess) in guesses.items()
+                            for fine in preset_points(guess) if 0 < fine < 255])
+    above = []
+    for label, target in PRESET_TARGETS:
+        band, guess = guesses[label]
+        fine = preset_point_above(guess, target, points[label])
+        if fine is not None:
+            above.append((label, band, fine))
+    measure("dco_presets_above", above)
+
+    presets = {}
+    for label, target in PRESET_TARGETS:
+        fine = refined_fine(points[label], target)
+        if fine is None:
+            raise waves.MeasureError(f"the {label} target lies outside band {guesses[label][0]}'s measured points")
+        presets[label] = guesses[label][0], fine
+    return presets
 
 
 def refined_fine(points, target):
@@ -433,23 +518,29 @@ def refined_fine(points, target):
     return int(round(float(np.interp(target, frequency[::-1], codes[::-1]))))
 
 
-def preset_body(runs, nodesets, process):
-    """Ring runs at the given (tag, band, fine) codes, each from its own operating point.
+def preset_lines(tag, band, fine, process, previous, share=1.0):
+    """A ring run from its own operating point at the step rule (spice.max_step) times share.
 
-    They take the step rule (spice.max_step) at the bench's frequency estimate, which runs about
-    10 % high, so at 3.1 GHz the step is 6.04 ps against the loop's 6.45 ps.
+    The rule is taken at the bench's frequency estimate, which runs about 10 % high, so at
+    3.1 GHz the step is 6.04 ps against the loop's 6.45 ps.
     """
+    frequency = 1e9 * estimate_ghz(band, fine, process)
+    step = share * 1e12 * spice.max_step(frequency)
+    settle = SETTLE_CYCLES / frequency
+    stop = settle + KVDD_WINDOW_CYCLES / frequency
+    lines = code_lines(codes_for(band, fine), previous)
+    lines += [f"tran {step:.4f}p {stop * 1e9:.3f}n {settle * 1e9:.3f}n {step:.4f}p",
+              f"wrdata run_{tag}.txt v(clkp) v(clkn)", "destroy all"]
+    return lines
+
+
+def preset_body(runs, start, process):
+    """Ring runs at the given (tag, band, fine) codes, each from its own operating point."""
     lines = []
     previous = {}
     for tag, band, fine in runs:
-        frequency = 1e9 * estimate_ghz(band, fine, process)
-        step = 1e12 * spice.max_step(frequency)
-        settle = SETTLE_CYCLES / frequency
-        stop = settle + KVDD_WINDOW_CYCLES / frequency
-        lines += code_lines(codes_for(band, fine), previous)
-        lines += [f"tran {step:.4f}p {stop * 1e9:.3f}n {settle * 1e9:.3f}n {step:.4f}p",
-                  f"wrdata run_{tag}.txt v(clkp) v(clkn)", "destroy all"]
-    return "\n".join([f".include {TESTBENCH}", f".include {KICK}", *nodesets, ""]) + control(lines, ring_saved())
+        lines += preset_lines(tag, band, fine, process, previous)
+    return "\n".join([f".include {TESTBENCH}", f".include {KICK}", *start, ""]) + control(lines, ring_saved())
 
 
 def stress_file(folder, name, pairs, junction_list):
@@ -478,7 +569,7 @@ def main():
     junction_list = junctions(devices)
     nodes = stress_nodes(pairs, junction_list)
     process = corner["process"]
-    nodesets = operating_nodesets(folder)
+    start, supply_start = operating_start(folder, operating_nodesets(folder))
 
     # band sweep and proportional steps
     runs = []
@@ -498,7 +589,7 @@ def main():
     for band, fine, units in model_ring.table_codes():
         if (band, fine, units) not in swept:
             runs.append((f"b{band}_f{fine}", band, fine, codes_for(band, fine, 1 if units else 0, units), False))
-    log = spice.run("dco_sweep", sweep_body(runs, nodes, nodesets, process), folder)
+    log = spice.run("dco_sweep", sweep_body(runs, nodes, start, process), folder)
 
     frequency = {tag: ring_frequency(folder, tag) for tag, *_ in runs}
     by_code = {}
@@ -519,36 +610,24 @@ def main():
     lv_peak = max(peak for peak, _ in peaks)
     junction_min = min(low for _, low in peaks)
 
-    # preset codes from the rails, then from runs about that guess, then a run at the result
+    # preset codes from the rails, then from runs about that guess
     guesses = {}
     for label, target in PRESET_TARGETS:
         guesses[label] = preset(f0, f255, target)
         if guesses[label] is None:
             raise spice.SimulationError(f"no band reaches the {label} target")
-    around = [(f"{label}_b{band}_f{fine}", band, fine) for label, (band, guess) in guesses.items()
-              for fine in preset_points(guess)]
-    spice.run("dco_presets", preset_body(around, nodesets, process), folder)
-    presets = {}
-    for label, target in PRESET_TARGETS:
-        band, guess = guesses[label]
-        points = [(0, f0[band]), (255, f255[band])]
-        points += [(fine, ring_frequency(folder, f"{label}_b{band}_f{fine}")) for fine in preset_points(guess) if 0 < fine < 255]
-        fine = refined_fine(points, target)
-        if fine is None:
-            raise waves.MeasureError(f"the {label} target lies outside band {band}'s measured points")
-        presets[label] = band, fine
+    presets = read_presets(folder, f0, f255, guesses, start, process)
+
+    # supply sensitivity, a run at each preset, the step check and the band hop
+    kvdd_band, kvdd_fine = presets["n31"]
     checks = [(f"check_{label}_b{band}_f{fine}", band, fine) for label, (band, fine) in presets.items()]
-    spice.run("dco_preset_check", preset_body(checks, nodesets, process), folder)
+    hop_frequency = f0[HOP["to"]] * (f255[HOP["to"]] / f0[HOP["to"]]) ** (HOP["fine"] / 255)
+    spice.run("dco_steps", steps_body((kvdd_band, kvdd_fine), checks, hop_frequency, supply_start, process), folder)
     preset_error = {label: 1e6 * (ring_frequency(folder, tag) / target - 1)
                     for (label, target), (tag, *_) in zip(PRESET_TARGETS, checks)}
-
-    # supply sensitivity and band hop
-    kvdd_band, kvdd_fine = presets["n31"]
-    hop_frequency = f0[HOP["to"]] * (f255[HOP["to"]] / f0[HOP["to"]]) ** (HOP["fine"] / 255)
-    spice.run("dco_steps", steps_body(kvdd_band, kvdd_fine, hop_frequency, nodesets, process), folder)
     f_low = ring_frequency(folder, "kvdd_low")
     f_high = ring_frequency(folder, "kvdd_high")
-    step_change = 1e6 * (ring_frequency(folder, "step_half") / ring_frequency(folder, "step_full") - 1)
+    step_change = 1e6 * (ring_frequency(folder, half_tag(checks[0][0])) / ring_frequency(folder, checks[0][0]) - 1)
     hop = waves.read(os.path.join(folder, "run_hop.txt"))
     hop_edges = waves.differential_edges(hop["time"], hop["v(clkp)"], hop["v(clkn)"], "rise")
     settle, _, _ = band_settle(hop_edges, HOP["at_ns"] * 1e-9)

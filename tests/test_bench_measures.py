@@ -335,9 +335,61 @@ def test_preset_out_of_reach_or_swapped_is_none():
 
 
 def test_preset_points_about_the_guess():
-    assert dco.preset_points(148) == [124, 148, 172]
-    assert dco.preset_points(240) == [216, 240, 255]
-    assert dco.preset_points(10) == [0, 10, 34]
+    assert dco.preset_points(148) == [124, 148]
+    assert dco.preset_points(240) == [216, 240]
+    assert dco.preset_points(10) == [0, 10]
+
+
+def test_preset_point_above_only_past_the_guess():
+    points = [(0, 3.2e9), (124, 3.105e9), (148, 3.09e9), (255, 3.0e9)]
+    assert dco.preset_point_above(148, 3.1e9, points) is None
+    assert dco.preset_point_above(148, 3.09e9, points) is None
+    assert dco.preset_point_above(148, 3.08e9, points) == 172
+    # above the guess lies the rail, which is measured already
+    assert dco.preset_point_above(240, 3.0e9, [(0, 3.2e9), (216, 3.02e9), (240, 3.01e9), (255, 3.0e9)]) is None
+    with pytest.raises(MeasureError):
+        dco.preset_point_above(150, 3.08e9, points)
+
+
+def preset_ring(kind):
+    """Band 5's frequency from 3.2 GHz at fine 0 to 3.0 GHz at fine 255, bowed below its line
+    (the ring's own bow) or above it."""
+    def frequency(fine):
+        line = 3.2e9 - 0.2e9 * fine / 255
+        bow = 0.003 * 3.1e9 * 4 * fine * (255 - fine) / 255 ** 2
+        return line - bow if kind == "below" else line + bow
+    return frequency
+
+
+@pytest.mark.parametrize("kind", ["below", "above"])
+def test_read_presets_measures_above_the_guess_only_when_needed(tmp_path, monkeypatch, kind):
+    frequency = preset_ring(kind)
+    decks = {}
+
+    def run(name, body, folder=None):
+        tags = re.findall(r"wrdata run_(\S+)\.txt", body)
+        decks[name] = tags
+        for tag in tags:
+            ring_file(tmp_path, tag, frequency(int(tag.rsplit("_f", 1)[1])))
+        return ""
+
+    monkeypatch.setattr(dco.spice, "run", run)
+    monkeypatch.setattr(dco, "PRESET_TARGETS", (("n31", 3.1e9),))
+    f0, f255 = np.full(64, frequency(0)), np.full(64, frequency(255))
+    guess = dco.preset(f0, f255, 3.1e9)
+    assert guess == (0, 128)
+    presets = dco.read_presets(str(tmp_path), f0, f255, {"n31": (5, 128)}, [], "tt")
+
+    measured = {code: frequency(code) for code in (0, 104, 128, 152, 255)}
+    codes = sorted(measured)
+    expected = round(float(np.interp(3.1e9, [measured[c] for c in codes][::-1], codes[::-1])))
+    if kind == "below":
+        assert decks == {"dco_presets": ["n31_b5_f104", "n31_b5_f128"]}
+        assert expected < 128
+    else:
+        assert decks == {"dco_presets": ["n31_b5_f104", "n31_b5_f128"], "dco_presets_above": ["n31_b5_f152"]}
+        assert expected > 128
+    assert presets == {"n31": (5, expected)}
 
 
 def test_refined_fine_follows_the_bow():
@@ -538,7 +590,8 @@ def test_sweep_body_runs():
 
 
 def test_steps_body_moves_every_vdd_source_then_hops():
-    lines = control_lines(dco.steps_body(8, 173, 2.0e9, [], "tt"))
+    checks = [("check_n31_b8_f173", 8, 173), ("check_n16_b40_f150", 40, 150)]
+    lines = control_lines(dco.steps_body((8, 173), checks, 2.0e9, [], "tt"))
     trans = [line for line in lines if line.startswith("tran")]
     assert trans[:2] == [dco.tran_line(8, 173, "tt", dco.KVDD_WINDOW_CYCLES)] * 2
     assert trans[0] != dco.tran_line(8, 173, "tt")
@@ -553,13 +606,22 @@ def test_steps_body_moves_every_vdd_source_then_hops():
         assert lines.index("wrdata run_kvdd_high.txt v(clkp) v(clkn)") < lines.index(
             f"alter {source} dc = $&vd") < lines.index("wrdata run_hop.txt v(clkp) v(clkn)")
 
-    # the step check at the nominal supply, at the sweep's step and at half of it, before the hop
-    full, half = trans[2:4]
-    assert full == dco.tran_line(8, 173, "tt", dco.STEP_CHECK_CYCLES)
+    # the check runs at the nominal supply, then the first again at half its step, before the hop
+    full, other, half = trans[2:5]
+    preset = [line for line in control_lines(dco.preset_body(checks, [], "tt")) if line.startswith("tran")]
+    assert [full, other] == preset
     assert float(half.split()[1][:-1]) == pytest.approx(float(full.split()[1][:-1]) / 2, rel=1e-3)
     assert half.split()[2:4] == full.split()[2:4]
-    assert lines.index("alter vdd_dco dc = $&vd") < lines.index("wrdata run_step_full.txt v(clkp) v(clkn)") < \
-        lines.index("wrdata run_step_half.txt v(clkp) v(clkn)") < lines.index("wrdata run_hop.txt v(clkp) v(clkn)")
+    assert lines.index("alter vdd_dco dc = $&vd") < lines.index("wrdata run_check_n31_b8_f173.txt v(clkp) v(clkn)") < \
+        lines.index("wrdata run_check_n16_b40_f150.txt v(clkp) v(clkn)") < \
+        lines.index("wrdata run_half_check_n31_b8_f173.txt v(clkp) v(clkn)") < lines.index("wrdata run_hop.txt v(clkp) v(clkn)")
+
+    # the half-step run alters no code, since it repeats the first check's
+    between = lines[lines.index("wrdata run_check_n16_b40_f150.txt v(clkp) v(clkn)"):lines.index(half)]
+    assert sorted(line for line in between if line.startswith("alter")) == sorted(
+        dco.code_lines(dco.codes_for(8, 173), dco.codes_for(40, 150)))
+    with pytest.raises(spice.SimulationError):
+        dco.steps_body((8, 173), [], 2.0e9, [], "tt")
 
 
 def test_ramp_body_orders():
@@ -580,6 +642,7 @@ def test_ramp_body_orders():
     assert raised == ["band0", "band2", "band4", "fine7"]
     assert all(line.endswith("$&ramp_second $&vl ]") for line in first if line.startswith("alter @vc_"))
     assert sum(line.endswith(" uic") for line in lines) == 2
+    assert sum(line == "tran 50p 1005n 0 1n uic" for line in lines) == 2
 
 
 def test_decks_exist_and_include_the_testbench():
@@ -615,6 +678,38 @@ def test_operating_nodesets(tmp_path, monkeypatch):
         dco.operating_nodesets(str(tmp_path))
 
 
+@pytest.mark.parametrize("log,direct", [("", True), ("Note: Starting dynamic gmin stepping\n", False)])
+def test_operating_start_follows_the_direct_solve(tmp_path, monkeypatch, log, direct):
+    nodesets = [".nodeset v(xdco.ring1p)=2.1", ".nodeset v(xbias.b1)=0.62", ".nodeset v(nbias)=1.1",
+                ".nodeset v(nb_div)=1.1", ".nodeset v(xdco.xdrv.band0_n)=1.2", ".nodeset v(clkp)=2.2"]
+    bodies = []
+
+    def run(name, body, folder=None):
+        bodies.append((name, body))
+        return log
+
+    monkeypatch.setattr(dco.spice, "run", run)
+    held, free = dco.operating_start(str(tmp_path), nodesets)
+    if direct:
+        assert held == free == nodesets
+    else:
+        assert held == [".options noopiter", ".ic v(xbias.b1)=0.62", ".ic v(nbias)=1.1", ".ic v(nb_div)=1.1"]
+        assert free == [".options noopiter", ".nodeset v(xbias.b1)=0.62", ".nodeset v(nbias)=1.1",
+                        ".nodeset v(nb_div)=1.1"]
+
+    # the probe solves from every nodeset, without noopiter
+    assert [name for name, _ in bodies] == ["dco_op_direct"]
+    body = bodies[0][1]
+    assert "noopiter" not in body and all(line in body.splitlines() for line in nodesets)
+    assert "noopiter" not in dco.deck_text("testbench") and "noopiter" in dco.deck_text("operating_point")
+
+
+def test_operating_start_without_a_bias_nodeset_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(dco.spice, "run", lambda name, body, folder=None: "Note: Starting dynamic gmin stepping\n")
+    with pytest.raises(spice.SimulationError):
+        dco.operating_start(str(tmp_path), [".nodeset v(xdco.ring1p)=2.1"])
+
+
 def model_ring_hz(band, fine, segments=0):
     return 4.3e9 / (1 + 0.043 * (band + 1.5 * fine / 255)) * (1 - 50e-6 * segments)
 
@@ -636,7 +731,9 @@ def fake_dco_run(worst_band, ramp_worse):
     def run(name, body, folder=None):
         folder = Path(folder)
         if name == "dco_op":
-            return "xdco.ring1p = 2.1\n"
+            return "xdco.ring1p = 2.1\nnbias = 1.1\n"
+        if name == "dco_op_direct":
+            return ""
         for order in re.findall(r"wrdata ramp_(\w+)\.txt", body):
             peak = 1.4 if ramp_worse and order == "vddl_first" else 1.0
             low = -0.1 if ramp_worse and order == "vdd_first" else 0.35
@@ -651,12 +748,11 @@ def fake_dco_run(worst_band, ramp_worse):
                 continue
             if tag.startswith("kvdd"):
                 frequency = 3.1e9 + (0.5e6 if tag == "kvdd_high" else -0.5e6)
-            elif tag.startswith("step"):
-                frequency = 3.1e9 * (1 + (300e-6 if tag == "step_half" else 0))
             else:
-                band, rest = re.fullmatch(r"(?:check_)?(?:n\d+_)?b(\d+)_(\w+)", tag).groups()
+                half, band, rest = re.fullmatch(r"(half_)?(?:check_)?(?:n\d+_)?b(\d+)_(\w+)", tag).groups()
                 kind, value = rest[0], int(rest[1:])
                 frequency = model_ring_hz(int(band), value if kind == "f" else 0, value if kind == "p" else 0)
+                frequency *= 1 + (300e-6 if half else 0)
             ring_file(folder, tag, frequency)
             lines.append(f"idco_{tag} = -1.2e-02 from= 1e-09 to= 2.5e-09")
             lines.append(f"ivddl_{tag} = -4.0e-05 from= 1e-09 to= 2.5e-09")
@@ -716,6 +812,30 @@ def test_dco_main_figures(tmp_path, monkeypatch, capsys, worst_band, ramp_worse)
         assert figures[f"preset_error_ppm_{label}"] == pytest.approx(1e6 * (model_ring_hz(band, fine) / target - 1), abs=0.5)
     assert figures["cpu_minutes"] == pytest.approx(figures["bench_cpu_s"] / 60, rel=1e-3)
     assert not list(tmp_path.glob("stress_*.txt"))
+
+
+def test_dco_main_holds_the_bias_only_at_the_nominal_supply(tmp_path, monkeypatch, capsys):
+    for variable, value in (("DIR", str(tmp_path)), ("CORNER", "ss"), ("PROCESS", "ss"),
+                            ("VDD", "2.375"), ("VDDL", "1.14"), ("TEMP", "125")):
+        monkeypatch.setenv(f"SIGNOFF_{variable}", value)
+    fake = fake_dco_run(2, False)
+    bodies = {}
+
+    def run(name, body, folder=None):
+        bodies[name] = body
+        if name == "dco_op_direct":
+            return "Note: Starting dynamic gmin stepping\n"
+        return fake(name, body, folder)
+
+    monkeypatch.setattr(dco.spice, "run", run)
+    monkeypatch.setattr(dco, "lv_devices", lambda top_map: [("sg13_lv_nmos", "a", "b", "0", "0")])
+    assert dco.main() == 0
+    assert "ring_step_ppm = 300" in capsys.readouterr().out
+    for name in ("dco_sweep", "dco_presets"):
+        assert ".options noopiter\n.ic v(nbias)=1.1\n" in bodies[name]
+        assert ".nodeset" not in bodies[name] and "xdco.ring1p" not in bodies[name]
+    assert ".options noopiter\n.nodeset v(nbias)=1.1\n" in bodies["dco_steps"] and ".ic " not in bodies["dco_steps"]
+    assert ".ic " not in bodies["dco_ramp"] and ".nodeset" not in bodies["dco_ramp"]
 
 
 def test_dco_main_fails_without_the_hop(tmp_path, monkeypatch):

@@ -1,10 +1,6 @@
 * oscillator testbench: rails, bias, codes, oscillator and next stages
 .include analog/dco.sp
 
-* Direct Newton fails on the bias cell from a cold start at every corner, and from
-* nodesets at ss, so every operating point is found by gmin stepping instead.
-.options noopiter
-
 * rails, all up from the operating point
 vdd_dco vdd_dco 0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
