@@ -40,3 +40,40 @@ The two supply sensitivity runs measure over 12 cycles, since the step they reso
 | ff | 6.62 | 4.9 min | 1.3 min | 0.4 min |
 
 Each line is one run of `signoff sim signoff/sentry.toml dco --corner C` on the schematic. The typical and fast runs shared the machine with each other and the slow run ran alone. An earlier form with a 4-cycle window measured 8.3 CPU minutes at the fast corner while the machine was busier, so the margin under 8 minutes depends on the load.
+
+## Addendum: operating points, presets and ramps
+
+### Observed
+
+With the four-segment bank's proportional runs at every eighth band, the bench took 8.54, 9.13 and 9.17 CPU minutes at tt, ss and ff on a shared 8-core machine (`signoff sim`, revision d9e987e, schematic), against 6.8, 8.5 and 8.5 in the clean-clone CI run of revision 7eceba7.
+
+| Deck | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| sweep, 157 runs | 329 | 384 | 341 |
+| presets, 9 runs | 44 | 47 | 51 |
+| preset check, 3 runs | 14 | 16 | 17 |
+| supply steps, step check and band hop | 92 | 73 | 111 |
+| supply ramps | 32 | 27 | 28 |
+
+Single runs read with `rusage all` showed that a sweep run's operating point took 0.7 to 0.9 s at ss against 1.5 s for its transient. Its 300 to 415 iterations of gmin stepping explain only half of that. The rest is the nodesets: ngspice passes over the matrix for each of the 141 nodeset nodes at every iteration in which they apply. Without nodesets, eight operating points at ss took 3.1 to 4.6 s of CPU against 6.1 to 7.3 s with them, in the same number of iterations. Nodesets on the bias cell alone (31 nodes) gave the iterations of the full set at every corner. At tt and ff direct Newton converges from the full set in 12 to 27 iterations, and the frequencies agree with those after gmin stepping to 1e-8. At ss it fails even with the bias cell held. An `.ic` on the bias cell's nodes halves the gmin iterations at ss (about 165 against 360) with the same frequencies to ten digits.
+
+The ramp runs held 5,045 points each, the 1,005 ns run at its 200 ps bound, so the truncation control never set the step. The ring is not kicked in these runs and follows the rails. The preset runs about each guess included the code 24 above it, which the fine code's bow never needs, since every preset of the three corners lay 4 to 14 codes below its guess. The step check ran its own 33-cycle runs at the n31 preset, where the preset check already ran the same codes at the same step.
+
+### Fix
+
+| Change | Figures |
+|---|---|
+| A probe from the operating point deck's nodesets decides the method. Where direct Newton converges (tt, ff), every run takes it from the full nodesets. Where it does not (ss), the runs take gmin stepping with the bias cell held by `.ic`, and the runs that move the supply take the same nodes as nodesets. | unchanged to 1e-5 |
+| The code above the guess is measured only when the target lies past the guess | unchanged |
+| The preset check runs move into the steps deck, and the step check repeats the n31 check run at half its step over the same 12 cycles instead of two 30-cycle runs | ring_step_ppm 0.6 to 0.8 % higher |
+| The ramp runs are bounded at 1 ns instead of 200 ps | lv stress of the ramps unchanged to 3e-5 V |
+
+The band table, the proportional steps, the presets and their residuals, the band hop and the supply figures are the same as before. ring_step_ppm read 1,105, 978 and 1,255 ppm against 1,099, 970 and 1,247. The segment table generated from the new runs' folders equals the one from the earlier runs.
+
+| Corner | cpu_minutes before | after |
+|---|---|---|
+| tt | 8.54 | 6.08 |
+| ss | 9.13 | 7.20 |
+| ff | 9.17 | 8.38 |
+
+Each figure is one run of `signoff sim signoff/sentry.toml dco --corner C` on the schematic, before at revision d9e987e and after at revision 9807831, one corner at a time on a machine whose load average lay between 2 and 7. At ff the sweep took 331 s, the presets 39 s, the steps deck 123 s and the ramps 8 s. The band hop, about 14,600 time points at ff, and the sweep's own time points are what remain, and ff is still above the 7.3 minutes that leave 10 % in hand under the budget of 8.

@@ -22,10 +22,11 @@ about 216 ppm.
 
 ## Fix
 
-The dco bench measures the ring at the line's code and 24 codes either side, and takes the fine
-code where straight lines through these points and the two rails reach the target. It then
-measures the ring at the chosen codes and prints the residual as preset_error_ppm_<label>, next to
-the line's code (preset_guess_fine_<label>). These runs last 12 cycles each and add about 0.8 CPU
+The dco bench measures the ring at the line's code and 24 codes below it, and takes the fine
+code where straight lines through these points and the two rails reach the target. The bow puts
+the target below the line's code, so the code 24 above it is measured only when the target lies
+past it. The bench then measures the ring at the chosen codes and prints the residual as
+preset_error_ppm_<label>, next to the line's code (preset_guess_fine_<label>). These runs last 12 cycles each and add about 0.8 CPU
 minutes to the bench. They take `sentry.spice.max_step` at the bench's frequency estimate, which
 runs about 10 % high, so at 3.1 GHz their step is 6.04 ps against the loop's 6.45 ps.
 

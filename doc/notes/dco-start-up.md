@@ -14,7 +14,7 @@ The bias cell alone fails the direct solve at the slow corner, from zero, from i
 
 ## Fix
 
-Every operating point of the testbench is found by dynamic gmin stepping (`.options noopiter` in the testbench), with every rail at its full value, at every corner. The operating point deck solves it once from zero and its node voltages outside the banks and drivers become nodesets for the runs, which then take about 100 iterations at typical, 220 at fast and 300 at slow. Spice3 gmin stepping (3 steps) was cheaper at typical and fast but failed at the slow corner, and source stepping failed at typical and slow, so neither was used.
+The operating point deck solves the testbench once from zero by dynamic gmin stepping (`.options noopiter`), with every rail at its full value, and its node voltages outside the banks and drivers become nodesets for the runs. At first every run took gmin stepping too, about 100 iterations at typical, 220 at fast and 300 at slow. The runs now take direct Newton from the nodesets where it converges and hold the bias cell by `.ic` where it does not (see the note on the oscillator testbench's CPU time). Spice3 gmin stepping (3 steps) was cheaper at typical and fast but failed at the slow corner, and source stepping failed at typical and slow, so neither was used.
 
 The next-stage followers now have `selft=0 dtemp=2.5`, as in the first 2/3 cell. Each run is kicked by a 40 ps, 0.4 mA differential current pulse into the first ring pair. A kick three times larger did not shorten the start-up in cycles. Only the testbench carries the kick.
 
