@@ -25,10 +25,8 @@ SEARCH_STOP = 5e-9
 RING_SETTLE = 3e-9
 SEARCH_BANDS = 4
 FIT_OFFSET = 16
-# the eight-unit segment alone
-PROP_CODE = 8
-PROP_CODE_UNITS = 8
 ROUNDS = 3
+TABLE = os.path.join(ROOT, "rtl", "prop_table.sv")
 
 # first band guess from the architecture's ring: 4.3 GHz at band 0, period up 4.3 % a band,
 # and 1.5 bands of fine span
@@ -37,7 +35,7 @@ BAND_SHARE = 0.043
 FINE_SPAN_BANDS = 1.5
 SPEED = {"ss": 0.78, "tt": 1.0, "ff": 1.28}
 
-DIVIDED_PERIODS = 4
+DIVIDED_PERIODS = 3
 
 # loop run
 REFERENCE_START = 2e-9
@@ -51,6 +49,7 @@ PROP_PORTS = [f"prop_seg{bit}" for bit in range(4)]
 CODE_PORTS = BAND_PORTS + FINE_PORTS + ["prop"] + PROP_PORTS
 
 LOOP_SAVED = ["v(refp)", "v(refn)", "v(divp)", "v(divn)", "v(ring)", "v(decision)", "v(fine_code)"]
+SEGMENT_SAVED = [f"v({port})" for port in PROP_PORTS]
 
 
 def code_levels(band, fine, prop):
@@ -67,6 +66,36 @@ def weighted(ports):
 
 def parameters(values):
     return ".param " + " ".join(f"{name}={value:.12g}" for name, value in values.items())
+
+
+# proportional code of the logic's table
+
+def table_code(band, ratio=RATIO, path=TABLE):
+    """Segment code that the logic's table gives for the ratio and band."""
+    key = f"8'h{ratio - 16:x}{band >> 2:x}"
+    try:
+        with open(path) as stream:
+            text = stream.read()
+    except OSError as error:
+        raise waves.MeasureError(f"cannot read the segment table: {error}") from None
+    found = re.findall(rf"^\s*{key}: code = 4'd(\d+);$", text, re.MULTILINE)
+    if len(found) != 1 or not 1 <= int(found[0]) <= 15:
+        raise waves.MeasureError(f"the segment table holds no single code from 1 to 15 for {key}")
+    return int(found[0])
+
+
+def segment_code(levels, vddl):
+    """Segment code from the prop_seg levels, each of which must sit at a rail."""
+    code = 0
+    for bit, level in enumerate(levels):
+        level = np.asarray(level, dtype=float)
+        high = level > 0.8 * vddl
+        if np.any(~high & (level > 0.2 * vddl)):
+            raise waves.MeasureError(f"prop_seg{bit} sits between its levels")
+        if np.any(high) and not np.all(high):
+            raise waves.MeasureError(f"prop_seg{bit} changes during the run")
+        code |= int(high[0]) << bit
+    return code
 
 
 # ring
@@ -131,7 +160,8 @@ def fit_ring(process):
         centre = int(np.clip(round(centre), FIT_OFFSET, 255 - FIT_OFFSET))
         codes = [centre - FIT_OFFSET, centre, centre + FIT_OFFSET]
         runs = [(f"r{attempt}_f{code}", band, code, 0) for code in codes]
-        runs.append((f"r{attempt}_f{centre}_prop", band, centre, PROP_CODE))
+        prop_code = table_code(band)
+        runs.append((f"r{attempt}_f{centre}_prop", band, centre, prop_code))
         local = ring_runs(f"ring_fit{attempt}", runs)
         count += len(runs)
         frequencies = [local[(band, code, 0)] for code in codes]
@@ -153,13 +183,14 @@ def fit_ring(process):
             centre = preset
             continue
 
-        prop_step = 1 - local[(band, centre, PROP_CODE)] / local[(band, centre, 0)]
+        prop_step = 1 - local[(band, centre, prop_code)] / local[(band, centre, 0)]
         return {
             "band": band,
             "fine": int(round(preset)),
             "origin": centre,
             "polynomial": polynomial,
-            "prop_unit": prop_step / PROP_CODE_UNITS,
+            "prop_code": prop_code,
+            "prop_unit": prop_step / prop_code,
             "runs": count,
         }
     raise waves.MeasureError(f"no preset found for {TARGET_HZ / 1e9:g} GHz in {ROUNDS} rounds")
@@ -310,7 +341,8 @@ def run_loop(bias, pin_masks, ring, divider_delay):
     comparison = REFERENCE_START + lag
 
     stop = comparison + (CYCLES - 0.5) * PERIOD
-    spice.run("settle", loop_deck(bias, pin_masks, ring, divider_delay, start_phase, RELEASE, stop, LOOP_SAVED))
+    spice.run("settle", loop_deck(bias, pin_masks, ring, divider_delay, start_phase, RELEASE, stop,
+                                  LOOP_SAVED + SEGMENT_SAVED))
     data = waves.read(os.path.join(folder, "loop.txt"))
     divided, reference = comparisons(data)
     if len(divided) < CYCLES:
@@ -324,6 +356,14 @@ def run_loop(bias, pin_masks, ring, divider_delay):
     if np.any(np.abs(band - ring["band"]) > 0.5):
         raise waves.MeasureError(f"the band code left the preset band {ring['band']}")
 
+    # the ring's step was measured at the table's code, so the logic must drive that code
+    vddl = spice.corner()["vddl"]
+    released = data["time"] > divided[0]
+    code = segment_code([data[name][released] for name in SEGMENT_SAVED], vddl)
+    if code != ring["prop_code"]:
+        raise waves.MeasureError(f"the logic drives segment code {code}, the ring was fitted at {ring['prop_code']}")
+    result["prop_code"] = code
+
     # codes at the comparisons, since the bridges' ramps pass through other codes
     fine = np.interp(divided[:CYCLES], data["time"], data["v(fine_code)"])
 
@@ -334,7 +374,6 @@ def run_loop(bias, pin_masks, ring, divider_delay):
     result["fine_range"] = (float(np.min(fine)), float(np.max(fine)))
 
     # each decision a quarter period after its divided edge, well before the logic samples it
-    vddl = spice.corner()["vddl"]
     sampled = np.interp(divided[:CYCLES] + PERIOD / 4, data["time"], data["v(decision)"])
     result["detector_offset"] = fit.decision_threshold(result["errors"], sampled > vddl / 2)
     return result
@@ -350,7 +389,8 @@ def main():
     spice.figure("preset_fine", ring["fine"])
     spice.figure("preset_ghz", 1e-9 / fit.period(ring["polynomial"], ring["fine"] - ring["origin"]))
     spice.figure("fine_lsb_ppm", 1e6 * c1 / c0)
-    spice.figure("prop_unit_ppm", 1e6 * ring["prop_unit"])
+    spice.figure("prop_code", ring["prop_code"])
+    spice.figure("prop_step_ppm", 1e6 * ring["prop_unit"] * ring["prop_code"])
     spice.figure("ring_runs", ring["runs"])
     bias = bias_state()
     divider_delay = fit_divider(bias)

@@ -974,6 +974,18 @@ def test_fit_ring_finds_target(monkeypatch):
     assert 0 <= ring["fine"] <= 255
 
 
+def test_fit_ring_measures_the_step_at_the_tables_code(monkeypatch):
+    def ring_runs(name, runs, stop=settle.RING_STOP):
+        # a compressive step, 35 ppm a unit less 0.43 ppm times the code
+        return {(band, fine, prop): model_ring_hz(band, fine) * (1 - (35e-6 - 0.43e-6 * prop) * prop)
+                for _, band, fine, prop in runs}
+    monkeypatch.setattr(settle, "ring_runs", ring_runs)
+    ring = settle.fit_ring("tt")
+    code = settle.table_code(ring["band"])
+    assert ring["prop_code"] == code
+    assert ring["prop_unit"] * code == pytest.approx((35e-6 - 0.43e-6 * code) * code, rel=1e-6)
+
+
 def test_fit_ring_out_of_reach_raises(monkeypatch):
     def ring_runs(name, runs, stop=settle.RING_STOP):
         return {(band, fine, prop): 0.5 * model_ring_hz(band, fine) for _, band, fine, prop in runs}

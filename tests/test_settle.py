@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 RING = {"band": 8, "fine": 125, "origin": 125, "polynomial": (322.55e-12, 0.0686e-12, -3.9e-17),
-        "prop_unit": 24.3e-6}
+        "prop_unit": 24.3e-6, "prop_code": 5}
 
 
 def write_wave(path, columns):
@@ -195,7 +195,7 @@ def test_loop_deck_values(tmp_path):
 
 # whole loop run on synthetic waves
 
-def synthetic_loop(tmp_path, errors, offset, lag=0.56e-9, ring_hz=settle.TARGET_HZ):
+def synthetic_loop(tmp_path, errors, offset, lag=0.56e-9, ring_hz=settle.TARGET_HZ, code=5):
     """Waves of a settling run: divided edges errors after the reference, decisions from offset."""
     reference = settle.REFERENCE_START + lag + settle.PERIOD * np.arange(len(errors) + 1)
     divided = reference[:len(errors)] + np.asarray(errors)
@@ -208,7 +208,8 @@ def synthetic_loop(tmp_path, errors, offset, lag=0.56e-9, ring_hz=settle.TARGET_
         decision[t >= time + 0.1e-9] = 1.2 if error > offset else 0.0
     return {"time": t, "v(refp)": refp, "v(refn)": refn, "v(divp)": divp, "v(divn)": divn,
             "v(ring)": np.sin(2 * np.pi * ring_hz * t), "v(decision)": decision,
-            "v(fine_code)": 125 + 0 * t, "band_code": 8 + 0 * t}
+            "v(fine_code)": 125 + 0 * t, "band_code": 8 + 0 * t,
+            **{f"v(prop_seg{bit})": 1.2 * (code >> bit & 1) + 0 * t for bit in range(4)}}
 
 
 def fake_loop_spice(tmp_path, waves_of_run):
@@ -239,6 +240,7 @@ def test_run_loop_figures(tmp_path, monkeypatch, offset):
     monkeypatch.setattr(settle.spice, "run", run)
     result = settle.run_loop([], {}, RING, 26e-12)
     assert calls == ["settle_phase", "settle"]
+    assert result["prop_code"] == 5
     assert result["lag"] == pytest.approx(0.56e-9, abs=0.1e-12)
     assert result["initial_phase"] == pytest.approx(75e-12, abs=0.1e-12)
     assert result["final_phase"] == pytest.approx(abs(offset) + 2e-12, abs=0.1e-12)
@@ -276,4 +278,62 @@ def test_run_loop_failed_simulation_raises(tmp_path, monkeypatch):
         raise spice.SimulationError("ngspice reported errors")
     monkeypatch.setattr(settle.spice, "run", run)
     with pytest.raises(spice.SimulationError):
+        settle.run_loop([], {}, RING, 26e-12)
+
+
+# segment code of the table and of the run
+
+def test_table_code_reads_the_generated_table():
+    text = (ROOT / "rtl" / "prop_table.sv").read_text()
+    assert settle.table_code(8) == int(re.search(r"8'hf2: code = 4'd(\d+);", text).group(1))
+    assert settle.table_code(63) == int(re.search(r"8'hff: code = 4'd(\d+);", text).group(1))
+    assert settle.table_code(3, ratio=16) == int(re.search(r"8'h00: code = 4'd(\d+);", text).group(1))
+
+
+def test_table_code_indexes_ratio_then_band_group(tmp_path):
+    table = tmp_path / "prop_table.sv"
+    table.write_text("            8'hf2: code = 4'd5;\n            8'h2f: code = 4'd11;\n")
+    assert settle.table_code(9, path=table) == 5
+    assert settle.table_code(62, ratio=18, path=table) == 11
+
+
+@pytest.mark.parametrize("text", ["", "            8'hf2: code = 4'd0;\n",
+                                  "            8'hf2: code = 4'd5;\n            8'hf2: code = 4'd6;\n"])
+def test_table_code_without_one_usable_entry_raises(tmp_path, text):
+    table = tmp_path / "prop_table.sv"
+    table.write_text(text)
+    with pytest.raises(MeasureError):
+        settle.table_code(8, path=table)
+
+
+def test_table_code_without_table_raises(tmp_path):
+    with pytest.raises(MeasureError):
+        settle.table_code(8, path=tmp_path / "missing.sv")
+
+
+def test_segment_code_weights_the_pins_one_two_four_eight():
+    high, low = np.full(5, 1.2), np.zeros(5)
+    assert settle.segment_code([high, low, high, low], 1.2) == 5
+    assert settle.segment_code([low, high, high, low], 1.2) == 6
+    assert settle.segment_code([low, low, low, high], 1.2) == 8
+
+
+def test_segment_code_between_levels_or_changing_raises():
+    high, low = np.full(5, 1.2), np.zeros(5)
+    with pytest.raises(MeasureError):
+        settle.segment_code([np.full(5, 0.6), low, high, low], 1.2)
+    with pytest.raises(MeasureError):
+        settle.segment_code([np.array([0, 0, 1.2, 1.2, 1.2]), low, high, low], 1.2)
+
+
+def test_run_loop_with_another_segment_code_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDDL", "1.2")
+    for name, value in (("CORNER", "tt"), ("PROCESS", "tt"), ("VDD", "2.5"), ("TEMP", "27")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    errors = settling_errors(1e-12)
+    run, _ = fake_loop_spice(tmp_path, {"settle_phase": synthetic_loop(tmp_path, [0.2e-9], 1e-12),
+                                        "settle": synthetic_loop(tmp_path, errors, 1e-12, code=6)})
+    monkeypatch.setattr(settle.spice, "run", run)
+    with pytest.raises(MeasureError, match="segment code 6"):
         settle.run_loop([], {}, RING, 26e-12)
