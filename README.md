@@ -26,14 +26,9 @@ the typical (tt, 2.5 V and 1.2 V, 27 C), slow (ss, 2.375 V and 1.14 V, 125 C) an
 to block measurements made in the same bench at that corner. Jitter figures are estimates from
 simulated sensitivities and device noise, with the reference taken as -150 dBc/Hz flat.
 
-The proportional bank changed to four binary segments chosen by a table after that run. The
-tables of the whole loop, the ten cycles on transistors and the settling run, and the tracking
-bandwidth, come from the clean-clone CI run of revision d3b9ed8 ("Logic ring table at every
-eighth band; RTL drift case kept as a listed miss under the segment table"), which ran the new
-bank on 8 cores with an empty HOME. That run ended in `SIGNOFF FAIL`, because three pending
-rows (tracking_bandwidth, lockstep_model and the planted fault of the proportional segment) had
-become met and lock_corners missed at tt; the pending list was brought up to date after it. The
-other rows still come from the earlier run.
+Every table below comes from the clean-clone CI run of revision 24a0277 ("Pending: lock_corners
+met at every corner with the settle bench's measured step; its margin listed; ring_step_ppm of the
+new dco runs"), on 8 cores with an empty HOME, except where a table names another run.
 
 | Whole transistor loop (`loop`, N = 31) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -46,7 +41,7 @@ other rows still come from the earlier run.
 | preset codes (band, fine), from the oscillator bench at the corner | | 8, 131 | 0, 171 | 18, 58 |
 | preset's frequency error after the ring's start-up (ppm) | | -359 | -153 | -441 |
 | reference buffer's delay to the detector (ps) | | 563 | 800 | 427 |
-| CPU minutes | 20 (architecture) | 17.7 | 12.8 | 21.6 |
+| CPU minutes | 20 (architecture) | 21.6 | 15.6 | 26.8 |
 
 Each corner starts from the preset codes that the oscillator bench prints for 3.1 GHz at that
 corner (`preset_band_n31`, `preset_fine_n31`), in the last acquisition gear, with the reference
@@ -54,38 +49,38 @@ placed 62 ps ahead of the first compared divided edge at the detector's inputs, 
 reference cycles. The presets are built into the loop's co-simulation libraries (`rtl/cosim.mk`).
 The model starts from the same codes on its own fitted ring and takes nothing from the loop run,
 which is why it needs more cycles (`signoff/pending`, model_agreement). Hand runs of the same deck
-at N = 16 and N = 23 at tt, with the former two- and three-unit segments, also locked
-(`doc/notes/loop-other-ratios.md`).
+at N = 16 and N = 23 at tt with the present segments and presets also locked, at 12.6 ps both, the
+run at N = 16 with gmin raised to 1e-11 (`doc/notes/loop-other-ratios.md`).
 `doc/plots/lock_transient.png` shows an earlier run at tt.
 
-| Ten cycles each way on transistors, started in lock (`lockstep`, N = 31) | Limit | tt | ss | ff |
+| Five cycles each way on transistors, started in lock (`lockstep`, N = 31) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | divided periods that are not N ring periods | 0 | 0 | 0 | 0 |
 | corrections against the decision | 0 | 0 | 0 | 0 |
-| model against transistors, step of one decision (%) | at most 20 | 1.7 | 4.8 | 11.3 |
-| step of one decision, transistors / model (ppm) | | 165 / 168 | 159 / 167 | 140 / 158 |
+| model against transistors, step of one decision (%) | at most 20 | 11.3 | 4.8 | 1.7 |
+| step of one decision, transistors / model (ppm) | | 140 / 158 | 159 / 167 | 165 / 168 |
 | detector offset, detector clocked by the divider (ps) | under 5 (review) | 0.42 | -1.65 | 1.49 |
 | whole deck's ring against the model's ring, same codes (ppm) | under 150 (aim) | 579 | -265 | -4,085 |
-| CPU minutes | 8 (architecture) | 9.6 | 8.2 | 12.2 |
+| CPU minutes | 8 (architecture) | 10.1 | 9.1 | 13.3 |
 
 | Supply ripple on the whole loop (`ripple`, tt) | Limit | Figure |
 |---|---|---|
-| peak-to-peak output time-interval error, 10 mVpp at 20 MHz on the 2.5 V rails (ps) | at most 25 | 9.44 |
-| CPU minutes | 20 (architecture) | 10.3 |
+| peak-to-peak output time-interval error, 10 mVpp at 20 MHz on the 2.5 V rails (ps) | at most 25 | 6.39 |
+| CPU minutes | 20 (architecture) | 15.5 |
 
 | Oscillator bench (`dco`) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | band 0, fine 0 (GHz) | at least 3.1 | 4.05 | 3.24 | 5.07 |
 | band 63, fine 255 (GHz) | at most 1.6 | 1.15 | 0.92 | 1.46 |
 | least overlap of adjacent bands (% of a band) | at least 10 | 36.2 | 27.3 | 42.5 |
-| least fine span (coarse steps) | at least 1.2 | 1.53 | 1.34 | 1.71 |
+| least fine span (coarse steps) | at least 1.2 | 1.53 | 1.34 | 1.72 |
 | peak voltage on a bank lv device (V) | at most 1.32 | 1.22 | 1.17 | 1.28 |
-| proportional step of the selected segments (ppm), band 0 / 32 / 63 | | 162 / 150 / 153 | 159 / 127 / 138 | 187 / 167 / 151 |
-| preset for 3.1 GHz (band, fine) and its error (ppm) | | 8, 134, -137 | 0, 174, 47 | 18, 60, 38 |
-| band hop 32 to 31, settled within 100 ppm (ns) | | 75.9 | 88.0 | 62.9 |
-| model's ring against the bench's full table, worst (ppm) | under 500 (aim) | 11,662 | 12,636 | 11,894 |
-| ring at half the step against the step, N = 31 codes (ppm) | under 100 (aim) | 1,098 | 973 | 1,246 |
-| CPU minutes | 8 (architecture) | 6.7 | 8.6 | 8.4 |
+| one proportional unit (ppm), band 0 / 32 / 63 | | 34.7 / 22.9 / 13.9 | 33.8 / 18.6 / 12.5 | 37.1 / 22.4 / 14.4 |
+| preset for 3.1 GHz (band, fine) and its error (ppm) | | 8, 131, -109 | 0, 171, -13 | 18, 58, -60 |
+| band hop 32 to 31, settled within 100 ppm (ns) | | 75.4 | 88.1 | 64.2 |
+| model's ring against the bench's full table, worst (ppm) | under 500 (aim) | 11,632 | 12,647 | 11,900 |
+| ring at half the step against the step, N = 31 codes (ppm) | under 100 (aim) | 1,105 | 978 | 1,255 |
+| CPU minutes | 8 (architecture) | 7.6 | 8.5 | 9.1 |
 
 The proportional varactor is four binary segments of 1, 2, 4 and 8 units. The logic reads its
 code from a table by the ratio and the band's upper four bits, generated by `model/segments.py`
@@ -98,42 +93,43 @@ line between its rails (`doc/notes/dco-preset-bow.md`).
 | Divider bench (`divider`, loaded by the detector and the converter) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | ratios 16 to 31 correct at 3.4 GHz | 16 | 16 | 16 | 16 |
-| delay, input edge to divided edge (ps) | | 26.9 | 36.6 | 20.3 |
-| CPU minutes | 4 (architecture) | 4.61 | 3.83 | 6.02 |
+| delay, input edge to divided edge (ps) | | 27.0 | 36.6 | 20.3 |
+| CPU minutes | 4 (architecture) | 2.83 | 2.32 | 3.50 |
 
 | Output buffer (`outbuf`, ring tap and buffer at 3.1 GHz, 50 fF a side, 10 mismatch samples) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| duty cycle at the differential crossing, worst sample (%) | 45 to 55 | 48.4 to 51.3 | 48.0 to 51.5 | 48.8 to 51.0 |
-| CPU minutes, all samples | 0.2 a sample (architecture) | 0.90 | 0.89 | 1.34 |
+| duty cycle at the differential crossing, worst sample (%) | 45 to 55 | 48.2 to 52.3 | 47.8 to 52.7 | 48.5 to 51.9 |
+| CPU minutes, all samples | 0.2 a sample (architecture) | 1.60 | 1.56 | 1.88 |
 
 | Settling run (`settle`, behavioural ring and divider fitted at the corner) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | phase error at the first comparison (ps) | at least 50 | 75.0 | 74.3 | 75.0 |
-| largest phase error, last 20 cycles (ps) | at most 15 | 16.29 | 8.58 | 13.46 |
-| mean frequency error, last 20 cycles (ppm) | at most 150 | 3.9 | 6.3 | 40.6 |
-| detector offset (ps) | under 5 (review) | 2.78 | 1.47 | 3.88 |
-| CPU minutes | 6 (architecture) | 6.70 | 6.17 | 7.04 |
+| largest phase error, last 20 cycles (ps) | at most 15 | 9.85 | 14.59 | 7.86 |
+| mean frequency error, last 20 cycles (ppm) | at most 150 | 43.5 | 43.2 | 5.7 |
+| segment code and step of a decision (ppm) | | 5, 161 | 5, 166 | 6, 169 |
+| detector offset (ps) | under 5 (review) | 3.24 | 1.55 | 3.30 |
+| CPU minutes | 6 (architecture) | 7.24 | 6.54 | 8.03 |
 
 | Phase-domain model (`model`) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| cold start, reset to lock, worst of N = 16 to 31 (us) | at most 25 | 20.5 | 23.7 | 19.8 |
+| cold start, reset to lock, worst of N = 16 to 31 (us) | at most 25 | 21.0 | 20.6 | 19.8 |
 | divider's top above the ring's top (%), a lower bound | at least 5 | 159 | 225 | 107 |
-| integrated jitter 10 kHz to 50 MHz, worst N (ps, estimate) | at most 10 (stretch 7) | 4.33 | 5.31 | 3.73 |
+| integrated jitter 10 kHz to 50 MHz, worst N (ps, estimate) | at most 10 (stretch 7) | 4.51 | 4.69 | 4.14 |
 | tracking bandwidth, N = 16 to 31 (MHz) | 2 to 4.5 | 2.42 to 3.91 | 2.20 to 2.81 | 2.35 to 3.53 |
 | ratios that fail to lock or hold lock | 0 (own row) | 0 | 0 | 0 |
 | upsets after a 2 mV step, under 10 mVpp at 100 kHz, and over a drift across a band | 0 (own rows) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| CPU minutes | 8 (architecture) | 6.01 | 5.92 | 7.20 |
+| CPU minutes | 8 (architecture) | 8.35 | 8.07 | 9.64 |
 
 | Jitter by source at the worst N (`model`, ps rms, estimates from simulated sensitivities and device noise) | tt | ss | ff |
 |---|---|---|---|
-| ring's own devices | 2.64 | 3.48 | 2.86 |
-| bias line into the ring's tails | 1.83 | 3.38 | 1.66 |
-| bang-bang limit cycle | 1.19 | 1.24 | 1.16 |
-| reference (-150 dBc/Hz flat) | 0.16 | 0.12 | 0.14 |
-| reference buffer | 0.07 | 0.09 | 0.04 |
-| detector clock path | 0.05 | 0.05 | 0.04 |
-| divider retimer | 0.04 | 0.04 | 0.03 |
-| root sum of squares / the run's own figure | 3.43 / 4.33 | 5.01 / 5.31 | 3.51 / 3.73 |
+| ring's own devices | 2.74 | 3.00 | 2.85 |
+| bias line into the ring's tails | 1.94 | 2.63 | 1.64 |
+| bang-bang limit cycle | 1.23 | 1.42 | 1.13 |
+| reference (-150 dBc/Hz flat) | 0.15 | 0.14 | 0.14 |
+| reference buffer | 0.06 | 0.11 | 0.04 |
+| detector clock path | 0.05 | 0.06 | 0.04 |
+| divider retimer | 0.04 | 0.05 | 0.03 |
+| root sum of squares / the run's own figure | 3.58 / 4.51 | 4.24 / 4.69 | 3.48 / 4.14 |
 
 The split by source is first-order at each run's own tracking gain, so its sum lies under the
 run's figure (`doc/notes/model-jitter-sources.md`). `doc/plots/phase_noise.png` shows phase noise
@@ -146,14 +142,14 @@ disturbance within a reference cycle. The divider's top is a lower bound, since 
 | failed checks | 0 | 1 |
 | a calibration that cannot succeed sets cal_fail | at least 1 | 1 |
 | worst error of the monitor's frequency read (%) | at most 0.5 | 0.11 |
-| reference periods from the last reference edge to alarm_ref | at most 16 | 13.6 |
+| reference periods from the last reference edge to alarm_ref | at most 16 | 13.7 |
 | reference periods from 2 % off to alarm_freq, worst sign | at most 1,100 | 741 |
 | alarms while locked | 0 | 0 |
-| CPU minutes | 2 (architecture) | 0.74 |
+| CPU minutes | 2 (architecture) | 1.02 |
 
 The logic bench's ring table is generated from a dco run at tt by `benches/logic/ring_table.py`
 (`make ring-table`). The one failed check is a cold start on a ring with the least fine span that
-the specification allows (1.2 bands), which locks at 32.7 us. The logic's reset test in Icarus
+the specification allows (1.2 bands), which locks at 25.9 us. The logic's reset test in Icarus
 (`reset`) finds no unknown output. The blocks' shortest benches were also run at four crossings of
 process, temperature, supply and passives by `make crossings`, which CI does not run; its record
 and its misses are in `doc/crossings.md`. Rows that are not met, and every part of the
@@ -188,15 +184,15 @@ monitor and the register block with the start-up sequence (`pll_ctrl`).
 
 | Bench | What it runs | Corners | CPU minutes a run |
 |---|---|---|---|
-| `dco` | 64 bands at fine 0 and 255, fine LSB, proportional steps at every fourth band, presets read off runs about a first guess, supply sensitivity, the ring at half its step, a band hop, lv stress with both supply ramps, and the model's ring fitted to the bench's own points; decks in `benches/dco/` | tt, ss, ff | 6.7 to 8.6 |
-| `divider` | every N from 16 to 31 at 3.4 GHz, three periods each, delay and current at 3.1 GHz, loaded by the real detector and converter with the top level's wires; deck in `benches/divider/` | tt, ss, ff | 3.83 to 6.02 |
-| `outbuf` | the ring with its banks, taps and loads at the corner's codes for 3.1 GHz, and the output buffer into 50 fF a side, ten mismatch samples; deck in `benches/outbuf/` | tt, ss, ff | 0.89 to 1.34 for ten samples |
-| `loop` | whole transistor loop with the co-simulated logic at N = 31 from the corner's preset codes in the last acquisition gear, 62 ps at the first comparison, 42 reference cycles, and the model from the same start at tt; deck in `benches/loop/` | tt, ss, ff | 10.2 to 17.4 |
-| `lockstep` | the model's block measurements (the detector clocked by the divider), then the whole transistor loop started in lock at the model's codes, ten cycles with the divided clock held late and ten held early | tt, ss, ff | 8.2 to 12.2 |
-| `ripple` | whole transistor loop started in lock, 10 mVpp at 20 MHz on both 2.5 V rails, 200 steps a ring cycle | tt | 10.3 |
-| `settle` | behavioural ring and divider fitted at the corner, transistor bias, reference buffer, detector and converter, co-simulated logic with the divided clock, 100 reference cycles; decks in `benches/settle/` | tt, ss, ff | 5.09 to 5.81 |
-| `model` | block measurements (ring table, band settling, supply step, charge kicks and `.noise` of the ring, tail sensitivity, `.noise` of the phase path's stages and the bias line, detector sweep clocked by the divider, divider search), the model's fit, and runs of the model around the RTL: cold start and tracking at every N, jitter by source, supply step, 100 kHz ripple and drift; decks in `benches/model/` | tt, ss, ff | 5.92 to 7.20 |
-| `logic` | the RTL in Verilator around the model's loop through cocotb: cold starts, failed calibrations, lost reference, off-frequency outputs, monitor reads, supply steps, slips, band edges and correction signs | none | 0.74 |
+| `dco` | 64 bands at fine 0 and 255, fine LSB, proportional steps at every eighth band, presets read off runs about a first guess, supply sensitivity, the ring at half its step, a band hop, lv stress with both supply ramps, and the model's ring fitted to the bench's own points; decks in `benches/dco/` | tt, ss, ff | 7.6 to 9.1 |
+| `divider` | every N from 16 to 31 at 3.4 GHz, one judged period each after its ratio bits change, delay and current at 3.1 GHz, loaded by the real detector and converter with the top level's wires; deck in `benches/divider/` | tt, ss, ff | 2.3 to 3.5 |
+| `outbuf` | the ring with its banks, taps and loads at the corner's codes for 3.1 GHz, and the output buffer into 50 fF a side, ten mismatch samples; deck in `benches/outbuf/` | tt, ss, ff | 1.56 to 1.88 for ten samples |
+| `loop` | whole transistor loop with the co-simulated logic at N = 31 from the corner's preset codes in the last acquisition gear, 62 ps at the first comparison, 42 reference cycles, and the model from the same start at tt; deck in `benches/loop/` | tt, ss, ff | 15.6 to 26.8 |
+| `lockstep` | the model's block measurements (the detector clocked by the divider), then the whole transistor loop started in lock at the model's codes, five cycles with the divided clock held late and five held early | tt, ss, ff | 9.1 to 13.3 |
+| `ripple` | whole transistor loop started in lock, 10 mVpp at 20 MHz on both 2.5 V rails, 200 steps a ring cycle | tt | 15.5 |
+| `settle` | behavioural ring and divider fitted at the corner, transistor bias, reference buffer, detector and converter, co-simulated logic with the divided clock, 100 reference cycles, the ring's proportional step measured at the code of the logic's table; decks in `benches/settle/` | tt, ss, ff | 6.5 to 8.0 |
+| `model` | block measurements (ring table, band settling, supply step, charge kicks and `.noise` of the ring, tail sensitivity, `.noise` of the phase path's stages and the bias line, detector sweep clocked by the divider, divider search), the model's fit, and runs of the model around the RTL: cold start and tracking at every N, jitter by source, supply step, 100 kHz ripple and drift; decks in `benches/model/` | tt, ss, ff | 8.1 to 9.6 |
+| `logic` | the RTL in Verilator around the model's loop through cocotb: cold starts, failed calibrations, lost reference, off-frequency outputs, monitor reads, supply steps, slips, band edges and correction signs | none | 1.02 |
 | `reset` | the logic in Icarus, counting unknown outputs in and after reset | none | under 0.1 |
 
 The model (`model/`) steps the ring's phase in continuous time between the logic's events and
@@ -241,21 +237,14 @@ IHP SG13G2 PDK under `$PDK_ROOT`) and run the project:
 | tests: pytest, then the sign-off | `make check` |
 
 `.ci/run` installs what is missing, builds the co-simulation libraries and the Python environment
-from source, runs `make check` and prints `signoff/pending`. The last clean clone run, of the
-revision "README and pending: figures of the CI run with the four-segment bank; tracking
-bandwidth, lockstep step and the segment fault met; settling run at tt listed", with an empty HOME
-on 8 cores, ended in `SIGNOFF OPEN`. Its 811 tests passed and one listed miss failed as expected,
-`signoff run` took 1,433 s for the benches and 595 s for the three faults, and `.ci/run` 2,135 s
-in all. The benches' own figures add up to about 177 CPU minutes, and the faults' reruns were not
-summed, so the 200 CPU minutes that the architecture allows for a 2-core machine are likely
-exceeded (`signoff/pending`, bench_time). Its final phase errors of the whole loop and of the
-settling run, the figures compared, equal those of the run of revision d3b9ed8 at every corner. The figures of the other tables come from the earlier
-clean-clone run of the revision "Notes: lockstep's start at the deck's options, the model's hop
-fit under the step rule, lockstep's step window at ff". Main differs from the revision of the last
-run in the text of the README, the notes and the pending list, and in two RTL testbenches that now
-share their register tasks from one include file. That last change was checked by `make build` and
-`make test` on a clean clone with an empty HOME (811 passed, one listed miss), not by a whole
-`.ci/run`.
+from source, runs `make check` and prints `signoff/pending`. The last clean-clone run, of
+revision 24a0277 with an empty HOME on 8 cores, ended in `SIGNOFF OPEN`. Its 863 tests passed and
+one listed miss failed as expected, `signoff run` took 1,836 s for the benches and 754 s for the
+three faults, and `.ci/run` 2,747 s in all. The benches took 199.8 CPU minutes and the faults'
+reruns 35.1, above the 200 that the architecture allows for a 2-core machine. That machine took
+about 1.4 times the CPU of the previous run for decks that did not change, such as the whole loop
+and the ripple run (`signoff/pending`, bench_time). Main differs from that revision in the text of
+the README, the pending list and the notes, and in the phase-noise plot, redrawn from that run.
 
 The project needs the command `signoff`, which is installed on the machine and is the project's
 sign-off. It runs every bench of `signoff/sentry.toml` at the typical, slow and fast corners and

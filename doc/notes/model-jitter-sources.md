@@ -17,7 +17,7 @@ gain (Bussgang, as for the tracking bandwidth), a first-order loop H(z) = g / (z
 The limit cycle's residual d - K e is read from the run's own errors and decisions. Each density is
 integrated from 10 kHz to 50 MHz, and the figures are printed at the ratio of the largest
 `jitter_rms_ps`. `model_phase_noise.json` in the run's folder holds the densities at N = 31, which
-`doc/plots/phase_noise.py` plots (`doc/plots/phase_noise.png`, from run `/tmp/jitter/tt_final`).
+`doc/plots/phase_noise.py` plots (`doc/plots/phase_noise.png`, from the model bench at tt of the clean-clone CI run of revision 24a0277).
 
 ## Figures
 
