@@ -229,10 +229,9 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - breaks lock_typical
      - A 500 ohm resistor in series with each base of the master's data pair balances the
        reference path against the clock followers.
-     - ``settle`` bench detector_offset_ps: 3.0, 2.6 and 3.2 ps at tt, ss and ff, with its
-       behavioural divided clock. The model's block measurements give -0.8, -3.3 and 0.4 ps from
-       a skew sweep of the reference buffer and detector. The lockstep bench does not print
-       detector_offset_ps yet, which stands on the pending list.
+     - ``settle`` bench detector_offset_ps: 3.24, 1.55 and 3.30 ps at tt, ss and ff, with its
+       behavioural divided clock. The lockstep bench's sweep, with the detector clocked by the
+       divider, gives 0.42, -1.65 and 1.49 ps (clean-clone CI run of revision 24a0277).
    * - V7
      - The dco, divider, loop and settle benches wrote their circuits as Python strings.
      - maintenance
