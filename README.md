@@ -244,7 +244,9 @@ three faults, and `.ci/run` 2,747 s in all. The benches took 199.8 CPU minutes a
 reruns 35.1, above the 200 that the architecture allows for a 2-core machine. That machine took
 about 1.4 times the CPU of the previous run for decks that did not change, such as the whole loop
 and the ripple run (`signoff/pending`, bench_time). Main differs from that revision in the text of
-the README, the pending list and the notes, and in the phase-noise plot, redrawn from that run.
+the README, the pending list, the notes and the design review, and in the phase-noise plot,
+redrawn from that run; it was checked by `make build` and `make test` on a clean clone with an
+empty HOME (863 passed, one listed miss), not by a whole `.ci/run`.
 
 The project needs the command `signoff`, which is installed on the machine and is the project's
 sign-off. It runs every bench of `signoff/sentry.toml` at the typical, slow and fast corners and
