@@ -181,16 +181,21 @@ def verilog(table):
     return "\n".join(lines)
 
 
+def stored_table():
+    """The table and its report from the committed figures."""
+    stored = json.loads(FIGURES.read_text())
+    figures = {corner: stored[corner] for corner in CORNERS}
+    points = json.loads(BANDWIDTH.read_text())["points"]
+    return build(figures, points)
+
+
 def main(argv):
     if argv:
         if len(argv) != len(("tt", "ss", "ff")):
             raise TableError("give the dco run folders at tt, ss and ff")
         figures = {corner: run_figures(folder) for corner, folder in zip(("tt", "ss", "ff"), argv)}
         FIGURES.write_text(json.dumps({"generator": "model/segments.py", **figures}, indent=1) + "\n")
-    stored = json.loads(FIGURES.read_text())
-    figures = {corner: stored[corner] for corner in CORNERS}
-    points = json.loads(BANDWIDTH.read_text())["points"]
-    table, report = build(figures, points)
+    table, report = stored_table()
     TABLE.write_text(verilog(table))
     for row in report:
         print(f"{row['corner']} N = {row['ratio']}: band {row['band']}, code {row['code']}, "

@@ -1,4 +1,3 @@
-import json
 import math
 
 import numpy as np
@@ -275,9 +274,7 @@ def polarity(outcome, case):
 def segment_table():
     """Segment code by ratio and band group, as model/segments.py makes it from its committed figures."""
     try:
-        stored = json.loads(segments.FIGURES.read_text())
-        points = json.loads(segments.BANDWIDTH.read_text())["points"]
-        table, _ = segments.build({corner: stored[corner] for corner in segments.CORNERS}, points)
+        table, _ = segments.stored_table()
     except (OSError, KeyError, ValueError) as error:
         raise MeasureError(f"no segment table: {error}") from None
     return {(ratio, group): int(table[i, group]) for i, ratio in enumerate(segments.RATIOS)
