@@ -243,10 +243,13 @@ one listed miss failed as expected, `signoff run` took 1,836 s for the benches a
 three faults, and `.ci/run` 2,747 s in all. The benches took 199.8 CPU minutes and the faults'
 reruns 35.1, above the 200 that the architecture allows for a 2-core machine. That machine took
 about 1.4 times the CPU of the previous run for decks that did not change, such as the whole loop
-and the ripple run (`signoff/pending`, bench_time). Main differs from that revision in the text of
-the README, the pending list, the notes and the design review, and in the phase-noise plot,
-redrawn from that run; it was checked by `make build` and `make test` on a clean clone with an
-empty HOME (863 passed, one listed miss), not by a whole `.ci/run`.
+and the ripple run (`signoff/pending`, bench_time). A second clean-clone run, of revision 427818e (which
+differs from 24a0277 only in the text of the README, the notes and the design review and in the
+redrawn phase-noise plot), also ended in `SIGNOFF OPEN` with the same 36 of 44 rows met, 863
+tests passed, the three faults caught, and `.ci/run` in 2,831 s; its benches took 184.4 CPU
+minutes and the faults' reruns 41.9. After it, the logic bench's check and the table generator
+came to share one reader of the segment table's figures, a change checked by `make test` (863
+passed, one listed miss) and the logic bench at tt, not by a whole `.ci/run`.
 
 The project needs the command `signoff`, which is installed on the machine and is the project's
 sign-off. It runs every bench of `signoff/sentry.toml` at the typical, slow and fast corners and
