@@ -4,7 +4,7 @@ BENCH ?= dco
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv build test bench loop signoff check ring-table clean
+.PHONY: all venv build layout layout-plot test bench loop signoff check ring-table clean
 
 all: build
 
@@ -17,7 +17,27 @@ build/venv/.done: requirements.txt
 
 include rtl/cosim.mk
 
-build: venv cosim
+build: venv cosim layout
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/layout/div23_first.gds build/layout/div23_first.spice
+
+build/layout/div23_first.gds: layout/div23_first.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/div23_first.py -rd out=$@
+
+# magic's extraction, its devices in the kit's forms (layout/extracted.py)
+build/extracted/div23_first.spice: build/layout/div23_first.gds analog/div23_first.sp
+	signoff extract -D netlist= --out build/signoff/extract signoff/div23_first.toml div23_first
+
+build/layout/div23_first.spice: build/extracted/div23_first.spice analog/div23_first.sp layout/extracted.py
+	python3 layout/extracted.py build/extracted/div23_first.spice analog/div23_first.sp > $@.part
+	mv $@.part $@
+
+# the committed picture, drawn from a fresh gds
+layout-plot: layout
+	$(KLAYOUT) -r layout/div23_first.py -rd out=build/layout/div23_first.gds -rd png=doc/plots/div23_first_layout.png
 
 test: venv
 	$(PYTHON) -m pytest -q tests
@@ -29,6 +49,7 @@ loop: build
 	signoff sim $(CONFIG) loop --corner tt
 
 signoff: build
+	signoff run -j $(JOBS) signoff/div23_first.toml
 	signoff run -j $(JOBS) $(CONFIG)
 
 check: test signoff

@@ -5,8 +5,6 @@ xqfp vdd ckp ckh vss npn13G2 Nx=1 selft=0 dtemp=2.5 $ drives four clock bases
 xqfn vdd ckn ckl vss npn13G2 Nx=1 selft=0 dtemp=2.5
 xmfp ckh nbias vss vss sg13_hv_nmos w=20u l=1u ng=2 $ 0.2 ma, falling edge into four bases in under 40 ps
 xmfn ckl nbias vss vss sg13_hv_nmos w=20u l=1u ng=2
-xcwfp ckh vss cparasitic c=4f
-xcwfn ckl vss cparasitic c=4f
 
 * latch a, open while ck is low, d = not q and not s
 xra1 vdd a vss rppd w=5u l=12u b=0 $ 300 mv at 0.5 ma, same l in every latch so swings track
@@ -19,8 +17,6 @@ xqa5 a ab eah vss npn13G2 Nx=1 selft=0 dtemp=1
 xqa6 ear ckl eat vss npn13G2 Nx=1 selft=0 dtemp=2
 xqa7 eah ckh eat vss npn13G2 Nx=1 selft=0 dtemp=2
 xma eat nbias vss vss sg13_hv_nmos w=50u l=1u ng=5 $ loop latch, 0.5 ma
-xcwa1 a vss cparasitic c=2f
-xcwa2 ab vss cparasitic c=2f
 
 * latch b, open while ck is high, the cell output
 xrb1 vdd outp vss rppd w=5u l=12u b=0
@@ -32,8 +28,6 @@ xqb4 outp outn ebh vss npn13G2 Nx=1 selft=0 dtemp=1
 xqb5 ebr ckh ebt vss npn13G2 Nx=1 selft=0 dtemp=2
 xqb6 ebh ckl ebt vss npn13G2 Nx=1 selft=0 dtemp=2
 xmb ebt nbias vss vss sg13_hv_nmos w=50u l=1u ng=5 $ loop latch, 0.5 ma
-xcwb1 outp vss cparasitic c=3f
-xcwb2 outn vss cparasitic c=3f
 
 * latch m, open while ck is low, d = modin and q
 xrm1 vdd modoutp vss rppd w=3u l=12u b=0 $ 300 mv at 0.3 ma
@@ -46,8 +40,6 @@ xqm5 modoutp modoutn emh vss npn13G2 Nx=1 selft=0 dtemp=0.5
 xqm6 emr ckl emt vss npn13G2 Nx=1 selft=0 dtemp=1.5
 xqm7 emh ckh emt vss npn13G2 Nx=1 selft=0 dtemp=1.5
 xmm emt nbias vss vss sg13_hv_nmos w=30u l=1u ng=3 $ end-of-cycle latch, has a full period to settle
-xcwm1 modoutp vss cparasitic c=2f
-xcwm2 modoutn vss cparasitic c=2f
 
 * latch s, open while ck is high, d = m
 * the reset device shares the clock level and takes the whole tail while rst sits near vdd, so p = 0 holds s low
@@ -61,6 +53,5 @@ xqs5 esr ckh est vss npn13G2 Nx=1 selft=0 dtemp=1
 xqs6 esh ckl est vss npn13G2 Nx=1 selft=0 dtemp=1
 xqs7 s rst est vss npn13G2 Nx=1 selft=0 dtemp=0
 xms est nbias vss vss sg13_hv_nmos w=30u l=1u ng=3 $ end-of-cycle latch
-xcws1 s vss cparasitic c=2f
 
 .ends div23_first

@@ -1,5 +1,4 @@
 import os
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -8,6 +7,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+from sentry.spice import cpu_minutes  # noqa: E402
 from sentry import spice, waves  # noqa: E402
 
 DECK = "benches/divider/divider_tb.sp"
@@ -203,11 +203,6 @@ def fmax(ratio, low=4.0e9, high=10.0e9, trials=4):
         else:
             high = middle
     return low
-
-
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():

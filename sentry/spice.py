@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 
 
@@ -136,3 +137,9 @@ def figure(name, value):
     if not math.isfinite(value):
         raise SimulationError(f"figure {name} is {value}")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_minutes():
+    """CPU minutes of the finished child processes (the ngspice runs) of this bench."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60

@@ -382,9 +382,9 @@ def test_cpu_minutes_counts_children(monkeypatch):
     def usage(who):
         asked.append(who)
         return SimpleNamespace(ru_utime=150.0, ru_stime=30.0)
-    monkeypatch.setattr(divider.resource, "getrusage", usage)
+    monkeypatch.setattr(spice.resource, "getrusage", usage)
     assert divider.cpu_minutes() == pytest.approx(3.0)
-    assert asked == [divider.resource.RUSAGE_CHILDREN]
+    assert asked == [spice.resource.RUSAGE_CHILDREN]
 
 
 def test_main_prints_every_figure(monkeypatch, capsys):

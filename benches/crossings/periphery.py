@@ -1,10 +1,10 @@
 import os
 import re
-import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
+from sentry.spice import cpu_minutes  # noqa: E402
 from sentry import spice  # noqa: E402
 
 SUPPLIES = ("vdd", "vddl")
@@ -70,11 +70,6 @@ def values(log, names):
             raise DeckError(f"{name} is printed as {matches[-1]!r}, not a number")
         found[name] = float(matches[-1])
     return found
-
-
-def cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():

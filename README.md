@@ -19,7 +19,9 @@ acquisition and tracking gears. CML blocks run from 2.5 V and the logic from 1.2
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet), from the benches of
+Every figure comes from the schematic, except where a table says "layout": the first 2/3 cell of
+the divider is drawn (`layout/div23_first.py`), and every bench now simulates its extracted
+netlist in place of its schematic. The figures come from the benches of
 `signoff/sentry.toml` run by `signoff run` in the clean-clone CI run described under Set-up, at
 the typical (tt, 2.5 V and 1.2 V, 27 C), slow (ss, 2.375 V and 1.14 V, 125 C) and fast (ff,
 2.625 V and 1.26 V, -40 C) corners. The model's figures come from the phase-domain model fitted
@@ -90,11 +92,37 @@ ring's taps with stand-in followers of the divider, retimer and output buffer. T
 read off runs about a first guess from the band table, because the fine code bows below a straight
 line between its rails (`doc/notes/dco-preset-bow.md`).
 
-| Divider bench (`divider`, loaded by the detector and the converter) | Limit | tt | ss | ff |
+| Divider bench (`divider`, loaded by the detector and the converter), first cell from its layout | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | ratios 16 to 31 correct at 3.4 GHz | 16 | 16 | 16 | 16 |
-| delay, input edge to divided edge (ps) | | 27.0 | 36.6 | 20.3 |
-| CPU minutes | 4 (architecture) | 2.83 | 2.32 | 3.50 |
+| delay, input edge to divided edge (ps) | | 27.0 | 36.7 | 20.3 |
+| current of the divider at 3.1 GHz (mA) | | 5.87 | 5.44 | 6.44 |
+| CPU minutes | 4 (architecture) | 4.77 | 4.28 | 6.50 |
+| CPU minutes, first cell from its schematic, same machine | | 5.50 | | |
+
+The divider figures come from `signoff sim` runs of this revision's divider bench at each corner
+on 8 cores, with the first cell from its extracted layout; the earlier CI run's figures with its
+schematic were 27.0, 36.6 and 20.3 ps, in 2.83, 2.32 and 3.50 CPU minutes. The machine of these
+runs took 5.50 CPU minutes at tt for the schematic's deck, so the CPU figures are not comparable
+with the CI run's; with the layout the deck took 4.77 at tt on the same machine.
+
+| First 2/3 cell alone (`first_cell` of `signoff/div23_first.toml`, extracted layout) | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| highest input frequency dividing by 2 and by 3 with every edge in place (GHz) | at least 4.5 | 15.0 | 11.5 | 16.0, the top of the search |
+| CPU minutes | | 2.33 | 2.54 | 2.54 |
+
+| First 2/3 cell, drawn | Figure |
+|---|---|
+| area, div23_first.area_um2 (um2) | 5,139.6 (101.78 x 50.50 um) |
+| wiring capacitance of the extraction, div23_first.wiring_fF (fF) | 227.7 |
+| DRC (kit's KLayout deck) and LVS (Magic and Netgen) | clean, match |
+
+The cell is fed like the ring's divider tap (760 ohm, 300 mV) and loaded by the second cell's
+input, in two halves that divide by 2 and by 3. The search narrows on a 0.5 GHz grid from 3 to
+16 GHz, and the figure is the highest tried frequency at which both halves pass, with every lower
+tried frequency passing. Its figures come from `signoff sim` runs of this revision at
+each corner. The area and the wiring capacitance come from `signoff run signoff/div23_first.toml`.
+`doc/plots/div23_first_layout.png` shows the layout, drawn from the GDS by the layout script.
 
 | Output buffer (`outbuf`, ring tap and buffer at 3.1 GHz, 50 fF a side, 10 mismatch samples) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -194,14 +222,17 @@ monitor and the register block with the start-up sequence (`pll_ctrl`).
 | `model` | block measurements (ring table, band settling, supply step, charge kicks and `.noise` of the ring, tail sensitivity, `.noise` of the phase path's stages and the bias line, detector sweep clocked by the divider, divider search), the model's fit, and runs of the model around the RTL: cold start and tracking at every N, jitter by source, supply step, 100 kHz ripple and drift; decks in `benches/model/` | tt, ss, ff | 8.1 to 9.6 |
 | `logic` | the RTL in Verilator around the model's loop through cocotb: cold starts, failed calibrations, lost reference, off-frequency outputs, monitor reads, supply steps, slips, band edges and correction signs | none | 1.02 |
 | `reset` | the logic in Icarus, counting unknown outputs in and after reset | none | under 0.1 |
+| `first_cell` (`signoff/div23_first.toml`) | the first 2/3 cell's extracted netlist alone, fed like the ring's divider tap and loaded by the second cell's input, dividing by 2 and by 3, searched from 3 to 16 GHz in three rounds of three trials; deck in `benches/first_cell/` | tt, ss, ff | 2.3 to 2.5 |
 
 The model (`model/`) steps the ring's phase in continuous time between the logic's events and
 closes the loop around the RTL through cocotb on Verilator (`model/harness.py`). Its ring is a
 capacitance model fitted to the measured table (`model/ring.py`), and its noise comes from the
-ring's impulse sensitivity, device noise and the phase path's stages (`model/noise.py`). Three
+ring's impulse sensitivity, device noise and the phase path's stages (`model/noise.py`). Four
 planted faults, each a patch under `tests/faults/` that signoff applies to a copy, check that the
-benches catch a designer's slip: the divider's reset device left open, a proportional segment
-drawn twice too large, and register 9 reading the live monitor count.
+sign-off catches a designer's slip: the reset device of the divider's later cells left open, a
+proportional segment drawn twice too large, and register 9 reading the live monitor count (in
+`signoff/sentry.toml`), and the first cell's reset device drawn with its collector on the wrong
+latch output, which LVS catches (in `signoff/div23_first.toml`).
 
 Every transistor run uses trap with chgtol 1e-17, so that truncation control binds on the
 femtofarad CML nodes, and a maximum step of a fiftieth of the ring's period, held at 6.45 ps
@@ -228,16 +259,18 @@ the co-simulated logic, which set the gains of the gears.
 
 ## Set-up
 
-Two commands set up a fresh machine of this kind (Debian with ngspice, Verilator, Icarus and the
-IHP SG13G2 PDK under `$PDK_ROOT`) and run the project:
+Two commands set up a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, KLayout
+and the IHP SG13G2 PDK under `$PDK_ROOT`) and run the project:
 
 | Purpose | Command |
 |---|---|
 | main job: the whole transistor loop at typical | `make loop` |
 | tests: pytest, then the sign-off | `make check` |
 
-`.ci/run` installs what is missing, builds the co-simulation libraries and the Python environment
-from source, runs `make check` and prints `signoff/pending`. The last clean-clone run, of
+`.ci/run` installs what is missing, builds the co-simulation libraries, the Python environment
+and the first cell's layout and extracted netlist from source, runs `make check` (pytest, then
+`signoff run` on `signoff/div23_first.toml` and on `signoff/sentry.toml`) and prints
+`signoff/pending`. The last clean-clone run, of
 revision 24a0277 with an empty HOME on 8 cores, ended in `SIGNOFF OPEN`. Its 863 tests passed and
 one listed miss failed as expected, `signoff run` took 1,836 s for the benches and 754 s for the
 three faults, and `.ci/run` 2,747 s in all. The benches took 199.8 CPU minutes and the faults'
@@ -262,6 +295,7 @@ OPEN` means that everything that failed stands on `signoff/pending`. The limits 
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit a block, and the analog top `pll.sp` |
+| `layout/` | the first 2/3 cell's layout script (KLayout), and `extracted.py`, which writes the netlist that the benches simulate from its extraction |
 | `rtl/` | the logic in SystemVerilog, and `cosim.mk`, which builds the co-simulation libraries |
 | `benches/` | the sign-off benches: plain ngspice decks, and Python that sweeps, measures and prints |
 | `sentry/` | measurement code used by the benches, tested under `tests/` |
