@@ -38,14 +38,22 @@ module lock_detect #(
     localparam logic [WINDOW_BITS:0] HIGHS_HIGH = (WINDOW_BITS + 1)'(LOCK_CYCLES / 2 + BALANCE);
 
     // runs of equal decisions, this cycle's decision included
+    // late settles only after the falling edge, so the run is found for either decision and
+    // late picks one last
     logic last_late, have_last;
     logic [RUN_BITS-1:0] run_length, run_now;
-    always_comb begin
-        if (!have_last || late != last_late) run_now = RUN_BITS'(1);
-        else if (run_length == RUN_TOP) run_now = RUN_TOP;
-        else run_now = run_length + 1'b1;
+    logic [RUN_BITS-1:0] run_option [2];
+    logic [1:0] equal_option;
+    for (genvar late_value = 0; late_value < 2; late_value++) begin : if_late
+        always_comb begin
+            if (!have_last || 1'(late_value) != last_late) run_option[late_value] = RUN_BITS'(1);
+            else if (run_length == RUN_TOP) run_option[late_value] = RUN_TOP;
+            else run_option[late_value] = run_length + 1'b1;
+        end
+        assign equal_option[late_value] = run && run_option[late_value] >= RUN_BITS'(SHORT_RUN);
     end
-    assign equal_run = run && run_now >= RUN_BITS'(SHORT_RUN);
+    assign run_now = run_option[late];
+    assign equal_run = equal_option[late];
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

@@ -54,6 +54,13 @@ module loop_filter #(
     localparam int RAIL_BITS = $clog2(RAIL_CYCLES);
     localparam logic [RAIL_BITS-1:0] RAIL_LAST = RAIL_BITS'(RAIL_CYCLES - 1);
 
+    // saturating at both rails
+    function automatic logic [WIDTH-1:0] step(input logic [WIDTH-1:0] value,
+                                              input logic [WIDTH-1:0] size, input logic down);
+        if (down) return (value > size) ? value - size : '0;
+        return (TOP - value > size) ? value + size : TOP;
+    endfunction
+
     // the sampler settles well before the falling edge, so no synchroniser here
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) late <= 1'b0;
@@ -99,16 +106,6 @@ module loop_filter #(
     assign slip_slow = acquiring && alive && slip_hold == '0 && drift_next <= SLIP_BEHIND;
     assign slip = slip_fast || slip_slow;
 
-    // integral step, saturating at both rails; a slip adds its kick
-    logic [WIDTH-1:0] stepped, step_size;
-    logic step_down;
-    assign step_size = slip ? SLIP_KICK : ki;
-    assign step_down = slip ? slip_slow : late;
-    always_comb begin
-        if (step_down) stepped = (integral > step_size) ? integral - step_size : '0;
-        else stepped = (TOP - integral > step_size) ? integral + step_size : TOP;
-    end
-
     // a slip with the code on its rail asks for a band hop
 
     // Runs of one-sided decisions on a rail are no sign of a code out of reach: with the phase
@@ -136,10 +133,11 @@ module loop_filter #(
     // gear change loads the mean code of the last 64 cycles, fraction kept
     // A run of 16 equal decisions in that window means the phase is not captured yet, and the
     // window repeats in the same gear; stepping down there left a swing of several ns.
-    logic gear_due, gear_step, settled, settled_now;
+    logic gear_due, gear_step, settled, settled_now, window_ready;
     logic [13:0] window_sum;
     assign gear_due = acquiring && !slip && gear_count == LAST_CYCLE;
-    assign settled_now = (gear_count == WINDOW_START || settled) && !equal_run;
+    assign window_ready = gear_count == WINDOW_START || settled;
+    assign settled_now = window_ready && !equal_run;
     assign gear_step = gear_due && settled_now;
     assign window_sum = code_sum + 14'(fine);
 
@@ -153,33 +151,51 @@ module loop_filter #(
     // a run of equal decisions in tracking returns to the last acquisition gear, which hands
     // back after a quiet spell with the mean code loaded as at any gear change
     logic [QUIET_BITS-1:0] quiet_count;
-    logic back_to_track;
-    assign back_to_track = returned && !equal_run && quiet_count == LAST_QUIET && !track_hop;
+    logic back_to_track, quiet_done, mean_due;
+    assign quiet_done = returned && quiet_count == LAST_QUIET && !track_hop;
+    assign back_to_track = quiet_done && !equal_run;
+    assign mean_due = (gear_due && window_ready) || quiet_done;
 
-    logic [WIDTH-1:0] hopped;
-    always_comb begin
-        if (near_low) hopped = (TOP - stepped > HOP_STEP) ? stepped + HOP_STEP : TOP;
-        else hopped = (stepped > HOP_STEP) ? stepped - HOP_STEP : '0;
-    end
+    // next integral, residue and fine code for each value of late and equal_run
+    // Both settle only after the falling edge, so they pick one of the four results right at
+    // the registers and stay out of the arithmetic.
+    logic [WIDTH-1:0] integral_option [2][2];
+    logic [FRACTION-1:0] residue_option [2][2];
+    logic [7:0] fine_option [2][2];
+    for (genvar late_value = 0; late_value < 2; late_value++) begin : if_late
+        // integral step, a slip's kick in place of the gain
+        // The hop starts from the bang-bang step alone, because a track hop never meets a slip,
+        // and so the slip stays out of the hop's arithmetic.
+        logic [WIDTH-1:0] paced, stepped, hopped;
+        assign paced = step(integral, ki, late_value == 1);
+        assign stepped = slip ? step(integral, SLIP_KICK, slip_slow) : paced;
+        assign hopped = step(paced, HOP_STEP, !near_low);
 
-    logic [WIDTH-1:0] integral_next;
-    always_comb begin
-        if (rail_hop && !hop_blocked) integral_next = at_low ? HOP_STEP : TOP - HOP_STEP;
-        else if (hop_due && !hop_blocked) integral_next = MIDDLE;
-        else if (gear_step || back_to_track) integral_next = {window_sum, 4'b0};
-        else if (track_hop) integral_next = hopped;
-        else integral_next = stepped;
-    end
+        for (genvar run_value = 0; run_value < 2; run_value++) begin : if_equal_run
+            logic [WIDTH-1:0] integral_next;
+            always_comb begin
+                if (rail_hop && !hop_blocked) integral_next = at_low ? HOP_STEP : TOP - HOP_STEP;
+                else if (hop_due && !hop_blocked) integral_next = MIDDLE;
+                else if (mean_due && run_value == 0) integral_next = {window_sum, 4'b0};
+                else if (track_hop) integral_next = hopped;
+                else integral_next = stepped;
+            end
 
-    // first-order sigma-delta of the fraction
-    logic [FRACTION:0] residue_sum;
-    assign residue_sum = {1'b0, residue} + {1'b0, integral_next[FRACTION-1:0]};
+            // first-order sigma-delta of the fraction
+            logic [FRACTION:0] residue_sum;
+            assign residue_sum = {1'b0, residue} + {1'b0, integral_next[FRACTION-1:0]};
 
-    logic signed [10:0] code;
-    always_comb begin
-        code = 11'(integral_next[WIDTH-1:FRACTION]) + 11'(residue_sum[FRACTION]);
-        if (late) code = code - 11'(kp);
-        else code = code + 11'(kp);
+            logic signed [10:0] code;
+            always_comb begin
+                code = 11'(integral_next[WIDTH-1:FRACTION]) + 11'(residue_sum[FRACTION]);
+                if (late_value == 1) code = code - 11'(kp);
+                else code = code + 11'(kp);
+            end
+
+            assign integral_option[late_value][run_value] = integral_next;
+            assign residue_option[late_value][run_value] = residue_sum[FRACTION-1:0];
+            assign fine_option[late_value][run_value] = code < 0 ? 8'd0 : code > 255 ? 8'hff : code[7:0];
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -224,11 +240,9 @@ module loop_filter #(
             rail_count <= '0;
             settled <= 1'b0;
         end else if (run) begin
-            integral <= integral_next;
-            residue <= residue_sum[FRACTION-1:0];
-            if (code < 0) fine <= 8'd0;
-            else if (code > 255) fine <= 8'hff;
-            else fine <= code[7:0];
+            integral <= integral_option[late][equal_run];
+            residue <= residue_option[late][equal_run];
+            fine <= fine_option[late][equal_run];
 
             // band hop
             if (hop_due) begin
