@@ -48,6 +48,12 @@ module freq_monitor #(
     assign armed_here = armed_sync[1];
     assign restart_here = restart_sync[2] != restart_sync[1];
 
+    // registered once, so the count's adder starts at a flop
+    logic [EDGE_BITS-1:0] edges_held;
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) edges_held <= '0;
+        else edges_held <= edges;
+
     // lost reference: the divided clock itself times the gap
     logic [TIMEOUT_BITS-1:0] gap;
     always_ff @(posedge div_clk or negedge div_rst_n)
@@ -66,38 +72,69 @@ module freq_monitor #(
     // the monitor clock is the divided clock halved, kept here as an enable
     logic mon_phase;
     logic [WINDOW_BITS-1:0] mon_cycle;
-    logic [COUNT_BITS-1:0] running, running_next, finished;
-    logic window_end, request, acknowledged, pending;
-    assign running_next = (COUNT_TOP - running > COUNT_BITS'(edges)) ? running + COUNT_BITS'(edges) : COUNT_TOP;
+    logic window_end, closing, request, acknowledged, pending;
     assign window_end = mon_phase && mon_cycle == WINDOW_BITS'(WINDOW_CYCLES - 1);
     assign pending = request != acknowledged;
+
+    // The count is split at bit 6 and its carry held for a cycle, so no adder spans the word at
+    // the divided clock's top rate. A window closes one cycle after its last, on that cycle's count.
+    localparam int LOW_BITS = 6;
+    localparam int HIGH_BITS = COUNT_BITS - LOW_BITS;
+    logic [LOW_BITS-1:0] low;
+    logic [HIGH_BITS-1:0] high;
+    logic carry, full;
+    logic [LOW_BITS:0] low_sum;
+    logic [HIGH_BITS:0] high_sum;
+    logic [COUNT_BITS-1:0] running, finished;
+    assign low_sum = {1'b0, low} + (LOW_BITS + 1)'(edges_held);
+    assign high_sum = {1'b0, high} + (HIGH_BITS + 1)'(carry);
+    assign running = (full || high_sum[HIGH_BITS]) ? COUNT_TOP : {high_sum[HIGH_BITS-1:0], low};
 
     always_ff @(posedge div_clk or negedge div_rst_n) begin
         if (!div_rst_n) begin
             mon_phase <= 1'b0;
             mon_cycle <= '0;
-            running <= '0;
+            closing <= 1'b0;
+            low <= '0;
+            high <= '0;
+            carry <= 1'b0;
+            full <= 1'b0;
             finished <= '0;
             request <= 1'b0;
             alarm_freq <= 1'b0;
         end else if (restart_here) begin
             mon_phase <= 1'b0;
             mon_cycle <= '0;
-            running <= '0;
+            closing <= 1'b0;
+            low <= '0;
+            high <= '0;
+            carry <= 1'b0;
+            full <= 1'b0;
         end else begin
             mon_phase <= !mon_phase;
             if (mon_phase) mon_cycle <= mon_cycle + 1'b1;
-            running <= window_end ? '0 : running_next;
+            closing <= window_end;
+            if (closing) begin
+                low <= LOW_BITS'(edges_held);
+                high <= '0;
+                carry <= 1'b0;
+                full <= 1'b0;
+            end else begin
+                low <= low_sum[LOW_BITS-1:0];
+                high <= high_sum[HIGH_BITS-1:0];
+                carry <= low_sum[LOW_BITS];
+                full <= full || high_sum[HIGH_BITS];
+            end
 
             // a count still in flight holds this one back
-            if (window_end && !pending) begin
-                finished <= running_next;
+            if (closing && !pending) begin
+                finished <= running;
                 request <= !request;
             end
 
             if (!armed_here) alarm_freq <= 1'b0;
-            else if (running_next >= ALARM_HIGH) alarm_freq <= 1'b1;
-            else if (window_end) alarm_freq <= running_next <= ALARM_LOW;
+            else if (running >= ALARM_HIGH) alarm_freq <= 1'b1;
+            else if (closing) alarm_freq <= running <= ALARM_LOW;
         end
     end
 

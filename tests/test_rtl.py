@@ -475,6 +475,16 @@ def test_monitor_alarm_at_window_end_after_arming(tmp_path):
     assert events["alarm_freq"] == [{"time": first["time"], "value": 1}]
 
 
+@pytest.mark.parametrize("expected", [2000, 2560])
+def test_monitor_counts_up_to_its_top(tmp_path, expected):
+    # a slow divided clock: 2,000 edges read as such, 2,560 saturate at the word's top; the
+    # first window starts at reset, before the first counted edge
+    events = run_monitor(tmp_path, REF_PS * expected / 512, int(2 * REF_PS * expected / 1000) + 2000)
+    counts = [window["count"] for window in events["window"]]
+    assert len(counts) == 2 and abs(counts[1] - min(expected, 2047)) <= 1
+    assert [word["count"] for word in events["word"]] == counts
+
+
 def test_monitor_not_armed_stays_quiet(tmp_path):
     events = run_monitor(tmp_path, 9800, 12000)
     assert events["window"] and not events["alarm_freq"]

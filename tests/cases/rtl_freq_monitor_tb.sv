@@ -67,8 +67,8 @@ module rtl_freq_monitor_tb;
     end
 
     always @(posedge div_clk)
-        if (dut.window_end && !dut.restart_here)
-            $display("window time %0d count %0d", $time / 1000, dut.running_next);
+        if (dut.closing && !dut.restart_here)
+            $display("window time %0d count %0d", $time / 1000, dut.running);
     always @(dut.acknowledge)
         if (rst_n) $display("word time %0d count %0d", $time / 1000, dut.finished);
     always @(alarm_freq)
