@@ -4,7 +4,7 @@ BENCH ?= dco
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv build layout layout-plot test bench loop signoff check ring-table clean
+.PHONY: all venv build layout layout-plot test bench loop signoff check ring-table flow equiv clean
 
 all: build
 
@@ -53,6 +53,14 @@ signoff: build
 	signoff run -j $(JOBS) $(CONFIG)
 
 check: test signoff
+
+# the logic through the kit's stock OpenROAD flow, in build/flow
+flow: venv
+	$(PYTHON) benches/flow.py
+
+# the logic against REVISION with BLOCKS taken from it, e.g. make equiv REVISION=0951957 BLOCKS="loop_filter"
+equiv:
+	flow/equiv.sh $(REVISION) $(BLOCKS)
 
 # the logic bench's ring from a dco run at tt, about 7 CPU minutes
 ring-table: venv

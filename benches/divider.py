@@ -156,9 +156,11 @@ def sweep(codes, name):
     changes, windows, cycles = plan(codes)
     changes = [(start / SWEEP_HZ, ratio) for start, ratio in changes]
     clock, divided = edges(simulate(name, SWEEP_HZ, changes, cycles))
+    # without the first edge in place no window of the plan can be judged, so none is correct
     if first_edge(clock, divided) != FIRST_EDGE:
-        raise waves.MeasureError(f"{name}: first divided edge after input edge {first_edge(clock, divided)}, "
-                                 f"the plan expects {FIRST_EDGE}")
+        print(f"{name}: first divided edge after input edge {first_edge(clock, divided)}, "
+              f"the plan expects {FIRST_EDGE}", flush=True)
+        return {ratio: False for ratio, _, _ in windows}
     return {ratio: judged(clock, divided, ratio, after / SWEEP_HZ, before / SWEEP_HZ)
             for ratio, after, before in windows}
 

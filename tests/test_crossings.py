@@ -13,7 +13,7 @@ from sentry import spice
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 DECK = CASES / "crossings_deck.sp"
-FAULT = ROOT / "tests" / "faults" / "div23_reset_open.patch"
+FAULT = ROOT / "tests" / "faults" / "div23_reset_on_sb.patch"
 
 
 def statements(text):
@@ -166,18 +166,15 @@ def test_fault_says_deliberate():
     assert any("deliberate test bug" in line for line in head)
 
 
-def test_fault_opens_the_reset_base(tmp_path):
+def test_fault_moves_the_reset_collector_to_sb(tmp_path):
     copy = tmp_path / "analog"
     copy.mkdir()
     shutil.copy(ROOT / "analog" / "div23.sp", copy)
     result = subprocess.run(["patch", "-p1", "--quiet", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     patched = (copy / "div23.sp").read_text().splitlines()
-    ports = next(line for line in patched if line.startswith(".subckt")).split()[2:]
-    reset = next(line for line in patched if line.startswith("xqs7 ")).split()
-    assert reset[2] not in ports
-    assert "rst" in ports
-    assert sum(line.startswith("xqs7 ") for line in patched) == 1
+    reset = [line.split() for line in patched if line.startswith("xqs7 ")]
+    assert len(reset) == 1 and reset[0][1:3] == ["sb", "rst"]
 
 
 # ring speed at the crossings

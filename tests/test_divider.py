@@ -213,10 +213,10 @@ def test_sweep_fails_a_last_period_that_runs_past_the_end(monkeypatch):
 
 
 @pytest.mark.parametrize("first", [13, 15, 2])
-def test_sweep_rejects_another_first_edge(monkeypatch, first):
+def test_sweep_without_the_first_edge_counts_every_ratio_wrong(monkeypatch, capsys, first):
     monkeypatch.setattr(divider, "simulate", ideal_divider(first_edge=first))
-    with pytest.raises(divider.waves.MeasureError, match="first divided edge"):
-        divider.sweep([0, 1], "sweep")
+    assert divider.sweep([0, 1], "sweep") == {16: False, 17: False}
+    assert "first divided edge" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("first, good", [(14, True), (13, False), (16, False)])
