@@ -19,6 +19,8 @@ export PLACE_DENSITY = 0.60
 # liberty fanout of 8 binds the tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# buf_16, the flow's pick, drew 2.3 of the logic's 5.0 mW
+export CTS_BUF_LIST = sg13g2_buf_4
 
 # tracks on the cells' grid
 export MAKE_TRACKS = $(here)/make_tracks.tcl

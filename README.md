@@ -19,31 +19,30 @@ acquisition and tracking gears. CML blocks run from 2.5 V and the logic from 1.2
 
 ## Results
 
-Every figure comes from the schematic, except where a table says "layout": the first 2/3 cell of
-the divider is drawn (`layout/div23_first.py`), and every bench now simulates its extracted
-netlist in place of its schematic. The figures come from the benches of
-`signoff/sentry.toml` run by `signoff run` in the clean-clone CI run described under Set-up, at
-the typical (tt, 2.5 V and 1.2 V, 27 C), slow (ss, 2.375 V and 1.14 V, 125 C) and fast (ff,
-2.625 V and 1.26 V, -40 C) corners. The model's figures come from the phase-domain model fitted
-to block measurements made in the same bench at that corner. Jitter figures are estimates from
-simulated sensitivities and device noise, with the reference taken as -150 dBc/Hz flat.
-
-Every table below comes from the clean-clone CI run of revision 24a0277 ("Pending: lock_corners
-met at every corner with the settle bench's measured step; its margin listed; ring_step_ppm of the
-new dco runs"), on 8 cores with an empty HOME, except where a table names another run.
+The first 2/3 cell of the divider is drawn (`layout/div23_first.py`), and every transistor bench
+simulates its extracted netlist in place of its schematic; every other block is simulated from its
+schematic. So every transistor figure below comes from the schematic with the first cell from its
+layout, the first cell's own table comes from its layout alone, and the model's figures come from
+the phase-domain model fitted to block measurements made in the same bench at that corner. The
+figures come from the benches of `signoff/sentry.toml` and `signoff/div23_first.toml` run by
+`signoff run` in the clean-clone CI run described under Set-up, at the typical (tt, 2.5 V and
+1.2 V, 27 C), slow (ss, 2.375 V and 1.14 V, 125 C) and fast (ff, 2.625 V and 1.26 V, -40 C)
+corners. Jitter figures are estimates from simulated sensitivities and device noise, with the
+reference taken as -150 dBc/Hz flat. `doc/datasheet.rst` is the integrator's manual: pins, modes,
+registers, start-up, area and power.
 
 | Whole transistor loop (`loop`, N = 31) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| phase error at the first comparison (ps) | at least 50 | 61.7 | 62.0 | 62.2 |
-| largest phase error at the detector, last 20 cycles (ps) | at most 15 | 9.41 | 11.06 | 8.41 |
-| mean frequency error, last 20 cycles (ppm) | at most 150 | 44.9 | 83.2 | 5.4 |
+| phase error at the first comparison (ps) | at least 50 | 61.7 | 62.0 | 61.9 |
+| largest phase error at the detector, last 20 cycles (ps) | at most 15 | 10.29 | 13.32 | 9.60 |
+| mean frequency error, last 20 cycles (ppm) | at most 150 | 48.4 | 7.9 | 15.4 |
 | power from both rails at 3.1 GHz (mW) | at most 50 at tt | 39.4 | 34.5 | 45.3 |
-| model against transistors, cycles to a quarter of the start error (%) | at most 20 at tt | 67.6 | | |
-| cycles to a quarter of the start error, transistors / model | | 16.3 / 27.2 | | |
+| model against transistors, cycles to a quarter of the start error (%) | at most 20 at tt | 45.8 | | |
+| cycles to a quarter of the start error, transistors / model | | 18.7 / 27.2 | | |
 | preset codes (band, fine), from the oscillator bench at the corner | | 8, 131 | 0, 171 | 18, 58 |
-| preset's frequency error after the ring's start-up (ppm) | | -359 | -153 | -441 |
+| preset's frequency error after the ring's start-up (ppm) | | -471 | -88 | -351 |
 | reference buffer's delay to the detector (ps) | | 563 | 800 | 427 |
-| CPU minutes | 20 (architecture) | 21.6 | 15.6 | 26.8 |
+| CPU minutes | 20 (architecture) | 18.5 | 13.1 | 23.7 |
 
 Each corner starts from the preset codes that the oscillator bench prints for 3.1 GHz at that
 corner (`preset_band_n31`, `preset_fine_n31`), in the last acquisition gear, with the reference
@@ -53,22 +52,29 @@ The model starts from the same codes on its own fitted ring and takes nothing fr
 which is why it needs more cycles (`signoff/pending`, model_agreement). Hand runs of the same deck
 at N = 16 and N = 23 at tt with the present segments and presets also locked, at 12.6 ps both, the
 run at N = 16 with gmin raised to 1e-11 (`doc/notes/loop-other-ratios.md`).
-`doc/plots/lock_transient.png` shows an earlier run at tt.
+`doc/plots/lock_transient.png` shows the run at tt of the clean-clone CI run of revision 0951957,
+whose loop figures are those of the table.
 
 | Five cycles each way on transistors, started in lock (`lockstep`, N = 31) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | divided periods that are not N ring periods | 0 | 0 | 0 | 0 |
 | corrections against the decision | 0 | 0 | 0 | 0 |
-| model against transistors, step of one decision (%) | at most 20 | 11.3 | 4.8 | 1.7 |
-| step of one decision, transistors / model (ppm) | | 140 / 158 | 159 / 167 | 165 / 168 |
-| detector offset, detector clocked by the divider (ps) | under 5 (review) | 0.42 | -1.65 | 1.49 |
-| whole deck's ring against the model's ring, same codes (ppm) | under 150 (aim) | 579 | -265 | -4,085 |
-| CPU minutes | 8 (architecture) | 10.1 | 9.1 | 13.3 |
+| model against transistors, step of one decision (%) | at most 20 | 9.5 | 7.1 | 7.8 |
+| step of one decision, transistors / model (ppm) | | 143 / 158 | 155 / 167 | 155 / 168 |
+| detector offset, detector clocked by the divider (ps) | under 5 (review) | 0.42 | -1.66 | 1.49 |
+| whole deck's ring against the model's ring, same codes (ppm) | under 150 (aim) | 475 | -201 | -4,009 |
+| CPU minutes | 8 (architecture) | 8.9 | 7.6 | 11.6 |
 
 | Supply ripple on the whole loop (`ripple`, tt) | Limit | Figure |
 |---|---|---|
-| peak-to-peak output time-interval error, 10 mVpp at 20 MHz on the 2.5 V rails (ps) | at most 25 | 6.39 |
-| CPU minutes | 20 (architecture) | 15.5 |
+| peak-to-peak output time-interval error, 10 mVpp at 20 MHz on the 2.5 V rails (ps) | at most 25 | 16.6 |
+| mean frequency error over the run (ppm) | | -164 |
+| CPU minutes | 20 (architecture) | 14.4 |
+
+The ripple run's error rose from 6.39 ps in the CI run of revision 24a0277 to 16.6 ps with the
+first cell from its layout. The run starts in lock from the model's codes; its mean frequency
+error was -164 ppm and its largest phase error at the detector 16.4 ps. The cause of the rise is
+not analysed, and the row keeps 8.4 ps of margin.
 
 | Oscillator bench (`dco`) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -82,7 +88,7 @@ run at N = 16 with gmin raised to 1e-11 (`doc/notes/loop-other-ratios.md`).
 | band hop 32 to 31, settled within 100 ppm (ns) | | 75.4 | 88.1 | 64.2 |
 | model's ring against the bench's full table, worst (ppm) | under 500 (aim) | 11,632 | 12,647 | 11,900 |
 | ring at half the step against the step, N = 31 codes (ppm) | under 100 (aim) | 1,105 | 978 | 1,255 |
-| CPU minutes | 8 (architecture) | 7.6 | 8.5 | 9.1 |
+| CPU minutes | 8 (architecture) | 6.8 | 7.6 | 8.5 |
 
 The proportional varactor is four binary segments of 1, 2, 4 and 8 units. The logic reads its
 code from a table by the ratio and the band's upper four bits, generated by `model/segments.py`
@@ -97,19 +103,15 @@ line between its rails (`doc/notes/dco-preset-bow.md`).
 | ratios 16 to 31 correct at 3.4 GHz | 16 | 16 | 16 | 16 |
 | delay, input edge to divided edge (ps) | | 27.0 | 36.7 | 20.3 |
 | current of the divider at 3.1 GHz (mA) | | 5.87 | 5.44 | 6.44 |
-| CPU minutes | 4 (architecture) | 4.77 | 4.28 | 6.50 |
-| CPU minutes, first cell from its schematic, same machine | | 5.50 | | |
+| CPU minutes | 4 (architecture) | 2.11 | 1.91 | 2.82 |
 
-The divider figures come from `signoff sim` runs of this revision's divider bench at each corner
-on 8 cores, with the first cell from its extracted layout; the earlier CI run's figures with its
-schematic were 27.0, 36.6 and 20.3 ps, in 2.83, 2.32 and 3.50 CPU minutes. The machine of these
-runs took 5.50 CPU minutes at tt for the schematic's deck, so the CPU figures are not comparable
-with the CI run's; with the layout the deck took 4.77 at tt on the same machine.
+With the first cell from its schematic, the CI run of revision 24a0277 gave 27.0, 36.6 and
+20.3 ps.
 
 | First 2/3 cell alone (`first_cell` of `signoff/div23_first.toml`, extracted layout) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | highest input frequency dividing by 2 and by 3 with every edge in place (GHz) | at least 4.5 | 15.0 | 11.5 | 16.0, the top of the search |
-| CPU minutes | | 2.33 | 2.54 | 2.54 |
+| CPU minutes | | 1.12 | 1.28 | 1.24 |
 
 | First 2/3 cell, drawn | Figure |
 |---|---|
@@ -120,48 +122,49 @@ with the CI run's; with the layout the deck took 4.77 at tt on the same machine.
 The cell is fed like the ring's divider tap (760 ohm, 300 mV) and loaded by the second cell's
 input, in two halves that divide by 2 and by 3. The search narrows on a 0.5 GHz grid from 3 to
 16 GHz, and the figure is the highest tried frequency at which both halves pass, with every lower
-tried frequency passing. Its figures come from `signoff sim` runs of this revision at
-each corner. The area and the wiring capacitance come from `signoff run signoff/div23_first.toml`.
+tried frequency passing. Its figures come from `signoff run signoff/div23_first.toml` in the
+same CI run. The area and the wiring capacitance come from `signoff run signoff/div23_first.toml`.
 `doc/plots/div23_first_layout.png` shows the layout, drawn from the GDS by the layout script.
 
 | Output buffer (`outbuf`, ring tap and buffer at 3.1 GHz, 50 fF a side, 10 mismatch samples) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | duty cycle at the differential crossing, worst sample (%) | 45 to 55 | 48.2 to 52.3 | 47.8 to 52.7 | 48.5 to 51.9 |
-| CPU minutes, all samples | 0.2 a sample (architecture) | 1.60 | 1.56 | 1.88 |
+| CPU minutes, all samples | 0.2 a sample (architecture) | 1.31 | 1.27 | 1.59 |
 
 | Settling run (`settle`, behavioural ring and divider fitted at the corner) | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | phase error at the first comparison (ps) | at least 50 | 75.0 | 74.3 | 75.0 |
-| largest phase error, last 20 cycles (ps) | at most 15 | 9.85 | 14.59 | 7.86 |
-| mean frequency error, last 20 cycles (ppm) | at most 150 | 43.5 | 43.2 | 5.7 |
+| largest phase error, last 20 cycles (ps) | at most 15 | 9.84 | 14.60 | 7.86 |
+| mean frequency error, last 20 cycles (ppm) | at most 150 | 43.5 | 43.2 | 5.8 |
 | segment code and step of a decision (ppm) | | 5, 161 | 5, 166 | 6, 169 |
 | detector offset (ps) | under 5 (review) | 3.24 | 1.55 | 3.30 |
-| CPU minutes | 6 (architecture) | 7.24 | 6.54 | 8.03 |
+| CPU minutes | 6 (architecture) | 6.97 | 6.46 | 7.62 |
 
 | Phase-domain model (`model`) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| cold start, reset to lock, worst of N = 16 to 31 (us) | at most 25 | 21.0 | 20.6 | 19.8 |
-| divider's top above the ring's top (%), a lower bound | at least 5 | 159 | 225 | 107 |
-| integrated jitter 10 kHz to 50 MHz, worst N (ps, estimate) | at most 10 (stretch 7) | 4.51 | 4.69 | 4.14 |
-| tracking bandwidth, N = 16 to 31 (MHz) | 2 to 4.5 | 2.42 to 3.91 | 2.20 to 2.81 | 2.35 to 3.53 |
+| cold start, reset to lock, worst of N = 16 to 31 (us) | at most 25 | 21.0 | 20.4 | 19.8 |
+| divider's top above the ring's top (%), a lower bound | at least 5 | 159 | 179 | 107 |
+| integrated jitter 10 kHz to 50 MHz, worst N (ps, estimate) | at most 10 (stretch 7) | 4.42 | 4.87 | 4.14 |
+| tracking bandwidth, N = 16 to 31 (MHz) | 2 to 4.5 | 2.36 to 3.87 | 2.19 to 2.96 | 2.36 to 3.50 |
 | ratios that fail to lock or hold lock | 0 (own row) | 0 | 0 | 0 |
 | upsets after a 2 mV step, under 10 mVpp at 100 kHz, and over a drift across a band | 0 (own rows) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| CPU minutes | 8 (architecture) | 8.35 | 8.07 | 9.64 |
+| CPU minutes | 8 (architecture) | 7.57 | 9.70 | 9.77 |
 
 | Jitter by source at the worst N (`model`, ps rms, estimates from simulated sensitivities and device noise) | tt | ss | ff |
 |---|---|---|---|
-| ring's own devices | 2.74 | 3.00 | 2.85 |
-| bias line into the ring's tails | 1.94 | 2.63 | 1.64 |
-| bang-bang limit cycle | 1.23 | 1.42 | 1.13 |
-| reference (-150 dBc/Hz flat) | 0.15 | 0.14 | 0.14 |
+| ring's own devices | 2.76 | 3.08 | 2.84 |
+| bias line into the ring's tails | 1.96 | 2.76 | 1.64 |
+| bang-bang limit cycle | 1.20 | 1.25 | 1.08 |
+| reference (-150 dBc/Hz flat) | 0.15 | 0.13 | 0.14 |
 | reference buffer | 0.06 | 0.11 | 0.04 |
-| detector clock path | 0.05 | 0.06 | 0.04 |
-| divider retimer | 0.04 | 0.05 | 0.03 |
-| root sum of squares / the run's own figure | 3.58 / 4.51 | 4.24 / 4.69 | 3.48 / 4.14 |
+| detector clock path | 0.05 | 0.05 | 0.04 |
+| divider retimer | 0.04 | 0.04 | 0.03 |
+| worst N | 27 | 29 | 24 |
+| root sum of squares / the run's own figure | 3.59 / 4.42 | 4.33 / 4.87 | 3.46 / 4.14 |
 
 The split by source is first-order at each run's own tracking gain, so its sum lies under the
 run's figure (`doc/notes/model-jitter-sources.md`). `doc/plots/phase_noise.png` shows phase noise
-by source at tt from the model bench of the same CI run. The model's reference spur is not estimated, because the model has no
+by source at tt from the model bench of the clean-clone CI run of revision 0951957. The model's reference spur is not estimated, because the model has no
 disturbance within a reference cycle. The divider's top is a lower bound, since every trial up to
 10.5 GHz passed.
 
@@ -171,9 +174,31 @@ disturbance within a reference cycle. The divider's top is a lower bound, since 
 | a calibration that cannot succeed sets cal_fail | at least 1 | 1 |
 | worst error of the monitor's frequency read (%) | at most 0.5 | 0.11 |
 | reference periods from the last reference edge to alarm_ref | at most 16 | 13.7 |
-| reference periods from 2 % off to alarm_freq, worst sign | at most 1,100 | 741 |
+| reference periods from 2 % off to alarm_freq, worst sign | at most 1,100 | 742 |
 | alarms while locked | 0 | 0 |
-| CPU minutes | 2 (architecture) | 1.02 |
+| CPU minutes | 2 (architecture) | 0.85 |
+
+| Logic through the flow (`flow`, kit's stock OpenROAD flow, sg13g2 cells at 1.2 V) | Limit | Figure |
+|---|---|---|
+| violations after detailed routing | 0 | 0 |
+| on-chip variation derate, read back from the timing (%) | at least 5 | 5 |
+| setup and hold slack, slow library (1.08 V, 125 C), extracted wires (ns) | at least 0 | 0.48, 0.22 |
+| setup and hold slack, fast library (1.32 V, -40 C), extracted wires (ns) | at least 0 | 2.05, 0.10 |
+| logic power at the typical library, both clocks at 100 MHz (mW) | at most 3 (stretch) | 3.47 |
+| placed cell area (um2) and die (um) | | 59,853 and 422 x 422 |
+| power from both rails with the logic (mW) | at most 50 | 42.9 |
+| CPU minutes | 10 (architecture) | 15.8 |
+
+The flow constrains the reference at 100 MHz and the divided clock at 3.15 ns, the ring's top at
+the fast corner (5.07 GHz) over 16. The monitor's half-rate clock is an enable on the divided clock
+and is timed at the full rate. The crossings between the two clocks, Gray counts and toggles into
+two-flop synchronisers and one word under a handshake, are held within the divided period with
+no hold check across them. The first runs missed setup at the slow corner on the loop filter's
+half-cycle path from the falling-edge decision and on the monitor's count, which the RTL now
+avoids without changing the loop's behaviour (`doc/notes/logic-flow-timing.md`). The logic's
+power misses its stretch row: the stock clock tree of 16x buffers drew 2.3 of 5.0 mW, and with 4x
+buffers the tree draws 0.84 mW and the flip-flops' own clock power, 2.3 mW of the 3.47, is what
+remains over the row. Two runs of the same configuration gave the same slack, area and power.
 
 The logic bench's ring table is generated from a dco run at tt by `benches/logic/ring_table.py`
 (`make ring-table`). The one failed check is a cold start on a ring with the least fine span that
@@ -222,6 +247,7 @@ monitor and the register block with the start-up sequence (`pll_ctrl`).
 | `model` | block measurements (ring table, band settling, supply step, charge kicks and `.noise` of the ring, tail sensitivity, `.noise` of the phase path's stages and the bias line, detector sweep clocked by the divider, divider search), the model's fit, and runs of the model around the RTL: cold start and tracking at every N, jitter by source, supply step, 100 kHz ripple and drift; decks in `benches/model/` | tt, ss, ff | 8.1 to 9.6 |
 | `logic` | the RTL in Verilator around the model's loop through cocotb: cold starts, failed calibrations, lost reference, off-frequency outputs, monitor reads, supply steps, slips, band edges and correction signs | none | 1.02 |
 | `reset` | the logic in Icarus, counting unknown outputs in and after reset | none | under 0.1 |
+| `flow` | the logic (`pll_ctrl`) through the kit's stock OpenROAD flow with the sg13g2 cells: synthesis, floorplan, placement, clock tree and routing, then slack at the slow and fast corners with the extracted wires and power at the typical corner with both clocks at 100 MHz; files in `flow/` | none | 15.8 |
 | `first_cell` (`signoff/div23_first.toml`) | the first 2/3 cell's extracted netlist alone, fed like the ring's divider tap and loaded by the second cell's input, dividing by 2 and by 3, searched from 3 to 16 GHz in three rounds of three trials; deck in `benches/first_cell/` | tt, ss, ff | 2.3 to 2.5 |
 
 The model (`model/`) steps the ring's phase in continuous time between the logic's events and
@@ -229,7 +255,8 @@ closes the loop around the RTL through cocotb on Verilator (`model/harness.py`).
 capacitance model fitted to the measured table (`model/ring.py`), and its noise comes from the
 ring's impulse sensitivity, device noise and the phase path's stages (`model/noise.py`). Four
 planted faults, each a patch under `tests/faults/` that signoff applies to a copy, check that the
-sign-off catches a designer's slip: the reset device of the divider's later cells left open, a
+sign-off catches a designer's slip: the reset device of the divider's later cells with its
+collector on the swallow latch's other output, a
 proportional segment drawn twice too large, and register 9 reading the live monitor count (in
 `signoff/sentry.toml`), and the first cell's reset device drawn with its collector on the wrong
 latch output, which LVS catches (in `signoff/div23_first.toml`).
@@ -259,8 +286,9 @@ the co-simulated logic, which set the gains of the gears.
 
 ## Set-up
 
-Two commands set up a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, KLayout
-and the IHP SG13G2 PDK under `$PDK_ROOT`) and run the project:
+Two commands set up a fresh machine of this kind (Debian with ngspice, Verilator, Icarus, KLayout,
+Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under
+`$PDK_ROOT`) and run the project:
 
 | Purpose | Command |
 |---|---|
@@ -297,6 +325,7 @@ OPEN` means that everything that failed stands on `signoff/pending`. The limits 
 | `analog/` | one SPICE subcircuit a block, and the analog top `pll.sp` |
 | `layout/` | the first 2/3 cell's layout script (KLayout), and `extracted.py`, which writes the netlist that the benches simulate from its extraction |
 | `rtl/` | the logic in SystemVerilog, and `cosim.mk`, which builds the co-simulation libraries |
+| `flow/` | the logic's configuration, constraints and report script for the kit's stock OpenROAD flow, and a yosys equivalence check of the logic against an earlier revision |
 | `benches/` | the sign-off benches: plain ngspice decks, and Python that sweeps, measures and prints |
 | `sentry/` | measurement code used by the benches, tested under `tests/` |
 | `model/` | the phase-domain model, its block measurements and its cocotb harness around the RTL |

@@ -1,0 +1,66 @@
+# Open rows
+
+Every row that `signoff/pending` holds is listed here with its best figure, the attempts made on
+it, and what it still needs. Figures come from the clean-clone CI run of revision 0951957
+(schematic, with the first 2/3 cell from its extracted layout), unless a row names another run.
+
+## Out of reach after three attempts
+
+These rows stay printed as unmet. Each had three recorded attempts, and the analysis below shows
+why the row cannot be met without a change that the project has not made.
+
+| Row | Best figure | Limit or aim |
+|---|---|---|
+| model_agreement | 45.8 % (18.7 transistor cycles to a quarter of the start error, 27.2 on the model), loop bench at tt | at most 20 % |
+| ring_step_count | 1,105, 978 and 1,255 ppm at tt, ss and ff, dco bench | under 100 ppm (aim) |
+| model_ring_bank | 11,632, 12,647 and 11,900 ppm at tt, ss and ff, dco bench | under 500 ppm (aim) |
+
+**model_agreement.** The model runs its own ring, fitted to the ring-alone runs, from the build's
+preset codes, and takes nothing from the loop run that it is compared with. The whole loop's ring
+runs 475 ppm from the model's at the same codes at tt (lockstep bench, ring_offset_ppm), and the
+loop's preset sits 471 ppm slow after the ring's start-up, so the two loops start from different
+frequency errors and turn round at different cycles. The attempts were (1) the model's ring scaled
+to the transistor loop's preset frequency, dropped because it took a parameter from the run it is
+compared with, (2) that preset frequency read after the ring's start-up drift, which gave 18.75 %
+on the schematic in one run and did not hold, and (3) the present comparison with the quarter
+crossing interpolated (`doc/notes/model-agreement.md`). Meeting the row needs the ring-alone runs
+to load the ring with its real divider and output buffer, which tripled the oscillator bench's CPU
+time (`doc/notes/dco-tap-loads.md`).
+
+**ring_step_count.** Trap integration warps a ring's frequency with the time step, by about
+1,000 ppm between the sweep's step and half of it. The attempts were (1) chgtol 1e-17, which every
+bench now takes, (2) trtol 3, 2 and 1, which moved the ring by 344, 236 and 69 ppm on halving at
+up to 1.7 times the CPU time of every ring run, and (3) gear integration, which moved it by 901 ppm
+(`doc/notes/ring-step-control.md`). Every bench shares the step rule, so the loop locks the ring to
+the reference whatever the error is, and the error moves the band table only.
+
+**model_ring_bank.** The model's ring is a polynomial in the band code fitted to five bands,
+because each band bit's period step grows by 12 to 42 % with the rest of the code. The attempts
+were (1) six binary weights, about 27,000 ppm off, (2) the weights with a polynomial of up to the
+fourth power, 1,634 ppm with every band fitted, and (3) the weights with a cubic in their sum,
+4,581 ppm (`doc/notes/model-ring-bank-form.md`). A ring that follows the bank within 500 ppm needs
+a measured period for every band, which the model bench cannot take within its CPU budget.
+
+## Open with fewer than three attempts
+
+| Row | Best figure | Attempts so far | What it needs |
+|---|---|---|---|
+| logic_bench | one of 159 checks fails: a ring with the least fine span locks at cycle 2,590 against 2,500 (25.9 against 25 us) | 2 (`doc/notes/logic-acquisition-slips.md`, `doc/notes/logic-rail-hop.md`) | the raised start code after a search tie of the second review (A3 and H1) |
+| total_power_mw | the transistors' 39.39 mW at tt plus the logic's figure from the flow bench | met once the flow bench runs | nothing, once `flow` prints logic_power_mw |
+| bench_time | 224.9 CPU minutes for the benches and faults of the CI run of 0951957, against 200 | 1 (shared operating points, shorter lockstep holds) | a machine-independent reading, or lockstep, loop and dco brought within their budgets |
+| bank_settling | a band hop settles within 100 ppm in 75, 88 and 64 ns at tt, ss and ff against the search's 40 ns wait | 0 | the 30 kohm bias resistors with one shared follower (D2 of the second review) |
+| ref_buf_excursion | xref.y reaches -0.31 V and refp and refn rise above vdd at every reference edge | 0 | the level shifter's redesign (D4) |
+| tracking_return | 2 returns across 12 locked runs of the logic bench, 98.4 % of cycles in tracking | 1 (`doc/notes/logic-tracking-return.md`) | the cause of the returns in lock, with the second review's logic repairs |
+| bbpd_power | 0.93 to 1.15 mA against the 0.8 mA budget | 1 (the four-unit master) | a smaller master at the cost of its regeneration time |
+| divider_fmax | a lower bound: every trial up to 10.5 GHz passed at tt, ss and ff | 1 | a search above 10.5 GHz in the model bench |
+| hbt_self_heating | the bbpd deck finds no operating point at ff with self-heating on | 1 | a start-up for that deck |
+| loop_start_corners, loop_time_step | the whole loop needs gmin stepping and its settling run trtol 1 | 3 on the time step, 1 on the operating point | the cause of the settling run's collapsed step |
+| settle_margin | lock_corners met at 9.84, 14.60 and 7.86 ps at tt, ss and ff | 2 | a detector offset near the whole loop's in the settling run |
+| ring_fit_offset | 475, -201 and -4,009 ppm at tt, ss and ff (lockstep bench) against 150 | 2 | the ring-alone runs with the real taps' loads |
+| reference_spur_model | no figure | 0 | a disturbance within a reference cycle in the model |
+| corner_crossings | misses at the crossings listed in `doc/crossings.md` | 1 | a rerun after the second review's repairs |
+| prop_step, logic_architecture, model | departures from the plan, each with its note | | a design review of the change |
+| review_built_design | A1 to A4, D2, D4, D7 to D10, H1 and H2 not repaired | | the repairs of the second review |
+
+The flow's rows (flow_routed, flow_derate and the four slack rows) and logic_power are met or
+printed by the `flow` bench from this revision on, and the datasheet is written.
