@@ -128,7 +128,9 @@ Automatic calibration
 Preset band and fine codes
    With CTRL.search clear, the loop skips the band search and starts from PRESET_BAND and
    PRESET_FINE. The transistor benches start the whole loop this way, from the codes that the
-   oscillator bench prints for 3.1 GHz at each corner.
+   oscillator bench prints for 3.1 GHz at each corner. CTRL.search is read when a calibration
+   starts, so a write to CTRL during a search (to change auto_relock, for example) leaves the
+   loop to start from the searched band.
 
 Manual codes
    With CTRL.manual set, the loop stops and the ring runs open loop at PRESET_BAND and
@@ -292,7 +294,8 @@ Start-up sequence
    * - tracking and lock
      - 64 or more
      - lock after 64 cycles with balanced decisions, the fine code off its rails and no run of
-       more than 16 equal decisions
+       more than 16 equal decisions. The lock pin rises 6 or 7 cycles later, once the frequency
+       monitor has restarted its window
 
 The model bench ran the sequence from reset at every N at each corner. The worst time from reset
 to lock over N = 16 to 31 was 21.0 us at tt, 20.6 us at ss and 19.8 us at ff (model, CI run),
@@ -316,9 +319,13 @@ reads the output's frequency as 512 / count times N x 100 MHz.
 alarm_freq is raised as soon as a running count reaches 521, and at a window's end with a count of
 503 or less, that is 9 counts (1.76 %) off. It is armed at the first lock, when a calibration ends
 with cal_fail, and when a calibration has not locked 4,096 reference cycles after it started, and
-only a calibration started from the register port disarms it. alarm_ref is raised after 4 divided
-cycles without a reference edge, and clears at the next reference edge. Both alarms leave the IP
-from the monitor's domain, and STATUS keeps each event until it is cleared.
+only a calibration started from the register port disarms it. Every lock restarts the monitor's
+window and clears alarm_freq, and lock rises only after that restart, so lock and an alarm left
+from before the relock are never high together. alarm_ref is raised after 4 divided cycles without
+a reference edge, and clears at the next reference edge. Its timeout starts at the first reference
+edge that the monitor counts after reset, or 8 divided cycles after the monitor leaves reset for a
+reference that never starts. Both alarms leave the IP from the monitor's domain, and STATUS keeps
+each event until it is cleared.
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. Each worked concrete cases through it by hand and reported only faults
 with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S4, a review of the
 revised logic added L1 to L5, a review of the first landing added V1 to V7, and a review of
-the built design added A5, D1, D3, D5 and D6 among others that are not repaired yet.
+the built design added A2, A4, A5, D1, D3, D5, D6 and H2 among others that are not repaired yet.
 The table gives each case, its severity, the fix, and the test or run that covers it now. Where
 nothing covers a case yet, the table says so, and the part stands on the pending list.
 
@@ -238,6 +238,32 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - Circuits are plain decks under ``benches/``, Python only sweeps, measures and prints.
      - ``benches/dco/``, ``benches/divider/``, ``benches/loop/``, ``benches/settle/``,
        ``benches/model/``, ``benches/outbuf/`` and the shared ``benches/common/``.
+   * - A2
+     - alarm_freq stayed set in lock after an automatic relock. Only the first lock restarted the
+       monitor's window, and the alarm cleared only at a window's end with the count in range,
+       so it could stay up to two windows (about 1,000 reference periods) after lock returned.
+       In the logic bench a 3 % slow upset at ss and N = 31 relocked at band 0 with alarm_freq
+       high for the first 51 locked cycles.
+     - breaks monitor_quiet
+     - Every lock restarts the window and clears alarm_freq, while the sticky STATUS bit keeps the
+       event. The restart crosses three divided-domain flops and is acknowledged back through two
+       reference-domain flops, and the lock pin and STATUS bit 0 rise only after the
+       acknowledgement, 6 or 7 reference cycles after the detector's own lock.
+     - ``logic`` bench cases relock_slow_3pct_ss and relock_fast_3pct_tt (check "no alarm_freq in
+       lock after the relock", sampled every reference cycle, and row monitor_quiet).
+       ``tests/test_rtl.py`` (restart while armed clears the alarm, and the lock pin after the
+       monitor's restart at start-up), Icarus.
+   * - A4
+     - A CTRL write during the search discarded its result. The loop's start codes followed the
+       live CTRL.search bit, so writing 0x05 (to change auto_relock) started the loop from PRESET
+       (band 32) at 42 % off, where it railed, hopped four times and set cal_fail.
+     - breaks calibration
+     - The start codes come from the sequencer's state. A loop started from the search takes the
+       searched band and fine 24 whatever CTRL.search holds by then.
+     - ``logic`` bench cases ctrl_write_step0 to ctrl_write_step5 (0x05 and 0x01 written in the
+       middle of each search step, each run locks within 25 us without cal_fail).
+       ``tests/test_rtl.py`` (the same writes around the Icarus ring model, the loop starting at
+       the searched band and fine 24).
    * - A5
      - The tracking bandwidth at tt was likely above 4.5 MHz on transistors. The model gave
        4.09 MHz at N = 31 with a 186.5 ppm step while the transistors stepped 210.5 ppm.
@@ -289,3 +315,19 @@ nothing covers a case yet, the table says so, and the part stands on the pending
        rule, and the loop's presets come from runs about the oscillator table's first guess.
      - ``divider`` bench row divider_ratios. ``lockstep`` prints ring_offset_ppm at every corner,
        which stands on the pending list (ring_fit_offset) while over 150 ppm.
+   * - H2
+     - alarm_ref pulsed for one divided period 32 to 39 ns after reset whenever the divided clock
+       ran above about 120 MHz at the reset codes, and STATUS showed a lost reference that never
+       happened. The divided-clock side started its timeout before the reference side, which
+       leaves reset two reference cycles later, had counted.
+     - false alarm
+     - The timeout starts at the reference side's first count or 8 divided cycles after the
+       monitor's own reset, whichever comes first. Arming at the first count alone would leave a
+       reference dead from power-up without an alarm. Such a reference now raises alarm_ref 12
+       divided cycles after the monitor's reset, 14.3 reference periods after the reset pin at
+       the slowest start (ss).
+     - ``logic`` bench cases fast_start_150mhz, fast_start_175mhz and fast_start_200mhz (ring
+       settled at the reset codes), and the check "no alarm_ref with the reference running" on
+       alarm_ref's pin in every case. Cases dead_reference_ss and dead_reference_ff (alarm within
+       16 reference periods of reset). ``tests/test_rtl.py`` (divided clock at 150 to 200 MHz from
+       reset, and a reference dead from reset at 92 to 200 MHz), Icarus.

@@ -3,6 +3,7 @@ module freq_monitor #(
     parameter int EXPECTED = 512,
     parameter int TOLERANCE = 9,
     parameter int REF_TIMEOUT = 4,
+    parameter int REF_WAKE = 8,
     parameter int COUNT_BITS = 11,
     parameter int EDGE_BITS = 5
 ) (
@@ -12,6 +13,7 @@ module freq_monitor #(
     input  logic                  div_rst_n,
     input  logic                  armed,
     input  logic                  restart,
+    output logic                  restart_done,
     output logic [COUNT_BITS-1:0] count_word,
     output logic                  alarm_freq,
     output logic                  alarm_ref
@@ -19,6 +21,7 @@ module freq_monitor #(
 
     localparam int WINDOW_BITS = $clog2(WINDOW_CYCLES);
     localparam int TIMEOUT_BITS = $clog2(REF_TIMEOUT + 1);
+    localparam int WAKE_BITS = $clog2(REF_WAKE);
     localparam logic [COUNT_BITS-1:0] COUNT_TOP = {COUNT_BITS{1'b1}};
     localparam logic [COUNT_BITS-1:0] ALARM_LOW = COUNT_BITS'(EXPECTED - TOLERANCE);
     localparam logic [COUNT_BITS-1:0] ALARM_HIGH = COUNT_BITS'(EXPECTED + TOLERANCE);
@@ -55,7 +58,20 @@ module freq_monitor #(
         else edges_held <= edges;
 
     // lost reference: the divided clock itself times the gap
+    // the timeout starts at the first reference count, or REF_WAKE cycles after reset for a
+    // reference dead from power-up, because the reference side leaves reset two cycles later
+    logic [WAKE_BITS-1:0] wake;
+    logic timing;
     logic [TIMEOUT_BITS-1:0] gap;
+    always_ff @(posedge div_clk or negedge div_rst_n)
+        if (!div_rst_n) begin
+            wake <= '0;
+            timing <= 1'b0;
+        end else begin
+            if (!timing) wake <= wake + 1'b1;
+            if (edges_held != '0 || wake == WAKE_BITS'(REF_WAKE - 1)) timing <= 1'b1;
+        end
+
     always_ff @(posedge div_clk or negedge div_rst_n)
         if (!div_rst_n) begin
             gap <= '0;
@@ -63,10 +79,9 @@ module freq_monitor #(
         end else if (edges != '0) begin
             gap <= '0;
             alarm_ref <= 1'b0;
-        end else if (gap == TIMEOUT_BITS'(REF_TIMEOUT - 1)) begin
-            alarm_ref <= 1'b1;
-        end else begin
-            gap <= gap + 1'b1;
+        end else if (timing) begin
+            if (gap == TIMEOUT_BITS'(REF_TIMEOUT - 1)) alarm_ref <= 1'b1;
+            else gap <= gap + 1'b1;
         end
 
     // the monitor clock is the divided clock halved, kept here as an enable
@@ -110,6 +125,7 @@ module freq_monitor #(
             high <= '0;
             carry <= 1'b0;
             full <= 1'b0;
+            alarm_freq <= 1'b0;
         end else begin
             mon_phase <= !mon_phase;
             if (mon_phase) mon_cycle <= mon_cycle + 1'b1;
@@ -137,6 +153,13 @@ module freq_monitor #(
             else if (closing) alarm_freq <= running <= ALARM_LOW;
         end
     end
+
+    // restart acknowledged in the reference domain
+    logic [1:0] restart_done_sync;
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) restart_done_sync <= '0;
+        else restart_done_sync <= {restart_done_sync[0], restart_sync[2]};
+    assign restart_done = restart_done_sync[1];
 
     // finished counts cross as one word
     logic [1:0] request_sync;

@@ -215,8 +215,8 @@ module pll_ctrl #(
         .decision(decision),
         .edges(div_edges),
         .start_gear(start_gear),
-        .preset_band(search ? search_band : preset_band),
-        .preset_fine(search ? START_FINE : preset_fine),
+        .preset_band(state == SEARCH ? search_band : preset_band),
+        .preset_fine(state == SEARCH ? START_FINE : preset_fine),
         .track_shift(track_shift),
         .equal_run(equal_run),
         .band(loop_band),
@@ -230,6 +230,7 @@ module pll_ctrl #(
     assign cal_fail = filter_cal_fail || search_failed;
 
     // lock detector
+    logic locked;
     lock_detect detector (
         .clk(ref_clk),
         .rst_n(reset_n),
@@ -242,7 +243,7 @@ module pll_ctrl #(
         .band(loop_band),
         .fine(loop_fine),
         .edges(div_edges),
-        .lock(lock),
+        .lock(locked),
         .lost(lost),
         .equal_run(equal_run)
     );
@@ -276,9 +277,10 @@ module pll_ctrl #(
     // only a calibration from the register port disarms it, so a relock never hides an alarm
     localparam int TIMER_BITS = $clog2(LOCK_TIMEOUT + 1);
     logic [TIMER_BITS-1:0] cal_timer;
-    logic timing, lock_last, cal_fail_last, lock_late, arm_event, armed, restart;
+    logic timing, lock_last, cal_fail_last, lock_late, lock_rise, arm_event, armed, restart;
     assign lock_late = timing && cal_timer == TIMER_BITS'(LOCK_TIMEOUT - 1);
-    assign arm_event = (lock && !lock_last) || (cal_fail && !cal_fail_last) || lock_late;
+    assign lock_rise = locked && !lock_last;
+    assign arm_event = lock_rise || (cal_fail && !cal_fail_last) || lock_late;
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
@@ -289,23 +291,29 @@ module pll_ctrl #(
             armed <= 1'b0;
             restart <= 1'b0;
         end else begin
-            lock_last <= lock;
+            lock_last <= locked;
             cal_fail_last <= cal_fail;
             if (sequence_start) begin
                 cal_timer <= '0;
                 timing <= 1'b1;
-            end else if (lock || lock_late || !enable || manual) begin
+            end else if (locked || lock_late || !enable || manual) begin
                 timing <= 1'b0;
             end else if (timing) begin
                 cal_timer <= cal_timer + 1'b1;
             end
-            if (register_cal) begin
-                armed <= 1'b0;
-            end else if (arm_event && !armed) begin
-                armed <= 1'b1;
-                restart <= !restart;
-            end
+            if (register_cal) armed <= 1'b0;
+            else if (arm_event) armed <= 1'b1;
+
+            // every lock restarts the window and clears a stale alarm_freq
+            if (lock_rise || (arm_event && !armed && !register_cal)) restart <= !restart;
         end
+
+    // lock shows once the monitor has restarted its window for it
+    logic restart_done, lock_shown;
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) lock_shown <= 1'b0;
+        else lock_shown <= locked && !lock_rise && restart_done == restart;
+    assign lock = locked && lock_shown;
 
     // frequency monitor
     logic [10:0] monitor_count, monitor_snapshot;
@@ -316,6 +324,7 @@ module pll_ctrl #(
         .div_rst_n(div_reset_n),
         .armed(armed),
         .restart(restart),
+        .restart_done(restart_done),
         .count_word(monitor_count),
         .alarm_freq(alarm_freq),
         .alarm_ref(alarm_ref)

@@ -158,6 +158,74 @@ def test_alarm_ref_already_high_fails():
     assert ("lost", "alarm_ref low before the stop") in failed(checks.evaluate({"lost": result}, complete=False))
 
 
+# alarm_ref on its pin, around reset
+
+@pytest.mark.parametrize("alarms, stop, passes", [([], None, True), ([6.2], None, False),
+                                                  ([6.2], 3000.0, False), ([3012.5], 3000.0, True)])
+def test_alarm_ref_only_once_the_reference_stops(alarms, stop, passes):
+    result = dict(cold(), ref_alarms=alarms, ref_stop=stop)
+    outcome = checks.evaluate({"cold": result}, complete=False)
+    assert (("cold", "no alarm_ref with the reference running") not in failed(outcome)) == passes
+
+
+def dead(alarms, reset=-37.0, cycles=2500, **overrides):
+    result = cold(cycles=cycles)
+    result.update(kind="dead_reference", reset_time=reset, ref_alarms=alarms, ref_stop=None)
+    result["columns"].update(overrides)
+    return result
+
+
+@pytest.mark.parametrize("alarms, passes", [([-22.7], True), ([-20.9], False), ([], False), ([5.0], False)])
+def test_dead_reference_alarm_within_16_periods_of_reset(alarms, passes):
+    outcome = checks.evaluate({"dead": dead(alarms)}, complete=False)
+    assert (("dead", "lost reference alarm from reset") not in failed(outcome)) == passes
+
+
+def test_dead_reference_alarm_must_clear():
+    outcome = checks.evaluate({"dead": dead([-22.7], alarm_ref=[1] * 20 + [0] * 2480)}, complete=False)
+    assert failed(outcome) == {("dead", "alarm_ref clears once the reference runs")}
+
+
+# relock after an upset
+
+def relock_case(stale=0, cycles=6000):
+    lock = [0] * 1799 + [1] * 1201 + [0] * 1500 + [1] * 1500
+    alarm = [0] * 2400 + [1] * (2100 + stale) + [0] * (1500 - stale)
+    marks = {"upset": 2300, "drop": 3001, "relock": 4501, "end": cycles}
+    return {"kind": "relock", "ratio": 31, "first_lock": 1800, "quiet_until": 2300, "marks": marks,
+            "columns": columns(cycles, lock=lock, alarm_freq=alarm)}
+
+
+def test_relock_with_the_alarm_cleared_passes():
+    outcome = checks.evaluate({"relock": relock_case()}, complete=False)
+    assert not outcome.failures and outcome.false_alarms == 0
+
+
+def test_stale_alarm_after_the_relock_fails():
+    outcome = checks.evaluate({"relock": relock_case(stale=50)}, complete=False)
+    assert failed(outcome) == {("relock", "no alarm_freq in lock after the relock"), ("all", "no alarm in lock")}
+    assert outcome.false_alarms == 1
+
+
+def test_relock_without_an_alarm_or_a_relock_fails():
+    case = relock_case()
+    case["columns"]["alarm_freq"] = [0] * 6000
+    assert failed(checks.evaluate({"relock": case}, complete=False)) == {("relock", "alarm_freq raised by the upset")}
+    case = relock_case()
+    case["marks"]["relock"] = None
+    assert ("relock", "relocks within 25 us") in failed(checks.evaluate({"relock": case}, complete=False))
+
+
+# CTRL written during the search
+
+def test_ctrl_write_must_land_in_the_search_and_read_back():
+    result = dict(cold(), kind="ctrl_write", step=2, written=0x05, read_back=0x05, searching=1)
+    assert not checks.evaluate({"write": result}, complete=False).failures
+    result.update(read_back=0x85, searching=0)
+    assert failed(checks.evaluate({"write": result}, complete=False)) == {
+        ("write", "CTRL reads back the write"), ("write", "write in the search step")}
+
+
 # off frequency
 
 def off(offset, alarm_cycle=None, drop_cycle=None, cycles=4000, step=2100):

@@ -445,7 +445,7 @@ def run_monitor(tmp_path, div_ps, stop_ns, **options):
     plusargs = [f"+ref_ps={REF_PS}", f"+div_ps={div_ps}", f"+stop_ns={stop_ns}"]
     plusargs += [f"+{name}={value}" for name, value in options.items()]
     lines = simulate(tmp_path, "rtl_freq_monitor_tb.sv", plusargs, rtl=BLOCKS)
-    return {name: fields(lines, name) for name in ("arm", "window", "word", "alarm_freq", "alarm_ref")}
+    return {name: fields(lines, name) for name in ("arm", "restart", "window", "word", "alarm_freq", "alarm_ref")}
 
 
 def test_monitor_counts_512_in_lock(tmp_path):
@@ -483,6 +483,18 @@ def test_monitor_counts_up_to_its_top(tmp_path, expected):
     counts = [window["count"] for window in events["window"]]
     assert len(counts) == 2 and abs(counts[1] - min(expected, 2047)) <= 1
     assert [word["count"] for word in events["word"]] == counts
+
+
+def test_monitor_restart_while_armed_clears_the_alarm(tmp_path):
+    # 2 % fast: the first window after arming raises the alarm, a second restart clears it
+    # through the three synchronising flops, and the new window raises it again at its end
+    events = run_monitor(tmp_path, 9800, 16000, arm_ns=3000, restart_ns=9000)
+    restarted = events["restart"][0]["time"]
+    alarms = events["alarm_freq"]
+    assert [alarm["value"] for alarm in alarms] == [1, 0, 1]
+    assert alarms[0]["time"] < restarted
+    assert restarted < alarms[1]["time"] <= restarted + 4 * 9.8
+    assert abs(alarms[2]["time"] - (restarted + 512 * 9.8)) < 60
 
 
 def test_monitor_not_armed_stays_quiet(tmp_path):
@@ -540,8 +552,11 @@ def test_startup_searches_and_locks(tmp_path):
     assert locks[0]["value"] == 1 and locks[0]["band"] == 20
     assert FIRST_LOCK <= locks[0]["cycle"] <= 2500
 
-    # the monitor is armed at the first lock and reads one window of a locked loop
-    assert fields(lines, "armed") == [{"cycle": locks[0]["cycle"] + 1, "value": 1}]
+    # the monitor is armed as the detector locks, the lock pin waits for its window restart, and
+    # it then reads one window of a locked loop
+    armed = fields(lines, "armed")
+    assert len(armed) == 1 and armed[0]["value"] == 1
+    assert armed[0]["cycle"] < locks[0]["cycle"] <= armed[0]["cycle"] + 8
     assert 511 <= fields(lines, "moncount")[0]["value"] <= 513
     assert fields(lines, "status")[0]["value"] == 1
     assert not fields(lines, "alarm_freq") and not fields(lines, "alarm_ref")
@@ -615,6 +630,27 @@ def test_slow_drift_hops_a_band_and_keeps_lock(tmp_path):
     assert not fields(lines, "alarm_freq")
 
 
+# a CTRL write in the middle of each search step that clears the search bit (0x05, then
+# 0x01, which also toggles auto_relock) must leave the search's band to the loop
+
+SEARCH_STEPS = [4 + 128] * 4 + [4 + 256] * 2
+
+
+@pytest.mark.parametrize("step", range(6))
+def test_ctrl_write_during_search_keeps_its_band(tmp_path, step):
+    write_cycle = START + sum(SEARCH_STEPS[:step]) + SEARCH_STEPS[step] // 2
+    value = 0x05 if step % 2 == 0 else 0x01
+    lines = run_pll(tmp_path, "search_write", f"+write_cycle={write_cycle}", f"+write_value={value}",
+                    "+cycles=2200")
+    assert fields(lines, "ctrl")[0]["value"] == value
+    search = fields(lines, "search")[0]
+    assert search["cycle"] > write_cycle and search["band"] == 20 and search["fail"] == 0
+    assert fields(lines, "loop") == [{"cycle": search["cycle"] + 1, "band": 20, "fine": 24}]
+    locks = fields(lines, "lock")
+    assert locks and locks[0]["value"] == 1 and locks[0]["cycle"] <= 2500
+    assert fields(lines, "status")[0]["value"] & 0b00100 == 0
+
+
 def test_alarm_armed_when_lock_is_late(tmp_path):
     # a timeout shorter than the start-up: the alarm is armed before the first lock
     lines = run_pll(tmp_path, "hold", "+cycles=2600", parameters={"LOCK_TIMEOUT": 1500})
@@ -647,6 +683,28 @@ def test_alarm_armed_at_failed_calibration(tmp_path):
     assert raised and raised[0]["value"] == 1
     assert armed[0]["cycle"] + 480 <= raised[0]["cycle"] <= armed[0]["cycle"] + 520
     assert fields(lines, "status")[0]["value"] & 0b01100 == 0b01100
+
+
+# lost reference around reset: the reference side leaves reset two reference cycles after the
+# divided side, so a fast divided clock must not time the gap before the first count
+
+@pytest.mark.parametrize("div_ps", [5000, 5714, 6667])
+def test_fast_divided_clock_at_reset_raises_no_lost_reference(tmp_path, div_ps):
+    lines = run_pll(tmp_path, "hold", "+cycles=300", f"+div_ps={div_ps}")
+    assert not fields(lines, "alarm_ref")
+    assert fields(lines, "status")[0]["value"] & 0b10000 == 0
+
+
+@pytest.mark.parametrize("div_ps", [10870, 6897, 5000])
+def test_reference_dead_from_reset_raises_lost_reference(tmp_path, div_ps):
+    # divided clocks at the reset codes from the slow to past the fast corner; the timeout is
+    # armed 8 divided cycles after the monitor's reset, two after the pin's
+    lines = run_pll(tmp_path, "dead_reference", "+cycles=40", f"+div_ps={div_ps}")
+    released = fields(lines, "reset")[0]["time"]
+    alarms = fields(lines, "alarm_ref")
+    assert [alarm["value"] for alarm in alarms] == [1]
+    delay = alarms[0]["time"] - released
+    assert 12 * div_ps / 1000 <= delay <= 16 * REF_PS / 1000
 
 
 # garbled inputs must stop a testbench

@@ -20,7 +20,10 @@ EXPECTED = (
      "impossible_slow_ring", "impossible_fast_ring", "off_fast_2pct", "off_slow_2pct",
      "off_slow_1p5pct", "slipping_0p5pct", "supply_step", "polarity"]
     + [f"lost_ref_search_{corner}_step{step}" for corner in ("ss", "ff") for step in range(6)]
-    + [f"stand_in_{f_band0}mhz" for f_band0 in (3950, 3975, 4000, 4025, 4050, 4075)])
+    + [f"stand_in_{f_band0}mhz" for f_band0 in (3950, 3975, 4000, 4025, 4050, 4075)]
+    + [f"fast_start_{divided}mhz" for divided in (150, 175, 200)]
+    + ["dead_reference_ss", "dead_reference_ff", "relock_fast_3pct_tt", "relock_slow_3pct_ss"]
+    + [f"ctrl_write_step{step}" for step in range(6)])
 
 COLUMNS = ("cycle", "lock", "band", "fine", "tracking", "returned", "cal_fail", "alarm_freq",
            "alarm_ref", "error", "prop_seg", "ratio")
@@ -84,17 +87,28 @@ class Outcome:
         return [item for item in self.checks if not item[2]]
 
 
-def alarm_rises_in_lock(case, stop):
-    """Alarm assertions seen while the loop was locked, before the cycle stop."""
+def alarm_rises_in_lock(case, stop, start=None):
+    """Alarm assertions seen while the loop was locked, from the cycle start to the cycle stop."""
     rises = 0
+    begin = 0 if start is None else case.at(start)
     end = case.at(stop)
     for pin in (case.alarm_freq, case.alarm_ref):
-        for index in range(end + 1):
+        for index in range(begin, end + 1):
             if case.lock[index] != 1 or pin[index] != 1:
                 continue
             if index == 0 or pin[index - 1] == 0 or case.lock[index - 1] == 0:
                 rises += 1
     return rises
+
+
+def check_ref_alarms(outcome, case, reference_from=None):
+    """alarm_ref on its pin, watched between edges, rises only once the reference has stopped or
+    before it first arrives."""
+    stop = case.result.get("ref_stop")
+    false = [time for time in case.get("ref_alarms")
+             if (reference_from is None or time >= reference_from) and (stop is None or time < stop)]
+    outcome.check(case.name, "no alarm_ref with the reference running", not false,
+                  ", ".join(f"{time:.2f}" for time in false) + (" periods" if false else ""))
 
 
 def first_rise(values, start):
@@ -310,9 +324,58 @@ def check_segments(outcome, case, table):
     outcome.check(case.name, "proportional units rise with the band", rising, detail)
 
 
+def dead_reference(outcome, case):
+    reset = case.get("reset_time")
+    alarms = [time for time in case.get("ref_alarms") if time < 0]
+    periods = alarms[0] - reset if alarms else None
+    outcome.check(case.name, "lost reference alarm from reset", periods is not None and periods <= LOST_REF_LIMIT,
+                  "no alarm" if periods is None else f"{periods:.2f} periods after reset")
+
+    # the reference's own reset synchroniser and the crossing take a few cycles
+    late = case.alarm_ref[case.at(8):]
+    outcome.check(case.name, "alarm_ref clears once the reference runs", np.all(late == 0),
+                  f"{int(np.sum(late == 1))} cycles high from cycle 8")
+    check_ref_alarms(outcome, case, reference_from=0.0)
+    first = case.get("first_lock")
+    stop = case.get("quiet_until")
+    if check_lock(outcome, case, first, stop):
+        outcome.tracking.append(tracking_after_lock(case, first, stop))
+
+
+def relock(outcome, case):
+    marks = case.get("marks")
+    first = case.get("first_lock")
+    if not check_lock(outcome, case, first, case.get("quiet_until")):
+        return
+    drop, back, end = marks.get("drop"), marks.get("relock"), marks["end"]
+    if not outcome.check(case.name, "drops lock after the upset", drop is not None):
+        return
+    outcome.check(case.name, "alarm_freq raised by the upset",
+                  np.any(case.alarm_freq[case.span(marks["upset"], back or end)] == 1))
+    if not outcome.check(case.name, "relocks within 25 us", back is not None and back - drop <= LOCK_LIMIT,
+                         f"lock again {None if back is None else back - drop} cycles after the drop"):
+        return
+    after = case.span(back, end)
+    outcome.check(case.name, "holds lock after the relock", np.all(case.lock[after] == 1),
+                  f"{int(np.sum(case.lock[after] == 0))} unlocked cycles")
+    outcome.check(case.name, "no cal_fail after the relock", np.all(case.cal_fail[after] == 0))
+    stale = (case.lock[after] == 1) & (case.alarm_freq[after] == 1)
+    outcome.check(case.name, "no alarm_freq in lock after the relock", not np.any(stale),
+                  f"{int(np.sum(stale))} cycles from the relock at cycle {back}")
+    outcome.false_alarms += alarm_rises_in_lock(case, end, start=back)
+
+
+def ctrl_write(outcome, case):
+    outcome.check(case.name, "write in the search step", case.get("searching") == 1)
+    outcome.check(case.name, "CTRL reads back the write", case.get("read_back") == case.get("written"),
+                  f"wrote {case.get('written'):#04x}, read {case.get('read_back'):#04x}")
+    check_lock(outcome, case, case.get("first_lock"), case.get("quiet_until"))
+
+
 KINDS = {"cold_start": cold_start, "monitor_reads": monitor_reads, "band_edge": band_edge, "impossible": impossible,
          "lost_reference": lost_reference, "off_frequency": off_frequency,
-         "supply_step": supply_step, "polarity": polarity}
+         "supply_step": supply_step, "polarity": polarity, "dead_reference": dead_reference,
+         "relock": relock, "ctrl_write": ctrl_write}
 
 
 def evaluate(results, complete=True):
@@ -330,6 +393,8 @@ def evaluate(results, complete=True):
             raise MeasureError(f"{name}: no quiet_until")
         outcome.false_alarms += alarm_rises_in_lock(case, quiet)
         KINDS[kind](outcome, case)
+        if "ref_alarms" in result and kind != "dead_reference":
+            check_ref_alarms(outcome, case)
     outcome.check("all", "no alarm in lock", outcome.false_alarms == 0, f"{outcome.false_alarms} alarms")
     if complete:
         for label, values in (("monitor reads", outcome.reads), ("lost reference cases", outcome.lost_ref),

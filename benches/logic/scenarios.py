@@ -40,18 +40,47 @@ class CaseLoop(Loop):
         super()._record(t)
         self.records[-1]["ratio"] = int(self.dut.p.value) + 16
 
+    async def start_without_reference(self, periods):
+        """Reset by time with the reference's first edge periods late; the ring runs from the start."""
+        dut = self.dut
+        self.origin += periods * REF_PERIOD
+        for name in ("ref_clk", "div_clk", "decision", "rst_n", "reg_we", "reg_addr", "reg_wdata"):
+            getattr(dut, name).value = 0
+        self.task = cocotb.start_soon(self._run())
+        await self.periods(3)
+        dut.rst_n.value = 1
+
+
+async def watch_alarm_ref(loop):
+    while True:
+        await RisingEdge(loop.dut.alarm_ref)
+        loop.ref_alarms.append(loop.now() / REF_PERIOD)
+
 
 def table_ring():
     return ring_table.TableRing(ring_table.load())
 
 
-async def begin(dut, ratio, ring=None, corner="tt", plant=None, seed=1, bare=False):
+async def begin(dut, ratio, ring=None, corner="tt", plant=None, seed=1, bare=False, scale=None,
+                dead_periods=0, settled=False):
+    # the plant reads the codes once before reset reaches them, so the bank would start by
+    # settling from the last case's band
+    if settled:
+        dut.rst_n.value = 0
+        await Timer(1, "ns")
     ring = ring or table_ring()
     settings = dict({} if bare else PLANT_TT, **(plant or {}))
     model = Plant(ring, seed=seed, **settings)
-    model.frequency_scale = SCALE[corner]
+    model.frequency_scale = scale or SCALE[corner]
     loop = CaseLoop(dut, model, ratio)
-    await loop.start()
+    if dead_periods:
+        await loop.start_without_reference(dead_periods)
+    else:
+        await loop.start()
+    loop.reset_time = loop.now() / REF_PERIOD
+    loop.ref_alarms = []
+    loop.ref_stop = None
+    loop.watch = cocotb.start_soon(watch_alarm_ref(loop))
 
     # the ratio is written during the bias wait, once the reset synchroniser has let go
     await loop.cycles(4)
@@ -63,8 +92,10 @@ async def begin(dut, ratio, ring=None, corner="tt", plant=None, seed=1, bare=Fal
 
 def finish(loop, name, kind, **details):
     loop.task.cancel()
+    loop.watch.cancel()
     columns = {key: [record[key] for record in loop.records] for key in COLUMNS}
-    RESULTS[name] = dict(kind=kind, ratio=loop.ratio, columns=columns, **details)
+    RESULTS[name] = dict(kind=kind, ratio=loop.ratio, columns=columns, ref_alarms=loop.ref_alarms,
+                         ref_stop=loop.ref_stop, **details)
     with open(os.environ["MODEL_RESULT"], "w") as handle:
         json.dump(RESULTS, handle)
 
@@ -99,6 +130,7 @@ async def stop_reference(loop, name, kind, **details):
     dut = loop.dut
     was_high = int(dut.alarm_ref.value)
     loop.reference_running = False
+    loop.ref_stop = loop.now() / REF_PERIOD
     last_edge = loop.reference_edges[-1] + loop.origin
     await loop.periods(1)
     alarm = await wait_for_pin(dut.alarm_ref, 60 * REF_PERIOD)
@@ -108,8 +140,9 @@ async def stop_reference(loop, name, kind, **details):
 
 # cold start, then reads of the monitor, then the reference stopped in lock
 
-async def cold_start(dut, name, ratio, corner, ring=None, reads=0, extra=600, stop=True, bare=False):
-    loop = await begin(dut, ratio, ring=ring, corner=corner, bare=bare)
+async def cold_start(dut, name, ratio, corner, ring=None, reads=0, extra=600, stop=True, bare=False,
+                     scale=None, settled=False):
+    loop = await begin(dut, ratio, ring=ring, corner=corner, bare=bare, scale=scale, settled=settled)
     first = await lock_first(loop)
     read_log = []
     if first is not None:
@@ -401,3 +434,96 @@ async def polarity(dut):
         marks["end"] = loop.cycle
     finish(loop, "polarity", "polarity", first_lock=first, quiet_until=marks.get("preset", 0),
            start_band=loop.records[0]["band"] if loop.records else None, marks=marks)
+
+
+# starts with the ring settled at the reset codes (N = 16, band 32, fine 128) and the divided clock
+# already fast, where the monitor's divided side leaves reset ahead of its reference side
+
+FAST_STARTS_MHZ = [150, 175, 200]
+
+
+@cocotb.test()
+async def fast_start(dut):
+    at_reset = table_ring().frequency(32, 128, 0) / 16
+    for divided in FAST_STARTS_MHZ:
+        name = f"fast_start_{divided}mhz"
+        if selected(name):
+            await cold_start(dut, name, 31, "ff", scale=divided * 1e6 / at_reset, extra=300,
+                             settled=True)
+
+
+# a reference dead from reset that arrives 40 periods later, at ss, where the divided clock is
+# slowest at the reset codes, and at ff
+
+@cocotb.test()
+async def dead_reference(dut):
+    for corner in ("ss", "ff"):
+        name = f"dead_reference_{corner}"
+        if not selected(name):
+            continue
+        loop = await begin(dut, 31, corner=corner, dead_periods=40, settled=True)
+        first = await lock_first(loop)
+        if first is not None:
+            await run_until(loop, first + 300)
+        finish(loop, name, "dead_reference", first_lock=first, quiet_until=loop.cycle,
+               reset_time=loop.reset_time, corner=corner)
+
+
+# a 3 % upset in lock, which drops lock and raises alarm_freq, and lock returns by a new search
+
+async def relock_after_upset(dut, name, offset, corner, ratio=31):
+    loop = await begin(dut, ratio, corner=corner, settled=True)
+    first = await lock_first(loop)
+    marks = {}
+    if first is not None:
+        await run_until(loop, first + 300)
+        marks["upset"] = loop.cycle
+        loop.plant.frequency_scale *= 1 + offset
+        drop = await run_until(loop, loop.cycle + 2500, lambda record: record["lock"] == 0)
+        if drop is not None:
+            marks["drop"] = drop
+            relock = await run_until(loop, drop + LOCK_LIMIT + 500, lambda record: record["lock"] == 1)
+            if relock is not None:
+                marks["relock"] = relock
+                await run_until(loop, relock + 1200)
+    marks["end"] = loop.cycle
+    finish(loop, name, "relock", first_lock=first, quiet_until=marks.get("upset", loop.cycle),
+           marks=marks, offset=offset)
+
+
+@cocotb.test()
+async def relock_fast_3pct_tt(dut):
+    if selected("relock_fast_3pct_tt"):
+        await relock_after_upset(dut, "relock_fast_3pct_tt", 0.03, "tt")
+
+
+@cocotb.test()
+async def relock_slow_3pct_ss(dut):
+    # the search ends at band 0, and lock returns about 50 cycles before the monitor's window
+    # would end
+    if selected("relock_slow_3pct_ss"):
+        await relock_after_upset(dut, "relock_slow_3pct_ss", -0.03, "ss")
+
+
+# CTRL written in the middle of each search step, clearing the search bit that the running
+# calibration no longer needs (0x05, then 0x01, which also toggles auto_relock)
+
+@cocotb.test()
+async def ctrl_write_in_search(dut):
+    for step in range(6):
+        name = f"ctrl_write_step{step}"
+        if not selected(name):
+            continue
+        loop = await begin(dut, 31, settled=True)
+        middle = SEARCH_START + sum(STEP_CYCLES[:step]) + STEP_CYCLES[step] // 2
+        await run_until(loop, middle)
+        searching = int(dut.search_busy.value)
+        value = 0x05 if step % 2 == 0 else 0x01
+        await loop.write(ADDR_CTRL, value)
+        control = await loop.read(ADDR_CTRL)
+        first = await lock_first(loop)
+        if first is not None:
+            await run_until(loop, first + 300)
+        finish(loop, name, "ctrl_write", first_lock=first, quiet_until=loop.cycle, step=step,
+               written=value, read_back=control, searching=searching)
+

@@ -22,7 +22,7 @@ module rtl_freq_monitor_tb;
     );
 
     real ref_period, div_period;
-    longint ref_stop, ref_resume, arm_time, stop_time;
+    longint ref_stop, ref_resume, arm_time, restart_time, stop_time;
 
     initial begin
         if (!$value$plusargs("ref_ps=%f", ref_period)) $fatal(1, "no +ref_ps");
@@ -31,6 +31,7 @@ module rtl_freq_monitor_tb;
         if (!$value$plusargs("ref_stop_ns=%d", ref_stop)) ref_stop = 0;
         if (!$value$plusargs("ref_resume_ns=%d", ref_resume)) ref_resume = 0;
         if (!$value$plusargs("arm_ns=%d", arm_time)) arm_time = 0;
+        if (!$value$plusargs("restart_ns=%d", restart_time)) restart_time = 0;
     end
 
     // the reference may stop and start again
@@ -63,6 +64,16 @@ module rtl_freq_monitor_tb;
             armed <= 1'b1;
             restart <= 1'b1;
             $display("arm time %0d", $time / 1000);
+        end
+    end
+
+    // a later lock restarts the window while armed
+    initial begin
+        if (restart_time != 0) begin
+            #(restart_time * 1000);
+            @(posedge ref_clk);
+            restart <= ~restart;
+            $display("restart time %0d", $time / 1000);
         end
     end
 

@@ -57,9 +57,17 @@ module rtl_pll_ctrl_tb #(parameter int LOCK_TIMEOUT = 4096);
     always @(posedge ref_clk)
         if (dut.search_done) $display("search cycle %0d band %0d fail %0d", cycle, dut.search_band, dut.search_fail);
     always @(alarm_freq) if (rst_n) $display("alarm_freq cycle %0d value %0d", cycle, alarm_freq);
-    always @(alarm_ref) if (rst_n) $display("alarm_ref cycle %0d value %0d", cycle, alarm_ref);
+    always @(alarm_ref) if (rst_n) $display("alarm_ref cycle %0d value %0d time %0d", cycle, alarm_ref, $time / 1000);
     always @(dut.armed) if (rst_n) $display("armed cycle %0d value %0d", cycle, dut.armed);
     always @(band) if (lock) $display("hop cycle %0d band %0d fine %0d", cycle, band, fine);
+
+    // codes the loop starts from
+    logic loop_last = 1'b0;
+    always @(posedge ref_clk) begin
+        #1;
+        if (dut.loop_active && !loop_last) $display("loop cycle %0d band %0d fine %0d", cycle, band, fine);
+        loop_last = dut.loop_active;
+    end
 
     // gear statistics from the first lock on
     bit counting_gears = 1'b0;
@@ -81,16 +89,28 @@ module rtl_pll_ctrl_tb #(parameter int LOCK_TIMEOUT = 4096);
     `include "rtl_register_tasks.svh"
 
     string scenario;
-    logic [7:0] low, high, status;
+    logic [7:0] low, high, status, control;
     logic [10:0] snapshot;
-    int hold_cycles;
+    int hold_cycles, write_cycle, write_value;
 
     initial begin
         if (!$value$plusargs("scenario=%s", scenario)) $fatal(1, "no +scenario");
         if (!$value$plusargs("cycles=%d", hold_cycles)) hold_cycles = 0;
+        if (!$value$plusargs("write_cycle=%d", write_cycle)) write_cycle = 0;
+        if (!$value$plusargs("write_value=%d", write_value)) write_value = 0;
         rst_n = 1'b0;
-        repeat (3) @(negedge ref_clk);
+
+        // a reference dead from power-up: reset is released by time
+        if (scenario == "dead_reference") begin
+            ref_running = 1'b0;
+            #30000;
+        end else begin
+            repeat (3) @(negedge ref_clk);
+        end
         rst_n = 1'b1;
+        $display("reset time %0d", $time / 1000);
+
+        if (scenario == "dead_reference") #(hold_cycles * 10000);
 
         if (scenario == "startup" || scenario == "relock") begin
             wait (lock === 1'b1);
@@ -157,8 +177,9 @@ module rtl_pll_ctrl_tb #(parameter int LOCK_TIMEOUT = 4096);
         end
 
         if (scenario == "drift") begin
-            // the ring speeds up by 1.5 % over 3,000 cycles, which moves the code across a rail
-            wait (lock === 1'b1);
+            // the ring speeds up by 1.5 % over 3,000 cycles, which moves the code across a rail,
+            // from the detector's own lock, a few cycles ahead of the lock pin
+            wait (dut.locked === 1'b1);
             for (int step = 1; step <= 3000; step++) begin
                 @(negedge ref_clk);
                 speed_up = 0.015 * step / 3000.0;
@@ -167,6 +188,16 @@ module rtl_pll_ctrl_tb #(parameter int LOCK_TIMEOUT = 4096);
             read(4'd5, status);
             $display("status cycle %0d value %0d", cycle, status[4:0]);
             $display("final cycle %0d band %0d fine %0d hops %0d", cycle, band, fine, dut.filter.hops);
+        end
+
+        if (scenario == "search_write") begin
+            while (cycle < write_cycle) @(negedge ref_clk);
+            write(4'd0, 8'(write_value));
+            read(4'd0, control);
+            $display("ctrl cycle %0d value %0d", cycle, control);
+            repeat (hold_cycles) @(negedge ref_clk);
+            read(4'd5, status);
+            $display("status cycle %0d value %0d", cycle, status[4:0]);
         end
 
         if (scenario == "hold") begin

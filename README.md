@@ -245,7 +245,7 @@ monitor and the register block with the start-up sequence (`pll_ctrl`).
 | `ripple` | whole transistor loop started in lock, 10 mVpp at 20 MHz on both 2.5 V rails, 200 steps a ring cycle | tt | 15.5 |
 | `settle` | behavioural ring and divider fitted at the corner, transistor bias, reference buffer, detector and converter, co-simulated logic with the divided clock, 100 reference cycles, the ring's proportional step measured at the code of the logic's table; decks in `benches/settle/` | tt, ss, ff | 6.5 to 8.0 |
 | `model` | block measurements (ring table, band settling, supply step, charge kicks and `.noise` of the ring, tail sensitivity, `.noise` of the phase path's stages and the bias line, detector sweep clocked by the divider, divider search), the model's fit, and runs of the model around the RTL: cold start and tracking at every N, jitter by source, supply step, 100 kHz ripple and drift; decks in `benches/model/` | tt, ss, ff | 8.1 to 9.6 |
-| `logic` | the RTL in Verilator around the model's loop through cocotb: cold starts, failed calibrations, lost reference, off-frequency outputs, monitor reads, supply steps, slips, band edges and correction signs | none | 1.02 |
+| `logic` | the RTL in Verilator around the model's loop through cocotb: cold starts, starts with a fast divided clock or a dead reference, failed calibrations, lost reference, off-frequency outputs, relocks after an upset, CTRL writes during the search, monitor reads, supply steps, slips, band edges and correction signs | none | 1.02 |
 | `reset` | the logic in Icarus, counting unknown outputs in and after reset | none | under 0.1 |
 | `flow` | the logic (`pll_ctrl`) through the kit's stock OpenROAD flow with the sg13g2 cells: synthesis, floorplan, placement, clock tree and routing, then slack at the slow and fast corners with the extracted wires and power at the typical corner with both clocks at 100 MHz; files in `flow/` | none | 15.8 |
 | `first_cell` (`signoff/div23_first.toml`) | the first 2/3 cell's extracted netlist alone, fed like the ring's divider tap and loaded by the second cell's input, dividing by 2 and by 3, searched from 3 to 16 GHz in three rounds of three trials; deck in `benches/first_cell/` | tt, ss, ff | 2.3 to 2.5 |
