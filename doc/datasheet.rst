@@ -298,7 +298,7 @@ Start-up sequence
        monitor has restarted its window
 
 The model bench ran the sequence from reset at every N at each corner. The worst time from reset
-to lock over N = 16 to 31 was 21.0 us at tt, 20.6 us at ss and 19.8 us at ff (model, CI run),
+to lock over N = 16 to 31 was 21.1 us at tt, 20.5 us at ss and 19.9 us at ff (model, CI run),
 against the specification's 25 us at the slow corner.
 
 While locked, the lock detector counts divided edges over 1,024 reference cycles and drops lock at
@@ -342,7 +342,7 @@ each event until it is cleared.
      - 13.7
    * - reference periods from 2 % off to alarm_freq, worst sign
      - at most 1,100
-     - 742
+     - 736
    * - alarms while locked
      - 0
      - 0
@@ -392,8 +392,8 @@ The logic's area is the flow's placed cell area.
      - 58,700
      - estimate, without the wiring between blocks
    * - logic (pll_ctrl)
-     - 59,850
-     - flow, placed cells, die 422 x 422 um
+     - 59,740
+     - flow, placed cells, die 424 x 424 um
 
 
 Power
@@ -531,7 +531,7 @@ met with the reason and the attempts made (``doc/open-rows.md``).
      - schematic and layout, ripple
    * - cold start, reset to lock, worst N (us)
      - at most 25
-     - 21.0 (tt), 20.4 (ss)
+     - 21.1 (tt), 20.5 (ss)
      - model
    * - integrated jitter 10 kHz to 50 MHz, worst N (ps rms)
      - at most 10 (stretch 7)
@@ -555,7 +555,7 @@ met with the reason and the attempts made (``doc/open-rows.md``).
      - model
    * - failed checks of the logic bench
      - 0
-     - 1, missed
+     - 2, missed
      - RTL around the model
    * - a calibration that cannot succeed sets cal_fail
      - at least 1
@@ -575,15 +575,15 @@ met with the reason and the attempts made (``doc/open-rows.md``).
      - flow
    * - setup and hold slack, slow corner (ns)
      - at least 0
-     - 0.48 setup, 0.22 hold
+     - 0.51 setup, 0.27 hold
      - flow, extracted wires
    * - setup and hold slack, fast corner (ns)
      - at least 0
-     - 2.05 setup, 0.10 hold
+     - 2.07 setup, 0.11 hold
      - flow, extracted wires
    * - logic power at 100 MHz (mW)
      - at most 3 (stretch)
-     - 3.47, missed
+     - 3.51, missed
      - flow
 
 

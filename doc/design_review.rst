@@ -91,7 +91,7 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - Off drains are held near vddl/2 through a high-value resistor. Both supply ramp orders are
        checked.
      - ``dco`` bench (row lv_stress) at every corner, both ramp orders included: at most
-       1.30 V at the fast corner (schematic).
+       1.28 V at the fast corner (schematic, clean-clone CI run of revision 7b3d215).
    * - R9
      - The transistor loop could neither settle nor fit in CI. A settling run of 100 cycles would
        take 50 to 65 minutes a corner.
@@ -196,8 +196,9 @@ nothing covers a case yet, the table says so, and the part stands on the pending
        the reference is placed from edges measured at the detector's inputs. The lockstep and
        ripple benches solve the whole deck's operating point at gmin 1e-11 and start from it
        with ``.ic``. The loop bench takes the preset's frequency after the ring's start-up drift.
-     - ``loop`` bench: first comparison 61.4 ps against 62 set (start_offset_ps 0.55). ``dco``
-       prints band_settle_ns (62 to 88 ns). ``lockstep`` starts in lock at tt, ss and ff. The
+     - ``loop`` bench: first comparison 61.7, 62.0 and 61.9 ps at tt, ss and ff against 62 set.
+       ``dco`` prints band_settle_ns (64 to 88 ns), both in the clean-clone CI run of revision
+       7b3d215. ``lockstep`` starts in lock at tt, ss and ff. The
        start's narrow gmin window stands on the pending list (loop_start_corners).
    * - V3
      - Runs stopped with a collapsed time step near a divided edge at the detector.
@@ -229,9 +230,9 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - breaks lock_typical
      - A 500 ohm resistor in series with each base of the master's data pair balances the
        reference path against the clock followers.
-     - ``settle`` bench detector_offset_ps: 3.24, 1.55 and 3.30 ps at tt, ss and ff, with its
+     - ``settle`` bench detector_offset_ps: 3.23, 1.55 and 3.30 ps at tt, ss and ff, with its
        behavioural divided clock. The lockstep bench's sweep, with the detector clocked by the
-       divider, gives 0.42, -1.65 and 1.49 ps (clean-clone CI run of revision 24a0277).
+       divider, gives 0.42, -1.66 and 1.49 ps (clean-clone CI run of revision 7b3d215).
    * - V7
      - The dco, divider, loop and settle benches wrote their circuits as Python strings.
      - maintenance

@@ -46,8 +46,8 @@ a measured period for every band, which the model bench cannot take within its C
 
 | Row | Best figure | Attempts so far | What it needs |
 |---|---|---|---|
-| logic_bench | one of 159 checks fails: a ring with the least fine span locks at cycle 2,590 against 2,500 (25.9 against 25 us) | 2 (`doc/notes/logic-acquisition-slips.md`, `doc/notes/logic-rail-hop.md`) | the raised start code after a search tie of the second review (A3 and H1) |
-| bench_time | 227.4 CPU minutes for the whole `.ci/run` of the CI run of 7b3d215, against 200 | 1 (shared operating points, shorter lockstep holds) | the flow's router passes, and lockstep, loop, model and settle brought within their budgets |
+| logic_bench | two of 300 checks fail in the CI run of fba055f: a ring with the least fine span locks at cycle 2,596 against 2,500, and a start with a 175 MHz divided clock at cycle 2,634, both through a band kept slow on a search tie | 2 (`doc/notes/logic-acquisition-slips.md`, `doc/notes/logic-rail-hop.md`) | the raised start code after a search tie of the second review (A3 and H1) |
+| bench_time | 213.3 CPU minutes for the whole `.ci/run` of the CI run of fba055f, against 200 | 1 (shared operating points, shorter lockstep holds) | the flow's router passes, and lockstep, loop, model and settle brought within their budgets |
 | bank_settling | a band hop settles within 100 ppm in 75, 88 and 64 ns at tt, ss and ff against the search's 40 ns wait | 0 | the 30 kohm bias resistors with one shared follower (D2 of the second review) |
 | ref_buf_excursion | xref.y reaches -0.31 V and refp and refn rise above vdd at every reference edge | 0 | the level shifter's redesign (D4) |
 | tracking_return | 2 returns across 12 locked runs of the logic bench, 98.4 % of cycles in tracking | 1 (`doc/notes/logic-tracking-return.md`) | the cause of the returns in lock, with the second review's logic repairs |
@@ -60,12 +60,13 @@ a measured period for every band, which the model bench cannot take within its C
 | reference_spur_model | no figure | 0 | a disturbance within a reference cycle in the model |
 | corner_crossings | misses at the crossings listed in `doc/crossings.md` | 1 | a rerun after the second review's repairs |
 | prop_step, logic_architecture, model | departures from the plan, each with its note | | a design review of the change |
-| review_built_design | A1 to A4, D2, D4, D7 to D10, H1 and H2 not repaired | | the repairs of the second review |
+| review_built_design | A1, A3, D2, D4, D7 to D10 and H1 not repaired (A2, A4 and H2 are, in fba055f) | | the repairs of the second review |
 
 The flow's rows (flow_routed, flow_derate and the four slack rows) and the goal total_power_mw
-(42.86 mW) are met in the CI run of 7b3d215. The stretch row logic_power is printed at 3.47 mW
+(42.90 mW) are met in the CI runs of 7b3d215 and fba055f. The stretch row logic_power is printed
+at 3.51 mW in fba055f (3.47 mW in 7b3d215, before the review repairs)
 against 3. Three clock trees were tried: the stock one on 16x buffers gave 4.98 mW, 4x buffers
-3.47 mW (the configuration), and 2x buffers 3.26 mW with every slack still positive (a `make` run
+3.47 mW (the configuration, in 7b3d215), and 2x buffers 3.26 mW with every slack still positive (a `make` run
 of the flow with CTS_BUF_LIST = sg13g2_buf_2, not adopted). The flip-flops' own clock power,
 2.3 mW, is what remains over the row, and only clock gating of the registers that hold still
 would remove it.
