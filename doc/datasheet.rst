@@ -355,7 +355,8 @@ Only the first 2/3 cell of the divider is drawn. The other analog blocks are est
 hierarchy, times the layout factor of the drawn cell (2.33, its drawn area over its devices'
 footprint). The factor was measured on a cell of mostly HBTs, so the estimate is likely high for
 blocks whose area is mostly cap_cmim (the bias and the banks), which can lie over other devices.
-The logic's area is the flow's placed cell area.
+The estimates come from ``python3 layout/area_estimate.py --gds build/layout/div23_first.gds``
+run on the revision of the CI run. The logic's area is the flow's placed cell area in the CI run.
 
 .. list-table::
    :header-rows: 1

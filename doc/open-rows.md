@@ -50,7 +50,7 @@ a measured period for every band, which the model bench cannot take within its C
 | bench_time | 213.3 CPU minutes for the whole `.ci/run` of the CI run of fba055f, against 200 | 1 (shared operating points, shorter lockstep holds) | the flow's router passes, and lockstep, loop, model and settle brought within their budgets |
 | bank_settling | a band hop settles within 100 ppm in 75, 88 and 64 ns at tt, ss and ff against the search's 40 ns wait | 0 | the 30 kohm bias resistors with one shared follower (D2 of the second review) |
 | ref_buf_excursion | xref.y reaches -0.31 V and refp and refn rise above vdd at every reference edge | 0 | the level shifter's redesign (D4) |
-| tracking_return | 2 returns across 12 locked runs of the logic bench, 98.4 % of cycles in tracking | 1 (`doc/notes/logic-tracking-return.md`) | the cause of the returns in lock, with the second review's logic repairs |
+| tracking_return | 2 returns across 16 locked runs of the logic bench, 98.6 % of cycles in tracking | 1 (`doc/notes/logic-tracking-return.md`) | the cause of the returns in lock, with the second review's logic repairs |
 | bbpd_power | 0.93 to 1.15 mA against the 0.8 mA budget | 1 (the four-unit master) | a smaller master at the cost of its regeneration time |
 | divider_fmax | a lower bound: every trial up to 10.5 GHz passed at tt, ss and ff | 1 | a search above 10.5 GHz in the model bench |
 | hbt_self_heating | the bbpd deck finds no operating point at ff with self-heating on | 1 | a start-up for that deck |
