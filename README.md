@@ -298,18 +298,19 @@ Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G
 `.ci/run` installs what is missing, builds the co-simulation libraries, the Python environment
 and the first cell's layout and extracted netlist from source, runs `make check` (pytest, then
 `signoff run` on `signoff/div23_first.toml` and on `signoff/sentry.toml`) and prints
-`signoff/pending`. The last clean-clone run, of revision fba055f with an empty HOME on 8 cores,
+`signoff/pending`. The last clean-clone run, of revision 5ac9389 with an empty HOME on 8 cores,
 ended in `SIGNOFF PASS` for `signoff/div23_first.toml` and `SIGNOFF OPEN` for
 `signoff/sentry.toml`, with 42 of its 44 rows met, the goal total_power_mw met at 42.90 mW and the
 three faults caught; model_agreement and logic_bench are the two rows open on `signoff/pending`.
-Its 996 tests passed and one listed miss failed as expected. `signoff run` took 1,710 s for the
-benches of `signoff/sentry.toml` and 716 s for its faults, and `.ci/run` 2,602 s in all. The
-benches took 176.2 CPU minutes (the flow 11.1 of them, the first cell 3.4), and the whole of
-`.ci/run` 213.3, above the 200 that the architecture allows for a 2-core machine
-(`signoff/pending`, bench_time). Every row's figure from the transistor benches equals that of the
-clean-clone runs of revisions 7b3d215 and 0951957; the logic's review repairs moved the model's
-cold starts by about 60 ns and the logic bench's figures. The run of 0951957 failed on its divider
-fault alone (`doc/notes/div23-fault-floating-base.md`).
+Its 996 tests passed and one listed miss failed as expected. `signoff run` took 1,793 s for the
+benches of `signoff/sentry.toml` and 767 s for its faults, and `.ci/run` 2,719 s in all. The
+benches took 189.3 CPU minutes (the flow 12.1 of them), and the whole of `.ci/run` 229.3, above
+the 200 that the architecture allows for a 2-core machine (`signoff/pending`, bench_time). Every
+row's figure equals that of the clean-clone run of revision fba055f, whose per-bench CPU minutes
+the tables give; 5ac9389 differs from it only in text. The transistor benches' figures also equal
+those of the runs of 7b3d215 and 0951957; the logic's review repairs moved the model's cold starts
+by about 60 ns and the logic bench's figures. The run of 0951957 failed on its divider fault alone
+(`doc/notes/div23-fault-floating-base.md`).
 
 The project needs the command `signoff`, which is installed on the machine and is the project's
 sign-off. It runs every bench of `signoff/sentry.toml` at the typical, slow and fast corners and
