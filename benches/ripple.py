@@ -63,7 +63,7 @@ def main():
     ring, pin_masks, start, first, lag = lockstep.lock_codes(corner, folder, "ripple", STEP)
     delay = (first - lag) % PERIOD
 
-    # in lock from the first comparison, and the ripple from there on
+    # ripple from the first comparison, before the loop is in lock
     with open(lockstep.DECK) as stream:
         deck = rippled_deck(stream.read(), first)
     rippled = os.path.join(folder, "pll_ripple.sp")

@@ -528,7 +528,7 @@ met with the reason and the attempts made (``doc/open-rows.md``).
      - lockstep and model
    * - output time-interval error, 10 mVpp at 20 MHz on the 2.5 V rails (ps pp)
      - at most 25
-     - 16.6 (tt)
+     - 16.6 (tt), not in lock; above 25 in the last acquisition gear
      - schematic and layout, ripple
    * - cold start, reset to lock, worst N (us)
      - at most 25

@@ -67,14 +67,15 @@ whose loop figures are those of the table.
 
 | Supply ripple on the whole loop (`ripple`, tt) | Limit | Figure |
 |---|---|---|
-| peak-to-peak output time-interval error, 10 mVpp at 20 MHz on the 2.5 V rails (ps) | at most 25 | 16.6 |
+| peak-to-peak output time-interval error, 10 mVpp at 20 MHz on the 2.5 V rails (ps) | at most 25 | 16.6, not in lock |
 | mean frequency error over the run (ppm) | | -164 |
 | CPU minutes | 20 (architecture) | 11.5 |
 
-The ripple run's error rose from 6.39 ps in the CI run of revision 24a0277 to 16.6 ps with the
-first cell from its layout. The run starts in lock from the model's codes; its mean frequency
-error was -164 ppm and its largest phase error at the detector 16.4 ps. The cause of the rise is
-not analysed, and the row keeps 8.4 ps of margin.
+The run starts from the model's codes and is not in lock. Its mean frequency error of -164 ppm
+is a ramp of about 16 ps over its 100 ns, so 16.6 ps is no figure of the locked loop. In the last
+acquisition gear, which tracking returns to with lock held, the output's peak-to-peak error under
+this ripple is above 25 ps, most of it that gear's own limit cycle, which is present without the
+ripple.
 
 | Oscillator bench (`dco`) | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -242,7 +243,7 @@ monitor and the register block with the start-up sequence (`pll_ctrl`).
 | `outbuf` | the ring with its banks, taps and loads at the corner's codes for 3.1 GHz, and the output buffer into 50 fF a side, ten mismatch samples; deck in `benches/outbuf/` | tt, ss, ff | 1.46 to 2.05 for ten samples |
 | `loop` | whole transistor loop with the co-simulated logic at N = 31 from the corner's preset codes in the last acquisition gear, 62 ps at the first comparison, 42 reference cycles, and the model from the same start at tt; deck in `benches/loop/` | tt, ss, ff | 11.6 to 20.0 |
 | `lockstep` | the model's block measurements (the detector clocked by the divider), then the whole transistor loop started in lock at the model's codes, five cycles with the divided clock held late and five held early | tt, ss, ff | 6.6 to 9.7 |
-| `ripple` | whole transistor loop started in lock, 10 mVpp at 20 MHz on both 2.5 V rails, 200 steps a ring cycle | tt | 11.5 |
+| `ripple` | whole transistor loop started from the model's codes, 10 mVpp at 20 MHz on both 2.5 V rails, 200 steps a ring cycle | tt | 11.5 |
 | `settle` | behavioural ring and divider fitted at the corner, transistor bias, reference buffer, detector and converter, co-simulated logic with the divided clock, 100 reference cycles, the ring's proportional step measured at the code of the logic's table; decks in `benches/settle/` | tt, ss, ff | 6.0 to 6.5 |
 | `model` | block measurements (ring table, band settling, supply step, charge kicks and `.noise` of the ring, tail sensitivity, `.noise` of the phase path's stages and the bias line, detector sweep clocked by the divider, divider search), the model's fit, and runs of the model around the RTL: cold start and tracking at every N, jitter by source, supply step, 100 kHz ripple and drift; decks in `benches/model/` | tt, ss, ff | 6.6 to 8.1 |
 | `logic` | the RTL in Verilator around the model's loop through cocotb: cold starts, starts with a fast divided clock or a dead reference, failed calibrations, lost reference, off-frequency outputs, relocks after an upset, CTRL writes during the search, monitor reads, supply steps, slips, band edges and correction signs | none | 1.11 |
