@@ -492,11 +492,11 @@ met with the reason and the attempts made (``doc/open-rows.md``).
      - schematic and layout, loop
    * - whole loop, largest phase error in the last 20 cycles (ps)
      - at most 15
-     - 13.3 (ss)
+     - 13.3 (ss), last acquisition gear; tracking not shown
      - schematic and layout, loop
    * - whole loop, mean frequency error in the last 20 cycles (ppm)
      - at most 150
-     - 48.4 (tt)
+     - 48.4 (tt), last acquisition gear; tracking not shown
      - schematic and layout, loop
    * - power of the transistor blocks at 3.1 GHz (mW)
      - at most 50 at tt
@@ -506,25 +506,25 @@ met with the reason and the attempts made (``doc/open-rows.md``).
      - at most 50 at tt
      - 42.9
      - loop and flow
-   * - model against transistors, cycles to a quarter of the start error (%)
+   * - model against transistors, phase step in tracking (%)
      - at most 20 at tt
-     - 45.8, missed
+     - not measured; 45.8 on the start error in the last acquisition gear
      - loop and model
    * - settling run, largest phase error in the last 20 cycles (ps)
      - at most 15
      - 14.6 (ss)
      - behavioural ring and divider, settle
-   * - ten cycles on transistors, divided periods not N ring periods
+   * - whole loop in tracking, divided periods not N ring periods
      - 0
-     - 0
+     - not measured; 0 in ten cycles at the lock codes
      - schematic and layout, lockstep
-   * - ten cycles on transistors, corrections against the decision
+   * - whole loop in tracking, corrections against the decision
      - 0
-     - 0
+     - not measured; 0 in ten cycles at the lock codes
      - schematic and layout, lockstep
-   * - model against transistors, step of one decision (%)
+   * - model against transistors, step of one decision in tracking (%)
      - at most 20
-     - 9.5 (tt)
+     - not measured; 9.5 (tt) in ten cycles at the lock codes
      - lockstep and model
    * - output time-interval error, 10 mVpp at 20 MHz on the 2.5 V rails (ps pp)
      - at most 25

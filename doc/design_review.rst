@@ -6,6 +6,9 @@ requirements and the plan. Each worked concrete cases through it by hand and rep
 with a failing case. The plan was then fixed. A second reading of the plan added cases S1 to S4, a review of the
 revised logic added L1 to L5, a review of the first landing added V1 to V7, and a review of
 the built design added A2, A4, A5, D1, D3, D5, D6 and H2 among others that are not repaired yet.
+A review of the loop as built found G1 to G4, W1 to W5, M1 to M4 and K1 to K3, none repaired yet,
+and the specification's rows now read lock, the count, the sign and the step of one decision from
+the whole loop's tracking cycles.
 The table gives each case, its severity, the fix, and the test or run that covers it now. Where
 nothing covers a case yet, the table says so, and the part stands on the pending list.
 
@@ -26,8 +29,9 @@ nothing covers a case yet, the table says so, and the part stands on the pending
        complementary output switches the proportional capacitance, so a late divided clock removes
        it, and the integral subtracts on a high decision.
      - The ``loop`` bench (rows lock_typical and lock_frequency) settles only with the right sign.
-       The ``lockstep`` bench (row lockstep_sign) holds the divided clock 35 ps late and early for
-       ten cycles on transistors at every corner and counts corrections against the decision. The
+       The ``lockstep`` bench (figure wrong_corrections) holds the divided clock 35 ps late and
+       early for ten cycles on transistors at every corner and counts corrections against the
+       decision. Row tracking_sign, read from the whole loop's tracking cycles, is pending. The
        ``logic`` bench checks the sign of every correction around the model.
    * - R2
      - Fine and proportional units lie far below one cap_cmim. A node of about 230 fF at band 0
@@ -37,8 +41,9 @@ nothing covers a case yet, the table says so, and the part stands on the pending
      - The fine and proportional units are switched on an attenuating node, and the fixed load
        they add is counted in the range.
      - ``dco`` bench (rows fine_span and band_overlap, figures fine_lsb_ppm and prop_step_ppm).
-       The fine LSB lies at 85 to 254 ppm at typical. ``lockstep`` (row lockstep_model) compares
-       the transistor loop's step for one decision with the model's. The proportional step's
+       The fine LSB lies at 85 to 254 ppm at typical. ``lockstep`` (figure model_error_pct)
+       compares the transistor loop's step for one decision with the model's; row
+       tracking_step_model, read from the whole loop's tracking cycles, is pending. The proportional step's
        spread over the bands stands on the pending list (V4).
    * - R3
      - The bandwidth lay far above 3 MHz. With 1 to 1.4 ps of jitter at the detector, a 1 ps
@@ -219,7 +224,7 @@ nothing covers a case yet, the table says so, and the part stands on the pending
        and 8 units of about 14 to 37 ppm are chosen by a table over the ratio and the searched
        band (``doc/notes/prop-segment-table.md``).
      - ``dco`` bench figures prop_step_ppm and prop_unit_ppm at every eighth band, ``model``
-       bench row tracking_bandwidth, ``lockstep`` row lockstep_model.
+       bench row tracking_bandwidth, ``lockstep`` figure model_error_pct.
    * - V5
      - The logic's divided-clock input was tied low in both loop benches.
      - breaks band search, lock detector and monitor in simulation
@@ -273,8 +278,8 @@ nothing covers a case yet, the table says so, and the part stands on the pending
        lockstep compares it with the whole deck's step at every corner. Four binary segments
        are chosen by ratio and band from a generated table, so adjacent choices differ by at
        most 1.25 times.
-     - ``lockstep`` row lockstep_model (model_error_pct at tt, ss and ff). ``model`` row
-       tracking_bandwidth at every ratio and corner.
+     - ``lockstep`` figure model_error_pct at tt, ss and ff. ``model`` row tracking_bandwidth at
+       every ratio and corner.
    * - D1
      - The detector's offset was sized against a stand-in divided clock of 1.56 kohm and 50 %
        duty, while the retimer drives it from 795 ohm with a 0.6 ns pulse.

@@ -37,7 +37,7 @@ registers, start-up, area and power.
 | largest phase error at the detector, last 20 cycles (ps) | at most 15 | 10.29 | 13.32 | 9.60 |
 | mean frequency error, last 20 cycles (ppm) | at most 150 | 48.4 | 7.9 | 15.4 |
 | power from both rails at 3.1 GHz (mW) | at most 50 at tt | 39.4 | 34.5 | 45.3 |
-| model against transistors, cycles to a quarter of the start error (%) | at most 20 at tt | 45.8 | | |
+| model against transistors, cycles to a quarter of the start error (%) | the row asks for a phase step in tracking | 45.8, not that row | | |
 | cycles to a quarter of the start error, transistors / model | | 18.7 / 27.2 | | |
 | preset codes (band, fine), from the oscillator bench at the corner | | 8, 131 | 0, 171 | 18, 58 |
 | preset's frequency error after the ring's start-up (ppm) | | -471 | -88 | -351 |
@@ -49,13 +49,16 @@ corner (`preset_band_n31`, `preset_fine_n31`), in the last acquisition gear, wit
 placed 62 ps ahead of the first compared divided edge at the detector's inputs, and runs 42
 reference cycles. The presets are built into the loop's co-simulation libraries (`rtl/cosim.mk`).
 The model starts from the same codes on its own fitted ring and takes nothing from the loop run,
-which is why it needs more cycles (`signoff/pending`, model_agreement). Hand runs of the same deck
+which is why it needs more cycles. The run never reaches the tracking gear, so its lock figures are
+the last acquisition gear's limit cycle. The specification's rows of lock at every corner and
+model_agreement ask for cycles in the tracking gear, which no transistor run has shown
+(`signoff/pending`, loop_tracking and model_agreement). Hand runs of the same deck
 at N = 16 and N = 23 at tt with the present segments and presets also locked, at 12.6 ps both, the
 run at N = 16 with gmin raised to 1e-11 (`doc/notes/loop-other-ratios.md`).
 `doc/plots/lock_transient.png` shows the run at tt of the clean-clone CI run of revision 0951957,
 whose loop figures are those of the table.
 
-| Five cycles each way on transistors, started in lock (`lockstep`, N = 31) | Limit | tt | ss | ff |
+| Five cycles each way on transistors, started at the lock codes (`lockstep`, N = 31) | Aim | tt | ss | ff |
 |---|---|---|---|---|
 | divided periods that are not N ring periods | 0 | 0 | 0 | 0 |
 | corrections against the decision | 0 | 0 | 0 | 0 |
@@ -64,6 +67,10 @@ whose loop figures are those of the table.
 | detector offset, detector clocked by the divider (ps) | under 5 (review) | 0.42 | -1.66 | 1.49 |
 | whole deck's ring against the model's ring, same codes (ppm) | under 150 (aim) | 475 | -201 | -4,009 |
 | CPU minutes | 8 (architecture) | 7.6 | 6.6 | 9.7 |
+
+The specification reads the count, the sign and the step of one decision from the whole loop's
+tracking cycles (rows tracking_count, tracking_sign and tracking_step_model), which no transistor
+run has yet; these figures are the lockstep bench's own and judge no row (`signoff/pending`).
 
 | Supply ripple on the whole loop (`ripple`, tt) | Limit | Figure |
 |---|---|---|
@@ -75,7 +82,7 @@ The run starts from the model's codes and is not in lock. Its mean frequency err
 is a ramp of about 16 ps over its 100 ns, so 16.6 ps is no figure of the locked loop. In the last
 acquisition gear, which tracking returns to with lock held, the output's peak-to-peak error under
 this ripple is above 25 ps, most of it that gear's own limit cycle, which is present without the
-ripple.
+ripple. The row stands on `signoff/pending` (supply_jitter_after_lock).
 
 | Oscillator bench (`dco`) | Limit | tt | ss | ff |
 |---|---|---|---|---|

@@ -5,14 +5,15 @@ it, and what it still needs. Figures come from the clean-clone CI run of revisio
 (schematic, with the first 2/3 cell from its extracted layout), whose analog and model figures
 equal those of revision 0951957, unless a row names another run.
 
-## Out of reach after three attempts
+## Rows with three attempts that missed their cause
 
-These rows stay printed as unmet. Each had three recorded attempts, and the analysis below shows
-why the row cannot be met without a change that the project has not made.
+These rows were called out of reach after three recorded attempts. The review of the loop as
+built found the cause of each (M1, M3 and M4), and none of the attempts below addressed it, so
+none of the three is out of reach. They stay printed as unmet.
 
 | Row | Best figure | Limit or aim |
 |---|---|---|
-| model_agreement | 45.8 % (18.7 transistor cycles to a quarter of the start error, 27.2 on the model), loop bench at tt | at most 20 % |
+| model_agreement | not measured on a phase step in tracking; 45.8 % on the start error in the last acquisition gear (18.7 transistor cycles to a quarter, 27.2 on the model), loop bench at tt | at most 20 % |
 | ring_step_count | 1,105, 978 and 1,255 ppm at tt, ss and ff, dco bench | under 100 ppm (aim) |
 | model_ring_bank | 11,632, 12,647 and 11,900 ppm at tt, ss and ff, dco bench | under 500 ppm (aim) |
 
@@ -24,28 +25,40 @@ frequency errors and turn round at different cycles. The attempts were (1) the m
 to the transistor loop's preset frequency, dropped because it took a parameter from the run it is
 compared with, (2) that preset frequency read after the ring's start-up drift, which gave 18.75 %
 on the schematic in one run and did not hold, and (3) the present comparison with the quarter
-crossing interpolated (`doc/notes/model-agreement.md`). Meeting the row needs the ring-alone runs
-to load the ring with its real divider and output buffer, which tripled the oscillator bench's CPU
-time (`doc/notes/dco-tap-loads.md`).
+crossing interpolated (`doc/notes/model-agreement.md`). The cause is the model's start at
+-942 ppm against the loop's -471 ppm, from the bank form, the table read while the ring still
+settles, the taps' load and the step. The row now compares the two on a phase step with both
+loops locked in tracking, each at its own codes, which needs the whole loop in tracking on
+transistors.
 
 **ring_step_count.** Trap integration warps a ring's frequency with the time step, by about
 1,000 ppm between the sweep's step and half of it. The attempts were (1) chgtol 1e-17, which every
 bench now takes, (2) trtol 3, 2 and 1, which moved the ring by 344, 236 and 69 ppm on halving at
 up to 1.7 times the CPU time of every ring run, and (3) gear integration, which moved it by 901 ppm
 (`doc/notes/ring-step-control.md`). Every bench shares the step rule, so the loop locks the ring to
-the reference whatever the error is, and the error moves the band table only.
+the reference whatever the error is, and the error moves the band table only. The cause is an
+error of kappa (f h)^2 with one kappa a corner: the value extrapolated from the sweep's step and
+its half lies within 2 ppm of the converged one, and halving is the wrong test once truncation
+control binds. The row needs each corner's kappa from the bench's own half-step run and every
+table value corrected.
 
 **model_ring_bank.** The model's ring is a polynomial in the band code fitted to five bands,
 because each band bit's period step grows by 12 to 42 % with the rest of the code. The attempts
 were (1) six binary weights, about 27,000 ppm off, (2) the weights with a polynomial of up to the
 fourth power, 1,634 ppm with every band fitted, and (3) the weights with a cubic in their sum,
-4,581 ppm (`doc/notes/model-ring-bank-form.md`). A ring that follows the bank within 500 ppm needs
-a measured period for every band, which the model bench cannot take within its CPU budget.
+4,581 ppm (`doc/notes/model-ring-bank-form.md`). The cause is each bit's capacitance acting
+through its switch, C / (1 + (2 pi tau / T)^2) solved with the period, with a bias offset by the
+number of bits on; that form fits the table to 254 to 359 ppm. The row needs it fitted to at least
+20 measured bands, every carry among them.
 
 ## Open with fewer than three attempts
 
 | Row | Best figure | Attempts so far | What it needs |
 |---|---|---|---|
+| tracking_count, tracking_sign, tracking_step_model | not measured: no transistor run of the whole loop reaches the tracking gear; the lockstep bench's ten cycles at the lock codes read 0, 0 and 9.5 % at tt | 0 | the whole loop settled in the last acquisition gear, then a register write to tracking (W2) |
+| loop_tracking | lock rows met at 10.29, 13.32 and 9.60 ps over the last 20 cycles in the last acquisition gear, not in tracking | 0 | as above |
+| supply_jitter_after_lock | 16.6 ps on a run not in lock (-164 ppm); above 25 ps in the last acquisition gear | 0 | ripple applied after lock in tracking (W1) |
+| review_loop_as_built | G1 to G4, W1 to W5, M1 to M4 and K1 to K3 not repaired | 0 | the repairs of the review of the loop as built |
 | logic_bench | two of 300 checks fail in the CI run of fba055f: a ring with the least fine span locks at cycle 2,596 against 2,500, and a start with a 175 MHz divided clock at cycle 2,634, both through a band kept slow on a search tie | 2 (`doc/notes/logic-acquisition-slips.md`, `doc/notes/logic-rail-hop.md`) | the raised start code after a search tie of the second review (A3 and H1) |
 | bench_time | 213.3 CPU minutes for the whole `.ci/run` of the CI run of fba055f, against 200 | 1 (shared operating points, shorter lockstep holds) | the flow's router passes, and lockstep, loop, model and settle brought within their budgets |
 | bank_settling | a band hop settles within 100 ppm in 75, 88 and 64 ns at tt, ss and ff against the search's 40 ns wait | 0 | the 30 kohm bias resistors with one shared follower (D2 of the second review) |
