@@ -25,9 +25,9 @@ frequency errors and turn round at different cycles. The attempts were (1) the m
 to the transistor loop's preset frequency, dropped because it took a parameter from the run it is
 compared with, (2) that preset frequency read after the ring's start-up drift, which gave 18.75 %
 on the schematic in one run and did not hold, and (3) the present comparison with the quarter
-crossing interpolated (`doc/notes/model-agreement.md`). The cause is the model's start at
--942 ppm against the loop's -471 ppm, from the bank form, the table read while the ring still
-settles, the taps' load and the step. The row now compares the two on a phase step with both
+crossing interpolated (`doc/notes/model-agreement.md`). The cause is that the model's ring starts
+from another frequency error than the loop's -471 ppm, through the bank form, the table read while
+the ring still settles, the taps' load and the step. The row now compares the two on a phase step with both
 loops locked in tracking, each at its own codes, which needs the whole loop in tracking on
 transistors.
 
@@ -37,8 +37,8 @@ bench now takes, (2) trtol 3, 2 and 1, which moved the ring by 344, 236 and 69 p
 up to 1.7 times the CPU time of every ring run, and (3) gear integration, which moved it by 901 ppm
 (`doc/notes/ring-step-control.md`). Every bench shares the step rule, so the loop locks the ring to
 the reference whatever the error is, and the error moves the band table only. The cause is an
-error of kappa (f h)^2 with one kappa a corner: the value extrapolated from the sweep's step and
-its half lies within 2 ppm of the converged one, and halving is the wrong test once truncation
+error that goes as kappa (f h)^2 with one kappa a corner, so the value extrapolated from the
+sweep's step and its half is the figure to correct, and halving is the wrong test once truncation
 control binds. The row needs each corner's kappa from the bench's own half-step run and every
 table value corrected.
 
@@ -48,7 +48,7 @@ were (1) six binary weights, about 27,000 ppm off, (2) the weights with a polyno
 fourth power, 1,634 ppm with every band fitted, and (3) the weights with a cubic in their sum,
 4,581 ppm (`doc/notes/model-ring-bank-form.md`). The cause is each bit's capacitance acting
 through its switch, C / (1 + (2 pi tau / T)^2) solved with the period, with a bias offset by the
-number of bits on; that form fits the table to 254 to 359 ppm. The row needs it fitted to at least
+number of bits on, a form the model does not have. The row needs it fitted to at least
 20 measured bands, every carry among them.
 
 ## Open with fewer than three attempts
