@@ -60,7 +60,7 @@ number of bits on, a form the model does not have. The row needs it fitted to at
 | supply_jitter_after_lock | 16.6 ps on a run not in lock (-164 ppm); above 25 ps in the last acquisition gear | 0 | ripple applied after lock in tracking (W1) |
 | review_loop_as_built | G1 to G4, W1 to W5, M1 to M4 and K1 to K3 not repaired | 0 | the repairs of the review of the loop as built |
 | logic_bench | two of 300 checks fail in the CI run of fba055f: a ring with the least fine span locks at cycle 2,596 against 2,500, and a start with a 175 MHz divided clock at cycle 2,634, both through a band kept slow on a search tie | 2 (`doc/notes/logic-acquisition-slips.md`, `doc/notes/logic-rail-hop.md`) | the raised start code after a search tie of the second review (A3 and H1) |
-| bench_time | 213.3 CPU minutes for the whole `.ci/run` of the CI run of fba055f, against 200 | 1 (shared operating points, shorter lockstep holds) | the flow's router passes, and lockstep, loop, model and settle brought within their budgets |
+| bench_time | 450.5 CPU minutes for the whole `.ci/run` of the CI run of 9a00417 on this machine, 2.2 to 2.4 times the same decks' figures in the run of fba055f (213.3), against 180 | 1 (shared operating points, shorter lockstep holds) | the flow's router passes, and lockstep, loop, model and settle brought within their budgets |
 | bank_settling | a band hop settles within 100 ppm in 75, 88 and 64 ns at tt, ss and ff against the search's 40 ns wait | 0 | the 30 kohm bias resistors with one shared follower (D2 of the second review) |
 | ref_buf_excursion | xref.y reaches -0.31 V and refp and refn rise above vdd at every reference edge | 0 | the level shifter's redesign (D4) |
 | tracking_return | 2 returns across 16 locked runs of the logic bench, 98.6 % of cycles in tracking | 1 (`doc/notes/logic-tracking-return.md`) | the cause of the returns in lock, with the second review's logic repairs |
